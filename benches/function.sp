@@ -1,0 +1,42 @@
+* Hawtern function, power-up then a -25 dBm tone at 60 GHz
+.include $ROOT/spice/coil.spice
+.include $ROOT/spice/driver.spice
+.include $ROOT/spice/interstage.spice
+.include $ROOT/spice/output.spice
+.include $ROOT/spice/hawtern.spice
+
+* SUPPLY AND REFERENCE
+vvcc vcc 0 dc 0 pwl(0 0 1n {vdd})
+iref 0 iref dc 0 pwl(0 0 1n 0.5m)
+rref iref 0 20k
+cref iref 0 0.2p
+
+* SOURCE, 50 OHM PER SIDE
+* -25 dBm available is 50.3 mV differential peak, half on each side
+vsp sp 0 dc 0 sin(0 25.15m 60e9 4n)
+vsn sn 0 dc 0 sin(0 -25.15m 60e9 4n)
+rsp sp inp 50
+rsn sn inn 50
+
+* LOAD
+rload outp outn 100
+xdut inp inn outp outn iref vcc 0 hawtern
+
+.control
+set num_threads=1
+option method=gear
+tran 0.5p 7n 0 0.5p uic
+
+* FUNDAMENTAL OVER 60 CYCLES
+let vout = v(outp) - v(outn)
+let wt = 2*3.14159265358979*60e9*time
+let vcos = vout*cos(wt)
+let vsin = vout*sin(wt)
+meas tran dft_cos integ vcos from=6n to=7n
+meas tran dft_sin integ vsin from=6n to=7n
+let amplitude = 2*sqrt(dft_cos^2 + dft_sin^2)/1n
+let gain_db = 10*log10(amplitude^2/200/(1e-3*10^(-2.5)))
+print gain_db
+rusage time
+.endc
+.end

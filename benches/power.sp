@@ -1,0 +1,141 @@
+* Hawtern supply power and power-up stress
+.include $ROOT/spice/coil.spice
+.include $ROOT/spice/driver.spice
+.include $ROOT/spice/interstage.spice
+.include $ROOT/spice/output.spice
+.include $ROOT/spice/hawtern.spice
+.param late=0 on=1
+
+* SUPPLY AND REFERENCE
+* vcc ramps in 100 ns, and iref follows after 'late' seconds with a 100 ns edge, or never when on=0
+vvcc vcc 0 dc 0 pwl(0 0 100n {vdd})
+iref 0 irefs dc 0 pwl(0 0 {late+1n} 0 {late+101n} {0.5m*on})
+rref irefs 0 20k
+cref irefs 0 0.2p
+vrefmeter irefs iref 0
+
+* PORTS, 50 OHM PER SIDE
+rsp inp 0 50
+rsn inn 0 50
+rlp outp 0 50
+rln outn 0 50
+xdut inp inn outp outn iref vcc 0 hawtern
+
+.control
+set num_threads=1
+option method=gear
+
+* IDLE POWER AT THE CORNER
+tran 1n 600n 0 2n uic
+let psupply = -v(vcc)*i(vvcc) + v(iref)*i(vrefmeter)
+meas tran supply_w avg psupply from=500n to=600n
+let pdc_mw = 1e3*supply_w
+meas tran driver_a avg l.xdut.xdriver.xlfeed.l1#branch from=500n to=600n
+meas tran interstage_a avg l.xdut.xinterstage.xlfeed.l1#branch from=500n to=600n
+meas tran output_a avg l.xdut.xoutput.xlfeed.l1#branch from=500n to=600n
+let i_driver_ma = 1e3*driver_a
+let i_interstage_ma = 1e3*interstage_a
+let i_output_ma = 1e3*output_a
+print i_driver_ma i_interstage_ma i_output_ma
+set pdc = $&pdc_mw
+
+* POWER-UP STRESS AT 2.625 V, BOTH TEMPERATURE ENDS
+set vce_max = 0
+alterparam vdd=2.625
+foreach temperature -20 85
+  option temp=$temperature
+  foreach case 1 2 3
+    if $case = 1
+      alterparam late=0
+      alterparam on=1
+    end
+    if $case = 2
+      alterparam late=1u
+      alterparam on=1
+    end
+    if $case = 3
+      alterparam late=0
+      alterparam on=0
+    end
+    rusage time
+    reset
+    tran 2n 1.4u 0 5n uic
+    set worst = 0
+    foreach node driver interstage output
+      let vce_lower_p = vecmax(v(xdut.x{$node}.xcore.xp) - v(xdut.x{$node}.ep))
+      let vce_lower_n = vecmax(v(xdut.x{$node}.xcore.xn) - v(xdut.x{$node}.en))
+      let vce_cascode_p = vecmax(v(xdut.x{$node}.cp) - v(xdut.x{$node}.xcore.xp))
+      let vce_cascode_n = vecmax(v(xdut.x{$node}.cn) - v(xdut.x{$node}.xcore.xn))
+      let stage_max = max(max(vce_lower_p, vce_lower_n), max(vce_cascode_p, vce_cascode_n))
+      if stage_max > $worst
+        set worst = $&stage_max
+      end
+    end
+    * bias devices
+    let vce = vecmax(v(iref) - v(xdut.xbias.refcol))
+    if vce > $worst
+      set worst = $&vce
+    end
+    let vce = vecmax(v(xdut.xbias.refcol) - v(xdut.xbias.refemit))
+    if vce > $worst
+      set worst = $&vce
+    end
+    let vce = vecmax(v(xdut.xbias.followcol) - v(xdut.vb3))
+    if vce > $worst
+      set worst = $&vce
+    end
+    let vce = vecmax(v(xdut.vcas1) - v(xdut.xbias.casemit1))
+    if vce > $worst
+      set worst = $&vce
+    end
+    let vce = vecmax(v(xdut.xbias.casemit1) - v(xdut.xbias.sinkemit1))
+    if vce > $worst
+      set worst = $&vce
+    end
+    let vce = vecmax(v(xdut.xbias.casemit1) - v(xdut.xbias.pulltail))
+    if vce > $worst
+      set worst = $&vce
+    end
+    let vce = vecmax(v(xdut.vcas2) - v(xdut.xbias.casemit2))
+    if vce > $worst
+      set worst = $&vce
+    end
+    let vce = vecmax(v(xdut.xbias.casemit2) - v(xdut.xbias.sinkemit2))
+    if vce > $worst
+      set worst = $&vce
+    end
+    let vce = vecmax(v(xdut.xbias.casemit2) - v(xdut.xbias.pulltail))
+    if vce > $worst
+      set worst = $&vce
+    end
+    let vce = vecmax(v(xdut.vcas3) - v(xdut.xbias.casemit3))
+    if vce > $worst
+      set worst = $&vce
+    end
+    let vce = vecmax(v(xdut.xbias.casemit3) - v(xdut.xbias.sinkemit3))
+    if vce > $worst
+      set worst = $&vce
+    end
+    let vce = vecmax(v(xdut.xbias.casemit3) - v(xdut.xbias.pulltail))
+    if vce > $worst
+      set worst = $&vce
+    end
+    let vce = vecmax(v(xdut.xbias.diode) - v(xdut.gndi))
+    if vce > $worst
+      set worst = $&vce
+    end
+    let vce = vecmax(v(xdut.xbias.pullbias) - v(xdut.gndi))
+    if vce > $worst
+      set worst = $&vce
+    end
+    echo "power-up at $temperature C, case $case (1 on time, 2 late, 3 absent): largest HBT Vce $worst V"
+    if $worst > $vce_max
+      set vce_max = $worst
+    end
+  end
+end
+echo "pdc_mw = $pdc"
+echo "vce_powerup_v = $vce_max"
+rusage time
+.endc
+.end

@@ -1,0 +1,44 @@
+import argparse
+import math
+import sys
+from pathlib import Path
+
+from . import compression, cputime, sparams
+from .wrdata import MeasureError
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure", description="Figures from Hawtern bench data.")
+    kinds = parser.add_subparsers(dest="kind", required=True)
+    sweep = kinds.add_parser("sparams", help="four-port S-parameters in RUN_DIR/sparams.dat")
+    sweep.add_argument("run_dir", type=Path)
+    tone = kinds.add_parser("compression", help="stepped-power transient in RUN_DIR/compression.dat")
+    tone.add_argument("run_dir", type=Path)
+    tone.add_argument("--f0", type=float, default=60e9, help="carrier frequency in Hz (default 60e9)")
+    tone.add_argument("--cycles", type=int, default=20, help="carrier cycles analysed per step (default 20)")
+    clock = kinds.add_parser("cputime", help="ngspice analysis time in RUN_DIR/run.log")
+    clock.add_argument("run_dir", type=Path)
+    args = parser.parse_args(argv)
+
+    try:
+        if args.kind == "sparams":
+            result = sparams.figures(args.run_dir)
+        elif args.kind == "cputime":
+            result = cputime.figures(args.run_dir)
+        else:
+            result = compression.figures(args.run_dir, args.f0, args.cycles)
+        for name, value in result:
+            if not math.isfinite(value):
+                raise MeasureError(f"{name} came out as {value}")
+    except MeasureError as error:
+        print(f"measure {args.kind}: error: {error}", file=sys.stderr)
+        return 1
+
+    # Figures go out only after every one of them is known, so a failure never leaves a partial set.
+    for name, value in result:
+        print(f"{name} = {value:.7g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,29 @@
+* Driver cascode with its coils
+.subckt driver ip in op on vb vcas vcc gnd
+xcore ip in dp dn bp bn ep en tail cp cn op on vb vcas dgnd vl gnd driver_core
+
+* coils
+xlbp dp bp coil l=210p
+xlbn dn bn coil l=210p
+xlep ep tj coil l=50p
+xlen en tj coil l=50p
+xltail tj tail coil l=60p
+xlcp cp vl coil l=156p
+xlcn cn vl coil l=156p
+xlfeed vcc vl coil l=30p
+xstrap dgnd gnd coil l=15p
+
+* wire load
+cwip ip gnd 5f
+cwin in gnd 5f
+cwdp dp gnd 5f
+cwdn dn gnd 5f
+cwbp bp gnd 5f
+cwbn bn gnd 5f
+cwep ep gnd 5f
+cwen en gnd 5f
+cwcp cp gnd 5f
+cwcn cn gnd 5f
+cwop op gnd 5f
+cwon on gnd 5f
+.ends driver

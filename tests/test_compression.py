@@ -1,0 +1,130 @@
+import numpy as np
+import pytest
+
+from helpers import figures, run_measure, write_wrdata
+from measure import compression
+from measure.wrdata import MeasureError, read_wrdata
+
+F0 = 60e9
+PERIOD = 1 / F0
+GAIN_DB = 20.0
+VSAT = 2.0
+SMOOTHNESS = 2.0
+STEP_CYCLES = 22
+PIN_DBM = np.arange(-24.0, 0.01, 0.5)
+VCE_PEAK = 2.345
+
+
+def rapp(pin_dbm, vsat=VSAT):
+    amplitude = 10 ** (GAIN_DB / 20) * np.sqrt(2 * 100 * 1e-3 * 10 ** (np.asarray(pin_dbm) / 10))
+    return amplitude / (1 + (amplitude / vsat) ** (2 * SMOOTHNESS)) ** (1 / (2 * SMOOTHNESS))
+
+
+def rapp_knee():
+    drive = (10 ** (SMOOTHNESS / 10) - 1) ** (1 / (2 * SMOOTHNESS))
+    amplitude = VSAT * drive * 10 ** (-1 / 20)
+    op1db = 10 * np.log10(amplitude**2 / 200 / 1e-3)
+    return op1db, op1db - (GAIN_DB - 1)
+
+
+def knee_step():
+    gain = 10 * np.log10(rapp(PIN_DBM) ** 2 / 200 / 1e-3) - PIN_DBM
+    return int(np.flatnonzero(gain <= gain[0] - 1)[0])
+
+
+def pdc_at(pin_dbm):
+    return 0.05 + 0.002 * (pin_dbm - PIN_DBM[0])
+
+
+def make_record(path, pin_dbm=PIN_DBM, step_cycles=STEP_CYCLES, vsat=VSAT, expansion=None, seed=11):
+    """Write a stepped-tone compression.dat for a Rapp amplifier with jittered time samples."""
+    rng = np.random.default_rng(seed)
+    pin_dbm = np.asarray(pin_dbm, float)
+    cycles = np.full(len(pin_dbm), step_cycles) if np.isscalar(step_cycles) else np.asarray(step_cycles)
+    edges = np.r_[0, np.cumsum(cycles)] * PERIOD
+    spacing = PERIOD / 64 * rng.uniform(0.5, 1.5, int(edges[-1] / PERIOD * 64 * 1.2))
+    t = np.cumsum(np.r_[0, spacing])
+    t = np.unique(np.r_[t[t < edges[-1]], edges])
+
+    # STEP OF EVERY SAMPLE
+    step = np.clip(np.searchsorted(edges, t, side="right") - 1, 0, len(pin_dbm) - 1)
+    pin = pin_dbm[step]
+    for index in range(1, len(pin_dbm)):
+        at = np.flatnonzero(t == edges[index])[0]
+        if index % 3 == 1:
+            pin[at] = pin_dbm[index - 1]
+        elif index % 3 == 2:
+            pin[at] = 0.5 * (pin_dbm[index - 1] + pin_dbm[index])
+
+    amplitude = rapp(pin_dbm, vsat)
+    if expansion is not None:
+        amplitude[expansion] *= 10 ** (0.8 / 20)
+    carrier = 2 * np.pi * F0 * t
+    vce_q1 = 1.5 + 0.4 * np.sin(carrier + 1)
+    vce_q2 = 1.0 + 0.2 * np.sin(carrier)
+    if len(pin_dbm) == len(PIN_DBM):
+        knee = knee_step()
+        vce_q1[np.flatnonzero(t < edges[knee + 1])[-3]] = VCE_PEAK
+        vce_q2[np.flatnonzero(t > edges[knee + 1] + PERIOD)[0]] = VCE_PEAK + 1
+    write_wrdata(path, [
+        ("time", t),
+        ("pin_dbm", pin),
+        ("vout", amplitude[step] * np.sin(carrier)),
+        ("pdc", pdc_at(pin_dbm[step]) + 0.01 * np.sin(2 * carrier)),
+        ("vce_q1", vce_q1),
+        ("vce_q2", vce_q2),
+        ("istage_driver", 0.012 + 0.001 * step),
+        ("istage_output", 0.045 + 0.002 * np.sin(carrier)),
+    ])
+    return path
+
+
+# LIBRARY
+def test_fundamental_of_jittered_tone():
+    rng = np.random.default_rng(5)
+    t = np.cumsum(rng.uniform(0.5, 1.5, 30 * 64)) * PERIOD / 64
+    v = 0.7 * np.cos(2 * np.pi * F0 * t - 0.4) + 0.3 * np.cos(6 * np.pi * F0 * t) + 0.1
+    amplitude = compression.fundamental(t, v, F0, t[-1], 20)
+    assert abs(amplitude) == pytest.approx(0.7, rel=2e-3)
+
+
+def test_op1db_interpolates_between_steps():
+    knee = compression.op1db([-20, -10, 0, 5], [0, 10, 19.5, 23])
+    assert knee.step == 3
+    assert knee.fraction == pytest.approx(1 / 3)
+    assert knee.pout_dbm == pytest.approx(19.5 + 3.5 / 3)
+    assert knee.pin_dbm == pytest.approx(5 / 3)
+    with pytest.raises(MeasureError):
+        compression.op1db([-20, -10, 0], [0, 10, 19.5])
+
+
+def test_steps_skip_edge_samples(tmp_path):
+    columns = read_wrdata(make_record(tmp_path / "compression.dat", pin_dbm=[-20, -15, -10, -5]))
+    found = compression.steps(columns["time"], columns["pin_dbm"], F0, 20)
+    assert [step.pin_dbm for step in found] == [-20, -15, -10, -5]
+
+
+# WHOLE RECORD
+@pytest.mark.parametrize("expansion", [None, slice(10, 13)])
+def test_command_line_compression(tmp_path, expansion):
+    make_record(tmp_path / "compression.dat", expansion=expansion)
+    result = run_measure("compression", tmp_path, "--f0", "60e9", "--cycles", "20")
+    assert result.returncode == 0, result.stderr
+    assert ("expands" in result.stderr) == (expansion is not None)
+    got = figures(result.stdout)
+
+    op1db, ip1db = rapp_knee()
+    assert got["gain_ss_db"] == pytest.approx(GAIN_DB, abs=0.05)
+    assert got["op1db_dbm"] == pytest.approx(op1db, abs=0.1)
+    assert got["ip1db_dbm"] == pytest.approx(ip1db, abs=0.1)
+    assert got["psat_dbm"] == pytest.approx(10 * np.log10(rapp(PIN_DBM[-1]) ** 2 / 200 / 1e-3), abs=0.05)
+
+    pae = 100 * (10 ** (got["op1db_dbm"] / 10) - 10 ** (got["ip1db_dbm"] / 10)) * 1e-3 / pdc_at(got["ip1db_dbm"])
+    assert got["pae_pct"] == pytest.approx(pae, rel=1e-4)
+    assert got["pae_pct"] == pytest.approx(100 * (10 ** (op1db / 10) - 10 ** (ip1db / 10)) * 1e-3 / pdc_at(ip1db), rel=0.03)
+
+    assert got["vce_peak_v"] == pytest.approx(VCE_PEAK, abs=1e-6)
+    assert "vce_q1" in result.stderr
+    assert got["i_driver_ma"] == pytest.approx(12.0, abs=1e-6)
+    assert got["i_output_ma"] == pytest.approx(45.0, abs=1e-3)
+    assert len(got) == 8

@@ -1,0 +1,210 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -500 -600 0 0 {name=p1 lab=iref}
+C {iopin.sym} -500 -560 0 0 {name=p2 lab=vb1}
+C {iopin.sym} -500 -520 0 0 {name=p3 lab=vb2}
+C {iopin.sym} -500 -480 0 0 {name=p4 lab=vb3}
+C {iopin.sym} -500 -440 0 0 {name=p5 lab=vcas1}
+C {iopin.sym} -500 -400 0 0 {name=p6 lab=vcas2}
+C {iopin.sym} -500 -360 0 0 {name=p7 lab=vcas3}
+C {iopin.sym} -500 -320 0 0 {name=p8 lab=vcc}
+C {iopin.sym} -500 -280 0 0 {name=p9 lab=gnd}
+T {REFERENCE LOOP} -500 -720 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 -600 0 0 {name=QREFCAS model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 -630 0 0 {name=l1 lab=iref}
+C {lab_pin.sym} -20 -600 0 0 {name=l2 lab=vcas3}
+C {lab_pin.sym} 20 -570 0 0 {name=l3 lab=refcol}
+C {lab_pin.sym} 20 -600 0 0 {name=l4 lab=gnd}
+T {cascode, reference Vce tracks the RF lower devices} 60 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 -350 0 0 {name=QREF model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 -380 0 0 {name=l5 lab=refcol}
+C {lab_pin.sym} -20 -350 0 0 {name=l6 lab=refbase}
+C {lab_pin.sym} 20 -320 0 0 {name=l7 lab=refemit}
+C {lab_pin.sym} 20 -350 0 0 {name=l8 lab=gnd}
+T {quarter density, self-heating offsets the density step} 60 -370 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=RREF w=2e-06 l=7.559e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -130 0 0 {name=l9 lab=refemit}
+C {lab_pin.sym} 0 -70 0 0 {name=l10 lab=refsil}
+T {tail ratio to every stage} 30 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 0 150 0 0 {name=RREFSIL w=5e-07 l=5.1e-07 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 120 0 0 {name=l11 lab=refsil}
+C {lab_pin.sym} 0 180 0 0 {name=l12 lab=gnd}
+T {tempco trim of the density error} 30 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 -600 0 0 {name=RFOLLOW w=2e-06 l=3.588e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 -630 0 0 {name=l13 lab=vcc}
+C {lab_pin.sym} 700 -570 0 0 {name=l14 lab=followcol}
+T {collector drop for breakdown} 730 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 700 -350 0 0 {name=QFOLLOW model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 720 -380 0 0 {name=l15 lab=followcol}
+C {lab_pin.sym} 680 -350 0 0 {name=l16 lab=iref}
+C {lab_pin.sym} 720 -320 0 0 {name=l17 lab=vb3}
+C {lab_pin.sym} 720 -350 0 0 {name=l18 lab=gnd}
+T {beta helper, drives all base feeds} 760 -370 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 -100 0 0 {name=RREFBASE w=5e-07 l=3.476e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 -130 0 0 {name=l19 lab=vb3}
+C {lab_pin.sym} 700 -70 0 0 {name=l20 lab=refbase}
+T {base current compensation, emitter ratio} 730 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 150 0 0 {name=RPULLDOWN w=1e-06 l=3.842e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 120 0 0 {name=l21 lab=vb3}
+C {lab_pin.sym} 700 180 0 0 {name=l22 lab=gnd}
+T {follower bias, DC path to ground} 730 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 -600 0 0 {name=RSTAGE1 w=2e-06 l=1.504e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 -630 0 0 {name=l23 lab=vb3}
+C {lab_pin.sym} 1400 -570 0 0 {name=l24 lab=vb1}
+T {driver has a smaller Ib rb product} 1430 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1400 -350 0 0 {name=RSTAGE2 w=1e-06 l=4.04e-06 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 -380 0 0 {name=l25 lab=vb3}
+C {lab_pin.sym} 1400 -320 0 0 {name=l26 lab=vb2}
+T {interstage has a smaller Ib rb product} 1430 -370 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 -100 0 0 {name=CIREF model=cap_cmim w=5.774e-05 l=5.774e-05 m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 -130 0 0 {name=l27 lab=iref}
+C {lab_pin.sym} 1400 -70 0 0 {name=l28 lab=gnd}
+T {dominant pole of the reference loop} 1430 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 150 0 0 {name=CVB1 model=cap_cmim w=4.472e-05 l=4.472e-05 m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 120 0 0 {name=l29 lab=vb1}
+C {lab_pin.sym} 1400 180 0 0 {name=l30 lab=gnd}
+T {base feed decoupling} 1430 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 -600 0 0 {name=CVB2 model=cap_cmim w=4.472e-05 l=4.472e-05 m=1 spiceprefix=X}
+C {lab_pin.sym} 2100 -630 0 0 {name=l31 lab=vb2}
+C {lab_pin.sym} 2100 -570 0 0 {name=l32 lab=gnd}
+T {base feed decoupling} 2130 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 -350 0 0 {name=CVB3 model=cap_cmim w=4.472e-05 l=4.472e-05 m=1 spiceprefix=X}
+C {lab_pin.sym} 2100 -380 0 0 {name=l33 lab=vb3}
+C {lab_pin.sym} 2100 -320 0 0 {name=l34 lab=gnd}
+T {base feed decoupling} 2130 -370 0 0 0.2 0.2 {}
+T {CASCODE BASE BIAS} -500 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RVCAS1 w=2e-06 l=1.13e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 370 0 0 {name=l35 lab=vcc}
+C {lab_pin.sym} 0 430 0 0 {name=l36 lab=vcas1}
+T {vcas1 at vcc - 0.3 V} 30 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 650 0 0 {name=QVCAS1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 620 0 0 {name=l37 lab=vcas1}
+C {lab_pin.sym} -20 650 0 0 {name=l38 lab=casbias}
+C {lab_pin.sym} 20 680 0 0 {name=l39 lab=casemit1}
+C {lab_pin.sym} 20 650 0 0 {name=l40 lab=gnd}
+T {cascode, shares the vcas swing} 60 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 900 0 0 {name=QSINK1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 870 0 0 {name=l41 lab=casemit1}
+C {lab_pin.sym} -20 900 0 0 {name=l42 lab=vb3}
+C {lab_pin.sym} 20 930 0 0 {name=l43 lab=sinkemit1}
+C {lab_pin.sym} 20 900 0 0 {name=l44 lab=gnd}
+T {vcas1 current from the reference} 60 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 0 1150 0 0 {name=RSINK1 w=5e-07 l=0.0001834 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1120 0 0 {name=l45 lab=sinkemit1}
+C {lab_pin.sym} 0 1180 0 0 {name=l46 lab=gnd}
+T {tempco offsets the cascode Ib} 30 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2100 400 0 0 {name=QPULL1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2120 370 0 0 {name=l47 lab=casemit1}
+C {lab_pin.sym} 2080 400 0 0 {name=l48 lab=pullbias}
+C {lab_pin.sym} 2120 430 0 0 {name=l49 lab=pulltail}
+C {lab_pin.sym} 2120 400 0 0 {name=l50 lab=gnd}
+T {pulls vcas1 down, Nx in ratio to its resistor} 2160 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 400 0 0 {name=CVCAS1 model=cap_cmim w=2.582e-05 l=2.582e-05 m=1 spiceprefix=X}
+C {lab_pin.sym} 2800 370 0 0 {name=l51 lab=vcas1}
+C {lab_pin.sym} 2800 430 0 0 {name=l52 lab=gnd}
+T {decoupling, same RC on every vcas line} 2830 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 400 0 0 {name=RVCAS2 w=2e-06 l=5.516e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 370 0 0 {name=l53 lab=vcc}
+C {lab_pin.sym} 700 430 0 0 {name=l54 lab=vcas2}
+T {vcas2 at vcc - 0.3 V} 730 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 700 650 0 0 {name=QVCAS2 model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 720 620 0 0 {name=l55 lab=vcas2}
+C {lab_pin.sym} 680 650 0 0 {name=l56 lab=casbias}
+C {lab_pin.sym} 720 680 0 0 {name=l57 lab=casemit2}
+C {lab_pin.sym} 720 650 0 0 {name=l58 lab=gnd}
+T {cascode, shares the vcas swing} 760 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 700 900 0 0 {name=QSINK2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 720 870 0 0 {name=l59 lab=casemit2}
+C {lab_pin.sym} 680 900 0 0 {name=l60 lab=vb3}
+C {lab_pin.sym} 720 930 0 0 {name=l61 lab=sinkemit2}
+C {lab_pin.sym} 720 900 0 0 {name=l62 lab=gnd}
+T {vcas2 current from the reference} 760 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 700 1150 0 0 {name=RSINK2 w=5e-07 l=8.6e-05 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 1120 0 0 {name=l63 lab=sinkemit2}
+C {lab_pin.sym} 700 1180 0 0 {name=l64 lab=gnd}
+T {tempco offsets the cascode Ib} 730 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2100 650 0 0 {name=QPULL2 model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 2120 620 0 0 {name=l65 lab=casemit2}
+C {lab_pin.sym} 2080 650 0 0 {name=l66 lab=pullbias}
+C {lab_pin.sym} 2120 680 0 0 {name=l67 lab=pulltail}
+C {lab_pin.sym} 2120 650 0 0 {name=l68 lab=gnd}
+T {pulls vcas2 down, Nx in ratio to its resistor} 2160 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 650 0 0 {name=CVCAS2 model=cap_cmim w=3.651e-05 l=3.651e-05 m=1 spiceprefix=X}
+C {lab_pin.sym} 2800 620 0 0 {name=l69 lab=vcas2}
+C {lab_pin.sym} 2800 680 0 0 {name=l70 lab=gnd}
+T {decoupling, same RC on every vcas line} 2830 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 400 0 0 {name=RVCAS3 w=2e-06 l=3.588e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 370 0 0 {name=l71 lab=vcc}
+C {lab_pin.sym} 1400 430 0 0 {name=l72 lab=vcas3}
+T {vcas3 at vcc - 0.3 V} 1430 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1400 650 0 0 {name=QVCAS3 model=npn13G2 spiceprefix=X Nx=3}
+C {lab_pin.sym} 1420 620 0 0 {name=l73 lab=vcas3}
+C {lab_pin.sym} 1380 650 0 0 {name=l74 lab=casbias}
+C {lab_pin.sym} 1420 680 0 0 {name=l75 lab=casemit3}
+C {lab_pin.sym} 1420 650 0 0 {name=l76 lab=gnd}
+T {cascode, shares the vcas swing} 1460 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1400 900 0 0 {name=QSINK3 model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 1420 870 0 0 {name=l77 lab=casemit3}
+C {lab_pin.sym} 1380 900 0 0 {name=l78 lab=vb3}
+C {lab_pin.sym} 1420 930 0 0 {name=l79 lab=sinkemit3}
+C {lab_pin.sym} 1420 900 0 0 {name=l80 lab=gnd}
+T {vcas3 current from the reference} 1460 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1400 1150 0 0 {name=RSINK3 w=5e-07 l=5.944e-05 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 1120 0 0 {name=l81 lab=sinkemit3}
+C {lab_pin.sym} 1400 1180 0 0 {name=l82 lab=gnd}
+T {tempco offsets the cascode Ib} 1430 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2100 900 0 0 {name=QPULL3 model=npn13G2 spiceprefix=X Nx=3}
+C {lab_pin.sym} 2120 870 0 0 {name=l83 lab=casemit3}
+C {lab_pin.sym} 2080 900 0 0 {name=l84 lab=pullbias}
+C {lab_pin.sym} 2120 930 0 0 {name=l85 lab=pulltail}
+C {lab_pin.sym} 2120 900 0 0 {name=l86 lab=gnd}
+T {pulls vcas3 down, Nx in ratio to its resistor} 2160 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 900 0 0 {name=CVCAS3 model=cap_cmim w=4.472e-05 l=4.472e-05 m=1 spiceprefix=X}
+C {lab_pin.sym} 2800 870 0 0 {name=l87 lab=vcas3}
+C {lab_pin.sym} 2800 930 0 0 {name=l88 lab=gnd}
+T {decoupling, same RC on every vcas line} 2830 880 0 0 0.2 0.2 {}
+T {ABSENT IREF} -500 1320 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1400 0 0 {name=RCASTOP w=5e-07 l=1.335e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1370 0 0 {name=l89 lab=vcc}
+C {lab_pin.sym} 0 1430 0 0 {name=l90 lab=casbias}
+T {cascode base at 0.72 vcc} 30 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1650 0 0 {name=RCASBOTTOM w=5e-07 l=3.476e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1620 0 0 {name=l91 lab=casbias}
+C {lab_pin.sym} 0 1680 0 0 {name=l92 lab=gnd}
+T {cascode base at 0.72 vcc} 30 1630 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 1400 0 0 {name=RPULLTOP w=5e-07 l=1.471e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 1370 0 0 {name=l93 lab=vcc}
+C {lab_pin.sym} 700 1430 0 0 {name=l94 lab=pullbias}
+T {pull-down bias, tracks vcc} 730 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 1650 0 0 {name=RPULLBOTTOM w=5e-07 l=6.15e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 1620 0 0 {name=l95 lab=pullbias}
+C {lab_pin.sym} 700 1680 0 0 {name=l96 lab=diode}
+T {pull-down current, ratio to RTAIL} 730 1630 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 700 1900 0 0 {name=QDIODE model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 720 1870 0 0 {name=l97 lab=diode}
+C {lab_pin.sym} 680 1900 0 0 {name=l98 lab=diode}
+C {lab_pin.sym} 720 1930 0 0 {name=l99 lab=gnd}
+C {lab_pin.sym} 720 1900 0 0 {name=l100 lab=gnd}
+T {cancels the pull-down Vbe} 760 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 1400 0 0 {name=RTAIL w=4e-06 l=1.703e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 1370 0 0 {name=l101 lab=pulltail}
+C {lab_pin.sym} 1400 1430 0 0 {name=l102 lab=gnd}
+T {vcas near 1.7 V without iref} 1430 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1400 1650 0 0 {name=QSENSE model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1420 1620 0 0 {name=l103 lab=pullbias}
+C {lab_pin.sym} 1380 1650 0 0 {name=l104 lab=sensebase}
+C {lab_pin.sym} 1420 1680 0 0 {name=l105 lab=gnd}
+C {lab_pin.sym} 1420 1650 0 0 {name=l106 lab=gnd}
+T {turns the pull-down off with iref} 1460 1630 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 1400 0 0 {name=RSENSETOP w=5e-07 l=0.0001554 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 1370 0 0 {name=l107 lab=iref}
+C {lab_pin.sym} 2100 1430 0 0 {name=l108 lab=sensebase}
+T {threshold below the RF turn-on} 2130 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 1650 0 0 {name=RSENSEBOTTOM w=5e-07 l=0.0002333 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 1620 0 0 {name=l109 lab=sensebase}
+C {lab_pin.sym} 2100 1680 0 0 {name=l110 lab=gnd}
+T {threshold, DC path for the follower base} 2130 1630 0 0 0.2 0.2 {}
