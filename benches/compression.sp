@@ -12,8 +12,8 @@ rref iref 0 20k
 cref iref 0 0.2p
 
 * STEPPED SOURCE, 50 OHM PER SIDE
-* 2 dB steps of 40 carrier cycles from -40 dBm, each starting on a zero crossing
-bpin pin 0 v = -40 + 2*floor(time*60e9/40)
+* 1 dB steps of 24 carrier cycles from -32 dBm, each starting on a zero crossing
+bpin pin 0 v = -32 + floor(time*60e9/24)
 bsp sp 0 v = sqrt(8*100*pow(10, (v(pin) - 30)/10))/2*sin(2*3.14159265358979*60e9*time)
 bsn sn 0 v = -sqrt(8*100*pow(10, (v(pin) - 30)/10))/2*sin(2*3.14159265358979*60e9*time)
 rsp sp inp 50
@@ -26,7 +26,7 @@ xdut inp inn outp outn iref vcc 0 hawtern
 .control
 set num_threads=1
 option method=gear
-tran 0.5p 10n 0 0.5p
+tran 0.5p 8.8n 0 1p
 
 let pin_dbm = v(pin)
 let vout = v(outp) - v(outn)
@@ -62,10 +62,15 @@ let vce_bias_vcas3_sink = v(xdut.xbias.casemit3) - v(xdut.xbias.sinkemit3)
 let vce_bias_vcas3_pull = v(xdut.xbias.casemit3) - v(xdut.xbias.pulltail)
 let vce_bias_diode = v(xdut.xbias.diode) - v(xdut.gndi)
 let vce_bias_sense = v(xdut.xbias.pullbias) - v(xdut.gndi)
+let vce_bias_sense_diode = v(iref) - v(xdut.xbias.sensetop)
+let vce_bias_sense_reference = v(xdut.xbias.sensebase) - v(xdut.gndi)
+let vce_bias_clamp = v(xdut.xbias.clampcol) - v(xdut.xbias.pullbias)
+let vce_bias_clamp_top = v(xdut.vcci) - v(xdut.xbias.clampcol)
+let vce_bias_clamp_diode = v(xdut.xbias.clampdiode) - v(xdut.gndi)
 
 set wr_singlescale
 set wr_vecnames
-wrdata compression.dat pin_dbm vout pdc istage_driver istage_interstage istage_output vce_driver_lower_p vce_driver_lower_n vce_driver_cascode_p vce_driver_cascode_n vce_interstage_lower_p vce_interstage_lower_n vce_interstage_cascode_p vce_interstage_cascode_n vce_output_lower_p vce_output_lower_n vce_output_cascode_p vce_output_cascode_n vce_bias_reference_cascode vce_bias_reference vce_bias_follower vce_bias_vcas1_cascode vce_bias_vcas1_sink vce_bias_vcas1_pull vce_bias_vcas2_cascode vce_bias_vcas2_sink vce_bias_vcas2_pull vce_bias_vcas3_cascode vce_bias_vcas3_sink vce_bias_vcas3_pull vce_bias_diode vce_bias_sense
+wrdata compression.dat pin_dbm vout pdc istage_driver istage_interstage istage_output vce_driver_lower_p vce_driver_lower_n vce_driver_cascode_p vce_driver_cascode_n vce_interstage_lower_p vce_interstage_lower_n vce_interstage_cascode_p vce_interstage_cascode_n vce_output_lower_p vce_output_lower_n vce_output_cascode_p vce_output_cascode_n vce_bias_reference_cascode vce_bias_reference vce_bias_follower vce_bias_vcas1_cascode vce_bias_vcas1_sink vce_bias_vcas1_pull vce_bias_vcas2_cascode vce_bias_vcas2_sink vce_bias_vcas2_pull vce_bias_vcas3_cascode vce_bias_vcas3_sink vce_bias_vcas3_pull vce_bias_diode vce_bias_sense vce_bias_sense_diode vce_bias_sense_reference vce_bias_clamp vce_bias_clamp_top vce_bias_clamp_diode
 rusage time
 .endc
 .end

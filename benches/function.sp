@@ -13,8 +13,8 @@ cref iref 0 0.2p
 
 * SOURCE, 50 OHM PER SIDE
 * -25 dBm available is 50.3 mV differential peak, half on each side
-vsp sp 0 dc 0 sin(0 25.15m 60e9 4n)
-vsn sn 0 dc 0 sin(0 -25.15m 60e9 4n)
+vsp sp 0 dc 0 sin(0 25.15m 60e9 20n)
+vsn sn 0 dc 0 sin(0 -25.15m 60e9 20n)
 rsp sp inp 50
 rsn sn inn 50
 
@@ -25,15 +25,15 @@ xdut inp inn outp outn iref vcc 0 hawtern
 .control
 set num_threads=1
 option method=gear
-tran 0.5p 7n 0 0.5p uic
+tran 0.5p 25n 0 20p uic
 
 * FUNDAMENTAL OVER 60 CYCLES
 let vout = v(outp) - v(outn)
 let wt = 2*3.14159265358979*60e9*time
 let vcos = vout*cos(wt)
 let vsin = vout*sin(wt)
-meas tran dft_cos integ vcos from=6n to=7n
-meas tran dft_sin integ vsin from=6n to=7n
+meas tran dft_cos integ vcos from=24n to=25n
+meas tran dft_sin integ vsin from=24n to=25n
 let amplitude = 2*sqrt(dft_cos^2 + dft_sin^2)/1n
 let gain_db = 10*log10(amplitude^2/200/(1e-3*10^(-2.5)))
 print gain_db

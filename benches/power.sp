@@ -42,8 +42,8 @@ set pdc = $&pdc_mw
 * POWER-UP STRESS AT 2.625 V, BOTH TEMPERATURE ENDS
 set vce_max = 0
 alterparam vdd=2.625
+set vce_rf_max = 0
 foreach temperature -20 85
-  option temp=$temperature
   foreach case 1 2 3
     if $case = 1
       alterparam late=0
@@ -59,6 +59,7 @@ foreach temperature -20 85
     end
     rusage time
     reset
+    option temp=$temperature
     tran 2n 1.4u 0 5n uic
     set worst = 0
     foreach node driver interstage output
@@ -71,6 +72,11 @@ foreach temperature -20 85
         set worst = $&stage_max
       end
     end
+    set worst_rf = $worst
+    if $worst > $vce_rf_max
+      set vce_rf_max = $worst
+    end
+
     * bias devices
     let vce = vecmax(v(iref) - v(xdut.xbias.refcol))
     if vce > $worst
@@ -128,7 +134,27 @@ foreach temperature -20 85
     if vce > $worst
       set worst = $&vce
     end
-    echo "power-up at $temperature C, case $case (1 on time, 2 late, 3 absent): largest HBT Vce $worst V"
+    let vce = vecmax(v(iref) - v(xdut.xbias.sensetop))
+    if vce > $worst
+      set worst = $&vce
+    end
+    let vce = vecmax(v(xdut.xbias.sensebase) - v(xdut.gndi))
+    if vce > $worst
+      set worst = $&vce
+    end
+    let vce = vecmax(v(xdut.xbias.clampcol) - v(xdut.xbias.pullbias))
+    if vce > $worst
+      set worst = $&vce
+    end
+    let vce = vecmax(v(xdut.vcci) - v(xdut.xbias.clampcol))
+    if vce > $worst
+      set worst = $&vce
+    end
+    let vce = vecmax(v(xdut.xbias.clampdiode) - v(xdut.gndi))
+    if vce > $worst
+      set worst = $&vce
+    end
+    echo "power-up at $temperature C, case $case (1 on time, 2 late, 3 absent): largest Vce $worst_rf V on an RF HBT, $worst V on any HBT"
     if $worst > $vce_max
       set vce_max = $worst
     end
@@ -136,6 +162,7 @@ foreach temperature -20 85
 end
 echo "pdc_mw = $pdc"
 echo "vce_powerup_v = $vce_max"
+echo "vce_powerup_rf_v = $vce_rf_max"
 rusage time
 .endc
 .end

@@ -1,4 +1,3 @@
-* Lumped coil, Q = 15 at 60 GHz
 .subckt coil a b l=100p
 r1 a m {2*3.14159265*60e9*l/15}
 l1 m b {l}

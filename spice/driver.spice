@@ -1,16 +1,20 @@
-* Driver cascode with its coils
 .subckt driver ip in op on vb vcas vcc gnd
 xcore ip in dp dn bp bn ep en tail cp cn op on vb vcas dgnd vl gnd driver_core
 
-* coils
+* L_B resonates the input pair at the band centre
 xlbp dp bp coil l=210p
 xlbn dn bn coil l=210p
+* L_E: 6 mA x 18.8 ohm = 0.11 V linear input swing, and about 90 ohm input resistance for S11
 xlep ep tj coil l=50p
 xlen en tj coil l=50p
+* tail coil degenerates the common mode only
 xltail tj tail coil l=60p
+* L_C resonates the collector with the interstage match
 xlcp cp vl coil l=156p
 xlcn cn vl coil l=156p
+* estimated supply feed to this stage
 xlfeed vcc vl coil l=30p
+* estimated strap from dgnd to gnd
 xstrap dgnd gnd coil l=15p
 
 * wire load

@@ -1,4 +1,3 @@
-* Hawtern, 60 GHz three-stage differential PA
 .subckt hawtern inp inn outp outn iref vcc gnd
 
 * supply and ground feeds

@@ -1,19 +1,23 @@
-* Output cascode, L-match to 100 ohm differential
 .subckt output ip in op on vb vcas vcc gnd
 xcore bp bn ep en tail cp cn op on vb vcas dgnd vl gnd output_core
 
-* coils
+* L_B resonates the input pair against the interstage match
 xlbp ip bp coil l=208p
 xlbn in bn coil l=208p
+* L_E: 20 mA x 11.3 ohm = 0.23 V linear input swing, input near 50 ohm
 xlep ep tj coil l=30p
 xlen en tj coil l=30p
+* tail coil degenerates the common mode only
 xltail tj tail coil l=60p
+* L_C resonates the collector capacitance only
 xlcp cp vl coil l=384p
 xlcn cn vl coil l=384p
+* estimated supply feed to this stage
 xlfeed vcc vl coil l=30p
+* estimated strap from dgnd to gnd
 xstrap dgnd gnd coil l=15p
 
-* shunt arm of the L-match
+* shunt arm of the step-down L-match, 50 ohm to 28 ohm with the 107 fF series MIM
 xlshp op gnd coil l=150p
 xlshn on gnd coil l=150p
 

@@ -26,7 +26,7 @@ C {lab_pin.sym} -20 -350 0 0 {name=l6 lab=refbase}
 C {lab_pin.sym} 20 -320 0 0 {name=l7 lab=refemit}
 C {lab_pin.sym} 20 -350 0 0 {name=l8 lab=gnd}
 T {quarter density, self-heating offsets the density step} 60 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=RREF w=2e-06 l=7.559e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=RREF w=2e-06 l=7.872e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -130 0 0 {name=l9 lab=refemit}
 C {lab_pin.sym} 0 -70 0 0 {name=l10 lab=refsil}
 T {tail ratio to every stage} 30 -120 0 0 0.2 0.2 {}
@@ -60,10 +60,10 @@ C {sg13g2_pr/rsil.sym} 1400 -350 0 0 {name=RSTAGE2 w=1e-06 l=4.04e-06 model=rsil
 C {lab_pin.sym} 1400 -380 0 0 {name=l25 lab=vb3}
 C {lab_pin.sym} 1400 -320 0 0 {name=l26 lab=vb2}
 T {interstage has a smaller Ib rb product} 1430 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 -100 0 0 {name=CIREF model=cap_cmim w=5.774e-05 l=5.774e-05 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 -100 0 0 {name=CIREF model=cap_cmim w=2.582e-05 l=2.582e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -130 0 0 {name=l27 lab=iref}
 C {lab_pin.sym} 1400 -70 0 0 {name=l28 lab=gnd}
-T {dominant pole of the reference loop} 1430 -120 0 0 0.2 0.2 {}
+T {dominant pole, fastest start without ringing} 1430 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 150 0 0 {name=CVB1 model=cap_cmim w=4.472e-05 l=4.472e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 120 0 0 {name=l29 lab=vb1}
 C {lab_pin.sym} 1400 180 0 0 {name=l30 lab=gnd}
@@ -77,10 +77,14 @@ C {lab_pin.sym} 2100 -380 0 0 {name=l33 lab=vb3}
 C {lab_pin.sym} 2100 -320 0 0 {name=l34 lab=gnd}
 T {base feed decoupling} 2130 -370 0 0 0.2 0.2 {}
 T {CASCODE BASE BIAS} -500 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RVCAS1 w=2e-06 l=1.13e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RVCAS1 w=2e-06 l=4.706e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 370 0 0 {name=l35 lab=vcc}
-C {lab_pin.sym} 0 430 0 0 {name=l36 lab=vcas1}
-T {vcas1 at vcc - 0.3 V} 30 380 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 430 0 0 {name=l36 lab=vsil1}
+T {fixed half of the vcas1 drop} 30 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 350 400 0 0 {name=RVCASSIL1 w=5e-07 l=4.568e-05 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 350 370 0 0 {name=l200 lab=vsil1}
+C {lab_pin.sym} 350 430 0 0 {name=l201 lab=vcas1}
+T {silicide half, so the drop rises with temperature and the cascode Vce stays flat} 380 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 650 0 0 {name=QVCAS1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 620 0 0 {name=l37 lab=vcas1}
 C {lab_pin.sym} -20 650 0 0 {name=l38 lab=casbias}
@@ -93,10 +97,10 @@ C {lab_pin.sym} -20 900 0 0 {name=l42 lab=vb3}
 C {lab_pin.sym} 20 930 0 0 {name=l43 lab=sinkemit1}
 C {lab_pin.sym} 20 900 0 0 {name=l44 lab=gnd}
 T {vcas1 current from the reference} 60 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 0 1150 0 0 {name=RSINK1 w=5e-07 l=0.0001834 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1150 0 0 {name=RSINK1 w=5e-07 l=4.663e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1120 0 0 {name=l45 lab=sinkemit1}
 C {lab_pin.sym} 0 1180 0 0 {name=l46 lab=gnd}
-T {tempco offsets the cascode Ib} 30 1130 0 0 0.2 0.2 {}
+T {sink current ratio to vb3} 30 1130 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2100 400 0 0 {name=QPULL1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 2120 370 0 0 {name=l47 lab=casemit1}
 C {lab_pin.sym} 2080 400 0 0 {name=l48 lab=pullbias}
@@ -107,10 +111,14 @@ C {sg13g2_pr/cap_cmim.sym} 2800 400 0 0 {name=CVCAS1 model=cap_cmim w=2.582e-05 
 C {lab_pin.sym} 2800 370 0 0 {name=l51 lab=vcas1}
 C {lab_pin.sym} 2800 430 0 0 {name=l52 lab=gnd}
 T {decoupling, same RC on every vcas line} 2830 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 400 0 0 {name=RVCAS2 w=2e-06 l=5.516e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 400 0 0 {name=RVCAS2 w=2e-06 l=2.218e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 370 0 0 {name=l53 lab=vcc}
-C {lab_pin.sym} 700 430 0 0 {name=l54 lab=vcas2}
-T {vcas2 at vcc - 0.3 V} 730 380 0 0 0.2 0.2 {}
+C {lab_pin.sym} 700 430 0 0 {name=l54 lab=vsil2}
+T {fixed half of the vcas2 drop} 730 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1050 400 0 0 {name=RVCASSIL2 w=5e-07 l=2.218e-05 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1050 370 0 0 {name=l202 lab=vsil2}
+C {lab_pin.sym} 1050 430 0 0 {name=l203 lab=vcas2}
+T {silicide half, so the drop rises with temperature and the cascode Vce stays flat} 1080 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 700 650 0 0 {name=QVCAS2 model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 720 620 0 0 {name=l55 lab=vcas2}
 C {lab_pin.sym} 680 650 0 0 {name=l56 lab=casbias}
@@ -123,10 +131,10 @@ C {lab_pin.sym} 680 900 0 0 {name=l60 lab=vb3}
 C {lab_pin.sym} 720 930 0 0 {name=l61 lab=sinkemit2}
 C {lab_pin.sym} 720 900 0 0 {name=l62 lab=gnd}
 T {vcas2 current from the reference} 760 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 700 1150 0 0 {name=RSINK2 w=5e-07 l=8.6e-05 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 1150 0 0 {name=RSINK2 w=5e-07 l=2.061e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 1120 0 0 {name=l63 lab=sinkemit2}
 C {lab_pin.sym} 700 1180 0 0 {name=l64 lab=gnd}
-T {tempco offsets the cascode Ib} 730 1130 0 0 0.2 0.2 {}
+T {sink current ratio to vb3} 730 1130 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2100 650 0 0 {name=QPULL2 model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 2120 620 0 0 {name=l65 lab=casemit2}
 C {lab_pin.sym} 2080 650 0 0 {name=l66 lab=pullbias}
@@ -137,10 +145,14 @@ C {sg13g2_pr/cap_cmim.sym} 2800 650 0 0 {name=CVCAS2 model=cap_cmim w=3.651e-05 
 C {lab_pin.sym} 2800 620 0 0 {name=l69 lab=vcas2}
 C {lab_pin.sym} 2800 680 0 0 {name=l70 lab=gnd}
 T {decoupling, same RC on every vcas line} 2830 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 400 0 0 {name=RVCAS3 w=2e-06 l=3.588e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 400 0 0 {name=RVCAS3 w=2e-06 l=1.389e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 370 0 0 {name=l71 lab=vcc}
-C {lab_pin.sym} 1400 430 0 0 {name=l72 lab=vcas3}
-T {vcas3 at vcc - 0.3 V} 1430 380 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1400 430 0 0 {name=l72 lab=vsil3}
+T {fixed half of the vcas3 drop} 1430 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1750 400 0 0 {name=RVCASSIL3 w=5e-07 l=1.435e-05 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1750 370 0 0 {name=l204 lab=vsil3}
+C {lab_pin.sym} 1750 430 0 0 {name=l205 lab=vcas3}
+T {silicide half, so the drop rises with temperature and the cascode Vce stays flat} 1780 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1400 650 0 0 {name=QVCAS3 model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 1420 620 0 0 {name=l73 lab=vcas3}
 C {lab_pin.sym} 1380 650 0 0 {name=l74 lab=casbias}
@@ -153,10 +165,10 @@ C {lab_pin.sym} 1380 900 0 0 {name=l78 lab=vb3}
 C {lab_pin.sym} 1420 930 0 0 {name=l79 lab=sinkemit3}
 C {lab_pin.sym} 1420 900 0 0 {name=l80 lab=gnd}
 T {vcas3 current from the reference} 1460 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1400 1150 0 0 {name=RSINK3 w=5e-07 l=5.944e-05 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 1150 0 0 {name=RSINK3 w=5e-07 l=1.351e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 1120 0 0 {name=l81 lab=sinkemit3}
 C {lab_pin.sym} 1400 1180 0 0 {name=l82 lab=gnd}
-T {tempco offsets the cascode Ib} 1430 1130 0 0 0.2 0.2 {}
+T {sink current ratio to vb3} 1430 1130 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2100 900 0 0 {name=QPULL3 model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 2120 870 0 0 {name=l83 lab=casemit3}
 C {lab_pin.sym} 2080 900 0 0 {name=l84 lab=pullbias}
@@ -176,11 +188,11 @@ C {sg13g2_pr/rppd.sym} 0 1650 0 0 {name=RCASBOTTOM w=5e-07 l=3.476e-05 model=rpp
 C {lab_pin.sym} 0 1620 0 0 {name=l91 lab=casbias}
 C {lab_pin.sym} 0 1680 0 0 {name=l92 lab=gnd}
 T {cascode base at 0.72 vcc} 30 1630 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 1400 0 0 {name=RPULLTOP w=5e-07 l=1.471e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 1400 0 0 {name=RPULLTOP w=5e-07 l=4.468e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 1370 0 0 {name=l93 lab=vcc}
 C {lab_pin.sym} 700 1430 0 0 {name=l94 lab=pullbias}
-T {pull-down bias, tracks vcc} 730 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 1650 0 0 {name=RPULLBOTTOM w=5e-07 l=6.15e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {pull-down bias, tracks vcc, 80 uA with iref} 730 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 1650 0 0 {name=RPULLBOTTOM w=5e-07 l=1.763e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 1620 0 0 {name=l95 lab=pullbias}
 C {lab_pin.sym} 700 1680 0 0 {name=l96 lab=diode}
 T {pull-down current, ratio to RTAIL} 730 1630 0 0 0.2 0.2 {}
@@ -193,18 +205,52 @@ T {cancels the pull-down Vbe} 760 1880 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1400 1400 0 0 {name=RTAIL w=4e-06 l=1.703e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 1370 0 0 {name=l101 lab=pulltail}
 C {lab_pin.sym} 1400 1430 0 0 {name=l102 lab=gnd}
-T {vcas near 1.7 V without iref} 1430 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1400 1650 0 0 {name=QSENSE model=npn13G2 spiceprefix=X Nx=1}
+T {vcas near 1.8 V without iref} 1430 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1400 1650 0 0 {name=QSENSE model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 1420 1620 0 0 {name=l103 lab=pullbias}
 C {lab_pin.sym} 1380 1650 0 0 {name=l104 lab=sensebase}
 C {lab_pin.sym} 1420 1680 0 0 {name=l105 lab=gnd}
 C {lab_pin.sym} 1420 1650 0 0 {name=l106 lab=gnd}
-T {turns the pull-down off with iref} 1460 1630 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 1400 0 0 {name=RSENSETOP w=5e-07 l=0.0001554 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2100 1370 0 0 {name=l107 lab=iref}
-C {lab_pin.sym} 2100 1430 0 0 {name=l108 lab=sensebase}
-T {threshold below the RF turn-on} 2130 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 1650 0 0 {name=RSENSEBOTTOM w=5e-07 l=0.0002333 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2100 1620 0 0 {name=l109 lab=sensebase}
-C {lab_pin.sym} 2100 1680 0 0 {name=l110 lab=gnd}
-T {threshold, DC path for the follower base} 2130 1630 0 0 0.2 0.2 {}
+T {Nx=10, outsinks RPULLTOP at every corner} 1460 1630 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2100 2150 0 0 {name=QSENSEDIODE model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2120 2120 0 0 {name=l107 lab=iref}
+C {lab_pin.sym} 2080 2150 0 0 {name=l108 lab=iref}
+C {lab_pin.sym} 2120 2180 0 0 {name=l109 lab=sensetop}
+C {lab_pin.sym} 2120 2150 0 0 {name=l110 lab=gnd}
+T {sets the threshold at two Vbe on iref} 2160 2130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 1400 0 0 {name=RSENSETOP w=5e-07 l=4.254e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 1370 0 0 {name=l111 lab=sensetop}
+C {lab_pin.sym} 2100 1430 0 0 {name=l112 lab=sensebase}
+T {QSENSE near 0.25 mA, 25 uA from iref} 2130 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2100 1650 0 0 {name=QSENSEREF model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2120 1620 0 0 {name=l113 lab=sensebase}
+C {lab_pin.sym} 2080 1650 0 0 {name=l114 lab=sensebase}
+C {lab_pin.sym} 2120 1680 0 0 {name=l115 lab=gnd}
+C {lab_pin.sym} 2120 1650 0 0 {name=l116 lab=gnd}
+T {mirror input for QSENSE} 2160 1630 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1400 1900 0 0 {name=QCLAMP model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1420 1870 0 0 {name=l117 lab=clampcol}
+C {lab_pin.sym} 1380 1900 0 0 {name=l118 lab=clampref}
+C {lab_pin.sym} 1420 1930 0 0 {name=l119 lab=pullbias}
+C {lab_pin.sym} 1420 1900 0 0 {name=l120 lab=gnd}
+T {holds pullbias near 0.5 V, QSENSE out of saturation} 1460 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2100 1900 0 0 {name=QCLAMPTOP model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2120 1870 0 0 {name=l121 lab=vcc}
+C {lab_pin.sym} 2080 1900 0 0 {name=l122 lab=vcc}
+C {lab_pin.sym} 2120 1930 0 0 {name=l123 lab=clampcol}
+C {lab_pin.sym} 2120 1900 0 0 {name=l124 lab=gnd}
+T {drops a Vbe, QCLAMP Vce below 1.3 V} 2160 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2800 1400 0 0 {name=RCLAMPTOP w=5e-07 l=0.0001068 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2800 1370 0 0 {name=l125 lab=vcc}
+C {lab_pin.sym} 2800 1430 0 0 {name=l126 lab=clampref}
+T {clamp reference, 20 uA} 2830 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2800 1650 0 0 {name=RCLAMPBOTTOM w=5e-07 l=4.838e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2800 1620 0 0 {name=l127 lab=clampref}
+C {lab_pin.sym} 2800 1680 0 0 {name=l128 lab=clampdiode}
+T {clamp level, QPULL Vbe below 0.56 V} 2830 1630 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2800 1900 0 0 {name=QCLAMPDIODE model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2820 1870 0 0 {name=l129 lab=clampdiode}
+C {lab_pin.sym} 2780 1900 0 0 {name=l130 lab=clampdiode}
+C {lab_pin.sym} 2820 1930 0 0 {name=l131 lab=gnd}
+C {lab_pin.sym} 2820 1900 0 0 {name=l132 lab=gnd}
+T {cancels the QCLAMP Vbe} 2860 1880 0 0 0.2 0.2 {}

@@ -1,0 +1,70 @@
+# Hawtern
+
+Hawtern is a 60 GHz differential class-A power amplifier in IHP SG13G2. One copy sits in each antenna path of a phased-array transmitter, after the RF phase shifter, and drives a 100 ohm differential antenna feed. Its main figure is the output 1-dB compression point at 60 GHz.
+
+Three cascode stages on npn13G2 are designed backwards from the output stage, each against its loadline. Every stage has inductive emitter degeneration sized for linearity: L_E is chosen so that I_E times omega L_E equals the largest linear input swing of that stage. The stages are stagger-tuned so that the chain stays flat from 57 to 64 GHz. An HBT current mirror, fed from a 0.5 mA reference current, biases all three stages through emitter-follower base feeds.
+
+```
+                 iref (0.5 mA reference current)
+                   |
+     +-------------+----------------------------------------------+
+     |  bias: reference loop, follower base feeds, cascode base feeds |
+     +----vb1,vcas1-----------vb2,vcas2-------------vb3,vcas3-------+
+            |                    |                      |
+ inp,inn -Cdc-> driver --Cc--> interstage --Cc--> output --Cs--+--> outp,outn
+ 100 ohm        cascode         cascode           cascode      Lsh   100 ohm
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Blocks
+
+| Block | Leaf cell (xschem) | Level above (SPICE) | Bias per side |
+|---|---|---|---|
+| Driver cascode with the input DC block | `xschem/driver_core.sch` | `spice/driver.spice` | 6 mA, Nx = 3 |
+| Interstage cascode | `xschem/interstage_core.sch` | `spice/interstage.spice` | 12 mA, Nx = 6 |
+| Output cascode with the step-down L-match | `xschem/output_core.sch` | `spice/output.spice` | 20 mA, Nx = 10 |
+| Bias from iref | `xschem/bias.sch` | in `spice/hawtern.spice` | |
+| Lumped coil, Q = 15 at 60 GHz | | `spice/coil.spice` | |
+| Whole amplifier | | `spice/hawtern.spice` | |
+
+The coils sit in the SPICE level above each leaf cell, so a drawn core is exactly its leaf cell. The levels above carry an estimated 5 fF of wire load at every RF core pin, a 15 pH strap from each dgnd to gnd, a 30 pH feed to each stage, and 50 pH in vcc and 20 pH in gnd at the top.
+
+| Port | Meaning |
+|---|---|
+| inp, inn | RF input, 100 ohm differential, AC coupled inside the driver |
+| outp, outn | RF output, 100 ohm differential, DC at ground through the L-match coils |
+| iref | 0.5 mA reference current into the chip |
+| vcc | 2.375 to 2.625 V |
+| gnd | ground |
+
+## Using it
+
+The project needs ngspice 45, xschem, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy (pytest and scikit-rf for the tests) and `signoff`, the project's sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make sim` | netlists the schematics and runs the whole amplifier's testbenches at the typical corner, printing every figure |
+| `make test` | netlists, runs the pytest suite, then `signoff run signoff/hawtern.toml` over every corner |
+| `make r1` | the output level with a port at its collectors, which must show 28 ohm per side within 10% at 60 GHz |
+
+`.ci/run` installs the Python packages and runs `make test`.
+
+## Testbenches
+
+| Testbench | Analysis | Figures |
+|---|---|---|
+| `benches/sparams.sp` | .sp with four 50 ohm ports, 1 to 120 GHz | s21_db, flatness_db, s11_db, k_min, delta_max |
+| `benches/cascode_rin.sp` | .ac into every cascode base, differential and common mode | rin_min_ohm |
+| `benches/compression.sp` | 2 dB steps of 40 carrier cycles at 60 GHz from -40 dBm | op1db_dbm, vce_peak_v, pae_pct, stage currents |
+| `benches/power.sp` | supply ramp, then iref on time, 1 us late and absent | pdc_mw, vce_powerup_v |
+| `benches/function.sp` | power-up, then a -25 dBm tone at 60 GHz | gain_db |
+
+Every testbench drives the amplifier from 50 ohm per side, loads it with 100 ohm differential, and feeds iref from a 0.5 mA source with 20 kohm and 0.2 pF across it. The measurements in `measure/` (mixed-mode Rollett k, flatness, OP1dB by a DFT over whole carrier cycles, CPU time) are called by the testbenches' post step. Flatness is the highest differential S21 over the whole sweep less the lowest from 57 to 64 GHz, so a response that peaks outside the band is caught.
+
+## Documents
+
+- `doc/design_review.rst` holds the review of the plan and what covers each finding.
+- `doc/failures/` holds a short note on each design failure met so far, with its cause and fix.
