@@ -84,7 +84,7 @@ T {fixed half of the vcas1 drop} 30 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 350 400 0 0 {name=RVCASSIL1 w=5e-07 l=4.568e-05 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 350 370 0 0 {name=l200 lab=vsil1}
 C {lab_pin.sym} 350 430 0 0 {name=l201 lab=vcas1}
-T {silicide half, so the drop rises with temperature and the cascode Vce stays flat} 380 380 0 0 0.2 0.2 {}
+T {silicide half, drop rises with temperature} 380 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 650 0 0 {name=QVCAS1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 620 0 0 {name=l37 lab=vcas1}
 C {lab_pin.sym} -20 650 0 0 {name=l38 lab=casbias}
@@ -118,7 +118,7 @@ T {fixed half of the vcas2 drop} 730 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 1050 400 0 0 {name=RVCASSIL2 w=5e-07 l=2.218e-05 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1050 370 0 0 {name=l202 lab=vsil2}
 C {lab_pin.sym} 1050 430 0 0 {name=l203 lab=vcas2}
-T {silicide half, so the drop rises with temperature and the cascode Vce stays flat} 1080 380 0 0 0.2 0.2 {}
+T {silicide half, drop rises with temperature} 1080 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 700 650 0 0 {name=QVCAS2 model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 720 620 0 0 {name=l55 lab=vcas2}
 C {lab_pin.sym} 680 650 0 0 {name=l56 lab=casbias}
@@ -152,7 +152,7 @@ T {fixed half of the vcas3 drop} 1430 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 1750 400 0 0 {name=RVCASSIL3 w=5e-07 l=1.435e-05 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1750 370 0 0 {name=l204 lab=vsil3}
 C {lab_pin.sym} 1750 430 0 0 {name=l205 lab=vcas3}
-T {silicide half, so the drop rises with temperature and the cascode Vce stays flat} 1780 380 0 0 0.2 0.2 {}
+T {silicide half, drop rises with temperature} 1780 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1400 650 0 0 {name=QVCAS3 model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 1420 620 0 0 {name=l73 lab=vcas3}
 C {lab_pin.sym} 1380 650 0 0 {name=l74 lab=casbias}

@@ -17,7 +17,32 @@ Three cascode stages on npn13G2 are designed backwards from the output stage, ea
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is the worst case over the corners of `signoff run signoff/hawtern.toml`, the run that `make test` makes, on the schematics of this tree (2026-12-19). No figure comes from an extracted layout or from the model yet.
+
+| Figure | Limit | Worst | Corner | View | Run |
+|---|---|---|---|---|---|
+| Differential S21 at 60 GHz | at least 10 dB | 25.5 dB | slow_hot | schematic | signoff run, sparams |
+| S21 at 60 GHz, 10 mismatch samples | at least 10 dB | 30.9 dB | tt | schematic | signoff run, sparams |
+| S21 flatness, 57 to 64 GHz | at most 3 dB | 1.63 dB | fast_cold | schematic | signoff run, sparams |
+| Differential S11 at 60 GHz | at most -8 dB | -9.2 dB | fast_cold | schematic | signoff run, sparams |
+| Rollett k, 1 to 120 GHz, both modes | above 1 | 28.7 | fast_cold | schematic | signoff run, sparams |
+| Rollett k, 10 mismatch samples | above 1 | 38.5 | tt | schematic | signoff run, sparams |
+| \|Delta\|, 1 to 120 GHz, both modes | below 1 | 0.81 | fast_cold | schematic | signoff run, sparams |
+| Lowest cascode base input resistance | at least 0 ohm | 4.7 ohm | fast_cold | schematic | signoff run, cascode_rin |
+| OP1dB at 60 GHz | at least 5 dBm | 8.0 dBm | slow_hot | schematic | signoff run, compression |
+| OP1dB, 5 mismatch samples | at least 5 dBm | 10.2 dBm | tt | schematic | signoff run, compression |
+| Peak Vce of every HBT under OP1dB drive | at most 1.6 V | 1.587 V | slow process, 2.625 V, 85 C | schematic | signoff run, compression |
+| PAE at OP1dB (stretch) | at least 3% | 5.7% | tt | schematic | signoff run, compression |
+| Supply power, vcc and iref | at most 220 mW | 196 mW | tt | schematic | signoff run, power |
+| Gain after power-up, -25 dBm tone | at least 10 dB | 31.2 dB | tt | schematic | signoff run, function |
+| Gain after power-up, every corner | at least 10 dB | 25.3 dB | slow_hot | schematic | signoff run, function |
+| OP1dB of the model less the transistors | at most 1 dB | not built | | model | |
+| OIP3 (stretch) | at least 13 dBm | not built | | model | |
+| Spectral regrowth (stretch) | printed | not built | | model | |
+
+The same run gives stage currents of 11.6 to 12.2, 23.2 to 24.3 and 38.7 to 40.8 mA (both sides together, design 12, 24 and 40 mA) and at most 49 s of ngspice CPU time for one stepped-power transient. The output L-match shows the collectors 27.7 ohm per side at 60 GHz (`make r1`, tt).
+
+Two margins are thin. One of the five mismatch samples of the compression testbench peaks at 1.613 V on the output cascode at tt and 2.5 V, although the Vce row itself (2.625 V, no mismatch) is met. During power-up with iref 1 us late the RF HBTs reach 1.66 V, and the follower in the bias, off with its base returned to gnd, sees 2.47 V. Both stand in `signoff/pending`, with every part not built yet.
 
 ## Blocks
 
