@@ -61,7 +61,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - All three L_C return to one vcc with no inductance or decoupling in the plan, so a common-mode loop through the supply can oscillate while every testbench on an ideal vcc passes.
      - high
      - 50 pH vcc feed and 20 pH gnd feed in hawtern, a 30 pH feed to each stage, and a 2 pF MIM with 5 ohm of damping at each L_C return.
-     - The case held: a scratch .sp run of the chain with the feeds and no decoupling gave a common-mode k of -20 at 21 GHz. Fixed, and the sparams and cascode_rin testbenches run with the feeds in place. The lowest k of either mode is 28.7, at fast_cold (signoff run).
+     - The case held: a scratch .sp run of the chain with the feeds and no decoupling gave a common-mode k of -20 at 21 GHz. Fixed, and the sparams and cascode_rin testbenches run with the feeds in place. The project's own row supply_loop_k holds the common-mode k above 1 at every corner. The lowest k of either mode is 28.7, at fast_cold (signoff run).
    * - S2
      - flatness_db was not defined, and a search inside 57 to 64 GHz alone passes a response that peaks below the band.
      - medium

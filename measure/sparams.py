@@ -1,3 +1,5 @@
+import sys
+
 import numpy as np
 
 from .wrdata import MeasureError, column, read_wrdata, strictly_increasing
@@ -99,6 +101,13 @@ def figures(run_dir):
         raise MeasureError(f"|S12 S21| is below {ISOLATED:g} at every point of both modes, k is undefined") from None
     delta_max, delta_max_hz = worst(both, np.concatenate([delta_dd, delta_cc]), "max")
 
+    # Common mode alone, for the loop through the supply feeds; a perfectly isolated common mode has no k.
+    common = []
+    if np.isfinite(k_cc).any():
+        common = [("k_cm_min", worst(freq, k_cc, "min")[0])]
+    else:
+        print("measure: common mode is isolated at every point, no k_cm_min", file=sys.stderr)
+
     return [
         ("s21_db", float(db(at_frequency(freq, sdd[:, 1, 0], CENTER_HZ)))),
         ("s11_db", float(db(at_frequency(freq, sdd[:, 0, 0], CENTER_HZ)))),
@@ -108,4 +117,4 @@ def figures(run_dir):
         ("k_min_ghz", k_min_hz / 1e9),
         ("delta_max", delta_max),
         ("delta_max_ghz", delta_max_hz / 1e9),
-    ]
+    ] + common

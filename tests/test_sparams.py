@@ -100,6 +100,7 @@ def test_common_mode_sets_worst_point(tmp_path):
     k = skrf.Network(s=scc, f=FREQ, f_unit="Hz").stability
     delta = np.abs(0.01 - 1.2 * phase**2)
     assert got["k_min"] == pytest.approx(k.min(), rel=1e-6)
+    assert got["k_cm_min"] == got["k_min"]
     assert got["k_min_ghz"] == pytest.approx(FREQ[np.argmin(k)] / 1e9)
     assert got["delta_max"] == pytest.approx(delta.max(), rel=1e-6)
     assert got["delta_max_ghz"] == pytest.approx(FREQ[np.argmax(delta)] / 1e9)

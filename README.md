@@ -28,6 +28,7 @@ Every figure below is the worst case over the corners of `signoff run signoff/ha
 | Rollett k, 1 to 120 GHz, both modes | above 1 | 28.7 | fast_cold | schematic | signoff run, sparams |
 | Rollett k, 10 mismatch samples | above 1 | 38.5 | tt | schematic | signoff run, sparams |
 | \|Delta\|, 1 to 120 GHz, both modes | below 1 | 0.81 | fast_cold | schematic | signoff run, sparams |
+| Common-mode k with the supply feeds (project row supply_loop_k) | above 1 | 28.7 | fast_cold | schematic | signoff run, sparams |
 | Lowest cascode base input resistance | at least 0 ohm | 4.7 ohm | fast_cold | schematic | signoff run, cascode_rin |
 | OP1dB at 60 GHz | at least 5 dBm | 8.0 dBm | slow_hot | schematic | signoff run, compression |
 | OP1dB, 5 mismatch samples | at least 5 dBm | 10.2 dBm | tt | schematic | signoff run, compression |
