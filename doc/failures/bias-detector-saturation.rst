@@ -16,4 +16,4 @@ Fix
 
 * The sense device is now a mirror of a diode-connected HBT fed from the iref pin, so it sinks a defined 0.25 mA.
 * A clamp HBT supplies what the pull-up resistor cannot and holds the sensed node near 0.5 V. The pull-down HBTs stay off and the sense device keeps 0.4 V or more across it at every corner.
-* The capacitor on the iref node went from 5 pF to 1 pF, so the stage currents settle within about 10 ns of power-up with at most 1.3% overshoot.
+* The capacitor on the iref node went from 5 pF to 1 pF. Power-up transients of the whole amplifier at tt, fast_cold and slow_cold then settled the output stage current within 2% by 11 ns, with at most 1.3% overshoot.

@@ -4,7 +4,7 @@ Common-mode instability at the cascode bases
 What we saw
 -----------
 
-The first output stage followed the plan: one decoupling MIM per cascode base, each returned to dgnd, with the 15 pH strap from dgnd to gnd. An .sp run of that stage alone at tt (50 ohm per side on both ports, ideal bias) gave a differential k above 1.7 but a common-mode k of -0.51 at 90 GHz. The interstage (-0.28 at 110 GHz) and the driver (0.22 at 120 GHz) behaved the same way. Setting the strap to 1 fH in the same run raised the common-mode k to 1.24, so the strap was the cause.
+The first output stage followed the plan: one decoupling MIM per cascode base, each returned to dgnd, with the 15 pH strap from dgnd to gnd. A scratch .sp deck of that stage alone at tt (50 ohm per side on both ports, ideal bias, not kept in the project) gave a differential k above 1.7 but a common-mode k of -0.51 at 90 GHz. The interstage (-0.28 at 110 GHz) and the driver (0.22 at 120 GHz) behaved the same way. Setting the strap to 1 fH in the same run raised the common-mode k to 1.24, so the strap was the cause.
 
 Cause
 -----

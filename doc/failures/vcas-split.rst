@@ -16,7 +16,7 @@ The cascode holds its emitter at vcas - Vbe. The lower device takes the supply s
 Fix
 ---
 
-* Half of each vcas resistor is silicide (3100 ppm/K) and the sinks are degenerated with rppd, so the drop rises with temperature (0.22 V at -20 C, 0.26 V at 27 C, 0.30 V at 85 C, typical process at 2.625 V). The output cascode then sits near 0.95 V at DC at both temperature ends.
+* Half of each vcas resistor is silicide (3100 ppm/K) and the sinks are degenerated with rppd, so the drop rises with temperature. A DC operating point of the whole amplifier at typical process gives 0.22 V at -20 C and 0.30 V at 85 C (both at 2.625 V) and 0.26 V at 27 C and 2.5 V. The output cascode then sits near 0.95 V at DC at both temperature ends.
 * The compression testbench steps by 1 dB.
 
 The compression testbench then gave 1.577 V at tt and 1.569 V at fast_cold (both 2.625 V, -20 C) and 1.587 V at slow_hot process (2.625 V, 85 C), all from `signoff sim` runs of the compression testbench.
