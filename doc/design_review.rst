@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - Two CPU minutes for each transient did not close the 30 minute CI target.
      - medium
      - One CPU minute for a chain stepped transient, 30 s for a stage transient, three minutes for a model run.
-     - Every testbench prints cpu_s. Fixed. One stepped-power transient takes at most 49 s of ngspice CPU time (signoff run).
+     - Every testbench prints cpu_s. Fixed. One stepped-power transient took at most 52 s of ngspice CPU time in the latest signoff run, against the 60 s cap.
    * - R9
      - The planted output-mirror fault was aimed at a row that cannot catch it.
      - medium
