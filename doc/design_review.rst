@@ -35,7 +35,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R5
      - With iref absent or late the lower HBTs sat with open bases at up to 2 V.
      - high
-     - Every vb and follower base has a DC path to gnd. A detector pulls every vcas down to about 1.7 V while iref is missing.
+     - Every vb and follower base has a DC path to gnd. A detector pulls every vcas down to about 1.8 V while iref is missing.
      - The power testbench at 2.625 V, -20 C and 85 C with iref on time, 1 us late and absent (vce_powerup_v). Partly fixed and listed in signoff/pending. No RF base floats and every vcas falls to about 1.8 V without iref, but with iref 1 us late the RF HBTs reach 1.66 V and the follower of the bias, off, sees 2.47 V (power testbench, signoff sim at tt).
    * - R6
      - A fourfold beta spread in the base feeds moved the stage currents by 9 to 17%.

@@ -66,6 +66,12 @@ The coils sit in the SPICE level above each leaf cell, so a drawn core is exactl
 | vcc | 2.375 to 2.625 V |
 | gnd | ground |
 
+## Bias
+
+The iref current sets one reference HBT through a cascode and a 1.08 kohm emitter resistor. A beta-helper follower drives vb3 from the reference collector, and vb1 and vb2 hang off vb3 through small resistors that make up for their smaller base-current drops. Each stage follows through the ratio of the reference emitter resistor to its own tail resistor and coils. The reference runs at about a fifth of the RF current density, and its lower self-heating offsets most of that density step in Vbe. An 18 kohm base resistor in the reference path matches the RF base feeds, so the beta spread cancels.
+
+Each vcas is a resistor from vcc carrying a current mirrored from vb3. Half of that resistor is silicide, so the drop rises with temperature and the output cascode keeps about 0.95 V at DC from -20 to 85 C. Without iref a detector pulls every vcas down to about 1.8 V, and every vb and follower base has a resistive path to gnd.
+
 ## Using it
 
 The project needs ngspice 45, xschem, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy (pytest and scikit-rf for the tests) and `signoff`, the project's sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
