@@ -7,9 +7,10 @@
 
 * SUPPLY AND REFERENCE
 vvcc vcc 0 {vdd}
-iref 0 iref dc 0.5m
-rref iref 0 20k
-cref iref 0 0.2p
+iref 0 irefs dc 0.5m
+rref irefs 0 20k
+cref irefs 0 0.2p
+vrefmeter irefs iref 0
 
 * STEPPED SOURCE, 50 OHM PER SIDE
 * 1 dB steps of 24 carrier cycles from -32 dBm, each starting on a zero crossing
@@ -30,7 +31,7 @@ tran 0.5p 8.8n 0 1p
 
 let pin_dbm = v(pin)
 let vout = v(outp) - v(outn)
-let pdc = -v(vcc)*i(vvcc) + v(iref)*0.5m
+let pdc = -v(vcc)*i(vvcc) + v(iref)*i(vrefmeter)
 let istage_driver = l.xdut.xdriver.xlfeed.l1#branch
 let istage_interstage = l.xdut.xinterstage.xlfeed.l1#branch
 let istage_output = l.xdut.xoutput.xlfeed.l1#branch

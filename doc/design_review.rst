@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand and reported nine faults (R1 to R9). A second reading of the plan and the specification added two cases (S1 and S2), which we checked by simulation once the first cut existed. Each row gives the failing case, the fix or the reason for none, the test or run that covers it, and its status in this tree. Figures come from the runs named in the last column.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand and reported nine faults (R1 to R9). A second reading of the plan and the specification added two cases (S1 and S2), which we checked by simulation once the first cut existed. Each row gives the failing case, the fix or the reason for none, the test or run that covers it, and its status in this tree. Figures come from the runs named in the last column, all on the schematics. None comes from an extracted layout or the model yet.
 
 .. list-table::
    :header-rows: 1

@@ -43,7 +43,7 @@ Every figure below is the worst case over the corners of `signoff run signoff/ha
 
 The same run gives stage currents of 11.6 to 12.2, 23.2 to 24.3 and 38.7 to 40.8 mA (both sides together, design 12, 24 and 40 mA) and at most 52 s of ngspice CPU time for one stepped-power transient. The output L-match shows the collectors 27.7 ohm per side at 60 GHz (`make r1`, tt).
 
-Two margins are thin. One of the five mismatch samples of the compression testbench peaks at 1.613 V on the output cascode at tt and 2.5 V, although the Vce row itself (2.625 V, no mismatch) is met. During power-up with iref 1 us late the RF HBTs reach 1.66 V, and the follower in the bias, off with its base returned to gnd, sees 2.47 V. Both stand in `signoff/pending`, with every part not built yet.
+Three margins are thin. The chain has a second gain hump near 20 GHz that stays within 1 dB of the in-band gain (31.3 dB at 21 GHz at tt in the same run), and at slow_hot it sets the flatness peak. One of the five mismatch samples of the compression testbench peaks at 1.613 V on the output cascode at tt and 2.5 V, although the Vce row itself (2.625 V, no mismatch) is met. During power-up with iref 1 us late the RF HBTs reach 1.66 V, and the follower in the bias, off with its base returned to gnd, sees 2.47 V. All three stand in `signoff/pending`, with every part not built yet.
 
 ## Blocks
 
