@@ -5,13 +5,13 @@ V {}
 S {}
 E {}
 T {INPUT PAIR} -40 230 0 0 0.3 0.3 {}
-C {sg13g2_pr/npn13G2.sym} 0 300 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=10}
+C {sg13g2_pr/npn13G2.sym} 0 300 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=5 m=2 format="@spiceprefix@name @pinlist @model Nx=@Nx m=@m"}
 C {lab_pin.sym} 20 270 0 1 {name=l5 lab=xp}
 C {lab_pin.sym} -20 300 0 0 {name=l6 lab=bp}
 C {lab_pin.sym} 20 330 0 1 {name=l7 lab=ep}
 C {lab_pin.sym} 20 300 0 1 {name=l8 lab=gnd}
-T {Nx=10, 2 mA per emitter at 20 mA, near peak fT} 60 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 600 300 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=10}
+T {two halves of Nx=5, drawn ABBA with Q2; m keeps one mismatch draw} 60 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 600 300 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=5 m=2 format="@spiceprefix@name @pinlist @model Nx=@Nx m=@m"}
 C {lab_pin.sym} 620 270 0 1 {name=l9 lab=xn}
 C {lab_pin.sym} 580 300 0 0 {name=l10 lab=bn}
 C {lab_pin.sym} 620 330 0 1 {name=l11 lab=en}
