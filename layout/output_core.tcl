@@ -1,0 +1,210 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+set build $root/build/layout/output_core
+file mkdir $build
+
+proc device {cell params name} {
+    global root build
+    exec -ignorestderr klayout -zz -r $root/layout/pcell.py -rd cell=$cell -rd params=$params -rd name=$name -rd out=$build/$name.gds
+    gds read $build/$name.gds
+}
+
+proc place {cell x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    getcell $cell child 0 0 parent ${x}um ${y}um
+}
+
+proc rect {layers x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    foreach layer $layers {paint $layer}
+}
+
+proc pin {name layer x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+    port make
+}
+
+# A plate on several metals, tied by via arrays set in from its edge
+proc plate {metals vias x1 y1 x2 y2 {inset 0.15}} {
+    rect $metals $x1 $y1 $x2 $y2
+    rect $vias [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+}
+
+# KIT DEVICES
+# Tail resistor R_tail, trimmed against the drawn tail path (see the layout note)
+set tail_w 40
+set tail_l 0.59
+
+gds readonly true
+device npn13G2 Nx=5 q1_half
+device npn13G2 Nx=5 q2_half
+device npn13G2 Nx=10 cascode
+device rppd w=1u,l=1.66u,b=0 base_feed
+device rppd w=${tail_w}u,l=${tail_l}u,b=0 tail_resistor
+device rsil w=4u,l=2.72u cascode_base
+device rppd w=2u,l=0.5u,b=0 vcas_feed
+device rppd w=4u,l=0.65u,b=0 common_damping
+device cmim w=25.8u,l=25.8u base_mim
+device cmim w=8.4u,l=8.4u coupling_mim
+device rsil w=5u,l=2.29u supply_damping
+device cmim w=36.5u,l=36.5u supply_mim
+device ptap1 w=1u,l=1u substrate_tap
+
+load output_core -silent
+
+# INPUT PAIR, ABBA
+# Each half has its first emitter at its origin and its emitters on a 9.25 um Metal2 strip.
+set halves {q1_half 0 q2_half 14.5 q2_half 29 q1_half 43.5}
+foreach {cell x} $halves {
+    place $cell $x 0
+    if {$cell eq "q1_half"} {
+        set emitter_bottom -23; set base_rail -7.5; set collector_rail 6.5
+    } else {
+        set emitter_bottom -14; set base_rail -5; set collector_rail 4
+    }
+    plate {m3 m4} via3 [expr {$x - 0.925}] $emitter_bottom [expr {$x + 8.325}] 0.77
+    rect via2 [expr {$x - 0.8}] -0.68 [expr {$x + 8.2}] 0.66
+    rect m1 [expr {$x + 3.2}] $base_rail [expr {$x + 4.2}] -1.02
+    rect via1 [expr {$x + 3.3}] [expr {$base_rail + 0.05}] [expr {$x + 4.1}] [expr {$base_rail + 0.95}]
+    rect m1 [expr {$x + 3.2}] 1.02 [expr {$x + 4.2}] $collector_rail
+    rect via1 [expr {$x + 3.3}] [expr {$collector_rail - 0.95}] [expr {$x + 4.1}] [expr {$collector_rail - 0.05}]
+}
+
+# Rails of the inner halves are short, so they never cross the outer halves' stubs
+plate {m3 m4 m5} {via3 via4} -0.925 -23 51.825 -17
+plate {m3 m4 m5} {via3 via4} 13.575 -14 37.325 -8
+rect m2 -0.925 -7.5 51.825 -6.5
+rect m2 13.575 -5 37.325 -4
+rect m2 -0.925 5.5 51.825 6.5
+rect m2 13.575 3 37.325 4
+
+# BASE FEEDS
+place base_feed 22 -29
+place base_feed 27.5 -29
+rect m1 22.1 -27.21 22.9 -6.5
+rect via1 22.2 -7.45 22.8 -6.55
+rect m1 27.6 -27.21 28.4 -4
+rect via1 27.7 -4.95 28.3 -4.05
+rect m1 22.02 -30.2 28.48 -29.13
+
+# TAIL RESISTOR AND GROUND
+set tail_x [expr {25.45 - $tail_w / 2.0}]
+set tail_x2 [expr {$tail_x + $tail_w}]
+set tail_strip [expr {-38 + $tail_l + 0.13}]
+place tail_resistor $tail_x -38
+rect via1 [expr {$tail_x + 0.13}] [expr {$tail_strip + 0.05}] [expr {$tail_x2 - 0.13}] [expr {$tail_strip + 0.25}]
+plate {m2 m3 m4 m5} {via2 via3 via4} [expr {$tail_x + 0.02}] $tail_strip [expr {$tail_x2 - 0.02}] -32.5 0.3
+rect via1 [expr {$tail_x + 0.13}] -38.38 [expr {$tail_x2 - 0.13}] -38.18
+plate {m2 m3 m4 m5} {via2 via3 via4} [expr {$tail_x + 0.02}] -44 [expr {$tail_x2 - 0.02}] -38.13 0.3
+for {set x 7} {$x <= 42} {incr x 5} {
+    place substrate_tap $x -43.2
+    rect via1 [expr {$x + 0.15}] -43.05 [expr {$x + 0.85}] -42.35
+}
+
+# CASCODE PAIR
+place cascode -14 14
+place cascode 48.25 14
+
+# Cascode emitters on Metal3, routed as mirror images
+rect via2 -14.8 13.3 3.45 14.68
+rect m3 -14.925 12 3.5 14.77
+rect m3 -0.6 8.5 3.5 12
+rect m3 -0.6 8.5 17.9 10
+rect m3 13.6 5.5 17.9 10
+rect via2 13.7 5.6 17.8 6.4
+rect via2 47.45 13.3 65.7 14.68
+rect m3 47.4 12 65.825 14.77
+rect m3 47.4 8.5 51.5 12
+rect m3 33 8.5 51.5 10
+rect m3 33 3 37.3 10
+rect via2 33.1 3.1 37.2 3.9
+
+# Collectors up to TopMetal1
+foreach x {-14 48.25} {
+    set x1 [expr {$x - 0.925}]
+    set x2 [expr {$x + 17.575}]
+    rect via1 [expr {$x1 + 0.125}] 15.07 [expr {$x2 - 0.125}] 15.41
+    rect {m2 m3 m4 m5 m6} $x1 15.02 $x2 17.6
+    rect {via2 via3 via4} [expr {$x1 + 0.125}] 15.15 [expr {$x2 - 0.125}] 17.45
+    rect via5 [expr {$x1 + 0.525}] 15.5 [expr {$x2 - 0.525}] 17.1
+}
+
+# CASCODE BASE FEED
+place cascode_base 8 13.5
+place cascode_base 38.9 13.5
+place common_damping 8 19.9
+place common_damping 38.9 19.9
+place vcas_feed 12.8 16.8
+place vcas_feed 36.1 16.8
+rect m1 3 11.6 12 12.98
+rect m1 8.02 11.6 11.98 13.43
+rect m1 38.9 11.6 47.9 12.98
+rect m1 38.92 11.6 42.88 13.43
+rect m1 8.02 16.29 11.98 19.77
+rect m1 38.92 16.29 42.88 19.77
+rect m1 11.98 16.37 12.82 16.67
+rect m1 38.08 16.37 38.92 16.67
+rect m1 12.82 17.43 38.08 18.3
+rect m1 8.02 20.68 11 52.5
+rect m1 39.9 20.68 42.88 52.5
+
+# Base MIM C3 between kp and kn, common-mode MIM C4 from km to dgnd
+place base_mim 12.55 21
+place base_mim 12.55 51
+rect {m2 m3 m4 m5} 8.1 17 11.9 19.1
+rect {via1 via2 via3 via4} 8.3 17.2 11.7 18.9
+rect m6 7.9 16.8 14 22.5
+rect via5 8.4 17.3 11.6 18.8
+rect {m2 m3 m4 m5} 39 17 42.8 19.1
+rect {via1 via2 via3 via4} 39.2 17.2 42.6 18.9
+rect m5 38.5 17 42.8 22
+rect m6 7.9 50.2 14 52.8
+rect m6 36.9 50.2 43 52.8
+foreach {x1 x2} {8.1 11 40 42.8} {
+    rect {m2 m3 m4 m5} $x1 50.5 $x2 52.5
+    rect {via1 via2 via3 via4} [expr {$x1 + 0.2}] 50.7 [expr {$x2 - 0.2}] 52.3
+    rect via5 [expr {$x1 + 0.3}] 50.8 [expr {$x2 - 0.3}] 52.2
+}
+rect m5 11.95 77 38.95 80
+
+# OUTPUT COUPLING MIMS
+place coupling_mim -9.7 20
+place coupling_mim 52.2 20
+rect m6 -9.28 15.02 -1.72 21
+rect m6 52.62 15.02 60.18 21
+rect m5 -10.3 28.5 -0.7 31.5
+rect m5 51.6 28.5 61.2 31.5
+
+# SUPPLY DECOUPLING
+place supply_mim 58 -40
+place supply_damping 70 1
+rect m1 70.02 -1.6 74.98 0.93
+rect {m2 m3 m4 m5} 70.1 -1.6 74.9 0.45
+rect {via1 via2 via3 via4} 70.3 -1.4 74.7 0.3
+rect m6 70.1 -4 74.9 0.45
+rect via5 70.5 -1.3 74.5 0.1
+rect m1 70.02 3.36 74.98 5
+plate {m2 m3 m4 m5} {via2 via3 via4} 45 -46 95.1 -40.4 0.3
+
+# PORTS AND PROBED NETS
+pin bp m2 40 -7
+pin bn m2 25.45 -4.5
+pin ep m3 25.45 -20
+pin en m3 25.45 -11
+pin tail m2 25.45 -34
+pin gnd m2 25.45 -41
+pin cp m6 -5.5 18.5
+pin cn m6 56.4 18.5
+pin op m5 -5.5 30
+pin on m5 56.4 30
+pin vb m1 25.25 -29.7
+pin vcas m1 25.45 17.85
+pin dgnd m5 25.45 78.5
+pin vcc m1 72.5 4.2
+pin xp m2 40 6
+pin xn m2 25.45 3.5
+pin kbp m1 6 12.2
+pin kbn m1 44.9 12.2
+
+gds write $build/../output_core.gds
+quit -noprompt
