@@ -33,7 +33,7 @@ proc plate {metals vias x1 y1 x2 y2 {inset 0.15}} {
 # KIT DEVICES
 # Tail resistor R_tail, trimmed against the drawn tail path (see the layout note)
 set tail_w 40
-set tail_l 0.59
+set tail_l 0.55
 
 gds readonly true
 device npn13G2 Nx=5 q1_half

@@ -5,10 +5,18 @@ xcore bp bn ep en tail cp cn op on vb vcas dgnd vl gnd output_core
 xlbp ip bp coil l=208p
 xlbn in bn coil l=208p
 * L_E: 20 mA x 11.3 ohm = 0.23 V linear input swing, input near 50 ohm
-xlep ep tj coil l=30p
-xlen en tj coil l=30p
+xlep epw tj coil l=30p
+xlen enw tj coil l=30p
 * tail coil degenerates the common mode only
-xltail tj tail coil l=60p
+xltail tj tailw coil l=60p
+
+* DRAWN TAIL PATH
+* The extracted core carries no wiring resistance, so the metal and vias of ep, en, tail and gnd
+* are estimated from the drawn geometry and added here. The ep rail is longer than the en rail.
+rwep ep epw 0.17
+rwen en enw 0.11
+rwtail tailw tail 0.22
+
 * L_C resonates the collector capacitance only
 xlcp cp vl coil l=384p
 xlcn cn vl coil l=384p
@@ -21,13 +29,4 @@ xstrap dgnd gnd coil l=15p
 xlshp op gnd coil l=150p
 xlshn on gnd coil l=150p
 
-* wire load
-cwbp bp gnd 5f
-cwbn bn gnd 5f
-cwep ep gnd 5f
-cwen en gnd 5f
-cwcp cp gnd 5f
-cwcn cn gnd 5f
-cwop op gnd 5f
-cwon on gnd 5f
 .ends output
