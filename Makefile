@@ -7,7 +7,9 @@ LAYOUTS := output_core
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all netlists layout test pytest signoff sim r1 clean
+PYTHON_EXE ?= python3
+
+.PHONY: all netlists layout centroid test pytest signoff sim r1 clean
 
 all: netlists
 
@@ -26,6 +28,10 @@ build/layout/%.gds: layout/%.tcl layout/pcell.py
 	@mkdir -p build/layout/$*
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "layout: magic wrote no $@, see build/layout/$*.log"; exit 1; }
+
+# The two input devices of the output core must share one emitter centroid within 0.1 um.
+centroid:
+	$(PYTHON_EXE) layout/centroid.py build/layout/output_core.gds
 
 test: netlists pytest signoff
 

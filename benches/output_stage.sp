@@ -30,7 +30,7 @@ xdut inp inn outp outn vb3 vcas3 vcc 0 output
 .control
 set num_threads=1
 option method=gear
-tran 0.5p 8.4n 0 1p
+tran 0.5p 9.6n 0 1p
 
 let pin_dbm = v(pin)
 let vout = v(outp) - v(outn)
