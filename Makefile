@@ -9,7 +9,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout centroid test pytest signoff sim r1 clean
+.PHONY: all netlists layout centroid png test pytest signoff sim r1 clean
 
 all: netlists
 
@@ -32,6 +32,10 @@ build/layout/%.gds: layout/%.tcl layout/pcell.py
 # The two input devices of the output core must share one emitter centroid within 0.1 um.
 centroid:
 	$(PYTHON_EXE) layout/centroid.py build/layout/output_core.gds
+
+# Picture of the drawn output core for the layout note
+png: build/layout/output_core.gds
+	$(PYTHON_EXE) layout/png.py $< doc/output_core.png --layers $(KLAYOUT_PATH)/tech/sg13g2.lyp
 
 test: netlists pytest signoff
 
