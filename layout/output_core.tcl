@@ -58,34 +58,37 @@ set halves {q1_half 0 q2_half 14.5 q2_half 29 q1_half 43.5}
 foreach {cell x} $halves {
     place $cell $x 0
     if {$cell eq "q1_half"} {
-        set emitter_bottom -23; set base_rail -7.5; set collector_rail 6.5
+        set emitter_bottom -13; set base_rail -16.5; set collector_rail 6.5
     } else {
-        set emitter_bottom -14; set base_rail -5; set collector_rail 4
+        set emitter_bottom -7; set base_rail -8.5; set collector_rail 4
     }
     plate {m3 m4} via3 [expr {$x - 0.925}] $emitter_bottom [expr {$x + 8.325}] 0.77
     rect via2 [expr {$x - 0.8}] -0.68 [expr {$x + 8.2}] 0.66
-    rect m1 [expr {$x + 3.2}] $base_rail [expr {$x + 4.2}] -1.02
-    rect via1 [expr {$x + 3.3}] [expr {$base_rail + 0.05}] [expr {$x + 4.1}] [expr {$base_rail + 0.95}]
+    rect m1 [expr {$x + 3.45}] $base_rail [expr {$x + 3.95}] -1.02
+    rect via1 [expr {$x + 3.5}] [expr {$base_rail + 0.05}] [expr {$x + 3.9}] [expr {$base_rail + 0.45}]
     rect m1 [expr {$x + 3.2}] 1.02 [expr {$x + 4.2}] $collector_rail
     rect via1 [expr {$x + 3.3}] [expr {$collector_rail - 0.95}] [expr {$x + 4.1}] [expr {$collector_rail - 0.05}]
 }
 
-# Rails of the inner halves are short, so they never cross the outer halves' stubs
-plate {m3 m4 m5} {via3 via4} -0.925 -23 51.825 -17
-plate {m3 m4 m5} {via3 via4} 13.575 -14 37.325 -8
-rect m2 -0.925 -7.5 51.825 -6.5
-rect m2 13.575 -5 37.325 -4
+# Rails of the inner halves are short, so they never cross the outer halves' stubs.
+# Each base rail runs below its own emitter rail, because a base rail across the other device's
+# emitter stubs couples bp to en. The emitter rails sit close under the row to keep their
+# capacitance low, which lifts the lower devices' Vce swing.
+plate {m3 m4 m5} {via3 via4} -0.925 -13 51.825 -9.5
+plate {m3 m4 m5} {via3 via4} 13.575 -7 37.325 -3.5
+rect m2 -0.925 -16.5 51.825 -16
+rect m2 13.575 -8.5 37.325 -8
 rect m2 -0.925 5.5 51.825 6.5
 rect m2 13.575 3 37.325 4
 
 # BASE FEEDS
-place base_feed 22 -29
-place base_feed 27.5 -29
-rect m1 22.1 -27.21 22.9 -6.5
-rect via1 22.2 -7.45 22.8 -6.55
-rect m1 27.6 -27.21 28.4 -4
-rect via1 27.7 -4.95 28.3 -4.05
-rect m1 22.02 -30.2 28.48 -29.13
+place base_feed 22 -20
+place base_feed 27.5 -20
+rect m1 22.25 -18.21 22.75 -16
+rect via1 22.3 -16.45 22.7 -16.05
+rect m1 27.75 -18.21 28.25 -8
+rect via1 27.8 -8.45 28.2 -8.05
+rect m1 22.02 -21.2 28.48 -20.13
 
 # TAIL RESISTOR AND GROUND
 set tail_x [expr {25.45 - $tail_w / 2.0}]
@@ -120,13 +123,16 @@ rect m3 33 3 37.3 10
 rect via2 33.1 3.1 37.2 3.9
 
 # Collectors up to TopMetal1
+# The stack starts 1.3 um above the emitter strip, because a stack beside it put 9 fF from
+# collector to cascode emitter and raised the lower device's Vce peak.
 foreach x {-14 48.25} {
     set x1 [expr {$x - 0.925}]
     set x2 [expr {$x + 17.575}]
-    rect via1 [expr {$x1 + 0.125}] 15.07 [expr {$x2 - 0.125}] 15.41
-    rect {m2 m3 m4 m5 m6} $x1 15.02 $x2 17.6
-    rect {via2 via3 via4} [expr {$x1 + 0.125}] 15.15 [expr {$x2 - 0.125}] 17.45
-    rect via5 [expr {$x1 + 0.525}] 15.5 [expr {$x2 - 0.525}] 17.1
+    rect m1 $x1 15.02 $x2 17
+    rect {m2 m3 m4 m5 m6} $x1 16.1 $x2 18.6
+    rect via1 [expr {$x1 + 0.125}] 16.2 [expr {$x2 - 0.125}] 16.9
+    rect {via2 via3 via4} [expr {$x1 + 0.125}] 16.25 [expr {$x2 - 0.125}] 18.45
+    rect via5 [expr {$x1 + 0.525}] 16.5 [expr {$x2 - 0.525}] 18.1
 }
 
 # CASCODE BASE FEED
@@ -170,8 +176,8 @@ rect m5 11.95 77 38.95 80
 # OUTPUT COUPLING MIMS
 place coupling_mim -9.7 20
 place coupling_mim 52.2 20
-rect m6 -9.28 15.02 -1.72 21
-rect m6 52.62 15.02 60.18 21
+rect m6 -9.28 16.1 -1.72 21
+rect m6 52.62 16.1 60.18 21
 rect m5 -10.3 28.5 -0.7 31.5
 rect m5 51.6 28.5 61.2 31.5
 
@@ -187,17 +193,17 @@ rect m1 70.02 3.36 74.98 5
 plate {m2 m3 m4 m5} {via2 via3 via4} 45 -46 95.1 -40.4 0.3
 
 # PORTS AND PROBED NETS
-pin bp m2 40 -7
-pin bn m2 25.45 -4.5
-pin ep m3 25.45 -20
-pin en m3 25.45 -11
+pin bp m2 40 -16.25
+pin bn m2 25.45 -8.25
+pin ep m3 25.45 -11.25
+pin en m3 25.45 -5.25
 pin tail m2 25.45 -34
 pin gnd m2 25.45 -41
 pin cp m6 -5.5 18.5
 pin cn m6 56.4 18.5
 pin op m5 -5.5 30
 pin on m5 56.4 30
-pin vb m1 25.25 -29.7
+pin vb m1 25.25 -20.7
 pin vcas m1 25.45 17.85
 pin dgnd m5 25.45 78.5
 pin vcc m1 72.5 4.2

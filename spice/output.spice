@@ -13,7 +13,7 @@ xltail tj tailw coil l=60p
 * DRAWN TAIL PATH
 * The extracted core carries no wiring resistance, so the metal and vias of ep, en, tail and gnd
 * are estimated from the drawn geometry and added here. The ep rail is longer than the en rail.
-rwep ep epw 0.17
+rwep ep epw 0.19
 rwen en enw 0.11
 rwtail tailw tail 0.22
 
