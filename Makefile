@@ -26,6 +26,7 @@ layout: $(LAYOUTS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl layout/pcell.py
 	@mkdir -p build/layout/$*
+	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "layout: magic wrote no $@, see build/layout/$*.log"; exit 1; }
 

@@ -4,7 +4,10 @@ file mkdir $build
 
 proc device {cell params name} {
     global root build
-    exec -ignorestderr klayout -zz -r $root/layout/pcell.py -rd cell=$cell -rd params=$params -rd name=$name -rd out=$build/$name.gds
+    if {[catch {exec -ignorestderr klayout -zz -r $root/layout/pcell.py -rd cell=$cell -rd params=$params -rd name=$name -rd out=$build/$name.gds} message]} {
+        puts stderr "output_core: $message"
+        exit 1
+    }
     gds read $build/$name.gds
 }
 
@@ -72,8 +75,8 @@ foreach {cell x} $halves {
 
 # Rails of the inner halves are short, so they never cross the outer halves' stubs.
 # Each base rail runs below its own emitter rail, because a base rail across the other device's
-# emitter stubs couples bp to en. The emitter rails sit close under the row to keep their
-# capacitance low, which lifts the lower devices' Vce swing.
+# emitter stubs couples bp to en. Emitter capacitance raises the lower devices' Vce swing, so the
+# emitter rails sit close under the row.
 plate {m3 m4 m5} {via3 via4} -0.925 -13 51.825 -9.5
 plate {m3 m4 m5} {via3 via4} 13.575 -7 37.325 -3.5
 rect m2 -0.925 -16.5 51.825 -16
