@@ -16,4 +16,4 @@ The npn13G2 self-heating network stalls the solver when a device sits at nearly 
 Fix
 ---
 
-None yet. The wire loads must not come back, because the extracted core carries its own capacitance. The power-up runs need a start that does not leave the self-heating devices at zero current, which belongs to the power testbench and the bias cell.
+The wire loads must not come back, because the extracted core carries its own capacitance. A scratch copy of the power testbench with the power-up transient's largest step cut from 5 ns to 2 ns (`tran 2n 1.4u 0 2n uic`) ran every power-up case with the drawn core at tt, slow_cold, slow_hot and fast_cold (signoff sim on a scratch configuration). It gave 196.0 mW and 40.1 mA in the output stage at tt, and the same vce_powerup figures as before the layout. That change belongs to the power testbench and is not made here.
