@@ -6,6 +6,7 @@ from .wrdata import MeasureError, column, read_wrdata, strictly_increasing
 
 CENTER_HZ = 60e9
 BAND_HZ = (57e9, 64e9)
+LOW_BAND_HZ = (1e9, 45e9)
 ISOLATED = 1e-30  # |S12 S21| below this leaves k undefined
 
 # MIXED-MODE PROJECTIONS (PORTS INP, INN, OUTP, OUTN)
@@ -72,13 +73,29 @@ def at_frequency(freq, values, target):
 def flatness_db(freq, s21_db, band=BAND_HZ):
     """Peak over the whole sweep less the lowest point inside the band."""
     freq, s21_db = np.asarray(freq, float), np.asarray(s21_db, float)
-
-    # A linear sweep can land a hair off the band edges, so the edges get a relative margin.
-    margin = 1e-9 * band[1]
-    inside = (freq >= band[0] - margin) & (freq <= band[1] + margin)
-    if freq.min() > band[0] + margin or freq.max() < band[1] - margin or inside.sum() < 2:
-        raise MeasureError(f"sweep does not cover {band[0] / 1e9:g} to {band[1] / 1e9:g} GHz with at least 2 points")
+    inside = covered(freq, band)
     return float(s21_db.max() - s21_db[inside].min())
+
+
+def covered(freq, span):
+    """Mask of the points inside span, which the sweep must cover with at least 2 points."""
+    # A linear sweep can land a hair off the edges, so the edges get a relative margin.
+    margin = 1e-9 * span[1]
+    inside = (freq >= span[0] - margin) & (freq <= span[1] + margin)
+    if freq.min() > span[0] + margin or freq.max() < span[1] - margin or inside.sum() < 2:
+        raise MeasureError(f"sweep does not cover {span[0] / 1e9:g} to {span[1] / 1e9:g} GHz with at least 2 points")
+    return inside
+
+
+def low_band_margin_db(freq, s21_db, band=BAND_HZ, low_band=LOW_BAND_HZ):
+    """Lowest S21 inside the band less the highest S21 in the low band."""
+    freq, s21_db = np.asarray(freq, float), np.asarray(s21_db, float)
+    if freq.shape != s21_db.shape:
+        raise MeasureError(f"{freq.size} frequencies against {s21_db.size} gains")
+    if not np.all(np.isfinite(freq)) or not np.all(np.isfinite(s21_db)):
+        raise MeasureError("S21 or frequency holds a value that is not finite")
+    inside, low = covered(freq, band), covered(freq, low_band)
+    return float(s21_db[inside].min() - s21_db[low].max())
 
 
 def db(values):
@@ -112,6 +129,7 @@ def figures(run_dir):
         ("s21_db", float(db(at_frequency(freq, sdd[:, 1, 0], CENTER_HZ)))),
         ("s11_db", float(db(at_frequency(freq, sdd[:, 0, 0], CENTER_HZ)))),
         ("flatness_db", flatness_db(freq, s21_db)),
+        ("low_band_margin_db", low_band_margin_db(freq, s21_db)),
         ("s21_peak_ghz", float(freq[np.argmax(s21_db)] / 1e9)),
         ("k_min", k_min),
         ("k_min_ghz", k_min_hz / 1e9),

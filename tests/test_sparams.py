@@ -161,9 +161,43 @@ def test_command_line_sparams(tmp_path, reverse):
     assert got["s21_db"] == pytest.approx(gain_db(60e9), abs=1e-5)
     assert got["s11_db"] == pytest.approx(20 * np.log10(0.15), abs=1e-5)
     assert got["flatness_db"] == pytest.approx(gain_db(50e9) - gain_db(64e9), abs=1e-5)
+    assert got["low_band_margin_db"] == pytest.approx(gain_db(64e9) - gain_db(45e9), abs=1e-5)
     assert got["s21_peak_ghz"] == 50
     assert got["k_min"] == pytest.approx(k.min(), rel=1e-5)
     assert got["k_min_ghz"] == pytest.approx(FREQ[np.argmin(k)] / 1e9)
     assert got["delta_max"] == pytest.approx(delta.max(), rel=1e-5)
     assert got["delta_max_ghz"] == pytest.approx(FREQ[np.argmax(delta)] / 1e9)
-    assert len(got) == 8
+    assert len(got) == 9
+
+
+# LOW-BAND MARGIN
+def test_low_band_margin_known_answer():
+    s21_db = 30 - 0.01 * (FREQ / 1e9 - 61) ** 2
+    expected = (30 - 0.01 * 4**2) - (30 - 0.01 * 16**2)
+    assert sparams.low_band_margin_db(FREQ, s21_db) == pytest.approx(expected, abs=1e-12)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_low_band_margin_counts_peak_at_40_not_50_ghz(reverse):
+    freq = np.array([1e9, 20e9, 40e9, 45e9, 50e9, 57e9, 60e9, 64e9, 80e9])
+    hump_at_40 = np.array([5.0, 24.0, 27.5, 22.0, 21.0, 25.0, 26.0, 24.5, 18.0])
+    hump_at_50 = np.array([5.0, 20.0, 21.0, 22.0, 27.5, 25.0, 26.0, 24.5, 18.0])
+    order = slice(None, None, -1) if reverse else slice(None)
+    assert sparams.low_band_margin_db(freq[order], hump_at_40[order]) == pytest.approx(-3.0, abs=1e-12)
+    assert sparams.low_band_margin_db(freq[order], hump_at_50[order]) == pytest.approx(2.5, abs=1e-12)
+
+
+def test_low_band_margin_needs_both_bands():
+    with pytest.raises(MeasureError):
+        sparams.low_band_margin_db(np.linspace(5e9, 120e9, 116), np.full(116, 20.0))
+    with pytest.raises(MeasureError):
+        sparams.low_band_margin_db(np.linspace(1e9, 60e9, 60), np.full(60, 20.0))
+
+
+def test_low_band_margin_refuses_garbled_input():
+    s21_db = np.full(len(FREQ), 20.0)
+    s21_db[30] = np.nan
+    with pytest.raises(MeasureError):
+        sparams.low_band_margin_db(FREQ, s21_db)
+    with pytest.raises(MeasureError):
+        sparams.low_band_margin_db(FREQ, np.full(len(FREQ) - 1, 20.0))

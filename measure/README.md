@@ -18,12 +18,13 @@ The command must run with the repository root on the Python path. Each figure is
 | `s21_db` | \|Sdd21\| at 60 GHz, interpolated linearly on the complex value |
 | `s11_db` | \|Sdd11\| at 60 GHz |
 | `flatness_db` | Peak \|Sdd21\| over the whole sweep less the lowest \|Sdd21\| from 57 to 64 GHz |
+| `low_band_margin_db` | Lowest \|Sdd21\| from 57 to 64 GHz less the highest \|Sdd21\| from 1 to 45 GHz |
 | `s21_peak_ghz` | Frequency of the \|Sdd21\| peak |
 | `k_min`, `k_min_ghz` | Lowest Rollett k of either mode and where it occurs |
 | `k_cm_min` | Lowest Rollett k of the common mode alone, left out when the common mode is isolated at every point |
 | `delta_max`, `delta_max_ghz` | Highest \|Delta\| of either mode and where it occurs |
 
-The peak for `flatness_db` is taken over the whole sweep on purpose, because a response that peaks below the band must not pass. Points where |S12 S21| is below 1e-30 have no finite k and are skipped. The command fails if every point is skipped.
+The peak for `flatness_db` is taken over the whole sweep on purpose, because a response that peaks below the band must not pass. A gain hump below the band is also held apart from the band by `low_band_margin_db`, which is negative when some point from 1 to 45 GHz lies above the lowest in-band point. The sweep must cover both spans with at least two points each. Points where |S12 S21| is below 1e-30 have no finite k and are skipped. The command fails if every point is skipped.
 
 ## Compression
 
