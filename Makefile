@@ -38,13 +38,13 @@ signoff: netlists
 sim: netlists
 	@for bench in $(BENCHES); do signoff sim signoff/hawtern.toml $$bench --corner tt || exit 1; done
 
-# The output L-match must show the collectors R_opt = 28 ohm per side within 10% at 60 GHz.
+# The output L-match must show the collectors R_opt = 25 ohm per side within 10% at 60 GHz.
 r1: netlists
 	@mkdir -p build/r1
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/r1/
 	cd build/r1 && ngspice -b ../../benches/output_match.sp > output_match.log 2>&1
-	@awk '/^r_collector_ohm|^x_collector_ohm/ {print} /^r_collector_ohm/ {found = 1; if ($$3 < 25.2 || $$3 > 30.8) bad = 1} \
-	  END {if (!found) {print "r1: no r_collector_ohm in build/r1/output_match.log"; exit 1} if (bad) {print "r1: outside 25.2 to 30.8 ohm"; exit 1} print "r1: within 10% of 28 ohm"}' build/r1/output_match.log
+	@awk '/^r_collector_ohm|^x_collector_ohm/ {print} /^r_collector_ohm/ {found = 1; if ($$3 < 22.5 || $$3 > 27.5) bad = 1} \
+	  END {if (!found) {print "r1: no r_collector_ohm in build/r1/output_match.log"; exit 1} if (bad) {print "r1: outside 22.5 to 27.5 ohm"; exit 1} print "r1: within 10% of 25 ohm"}' build/r1/output_match.log
 
 clean:
 	rm -rf build

@@ -2,16 +2,16 @@
 xcore bp bn ep en tail cp cn op on vb vcas dgnd vl gnd interstage_core
 
 * L_B resonates the input pair against the driver match
-xlbp ip bp coil l=53p
-xlbn in bn coil l=53p
+xlbp ip bp coil l=42p
+xlbn in bn coil l=42p
 * L_E: 12 mA x 22.6 ohm = 0.27 V linear input swing, input near 100 ohm
 xlep ep tj coil l=60p
 xlen en tj coil l=60p
 * tail coil degenerates the common mode only
 xltail tj tail coil l=60p
 * L_C resonates the collector with the output-stage match
-xlcp cp vl coil l=345p
-xlcn cn vl coil l=345p
+xlcp cp vl coil l=373p
+xlcn cn vl coil l=373p
 * estimated supply feed to this stage
 xlfeed vcc vl coil l=30p
 * estimated strap from dgnd to gnd

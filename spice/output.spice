@@ -2,8 +2,8 @@
 xcore bp bn ep en tail cp cn op on vb vcas dgnd vl gnd output_core
 
 * L_B resonates the input pair against the interstage match
-xlbp ip bp coil l=208p
-xlbn in bn coil l=208p
+xlbp ip bp coil l=80p
+xlbn in bn coil l=80p
 * L_E: 20 mA x 11.3 ohm = 0.23 V linear input swing, input near 50 ohm
 xlep ep tj coil l=30p
 xlen en tj coil l=30p
@@ -17,9 +17,9 @@ xlfeed vcc vl coil l=30p
 * estimated strap from dgnd to gnd
 xstrap dgnd gnd coil l=15p
 
-* shunt arm of the step-down L-match, 50 ohm to 28 ohm with the 107 fF series MIM
-xlshp op gnd coil l=150p
-xlshn on gnd coil l=150p
+* shunt arm of the step-down L-match, 50 ohm to 25 ohm with the 110 fF series MIM
+xlshp op gnd coil l=130p
+xlshn on gnd coil l=130p
 
 * wire load
 cwbp bp gnd 5f

@@ -45,6 +45,7 @@ SPARAMS_CASES = {
     "one point": (lambda path: sweep(path, freq=FREQ[59:60]), "at least 2"),
     "below 60 ghz": (lambda path: sweep(path, freq=FREQ[:50]), "outside the sweep"),
     "band cut short": (lambda path: sweep(path, freq=FREQ[:62]), "does not cover"),
+    "low band cut short": (lambda path: sweep(path, freq=FREQ[4:]), "1 to 45 ghz"),
     "no header": (lambda path: (sweep(path), path.write_text(path.read_text().split("\n", 1)[1])), "vector names"),
 }
 

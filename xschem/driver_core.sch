@@ -4,12 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {INPUT DC BLOCK} -560 220 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} -500 300 0 0 {name=C1 model=cap_cmim w=14.1e-6 l=14.1e-6 m=1 spiceprefix=X}
+T {INPUT DC BLOCK AND MATCH} -560 220 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} -500 300 0 0 {name=C1 model=cap_cmim w=6.87e-6 l=6.87e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -500 270 0 0 {name=l1 lab=ip}
 C {lab_pin.sym} -500 330 0 0 {name=l2 lab=dp}
-T {300 fF, 9 ohm at 60 GHz} -480 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -500 450 0 0 {name=C2 model=cap_cmim w=14.1e-6 l=14.1e-6 m=1 spiceprefix=X}
+T {72 fF series arm of the input match, with the trap coil as its shunt arm} -480 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -500 450 0 0 {name=C2 model=cap_cmim w=6.87e-6 l=6.87e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -500 420 0 0 {name=l3 lab=in}
 C {lab_pin.sym} -500 480 0 0 {name=l4 lab=dn}
 T {matches C1} -480 440 0 0 0.2 0.2 {}
@@ -85,14 +85,23 @@ C {lab_pin.sym} 300 -450 0 0 {name=l41 lab=km}
 C {lab_pin.sym} 300 -390 0 0 {name=l42 lab=dgnd}
 T {1 pF returns the common mode through dgnd} 320 -430 0 0 0.2 0.2 {}
 T {COUPLING} 960 30 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 100 0 0 {name=C5 model=cap_cmim w=6.17e-6 l=6.17e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 100 0 0 {name=C5 model=cap_cmim w=5.01e-6 l=5.01e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 70 0 0 {name=l43 lab=cp}
 C {lab_pin.sym} 1000 130 0 0 {name=l44 lab=op}
-T {58 fF series arm of the interstage match} 1020 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 100 0 0 {name=C6 model=cap_cmim w=6.17e-6 l=6.17e-6 m=1 spiceprefix=X}
+T {38 fF series arm of the interstage match} 1020 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 100 0 0 {name=C6 model=cap_cmim w=5.01e-6 l=5.01e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 70 0 0 {name=l45 lab=cn}
 C {lab_pin.sym} 1200 130 0 0 {name=l46 lab=on}
 T {matches C5} 1220 90 0 0 0.2 0.2 {}
+T {LOW-BAND TRAP} -560 560 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} -500 650 0 0 {name=C8 model=cap_cmim w=7.78e-6 l=7.78e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -500 620 0 0 {name=l51 lab=tp}
+C {lab_pin.sym} -500 680 0 0 {name=l52 lab=gnd}
+T {92 fF with the 203 pH trap coil notches 37 GHz below the band} -480 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -500 800 0 0 {name=C9 model=cap_cmim w=7.78e-6 l=7.78e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -500 770 0 0 {name=l53 lab=tn}
+C {lab_pin.sym} -500 830 0 0 {name=l54 lab=gnd}
+T {matches C8} -480 790 0 0 0.2 0.2 {}
 T {SUPPLY DECOUPLING} 960 230 0 0 0.3 0.3 {}
 C {sg13g2_pr/rsil.sym} 1000 300 0 0 {name=R10 w=5e-6 l=2.29e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 270 0 0 {name=l47 lab=vcc}
@@ -120,3 +129,5 @@ C {iopin.sym} -800 -120 0 0 {name=p15 lab=vcas}
 C {iopin.sym} -800 -100 0 0 {name=p16 lab=dgnd}
 C {iopin.sym} -800 -80 0 0 {name=p17 lab=vcc}
 C {iopin.sym} -800 -60 0 0 {name=p18 lab=gnd}
+C {iopin.sym} -800 -40 0 0 {name=p19 lab=tp}
+C {iopin.sym} -800 -20 0 0 {name=p20 lab=tn}

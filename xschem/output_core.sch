@@ -76,11 +76,11 @@ C {lab_pin.sym} 300 -450 0 0 {name=l41 lab=km}
 C {lab_pin.sym} 300 -390 0 0 {name=l42 lab=dgnd}
 T {1 pF returns the common mode through dgnd} 320 -430 0 0 0.2 0.2 {}
 T {COUPLING} 960 30 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 100 0 0 {name=C5 model=cap_cmim w=8.4e-6 l=8.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 100 0 0 {name=C5 model=cap_cmim w=8.51e-6 l=8.51e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 70 0 0 {name=l43 lab=cp}
 C {lab_pin.sym} 1000 130 0 0 {name=l44 lab=op}
-T {107 fF series arm of the step-down L-match to 28 ohm} 1020 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 100 0 0 {name=C6 model=cap_cmim w=8.4e-6 l=8.4e-6 m=1 spiceprefix=X}
+T {110 fF series arm of the step-down L-match to 25 ohm} 1020 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 100 0 0 {name=C6 model=cap_cmim w=8.51e-6 l=8.51e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 70 0 0 {name=l45 lab=cn}
 C {lab_pin.sym} 1200 130 0 0 {name=l46 lab=on}
 T {matches C5} 1220 90 0 0 0.2 0.2 {}
