@@ -19,3 +19,38 @@ Fix
 * A 60 pH tail coil between the emitter coils and R_tail degenerates the common mode only.
 
 With all three the same stage run gave a common-mode k of 1.2 or more, and the whole amplifier shows k above 1 in both modes in the sparams testbench at every corner.
+
+Planted fault
+-------------
+
+The slip that made the first cut unstable is kept as ``tests/faults/driver_cascode_base_undamped.patch``. It draws the driver's common-mode return without R8 and R9, each cascode base returned to dgnd by its own 1 pF MIM. We applied it to a copy of this tree and ran ``signoff sim signoff/hawtern.toml cascode_rin sparams --samples 0`` at all four corners (schematic). The same edit was also made to interstage_core in a second copy, and the 73 pH strap of the reference design was put in place of the driver's 15 pH strap in a third.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - rin_min_ohm
+     - Driver or interstage common-mode rin, fast_cold
+     - k_min
+   * - This tree
+     - 5.12 ohm
+     - 40.3 ohm (driver)
+     - 93.7
+   * - Driver without R8 and R9
+     - 5.12 ohm
+     - 6.2 ohm (driver)
+     - 137
+   * - Interstage without R8 and R9
+     - 5.12 ohm
+     - 6.2 ohm (interstage)
+     - 115
+   * - 73 pH driver strap
+     - 5.12 ohm
+     - 41.5 ohm (driver)
+     - 61.8
+   * - Driver without R8 and R9, with the 73 pH strap
+     - 5.12 ohm
+     - 9.0 ohm (driver)
+     - 49.8
+
+Without the damping resistors the common-mode resistance at the cascode base falls from about 40 to 6 ohm, but it stays positive at every corner. No row fails in any variant (the lowest figure stays the output stage's differential 5.12 ohm), so the patch is not declared as a [[fault]] and stands as a listed miss. The 73 pH strap, which made the reference design oscillate, no longer trips any row either. The first cut, with the damped return, measured rin_min 5.8 ohm and k 31 with that strap at tt.
