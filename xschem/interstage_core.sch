@@ -79,7 +79,7 @@ T {COUPLING} 960 30 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 100 0 0 {name=C5 model=cap_cmim w=17.67e-6 l=17.67e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 70 0 0 {name=l43 lab=cp}
 C {lab_pin.sym} 1000 130 0 0 {name=l44 lab=op}
-T {470 fF series arm into the output base} 1020 90 0 0 0.2 0.2 {}
+T {470 fF, with the 80 pH output L_B tunes the output base into the band} 1020 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 100 0 0 {name=C6 model=cap_cmim w=17.67e-6 l=17.67e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 70 0 0 {name=l45 lab=cn}
 C {lab_pin.sym} 1200 130 0 0 {name=l46 lab=on}
