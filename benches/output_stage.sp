@@ -20,8 +20,8 @@ rsp sp sourcep 50
 rsn sn sourcen 50
 
 * The output level has no DC block, so the source reaches it through MIMs of the interstage coupling value.
-xcblockp sourcep inp cap_cmim w=14.28e-6 l=14.28e-6
-xcblockn sourcen inn cap_cmim w=14.28e-6 l=14.28e-6
+xcblockp sourcep inp cap_cmim w=17.67e-6 l=17.67e-6
+xcblockn sourcen inn cap_cmim w=17.67e-6 l=17.67e-6
 
 * LOAD
 rload outp outn 100

@@ -48,7 +48,7 @@ device rsil w=4u,l=2.72u cascode_base
 device rppd w=2u,l=0.5u,b=0 vcas_feed
 device rppd w=4u,l=0.65u,b=0 common_damping
 device cmim w=25.8u,l=25.8u base_mim
-device cmim w=8.4u,l=8.4u coupling_mim
+device cmim w=8.51u,l=8.51u coupling_mim
 device rsil w=5u,l=2.29u supply_damping
 device cmim w=36.5u,l=36.5u supply_mim
 device ptap1 w=1u,l=1u substrate_tap
