@@ -2,6 +2,9 @@ CELLS := driver_core interstage_core output_core bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BENCHES := sparams cascode_rin compression power function
+CONFIGS := hawtern output_core bias
+CROSSINGS := slow_cold_high fast_hot_low slow_hbt_fast_passives fast_hbt_slow_passives
+CROSSING_RUNS := hawtern:sparams hawtern:cascode_rin hawtern:power hawtern:function hawtern:compression output_core:output_stage bias:startup
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := output_core
 export PDK := ihp-sg13g2
@@ -9,7 +12,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout centroid png test pytest signoff sim r1 clean
+.PHONY: all netlists layout centroid png test pytest signoff sim crossings r1 clean
 
 all: netlists
 
@@ -38,16 +41,36 @@ centroid:
 png: build/layout/output_core.gds
 	$(PYTHON_EXE) layout/png.py $< doc/output_core.png --layers $(KLAYOUT_PATH)/tech/sg13g2.lyp
 
-test: netlists pytest signoff
+test: netlists layout pytest centroid signoff
 
 pytest:
 	python3 -m pytest -q -p no:cacheprovider tests
 
-signoff: netlists
-	signoff run signoff/hawtern.toml
+# Every configuration runs whole even after one fails, and each prints its wall time.
+signoff: netlists layout
+	@status=0; for config in $(CONFIGS); do \
+	  start=$$(date +%s); \
+	  signoff run signoff/$$config.toml || status=1; \
+	  echo "signoff/$$config.toml: wall time $$(( $$(date +%s) - start )) s"; \
+	done; exit $$status
 
-sim: netlists
+sim: netlists layout
 	@for bench in $(BENCHES); do signoff sim signoff/hawtern.toml $$bench --corner tt || exit 1; done
+	signoff sim signoff/output_core.toml output_stage --corner tt
+	signoff sim signoff/bias.toml startup --corner tt
+
+# Each block's benches once at the crossed corners of benches/crossings.toml, outside CI.
+# The locked corners stay as they are; the logs stay in build/crossings.
+crossings: netlists layout
+	@mkdir -p build/crossings
+	@for config in $(CONFIGS); do \
+	  { echo 'include = "signoff/'$$config'.toml"'; echo 'name = "crossings-'$$config'"'; cat benches/crossings.toml; } > build/crossings/$$config.toml; \
+	done
+	@status=0; for corner in $(CROSSINGS); do for run in $(CROSSING_RUNS); do \
+	  config=$${run%%:*}; bench=$${run#*:}; log=build/crossings/$$corner.$$bench.log; \
+	  signoff sim build/crossings/$$config.toml $$bench --corner $$corner --samples 0 > $$log 2>&1 || { status=1; echo "$$corner $$bench: failed, see $$log"; }; \
+	  grep -E "^$$bench $$corner|^row " $$log; \
+	done; done; exit $$status
 
 # The output L-match must show the collectors R_opt = 25 ohm per side within 10% at 60 GHz.
 r1: netlists
