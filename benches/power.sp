@@ -154,6 +154,14 @@ foreach temperature -20 85
     if vce > $worst
       set worst = $&vce
     end
+    let vce = vecmax(v(xdut.xbias.followcol) - v(xdut.xbias.followpull))
+    if vce > $worst
+      set worst = $&vce
+    end
+    let vce = vecmax(v(xdut.xbias.followpull) - v(xdut.xbias.pulltail))
+    if vce > $worst
+      set worst = $&vce
+    end
     echo "power-up at $temperature C, case $case (1 on time, 2 late, 3 absent): largest Vce $worst_rf V on an RF HBT, $worst V on any HBT"
     if $worst > $vce_max
       set vce_max = $worst

@@ -34,10 +34,10 @@ C {sg13g2_pr/rsil.sym} 0 150 0 0 {name=RREFSIL w=5e-07 l=5.1e-07 model=rsil body
 C {lab_pin.sym} 0 120 0 0 {name=l11 lab=refsil}
 C {lab_pin.sym} 0 180 0 0 {name=l12 lab=gnd}
 T {tempco trim of the density error} 30 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 -600 0 0 {name=RFOLLOW w=2e-06 l=3.588e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 -600 0 0 {name=RFOLLOW w=2e-06 l=7e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -630 0 0 {name=l13 lab=vcc}
 C {lab_pin.sym} 700 -570 0 0 {name=l14 lab=followcol}
-T {collector drop for breakdown} 730 -620 0 0 0.2 0.2 {}
+T {collector feed, the pull drops 1.1 V across it without iref} 730 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 700 -350 0 0 {name=QFOLLOW model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 720 -380 0 0 {name=l15 lab=followcol}
 C {lab_pin.sym} 680 -350 0 0 {name=l16 lab=iref}
@@ -202,16 +202,16 @@ C {lab_pin.sym} 680 1900 0 0 {name=l98 lab=diode}
 C {lab_pin.sym} 720 1930 0 0 {name=l99 lab=gnd}
 C {lab_pin.sym} 720 1900 0 0 {name=l100 lab=gnd}
 T {cancels the pull-down Vbe} 760 1880 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 1400 0 0 {name=RTAIL w=4e-06 l=1.703e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 1400 0 0 {name=RTAIL w=4e-06 l=0.8e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 1370 0 0 {name=l101 lab=pulltail}
 C {lab_pin.sym} 1400 1430 0 0 {name=l102 lab=gnd}
-T {vcas near 1.8 V without iref} 1430 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1400 1650 0 0 {name=QSENSE model=npn13G2 spiceprefix=X Nx=10}
+T {vcas near 1.7 V without iref} 1430 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1400 1650 0 0 {name=QSENSE model=npn13G2 spiceprefix=X Nx=5}
 C {lab_pin.sym} 1420 1620 0 0 {name=l103 lab=pullbias}
 C {lab_pin.sym} 1380 1650 0 0 {name=l104 lab=sensebase}
 C {lab_pin.sym} 1420 1680 0 0 {name=l105 lab=gnd}
 C {lab_pin.sym} 1420 1650 0 0 {name=l106 lab=gnd}
-T {Nx=10, outsinks RPULLTOP at every corner} 1460 1630 0 0 0.2 0.2 {}
+T {Nx=5, releases the pull only once the stages draw current} 1460 1630 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2100 2150 0 0 {name=QSENSEDIODE model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 2120 2120 0 0 {name=l107 lab=iref}
 C {lab_pin.sym} 2080 2150 0 0 {name=l108 lab=iref}
@@ -254,3 +254,20 @@ C {lab_pin.sym} 2780 1900 0 0 {name=l130 lab=clampdiode}
 C {lab_pin.sym} 2820 1930 0 0 {name=l131 lab=gnd}
 C {lab_pin.sym} 2820 1900 0 0 {name=l132 lab=gnd}
 T {cancels the QCLAMP Vbe} 2860 1880 0 0 0.2 0.2 {}
+T {FOLLOWER SUPPLY} -500 2320 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 2400 0 0 {name=QFOLLOWCAS model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 2370 0 0 {name=l133 lab=followcol}
+C {lab_pin.sym} -20 2400 0 0 {name=l134 lab=casbias}
+C {lab_pin.sym} 20 2430 0 0 {name=l135 lab=followpull}
+C {lab_pin.sym} 20 2400 0 0 {name=l136 lab=gnd}
+T {cascode, splits the off pull stack} 60 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 700 2400 0 0 {name=QFOLLOWPULL model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 720 2370 0 0 {name=l137 lab=followpull}
+C {lab_pin.sym} 680 2400 0 0 {name=l138 lab=pullbias}
+C {lab_pin.sym} 720 2430 0 0 {name=l139 lab=pulltail}
+C {lab_pin.sym} 720 2400 0 0 {name=l140 lab=gnd}
+T {pulls followcol down without iref, Nx in ratio to RFOLLOW} 760 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 2400 0 0 {name=RFOLLOWBLEED w=5e-07 l=8e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 2370 0 0 {name=l141 lab=followpull}
+C {lab_pin.sym} 1400 2430 0 0 {name=l142 lab=gnd}
+T {bleed, keeps the cascode on so followpull stays near 1.2 V} 1430 2380 0 0 0.2 0.2 {}
