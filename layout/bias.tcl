@@ -1,0 +1,216 @@
+# Bias cell of Hawtern: one row of kit devices, a Metal3 track per net above it, the MIMs above the tracks.
+
+set build build/layout/bias
+gds readonly true
+gds rescale false
+snap internal
+
+# KIT DEVICES
+# Each size is made once by layout/pcell.py, so devices of one size share a cell.
+proc make {cell params} {
+    global build
+    set name [string map {= "" , _ . p} "${cell}_$params"]
+    if {[cellname list exists $name] == 0} {
+        exec klayout -zz -r layout/pcell.py -rd cell=$cell -rd params=$params -rd name=$name -rd out=$build/$name.gds
+        gds read $build/$name.gds
+        load bias
+    }
+    return $name
+}
+
+load bias
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# one cut of a contact type, centred at x y
+proc cut {type x y} {
+    rect $type [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# NET TRACKS
+# gnd and vcc are wide, every other net has a 0.5 um Metal3 track at 1 um pitch.
+set nets {gnd vcc iref vb1 vb2 vb3 vcas1 vcas2 vcas3 refcol refbase refemit refsil followcol followpull
+    vsil1 vsil2 vsil3 casbias casemit1 casemit2 casemit3 sinkemit1 sinkemit2 sinkemit3 pulltail pullbias
+    diode sensetop sensebase clampcol clampref clampdiode}
+set y 4.0
+foreach net $nets {
+    set width [expr {$net in {gnd vcc} ? 1.5 : 0.5}]
+    set track($net) [expr {$y + $width / 2}]
+    set half($net) [expr {$width / 2}]
+    set y [expr {$y + $width + 0.5}]
+}
+set channel_top $y
+
+# Metal2 strap from a contact at x y up to the track of net, with a via at each end.
+proc strap {net x y {via1 1}} {
+    global track
+    if {$via1} {cut via1 $x $y}
+    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$track($net) + 0.15}]
+    cut via2 $x $track($net)
+}
+
+# DEVICE ROW
+# Every device proc takes the left edge of the device and returns its right edge.
+# HBT origin at its first emitter: collector strip above, base strip below, emitter on Metal2.
+proc hbt {left nx c b e} {
+    set x [expr {$left + 3.35}]
+    set cell [make npn13G2 Nx=$nx]
+    box 0 0 0 0
+    getcell $cell child 0 0 parent ${x}um -2um
+    set last [expr {$x + ($nx - 1) * 1.85}]
+    strap $c [expr {$last + 0.6}] [expr {$nx == 1 ? -0.87 : -0.76}]
+    rect metal1 [expr {$x - 1.85}] -3.26 [expr {$x - 0.9}] -3.02
+    strap $b [expr {$x - 1.6}] -3.14
+    strap $e $x -1.5 0
+    return [expr {$last + 3.35}]
+}
+
+# Resistor of n serial segments (even), flipped so that both ends face the tracks.
+proc res {left cell w l n a b} {
+    set x [expr {$left + 0.2}]
+    set end [expr {$cell eq "rsil" ? 0.2 : 0.28}]
+    set pitch [expr {$w + 1.0}]
+    set name [make $cell w=${w}u,l=${l}u,NumberOfSegments=$n,SegmentSpacing=${pitch}u]
+    box 0 0 0 0
+    getcell $name child 0 0 parent ${x}um 0um v
+    strap $a [expr {$x + $w / 2.0}] $end
+    strap $b [expr {$x + ($n - 1) * $pitch + $w / 2.0}] $end
+    return [expr {$x + ($n - 1) * $pitch + $w + 0.2}]
+}
+
+# Resistor too short to fold: the far end is brought up beside the body.
+proc res1 {left cell w l a b} {
+    set x [expr {$left + 1.2}]
+    set end [expr {$cell eq "rsil" ? 0.2 : 0.28}]
+    set name [make $cell w=${w}u,l=${l}u]
+    box 0 0 0 0
+    getcell $name child 0 0 parent ${x}um -${l}um
+    strap $a [expr {$x + $w / 2.0}] $end
+    set bottom [expr {-$l - $end}]
+    rect metal1 [expr {$x - 1.0}] [expr {$bottom - 0.15}] [expr {$x + 0.1}] [expr {$bottom + 0.15}]
+    strap $b [expr {$x - 0.8}] $bottom
+    return [expr {$x + $w + 0.2}]
+}
+
+proc tap {x} {
+    set cell [make ptap1 w=1u,l=1u]
+    box 0 0 0 0
+    getcell $cell child 0 0 parent ${x}um -1um
+    strap gnd [expr {$x + 0.5}] -0.5
+    return [expr {$x + 1.0}]
+}
+
+# Reference and mirror devices sit together, alike and in one orientation.
+set x 0.0
+set x [expr {[tap $x] + 1.5}]
+set x [expr {[res $x rppd 2 3.94 2 refemit refsil] + 1.5}]
+set x [expr {[res1 $x rsil 0.5 0.51 refsil gnd] + 1.5}]
+set x [expr {[res $x rppd 0.5 2.33 2 sinkemit1 gnd] + 1.5}]
+set x [expr {[res $x rppd 0.5 1.03 2 sinkemit2 gnd] + 1.5}]
+set x [expr {[res $x rppd 0.5 0.68 2 sinkemit3 gnd] + 3.5}]
+set x [expr {[hbt $x 1 refcol refbase refemit] + 1.0}]
+set x [expr {[hbt $x 1 casemit1 vb3 sinkemit1] + 1.0}]
+set x [expr {[hbt $x 1 casemit2 vb3 sinkemit2] + 1.0}]
+set x [expr {[hbt $x 2 casemit3 vb3 sinkemit3] + 1.0}]
+set x [expr {[hbt $x 1 iref vcas3 refcol] + 1.0}]
+set x [expr {[hbt $x 2 followcol iref vb3] + 1.5}]
+set x [expr {[tap $x] + 1.5}]
+
+# base feeds and follower supply
+set x [expr {[res $x rppd 0.5 17.38 2 vb3 refbase] + 1.5}]
+set x [expr {[res $x rppd 1 19.21 2 vb3 gnd] + 1.5}]
+set x [expr {[res $x rppd 2 0.75 2 vb3 vb1] + 1.5}]
+set x [expr {[res $x rsil 1 2.02 2 vb3 vb2] + 1.5}]
+set x [expr {[res $x rppd 2 3.5 2 vcc followcol] + 3.5}]
+set x [expr {[hbt $x 1 followcol casbias followpull] + 1.0}]
+set x [expr {[hbt $x 2 followpull pullbias pulltail] + 1.5}]
+set x [expr {[res $x rppd 0.5 20 4 followpull gnd] + 1.5}]
+
+# cascode base lines
+set x [expr {[res $x rppd 2 2.35 2 vcc vsil1] + 1.5}]
+set x [expr {[res $x rsil 0.5 11.42 4 vsil1 vcas1] + 1.5}]
+set x [expr {[res $x rppd 2 1.11 2 vcc vsil2] + 1.5}]
+set x [expr {[res $x rsil 0.5 11.09 2 vsil2 vcas2] + 1.5}]
+set x [expr {[res $x rppd 2 0.69 2 vcc vsil3] + 1.5}]
+set x [expr {[res $x rsil 0.5 7.18 2 vsil3 vcas3] + 3.5}]
+set x [expr {[hbt $x 1 vcas1 casbias casemit1] + 1.0}]
+set x [expr {[hbt $x 2 vcas2 casbias casemit2] + 1.0}]
+set x [expr {[hbt $x 3 vcas3 casbias casemit3] + 1.0}]
+set x [expr {[hbt $x 1 casemit1 pullbias pulltail] + 1.0}]
+set x [expr {[hbt $x 2 casemit2 pullbias pulltail] + 1.0}]
+set x [expr {[hbt $x 3 casemit3 pullbias pulltail] + 1.5}]
+set x [expr {[tap $x] + 1.5}]
+set x [expr {[res $x rppd 0.5 6.68 2 vcc casbias] + 1.5}]
+set x [expr {[res $x rppd 0.5 17.38 2 casbias gnd] + 1.5}]
+
+# detector and clamp
+set x [expr {[res $x rppd 0.5 11.17 4 vcc pullbias] + 1.5}]
+set x [expr {[res $x rppd 0.5 8.82 2 pullbias diode] + 1.5}]
+set x [expr {[res1 $x rppd 4 0.8 pulltail gnd] + 1.5}]
+set x [expr {[res $x rppd 0.5 10.64 4 sensetop sensebase] + 1.5}]
+set x [expr {[res $x rppd 0.5 17.8 6 vcc clampref] + 1.5}]
+set x [expr {[res $x rppd 0.5 12.1 4 clampref clampdiode] + 3.5}]
+set x [expr {[hbt $x 1 diode diode gnd] + 1.0}]
+set x [expr {[hbt $x 5 pullbias sensebase gnd] + 1.0}]
+set x [expr {[hbt $x 1 iref iref sensetop] + 1.0}]
+set x [expr {[hbt $x 1 sensebase sensebase gnd] + 1.0}]
+set x [expr {[hbt $x 1 clampcol clampref pullbias] + 1.0}]
+set x [expr {[hbt $x 1 vcc vcc clampcol] + 1.0}]
+set x [expr {[hbt $x 1 clampdiode clampdiode gnd] + 1.5}]
+set x [expr {[tap $x] + 1.5}]
+set row_right $x
+
+# MIM ROW
+# Each plate reaches its track through a Metal4 strap: the bottom plate by a Metal5 tab,
+# the top plate by a TopMetal1 tab onto a Metal5 island beside the bottom plate.
+set cap_y [expr {$channel_top + 10.0}]
+proc mim {x size top bottom} {
+    global cap_y track
+    set cell [make cmim w=${size}u,l=${size}u]
+    box 0 0 0 0
+    getcell $cell child 0 0 parent ${x}um ${cap_y}um
+    set y $cap_y
+    rect metal5 [expr {$x + 1.0}] [expr {$y - 8.0}] [expr {$x + 3.0}] [expr {$y - 0.5}]
+    set drop [expr {$x + 2.0}]
+    cut via4 $drop [expr {$y - 7.5}]
+    rect metal4 [expr {$drop - 0.2}] [expr {$track($bottom) - 0.2}] [expr {$drop + 0.2}] [expr {$y - 7.3}]
+    cut via3 $drop $track($bottom)
+    set right [expr {$x + $size}]
+    rect metal5 [expr {$right - 4.0}] [expr {$y - 8.0}] [expr {$right - 1.5}] [expr {$y - 1.6}]
+    rect metal6 [expr {$right - 4.0}] [expr {$y - 6.0}] [expr {$right - 1.5}] [expr {$y + 0.5}]
+    set drop [expr {$right - 2.75}]
+    rect via5 [expr {$drop - 0.31}] [expr {$y - 5.0}] [expr {$drop + 0.31}] [expr {$y - 4.38}]
+    cut via4 $drop [expr {$y - 7.5}]
+    rect metal4 [expr {$drop - 0.2}] [expr {$track($top) - 0.2}] [expr {$drop + 0.2}] [expr {$y - 7.3}]
+    cut via3 $drop $track($top)
+    return [expr {$right + 0.6}]
+}
+
+set x 0.0
+set x [expr {[mim $x 25.82 iref gnd] + 3.0}]
+set x [expr {[mim $x 44.72 vb1 gnd] + 3.0}]
+set x [expr {[mim $x 44.72 vb2 gnd] + 3.0}]
+set x [expr {[mim $x 44.72 vb3 gnd] + 3.0}]
+set x [expr {[mim $x 25.82 vcas1 gnd] + 3.0}]
+set x [expr {[mim $x 36.51 vcas2 gnd] + 3.0}]
+set x [expr {[mim $x 44.72 vcas3 gnd] + 3.0}]
+set right [expr {max($x, $row_right)}]
+
+# TRACKS AND LABELS
+# Ports first, in the schematic's order, then every inner net that a testbench probes.
+set ports {iref vb1 vb2 vb3 vcas1 vcas2 vcas3 vcc gnd}
+foreach net $nets {
+    rect metal3 -2.0 [expr {$track($net) - $half($net)}] $right [expr {$track($net) + $half($net)}]
+}
+foreach net $nets {
+    box -2.0um [expr {$track($net) - 0.25}]um -1.0um [expr {$track($net) + 0.25}]um
+    label $net c metal3
+    if {$net in $ports} {
+        port make [expr {[lsearch $ports $net] + 1}]
+    }
+}
+
+gds write build/layout/bias.gds
+quit -noprompt
