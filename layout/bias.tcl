@@ -68,6 +68,8 @@ proc hbt {left nx c b e} {
 }
 
 # Resistor of n serial segments (even), flipped so that both ends face the tracks.
+# Every extra pair of heads adds what 0.276 um of rppd or 1.337 um of rsil adds, so the
+# segments are shortened by that much and the folded resistor keeps its drawn value.
 proc res {left cell w l n a b} {
     set x [expr {$left + 0.2}]
     set end [expr {$cell eq "rsil" ? 0.2 : 0.28}]
@@ -105,11 +107,11 @@ proc tap {x} {
 # Reference and mirror devices sit together, alike and in one orientation.
 set x 0.0
 set x [expr {[tap $x] + 1.5}]
-set x [expr {[res $x rppd 2 3.94 2 refemit refsil] + 1.5}]
+set x [expr {[res1 $x rppd 2 7.87 refemit refsil] + 1.5}]
 set x [expr {[res1 $x rsil 0.5 0.51 refsil gnd] + 1.5}]
-set x [expr {[res $x rppd 0.5 2.33 2 sinkemit1 gnd] + 1.5}]
-set x [expr {[res $x rppd 0.5 1.03 2 sinkemit2 gnd] + 1.5}]
-set x [expr {[res $x rppd 0.5 0.68 2 sinkemit3 gnd] + 3.5}]
+set x [expr {[res1 $x rppd 0.5 4.66 sinkemit1 gnd] + 1.5}]
+set x [expr {[res1 $x rppd 0.5 2.06 sinkemit2 gnd] + 1.5}]
+set x [expr {[res1 $x rppd 0.5 1.35 sinkemit3 gnd] + 3.5}]
 set x [expr {[hbt $x 1 refcol refbase refemit] + 1.0}]
 set x [expr {[hbt $x 1 casemit1 vb3 sinkemit1] + 1.0}]
 set x [expr {[hbt $x 1 casemit2 vb3 sinkemit2] + 1.0}]
@@ -119,22 +121,22 @@ set x [expr {[hbt $x 2 followcol iref vb3] + 1.5}]
 set x [expr {[tap $x] + 1.5}]
 
 # base feeds and follower supply
-set x [expr {[res $x rppd 0.5 17.38 2 vb3 refbase] + 1.5}]
-set x [expr {[res $x rppd 1 19.21 2 vb3 gnd] + 1.5}]
-set x [expr {[res $x rppd 2 0.75 2 vb3 vb1] + 1.5}]
-set x [expr {[res $x rsil 1 2.02 2 vb3 vb2] + 1.5}]
-set x [expr {[res $x rppd 2 3.5 2 vcc followcol] + 3.5}]
+set x [expr {[res $x rppd 0.5 17.24 2 vb3 refbase] + 1.5}]
+set x [expr {[res $x rppd 1 19.07 2 vb3 gnd] + 1.5}]
+set x [expr {[res1 $x rppd 2 1.5 vb3 vb1] + 1.5}]
+set x [expr {[res1 $x rsil 1 4.04 vb3 vb2] + 1.5}]
+set x [expr {[res1 $x rppd 2 7 vcc followcol] + 3.5}]
 set x [expr {[hbt $x 1 followcol casbias followpull] + 1.0}]
 set x [expr {[hbt $x 2 followpull pullbias pulltail] + 1.5}]
-set x [expr {[res $x rppd 0.5 20 4 followpull gnd] + 1.5}]
+set x [expr {[res $x rppd 0.5 39.86 2 followpull gnd] + 1.5}]
 
 # cascode base lines
-set x [expr {[res $x rppd 2 2.35 2 vcc vsil1] + 1.5}]
-set x [expr {[res $x rsil 0.5 11.42 4 vsil1 vcas1] + 1.5}]
-set x [expr {[res $x rppd 2 1.11 2 vcc vsil2] + 1.5}]
-set x [expr {[res $x rsil 0.5 11.09 2 vsil2 vcas2] + 1.5}]
-set x [expr {[res $x rppd 2 0.69 2 vcc vsil3] + 1.5}]
-set x [expr {[res $x rsil 0.5 7.18 2 vsil3 vcas3] + 3.5}]
+set x [expr {[res1 $x rppd 2 4.71 vcc vsil1] + 1.5}]
+set x [expr {[res1 $x rsil 0.5 45.68 vsil1 vcas1] + 1.5}]
+set x [expr {[res1 $x rppd 2 2.22 vcc vsil2] + 1.5}]
+set x [expr {[res1 $x rsil 0.5 22.18 vsil2 vcas2] + 1.5}]
+set x [expr {[res1 $x rppd 2 1.39 vcc vsil3] + 1.5}]
+set x [expr {[res1 $x rsil 0.5 14.35 vsil3 vcas3] + 3.5}]
 set x [expr {[hbt $x 1 vcas1 casbias casemit1] + 1.0}]
 set x [expr {[hbt $x 2 vcas2 casbias casemit2] + 1.0}]
 set x [expr {[hbt $x 3 vcas3 casbias casemit3] + 1.0}]
@@ -142,16 +144,16 @@ set x [expr {[hbt $x 1 casemit1 pullbias pulltail] + 1.0}]
 set x [expr {[hbt $x 2 casemit2 pullbias pulltail] + 1.0}]
 set x [expr {[hbt $x 3 casemit3 pullbias pulltail] + 1.5}]
 set x [expr {[tap $x] + 1.5}]
-set x [expr {[res $x rppd 0.5 6.68 2 vcc casbias] + 1.5}]
-set x [expr {[res $x rppd 0.5 17.38 2 casbias gnd] + 1.5}]
+set x [expr {[res1 $x rppd 0.5 13.35 vcc casbias] + 1.5}]
+set x [expr {[res $x rppd 0.5 17.24 2 casbias gnd] + 1.5}]
 
 # detector and clamp
-set x [expr {[res $x rppd 0.5 11.17 4 vcc pullbias] + 1.5}]
-set x [expr {[res $x rppd 0.5 8.82 2 pullbias diode] + 1.5}]
+set x [expr {[res $x rppd 0.5 22.2 2 vcc pullbias] + 1.5}]
+set x [expr {[res1 $x rppd 0.5 17.63 pullbias diode] + 1.5}]
 set x [expr {[res1 $x rppd 4 0.8 pulltail gnd] + 1.5}]
-set x [expr {[res $x rppd 0.5 10.64 4 sensetop sensebase] + 1.5}]
-set x [expr {[res $x rppd 0.5 17.8 6 vcc clampref] + 1.5}]
-set x [expr {[res $x rppd 0.5 12.1 4 clampref clampdiode] + 3.5}]
+set x [expr {[res $x rppd 0.5 21.13 2 sensetop sensebase] + 1.5}]
+set x [expr {[res $x rppd 0.5 26.49 4 vcc clampref] + 1.5}]
+set x [expr {[res $x rppd 0.5 24.05 2 clampref clampdiode] + 3.5}]
 set x [expr {[hbt $x 1 diode diode gnd] + 1.0}]
 set x [expr {[hbt $x 5 pullbias sensebase gnd] + 1.0}]
 set x [expr {[hbt $x 1 iref iref sensetop] + 1.0}]
