@@ -37,7 +37,7 @@ T {tempco trim of the density error} 30 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 -600 0 0 {name=RFOLLOW w=2e-06 l=7e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -630 0 0 {name=l13 lab=vcc}
 C {lab_pin.sym} 700 -570 0 0 {name=l14 lab=followcol}
-T {collector feed, the pull drops 1.1 V across it without iref} 730 -620 0 0 0.2 0.2 {}
+T {collector feed, the pull drops about 1.3 V across it without iref} 730 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 700 -350 0 0 {name=QFOLLOW model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 720 -380 0 0 {name=l15 lab=followcol}
 C {lab_pin.sym} 680 -350 0 0 {name=l16 lab=iref}
@@ -270,4 +270,4 @@ T {pulls followcol down without iref, Nx in ratio to RFOLLOW} 760 2380 0 0 0.2 0
 C {sg13g2_pr/rppd.sym} 1400 2400 0 0 {name=RFOLLOWBLEED w=5e-07 l=8e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 2370 0 0 {name=l141 lab=followpull}
 C {lab_pin.sym} 1400 2430 0 0 {name=l142 lab=gnd}
-T {bleed, keeps the cascode on so followpull stays near 1.2 V} 1430 2380 0 0 0.2 0.2 {}
+T {bleed, keeps the cascode on so followpull stays near 1.1 V} 1430 2380 0 0 0.2 0.2 {}
