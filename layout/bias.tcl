@@ -1,4 +1,4 @@
-# Bias cell of Hawtern: one row of kit devices, a Metal3 track per net above it, the MIMs above the tracks.
+# Bias cell of Hawtern: one row of kit devices, a Metal3 track per net above it, the MIMs over the row.
 
 set build build/layout/bias
 gds readonly true
@@ -164,28 +164,29 @@ set x [expr {[hbt $x 1 clampdiode clampdiode gnd] + 1.5}]
 set x [expr {[tap $x] + 1.5}]
 set row_right $x
 
-# MIM ROW
+# MIMS
+# The MIMs lie over the device row with their top edges in one line under the tracks.
 # Each plate reaches its track through a Metal4 strap: the bottom plate by a Metal5 tab,
 # the top plate by a TopMetal1 tab onto a Metal5 island beside the bottom plate.
-set cap_y [expr {$channel_top + 10.0}]
+set cap_top -1.3
 proc mim {x size top bottom} {
-    global cap_y track
+    global cap_top track
     set cell [make cmim w=${size}u,l=${size}u]
     box 0 0 0 0
-    getcell $cell child 0 0 parent ${x}um ${cap_y}um
-    set y $cap_y
-    rect metal5 [expr {$x + 1.0}] [expr {$y - 8.0}] [expr {$x + 3.0}] [expr {$y - 0.5}]
+    getcell $cell child 0 0 parent ${x}um [expr {$cap_top - $size}]um
+    set y $cap_top
+    rect metal5 [expr {$x + 1.0}] [expr {$y + 0.5}] [expr {$x + 3.0}] [expr {$y + 8.0}]
     set drop [expr {$x + 2.0}]
-    cut via4 $drop [expr {$y - 7.5}]
-    rect metal4 [expr {$drop - 0.2}] [expr {$track($bottom) - 0.2}] [expr {$drop + 0.2}] [expr {$y - 7.3}]
+    cut via4 $drop [expr {$y + 7.5}]
+    rect metal4 [expr {$drop - 0.2}] [expr {min($track($bottom), $y + 7.5) - 0.2}] [expr {$drop + 0.2}] [expr {max($track($bottom), $y + 7.5) + 0.2}]
     cut via3 $drop $track($bottom)
     set right [expr {$x + $size}]
-    rect metal5 [expr {$right - 4.0}] [expr {$y - 8.0}] [expr {$right - 1.5}] [expr {$y - 1.6}]
-    rect metal6 [expr {$right - 4.0}] [expr {$y - 6.0}] [expr {$right - 1.5}] [expr {$y + 0.5}]
+    rect metal5 [expr {$right - 4.0}] [expr {$y + 1.6}] [expr {$right - 1.5}] [expr {$y + 8.0}]
+    rect metal6 [expr {$right - 4.0}] [expr {$y - 0.5}] [expr {$right - 1.5}] [expr {$y + 6.0}]
     set drop [expr {$right - 2.75}]
-    rect via5 [expr {$drop - 0.31}] [expr {$y - 5.0}] [expr {$drop + 0.31}] [expr {$y - 4.38}]
-    cut via4 $drop [expr {$y - 7.5}]
-    rect metal4 [expr {$drop - 0.2}] [expr {$track($top) - 0.2}] [expr {$drop + 0.2}] [expr {$y - 7.3}]
+    rect via5 [expr {$drop - 0.31}] [expr {$y + 4.38}] [expr {$drop + 0.31}] [expr {$y + 5.0}]
+    cut via4 $drop [expr {$y + 7.5}]
+    rect metal4 [expr {$drop - 0.2}] [expr {min($track($top), $y + 7.5) - 0.2}] [expr {$drop + 0.2}] [expr {max($track($top), $y + 7.5) + 0.2}]
     cut via3 $drop $track($top)
     return [expr {$right + 0.6}]
 }
