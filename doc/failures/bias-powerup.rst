@@ -27,3 +27,5 @@ Fix
 * QSENSE went from Nx = 10 to Nx = 5, so the pull is released only once the stages draw current and fades while the mirrored drop builds up.
 
 The same power testbench now gives vce_powerup_v = 1.546 V at tt, 1.570 V at slow_cold and slow_hot, and 1.546 V at fast_cold, with every HBT of the bias in the list (schematic). At tt the supply power went from 196.1 to 195.9 mW, the stage currents moved by less than 0.1%, and the gain after power-up is 31.3 dB (function testbench).
+
+On the drawn bias (extracted, cores as schematics) the same testbench gives 1.555 V at tt, 1.551 V at slow_cold and slow_hot, and 1.561 V at fast_cold.
