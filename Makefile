@@ -6,7 +6,7 @@ CONFIGS := hawtern output_core bias
 CROSSINGS := slow_cold_high fast_hot_low slow_hbt_fast_passives fast_hbt_slow_passives
 CROSSING_RUNS := hawtern:sparams hawtern:cascode_rin hawtern:power hawtern:function hawtern:compression output_core:output_stage bias:startup
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := output_core
+LAYOUTS := output_core bias
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
