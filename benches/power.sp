@@ -60,7 +60,7 @@ foreach temperature -20 85
     rusage time
     reset
     option temp=$temperature
-    tran 2n 1.4u 0 5n uic
+    tran 2n 1.4u 0 2n uic
     set worst = 0
     foreach node driver interstage output
       let vce_lower_p = vecmax(v(xdut.x{$node}.xcore.xp) - v(xdut.x{$node}.ep))
