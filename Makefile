@@ -3,6 +3,8 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BENCHES := sparams cascode_rin compression power function
 CONFIGS := hawtern output_core bias
+comma := ,
+space := $(subst ,, )
 CROSSINGS := slow_cold_high fast_hot_low slow_hbt_fast_passives fast_hbt_slow_passives
 CROSSING_RUNS := hawtern:sparams hawtern:cascode_rin hawtern:power hawtern:function hawtern:compression output_core:output_stage bias:startup
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -66,11 +68,12 @@ crossings: netlists layout
 	@for config in $(CONFIGS); do \
 	  { echo 'include = "signoff/'$$config'.toml"'; echo 'name = "crossings-'$$config'"'; cat benches/crossings.toml; } > build/crossings/$$config.toml; \
 	done
-	@status=0; for corner in $(CROSSINGS); do for run in $(CROSSING_RUNS); do \
-	  config=$${run%%:*}; bench=$${run#*:}; log=build/crossings/$$corner.$$bench.log; \
-	  signoff sim build/crossings/$$config.toml $$bench --corner $$corner --samples 0 > $$log 2>&1 || { status=1; echo "$$corner $$bench: failed, see $$log"; }; \
-	  grep -E "^$$bench $$corner|^row " $$log; \
-	done; done; exit $$status
+	@status=0; for run in $(CROSSING_RUNS); do \
+	  config=$${run%%:*}; bench=$${run#*:}; log=build/crossings/$$bench.log; \
+	  signoff sim -j 8 build/crossings/$$config.toml $$bench --corner $(subst $(space),$(comma),$(CROSSINGS)) --samples 0 > $$log 2>&1 \
+	    || { status=1; echo "$$bench: failed, see $$log"; }; \
+	  grep -E "^$$bench |^row " $$log; \
+	done; exit $$status
 
 # The output L-match must show the collectors R_opt = 25 ohm per side within 10% at 60 GHz.
 r1: netlists

@@ -52,5 +52,9 @@ The slip that made the first cut unstable is kept as ``tests/faults/driver_casco
      - 5.12 ohm
      - 9.0 ohm (driver)
      - 49.8
+   * - Series base resistors R4 and R5 of the driver and interstage cut to about 0.1 ohm (40 um by 0.5 um rsil)
+     - 0.35 ohm at tt, 0.30 ohm at fast_cold
+     - not run
+     - not run
 
-Without the damping resistors the common-mode resistance at the cascode base falls from about 40 to 6 ohm, but it stays positive at every corner. No row fails in any variant (the lowest figure stays the output stage's differential 5.12 ohm), so the patch is not declared as a [[fault]] and stands as a listed miss. The 73 pH strap, which made the reference design oscillate, no longer trips any row either. The first cut, with the damped return, measured rin_min 5.8 ohm and k 31 with that strap at tt.
+Without the damping resistors the common-mode resistance at the cascode base falls from about 40 to 6 ohm, but it stays positive at every corner. No row fails in any variant (the lowest figure stays the output stage's differential 5.12 ohm), so the patch is not declared as a [[fault]] and stands as a listed miss. The last row, from ``signoff sim signoff/hawtern.toml cascode_rin --samples 0`` at tt and fast_cold on another copy, shows that even with the series base resistors nearly gone the lowest resistance falls only to about 0.3 ohm and stays positive, so no single damping slip at the cascode bases of this tree drives a row past its limit. The 73 pH strap, which made the reference design oscillate, no longer trips any row either. The first cut, with the damped return, measured rin_min 5.8 ohm and k 31 with that strap at tt.

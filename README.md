@@ -11,52 +11,73 @@ Three cascode stages on npn13G2 are designed backwards from the output stage, ea
      |  bias: reference loop, follower base feeds, cascode base feeds |
      +----vb1,vcas1-----------vb2,vcas2-------------vb3,vcas3-------+
             |                    |                      |
- inp,inn -Cdc-> driver --Cc--> interstage --Cc--> output --Cs--+--> outp,outn
+ inp,inn -HPF-> driver --Cc--> interstage --Cc--> output --Cs--+--> outp,outn
  100 ohm        cascode         cascode           cascode      Lsh   100 ohm
 ```
 
 ## Results
 
-Every figure below is the worst case over the corners of `signoff run signoff/hawtern.toml`, the run that `make test` makes, on the schematics of this tree (2026-12-19). No figure comes from an extracted layout or from the model yet.
+Every figure below is the worst case over the corners of one CI run: `make test` on a clean clone of commit 4152ccc (2026-12-20), which ran `signoff run` on signoff/hawtern.toml, signoff/output_core.toml and signoff/bias.toml. In that run the output core and the bias were simulated from their extracted layouts (capacitance only) and the driver and interstage cores from their schematics. signoff marks the chain rows "met on the schematic" because two of the four cells are still schematics. No figure comes from the model yet.
 
 | Figure | Limit | Worst | Corner | View | Run |
 |---|---|---|---|---|---|
-| Differential S21 at 60 GHz | at least 10 dB | 25.5 dB | slow_hot | schematic | signoff run, sparams |
-| S21 at 60 GHz, 10 mismatch samples | at least 10 dB | 30.9 dB | tt | schematic | signoff run, sparams |
-| S21 flatness, 57 to 64 GHz | at most 3 dB | 1.63 dB | fast_cold | schematic | signoff run, sparams |
-| Differential S11 at 60 GHz | at most -8 dB | -9.2 dB | fast_cold | schematic | signoff run, sparams |
-| Rollett k, 1 to 120 GHz, both modes | above 1 | 28.7 | fast_cold | schematic | signoff run, sparams |
-| Rollett k, 10 mismatch samples | above 1 | 38.5 | tt | schematic | signoff run, sparams |
-| \|Delta\|, 1 to 120 GHz, both modes | below 1 | 0.81 | fast_cold | schematic | signoff run, sparams |
-| Common-mode k with the supply feeds (project row supply_loop_k) | above 1 | 28.7 | fast_cold | schematic | signoff run, sparams |
-| Lowest cascode base input resistance | at least 0 ohm | 4.7 ohm | fast_cold | schematic | signoff run, cascode_rin |
-| OP1dB at 60 GHz | at least 5 dBm | 8.0 dBm | slow_hot | schematic | signoff run, compression |
-| OP1dB, 5 mismatch samples | at least 5 dBm | 10.2 dBm | tt | schematic | signoff run, compression |
-| Peak Vce of every HBT under OP1dB drive | at most 1.6 V | 1.587 V | slow process, 2.625 V, 85 C | schematic | signoff run, compression |
-| PAE at OP1dB (stretch) | at least 3% | 5.7% | tt | schematic | signoff run, compression |
-| Supply power, vcc and iref | at most 220 mW | 196 mW | tt | schematic | signoff run, power |
-| Gain after power-up, -25 dBm tone | at least 10 dB | 31.2 dB | tt | schematic | signoff run, function |
-| Gain after power-up, every corner | at least 10 dB | 25.3 dB | slow_hot | schematic | signoff run, function |
+| Differential S21 at 60 GHz | at least 10 dB | 24.7 dB | slow_hot | extracted output core and bias | hawtern, sparams |
+| S21 at 60 GHz, 10 mismatch samples | at least 10 dB | 30.4 dB | tt | extracted output core and bias | hawtern, sparams |
+| S21 flatness, 57 to 64 GHz | at most 3 dB | 1.94 dB | slow_hot | extracted output core and bias | hawtern, sparams |
+| Differential S11 at 60 GHz | at most -8 dB | -15.6 dB | fast_cold | extracted output core and bias | hawtern, sparams |
+| Rollett k, 1 to 120 GHz, both modes | above 1 | 72.2 | fast_cold | extracted output core and bias | hawtern, sparams |
+| Rollett k, 10 mismatch samples | above 1 | 90.2 | tt | extracted output core and bias | hawtern, sparams |
+| \|Delta\|, 1 to 120 GHz, both modes | below 1 | 0.871 | fast_cold | extracted output core and bias | hawtern, sparams |
+| Lowest cascode base input resistance | at least 0 ohm | 5.16 ohm | fast_cold | extracted output core and bias | hawtern, cascode_rin |
+| OP1dB at 60 GHz | at least 5 dBm | 7.33 dBm | slow_hot | extracted output core and bias | hawtern, compression |
+| OP1dB, 5 mismatch samples | at least 5 dBm | 9.89 dBm | tt | extracted output core and bias | hawtern, compression |
+| Peak Vce of every HBT under OP1dB drive, 2.625 V | at most 1.6 V | 1.551 V | slow process, 85 C | extracted output core and bias | hawtern, compression |
+| PAE at OP1dB (stretch) | at least 3% | 5.18% | tt | extracted output core and bias | hawtern, compression |
+| Supply power, vcc and iref | at most 220 mW | 195.7 mW | tt | extracted output core and bias | hawtern, power |
+| Gain after power-up, -25 dBm tone | at least 10 dB | 30.5 dB | tt | extracted output core and bias | hawtern, function |
+| Gain after power-up, every corner | at least 10 dB | 24.4 dB | slow_hot | extracted output core and bias | hawtern, function |
+| OP1dB of the output stage alone | at least 5 dBm | 8.99 dBm | slow_hot | extracted output core | output_core, output_stage |
+| Gain after power-up with iref 1 us late, both supply and temperature ends | at least 10 dB | 24.9 dB | slow process, 85 C, 2.375 V | extracted bias | bias, startup |
 | OP1dB of the model less the transistors | at most 1 dB | not built | | model | |
 | OIP3 (stretch) | at least 13 dBm | not built | | model | |
 | Spectral regrowth (stretch) | printed | not built | | model | |
 
-The same run gives stage currents of 11.6 to 12.2, 23.2 to 24.3 and 38.7 to 40.8 mA (both sides together, design 12, 24 and 40 mA) and at most 52 s of ngspice CPU time for one stepped-power transient. The output L-match shows the collectors 27.7 ohm per side at 60 GHz (`make r1`, tt).
+The project holds four rows of its own beside the specification's, all met in the same run.
 
-Three margins are thin. The chain has a second gain hump near 20 GHz that stays within 1 dB of the in-band gain (31.3 dB at 21 GHz at tt in the same run), and at slow_hot it sets the flatness peak. One of the five mismatch samples of the compression testbench peaks at 1.613 V on the output cascode at tt and 2.5 V, although the Vce row itself (2.625 V, no mismatch) is met. During power-up with iref 1 us late the RF HBTs reach 1.66 V, and the follower in the bias, off with its base returned to gnd, sees 2.47 V. All three stand in `signoff/pending`, with every part not built yet.
+| Own row | Limit | Worst | Corner | Why |
+|---|---|---|---|---|
+| supply_loop_k, common-mode k with the supply feeds | above 1 | 72.2 | fast_cold | the three L_C share one supply feed |
+| low_band_margin, lowest S21 from 57 to 64 GHz less the highest from 1 to 45 GHz | at least 3 dB | 3.99 dB | slow process, 85 C, 2.375 V | no gain hump below the band |
+| vce_peak_mismatch, five samples at tt and slow process, 2.625 V, both temperature ends | at most 1.6 V | 1.566 V | slow process, 85 C | the Vce row must hold over mismatch |
+| vce_powerup, iref on time, 1 us late and absent, 2.625 V, both temperature ends | at most 1.6 V | 1.564 V | fast_cold | no HBT breaks down during power-up |
+
+The same run gives stage currents of 11.63 to 12.25, 23.21 to 24.32 and 38.63 to 40.53 mA (both sides together, design 12, 24 and 40 mA). The output L-match shows the collectors 25.3 ohm per side at 60 GHz (`make r1`, tt, schematic).
+
+| Drawn cell | Area (lvs figure) | DRC | LVS |
+|---|---|---|---|
+| output_core | 14169 um2 | 0 errors | match |
+| bias | 26706 um2 | 0 errors | match |
+
+Area is reported and never held to a limit.
+
+Three margins are thin. The Vce figure reads the peak through the first power step past the 1-dB point, so a few tenths of a dB of gain can move it by about 60 mV, and the row must be rerun after any change to the output core or its coils. The output stage alone, driven to its own 1-dB point, reaches 1.664 V on its lower device at fast_cold (output_stage testbench, same run). In the chain it stays at 1.52 V because the chain compresses about 0.4 dB earlier, so overdrive past OP1dB reaches 1.6 V quickly. PAE at OP1dB is 3.0% at slow_hot.
+
+One stepped-power transient of the chain took 83 to 182 s of ngspice CPU time in that run, against the plan's cap of 60 s. On the schematics it took 46 s at tt. The extracted bias causes the rise, because its one-track-per-net wiring couples nearly every pair of bias nets (747 capacitors). The whole CI run still took 16 minutes on 8 cores (hawtern 649 s, output_core 77 s, bias 106 s). The cap stands in `signoff/pending`.
 
 ## Blocks
 
 | Block | Leaf cell (xschem) | Level above (SPICE) | Bias per side |
 |---|---|---|---|
-| Driver cascode with the input DC block | `xschem/driver_core.sch` | `spice/driver.spice` | 6 mA, Nx = 3 |
+| Driver cascode with the high-pass input match | `xschem/driver_core.sch` | `spice/driver.spice` | 6 mA, Nx = 3 |
 | Interstage cascode | `xschem/interstage_core.sch` | `spice/interstage.spice` | 12 mA, Nx = 6 |
-| Output cascode with the step-down L-match | `xschem/output_core.sch` | `spice/output.spice` | 20 mA, Nx = 10 |
-| Bias from iref | `xschem/bias.sch` | in `spice/hawtern.spice` | |
+| Output cascode with the step-down L-match to 25 ohm, drawn | `xschem/output_core.sch`, `layout/output_core.tcl` | `spice/output.spice` | 20 mA, two Nx = 5 halves |
+| Bias from iref, drawn | `xschem/bias.sch`, `layout/bias.tcl` | in `spice/hawtern.spice` | |
 | Lumped coil, Q = 15 at 60 GHz | | `spice/coil.spice` | |
 | Whole amplifier | | `spice/hawtern.spice` | |
 
-The coils sit in the SPICE level above each leaf cell, so a drawn core is exactly its leaf cell. The levels above carry an estimated 5 fF of wire load at every RF core pin, a 15 pH strap from each dgnd to gnd, a 30 pH feed to each stage, and 50 pH in vcc and 20 pH in gnd at the top.
+The coils sit in the SPICE level above each leaf cell, so a drawn core is exactly its leaf cell. The levels above carry a 15 pH strap from each dgnd to gnd, a 30 pH feed to each stage, and 50 pH in vcc and 20 pH in gnd at the top. The undrawn driver and interstage cores carry an estimated 5 fF of wire load at every RF pin. The drawn output core has none, because its extraction carries its own capacitance. Its drawn tail path (0.19, 0.11 and 0.22 ohm in ep, en and tail) is carried as resistors in `spice/output.spice`, since the extraction has no resistance (see `doc/layout.rst`).
+
+The driver input is a high-pass match. A 72 fF series MIM feeds each base through a 42 pH L_B, and a 203 pH shunt coil at dp and dn returns to a 92 fF MIM, which puts a notch at 37 GHz. This keeps the gain hump that two 20 GHz series resonances made in the first cut at least 3 dB under the band.
 
 | Port | Meaning |
 |---|---|
@@ -70,33 +91,58 @@ The coils sit in the SPICE level above each leaf cell, so a drawn core is exactl
 
 The iref current sets one reference HBT through a cascode and a 1.08 kohm emitter resistor. A beta-helper follower drives vb3 from the reference collector, and vb1 and vb2 hang off vb3 through small resistors that make up for their smaller base-current drops. Each stage follows through the ratio of the reference emitter resistor to its own tail resistor and coils. The reference runs at about a fifth of the RF current density, and its lower self-heating offsets most of that density step in Vbe. An 18 kohm base resistor in the reference path matches the RF base feeds, so the beta spread cancels.
 
-Each vcas is a resistor from vcc carrying a current mirrored from vb3. Half of that resistor is silicide, so the drop rises with temperature and the output cascode keeps about 0.95 V at DC from -20 to 85 C. Without iref a detector pulls every vcas down to about 1.8 V, and every vb and follower base has a resistive path to gnd.
+Each vcas is a resistor from vcc carrying a current mirrored from vb3. Half of that resistor is silicide, so the drop rises with temperature and the output cascode keeps about 0.95 V at DC from -20 to 85 C.
+
+While iref is missing a detector holds every vcas at 1.66 to 1.69 V at 85 C and 1.75 to 1.78 V at -20 C, and pulls the follower collector down to about 1.3 V through its own cascoded pull stack, so no bias or RF HBT sees more than 1.6 V during power-up. Every vb and follower base has a resistive path to gnd. The detector releases only once the stages draw current. `doc/failures/bias-powerup.rst` explains why the follower is not cascoded from vcas3 and why vcas is held above the 1.55 V first planned.
+
+## Layout
+
+The output core and the bias are drawn in Magic, each by one short script in `layout/` that makes every kit device with `layout/pcell.py` (one KLayout PCell a call), reads it after `gds readonly true`, places it and draws every wire. Only gnd taps the substrate. Every port and every inner net that a testbench probes is labelled on metal in the top cell.
+
+The output input pair is four Nx = 5 halves in ABBA order on one row, so both devices share one emitter centroid. `make centroid` checks that the centroids coincide within 0.1 um (0.000 um as drawn), because signoff does not check matching. The cascode pair sits above the row, the cascode-base MIMs between the cascode bases, and the collectors rise to TopMetal1 into the series MIMs. `doc/layout.rst` has the floorplan, the labels, the tail-path estimate and the picture.
+
+The bias is one row of devices under a Metal3 track per net, with the MIMs above. Its precision resistors are drawn in one piece, because folding added head resistance that LVS does not see (`doc/failures/bias-folded-resistors.rst`).
 
 ## Using it
 
-The project needs ngspice 45, xschem, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy (pytest and scikit-rf for the tests) and `signoff`, the project's sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
+The project needs ngspice 45, xschem, Magic, netgen, KLayout with its Python module (`$PYTHON_EXE`), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy (pytest and scikit-rf for the tests) and `signoff`, the project's sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make sim` | netlists the schematics and runs the whole amplifier's testbenches at the typical corner, printing every figure |
-| `make test` | netlists, runs the pytest suite, then `signoff run signoff/hawtern.toml` over every corner |
-| `make r1` | the output level with a port at its collectors, which must show 28 ohm per side within 10% at 60 GHz |
+| `make sim` | netlists and draws the cells, then runs every testbench at the typical corner, printing every figure |
+| `make test` | netlists, draws, runs the pytest suite and the centroid check, then `signoff run` on every configuration in signoff/, printing each one's wall time |
+| `make layout` | draws output_core and bias into `build/layout/` |
+| `make centroid` | fails unless the two input devices of the drawn output core share one emitter centroid within 0.1 um |
+| `make png` | redraws `doc/output_core.png` from the drawn output core |
+| `make r1` | the output level with a port at its collectors, which must show 25 ohm per side within 10% at 60 GHz |
+| `make crossings` | every block's testbenches once at the crossed corners of `benches/crossings.toml`, outside CI (`doc/crossings.rst`) |
 
-`.ci/run` installs the Python packages and runs `make test`.
+`.ci/run` checks the tools, installs the Python packages, prints `signoff/pending` and runs `make test`.
+
+| Configuration | Kind | Cells | Rows |
+|---|---|---|---|
+| `signoff/hawtern.toml` | models | the four leaf cells, output_core and bias from their layouts | every row of the specification and the project's own rows |
+| `signoff/output_core.toml` | analog | output_core | output_stage_op1db, DRC, LVS, and the planted AABB fault |
+| `signoff/bias.toml` | analog | bias | bias_startup, DRC, LVS |
 
 ## Testbenches
 
 | Testbench | Analysis | Figures |
 |---|---|---|
-| `benches/sparams.sp` | .sp with four 50 ohm ports, 1 to 120 GHz | s21_db, flatness_db, s11_db, k_min, delta_max |
+| `benches/sparams.sp` | .sp with four 50 ohm ports, 1 to 120 GHz | s21_db, flatness_db, s11_db, k_min, delta_max, k_cm_min, low_band_margin_db |
 | `benches/cascode_rin.sp` | .ac into every cascode base, differential and common mode | rin_min_ohm |
-| `benches/compression.sp` | 2 dB steps of 40 carrier cycles at 60 GHz from -40 dBm | op1db_dbm, vce_peak_v, pae_pct, stage currents |
+| `benches/compression.sp` | 1 dB steps of 24 carrier cycles at 60 GHz from -32 dBm | op1db_dbm, vce_peak_v, pae_pct, stage currents |
 | `benches/power.sp` | supply ramp, then iref on time, 1 us late and absent | pdc_mw, vce_powerup_v |
 | `benches/function.sp` | power-up, then a -25 dBm tone at 60 GHz | gain_db |
+| `benches/output_stage.sp` | the output level alone through 470 fF kit MIMs, bias cell as schematic, 1 dB steps from -14 dBm | op1db_dbm |
+| `benches/startup.sp` | supply ramp with iref 1 us late, then a -25 dBm tone at 60 GHz | gain_db |
 
-Every testbench drives the amplifier from 50 ohm per side, loads it with 100 ohm differential, and feeds iref from a 0.5 mA source with 20 kohm and 0.2 pF across it. The measurements in `measure/` (mixed-mode Rollett k, flatness, OP1dB by a DFT over whole carrier cycles, CPU time) are called by the testbenches' post step. Flatness is the highest differential S21 over the whole sweep less the lowest from 57 to 64 GHz, so a response that peaks outside the band is caught.
+Every testbench drives the amplifier from 50 ohm per side, loads it with 100 ohm differential, and feeds iref from a 0.5 mA source with 20 kohm and 0.2 pF across it. The measurements in `measure/` (mixed-mode Rollett k, flatness, low-band margin, OP1dB by a DFT over whole carrier cycles, CPU time) are called by the testbenches' post step. Flatness is the highest differential S21 over the whole sweep less the lowest from 57 to 64 GHz, so a response that peaks outside the band is caught.
 
 ## Documents
 
-- `doc/design_review.rst` holds the review of the plan and what covers each finding.
+- `doc/design_review.rst` holds the reviews of the plan and of the first cut, and what covers each finding.
+- `doc/layout.rst` describes the drawn output core and the tail-path estimate.
+- `doc/vce_margin.rst` records the trade between swing, tail and supply split against the 1.6 V limit.
+- `doc/crossings.rst` records the crossed-corner runs.
 - `doc/failures/` holds a short note on each design failure met so far, with its cause and fix.
