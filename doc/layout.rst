@@ -77,7 +77,7 @@ The output current flows through about 7.5 ohm of tail path per side, so each oh
 
 The ep rail is longer than the en rail, so the sides differ by 0.08 ohm, about 1% of current. R_tail was retrimmed from l = 0.59 um (5.58 ohm) to l = 0.55 um (5.33 ohm) to take up the drawn path. The Via1 rows on the R_tail contacts are most of the estimate. The kit's high-end extraction values (20 ohm a cut) would roughly double it, and the resistors do not follow the corners.
 
-.. list-table:: Output stage with the extracted core and the three resistors (signoff sim signoff/hawtern.toml compression --samples 0, one run per corner)
+.. list-table:: Output stage with the extracted core and the three resistors (CI run of make test, commit 4152ccc, bias also extracted)
    :header-rows: 1
 
    * - Corner
@@ -88,25 +88,25 @@ The ep rail is longer than the en rail, so the sides differ by 0.08 ohm, about 1
    * - tt
      - 40.11
      - +0.3%
-     - 10.43
-     - 1.531
+     - 10.11
+     - 1.455
    * - slow_cold
      - 39.81
      - -0.5%
-     - 9.15
-     - 1.581
+     - 8.56
+     - 1.551
    * - slow_hot
-     - 38.64
+     - 38.63
      - -3.4%
-     - 7.87
-     - 1.581
+     - 7.33
+     - 1.551
    * - fast_cold
      - 40.53
      - +1.3%
-     - 10.73
-     - 1.549
+     - 10.48
+     - 1.550
 
-Before the layout the schematic gave 40.15 mA at tt (signoff sim, schematic with 5 fF wire loads). The output stage alone (``signoff run signoff/output_core.toml``, output_stage testbench on the extracted core) gives an OP1dB of 10.59 dBm at tt and 8.98 dBm at slow_hot, its worst corner.
+The Vce column is the highest HBT of the chain, which is the driver cascode at slow process and the output lower device at tt and fast process. Before the layout the schematic gave 40.15 mA at tt (signoff sim, schematic with 5 fF wire loads). In the same CI run the output stage alone (output_stage testbench, signoff/output_core.toml) gives an OP1dB of 10.53 dBm at tt and 8.99 dBm at slow_hot, its worst corner.
 
 Centroid check
 --------------

@@ -56,5 +56,13 @@ The slip that made the first cut unstable is kept as ``tests/faults/driver_casco
      - 0.35 ohm at tt, 0.30 ohm at fast_cold
      - not run
      - not run
+   * - Driver and interstage both without R8 and R9
+     - 5.16 ohm
+     - not run
+     - 129
+   * - Supply damping resistor R10 of the driver and interstage cut to about 0.06 ohm
+     - 5.16 ohm
+     - not run
+     - 45.7 (slow_cold)
 
-Without the damping resistors the common-mode resistance at the cascode base falls from about 40 to 6 ohm, but it stays positive at every corner. No row fails in any variant (the lowest figure stays the output stage's differential 5.12 ohm), so the patch is not declared as a [[fault]] and stands as a listed miss. The last row, from ``signoff sim signoff/hawtern.toml cascode_rin --samples 0`` at tt and fast_cold on another copy, shows that even with the series base resistors nearly gone the lowest resistance falls only to about 0.3 ohm and stays positive, so no single damping slip at the cascode bases of this tree drives a row past its limit. The 73 pH strap, which made the reference design oscillate, no longer trips any row either. The first cut, with the damped return, measured rin_min 5.8 ohm and k 31 with that strap at tt.
+Without the damping resistors the common-mode resistance at the cascode base falls from about 40 to 6 ohm, but it stays positive at every corner. No row fails in any variant (the lowest figure stays the output stage's differential 5.12 ohm), so the patch is not declared as a [[fault]] and stands as a listed miss. The last three rows come from further patched copies of this tree (cascode_rin alone at tt and fast_cold for the first, cascode_rin and sparams at the four corners for the other two). The first of them shows that even with the series base resistors nearly gone the lowest resistance falls only to about 0.3 ohm and stays positive, so no single damping slip at the cascode bases of this tree drives a row past its limit. The 73 pH strap, which made the reference design oscillate, no longer trips any row either. The first cut, with the damped return, measured rin_min 5.8 ohm and k 31 with that strap at tt.

@@ -16,4 +16,6 @@ The npn13G2 self-heating network stalls the solver when a device sits at nearly 
 Fix
 ---
 
-The wire loads must not come back, because the extracted core carries its own capacitance. A scratch copy of the power testbench with the power-up transient's largest step cut from 5 ns to 2 ns (`tran 2n 1.4u 0 2n uic`) ran every power-up case with the drawn core at tt, slow_cold, slow_hot and fast_cold (signoff sim on a scratch configuration). It gave 196.0 mW and 40.1 mA in the output stage at tt, and the same vce_powerup figures as before the layout. That change belongs to the power testbench and is not made here.
+The wire loads must not come back, because the extracted core carries its own capacitance. A scratch copy of the power testbench with the power-up transient's largest step cut from 5 ns to 2 ns (`tran 2n 1.4u 0 2n uic`) ran every power-up case with the drawn core at tt, slow_cold, slow_hot and fast_cold (signoff sim on a scratch configuration), with the same vce_powerup figures as before the layout.
+
+The power testbench now uses the 2 ns step. After the bias repair of R12 the testbench also ran at every corner with the 5 ns step, but the stall depends on small changes of node capacitance, so the shorter step stays. The CI run of commit 4152ccc gave 195.7 mW at tt and vce_powerup_v of at most 1.564 V on the extracted output core and bias.
