@@ -24,6 +24,9 @@ rsn sn inn 50
 rload outp outn 100
 xdut inp inn outp outn iref vcc 0 hawtern
 
+* KLU factors the dense coupling block of the extracted bias several times faster than the default solver.
+.option klu
+
 .control
 set num_threads=1
 option method=gear

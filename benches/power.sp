@@ -21,6 +21,9 @@ rlp outp 0 50
 rln outn 0 50
 xdut inp inn outp outn iref vcc 0 hawtern
 
+* KLU factors the dense coupling block of the extracted bias several times faster than the default solver.
+.option klu
+
 .control
 set num_threads=1
 option method=gear
