@@ -77,7 +77,7 @@ The output current flows through about 7.5 ohm of tail path per side, so each oh
 
 The ep rail is longer than the en rail, so the sides differ by 0.08 ohm, about 1% of current. R_tail was retrimmed from l = 0.59 um (5.58 ohm) to l = 0.55 um (5.33 ohm) to take up the drawn path. The Via1 rows on the R_tail contacts are most of the estimate. The kit's high-end extraction values (20 ohm a cut) would roughly double it, and the resistors do not follow the corners.
 
-.. list-table:: Output stage with the extracted core and the three resistors (CI run of make test, commit 4152ccc, bias also extracted)
+.. list-table:: Output stage with the extracted core and the three resistors (CI run of make test, commit ef937b8, bias also extracted)
    :header-rows: 1
 
    * - Corner

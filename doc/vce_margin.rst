@@ -97,4 +97,4 @@ The tree keeps R_opt at 25 ohm (110 fF series MIMs, 130 pH shunt coils, ``make r
 
 These come from ``signoff sim signoff/hawtern.toml compression --corner slow_cold --samples 5 --at vdd=2.625 --at temp=85`` and its three siblings (tt, and -20 C), on the schematics. OP1dB without mismatch is 10.32, 8.72, 7.53 and 10.72 dBm at tt, slow_cold, slow_hot and fast_cold (``signoff sim signoff/hawtern.toml compression --corner tt,slow_cold,slow_hot,fast_cold --samples 0``).
 
-The same row on the drawn output core and bias (CI run of ``make test`` on commit 4152ccc, the two drawn cells extracted) gives 1.442 to 1.566 V over all twenty samples, the highest at slow process and 85 C. The nominal Vce row there is 1.551 V on the driver cascode.
+The same row on the drawn output core and bias (CI run of ``make test`` on commit ef937b8, the two drawn cells extracted) gives 1.442 to 1.566 V over all twenty samples, the highest at slow process and 85 C. The nominal Vce row there is 1.551 V on the driver cascode.

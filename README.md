@@ -17,7 +17,7 @@ Three cascode stages on npn13G2 are designed backwards from the output stage, ea
 
 ## Results
 
-Every figure below is the worst case over the corners of one CI run: `make test` on a clean clone of commit 4152ccc (2026-12-20), which ran `signoff run` on signoff/hawtern.toml, signoff/output_core.toml and signoff/bias.toml. In that run the output core and the bias were simulated from their extracted layouts (capacitance only) and the driver and interstage cores from their schematics. signoff marks the chain rows "met on the schematic" because two of the four cells are still schematics. No figure comes from the model yet.
+Every figure below is the worst case over the corners of one CI run: `make test` on a clean clone of commit ef937b8 (2026-12-20), which ran `signoff run` on signoff/hawtern.toml, signoff/output_core.toml and signoff/bias.toml. In that run the output core and the bias were simulated from their extracted layouts (capacitance only) and the driver and interstage cores from their schematics. signoff marks the chain rows "met on the schematic" because two of the four cells are still schematics. No figure comes from the model yet.
 
 | Figure | Limit | Worst | Corner | View | Run |
 |---|---|---|---|---|---|
@@ -62,7 +62,7 @@ Area is reported and never held to a limit.
 
 Three margins are thin. The Vce figure reads the peak through the first power step past the 1-dB point, so a few tenths of a dB of gain can move it by about 60 mV, and the row must be rerun after any change to the output core or its coils. The output stage alone, driven to its own 1-dB point, reaches 1.664 V on its lower device at fast_cold (output_stage testbench, same run). In the chain it stays at 1.52 V because the chain compresses about 0.4 dB earlier, so overdrive past OP1dB reaches 1.6 V quickly. PAE at OP1dB is 3.0% at slow_hot.
 
-One stepped-power transient of the chain took 83 to 182 s of ngspice CPU time in that run, against the plan's cap of 60 s. On the schematics it took 46 s at tt. The extracted bias causes the rise, because its one-track-per-net wiring couples nearly every pair of bias nets (747 capacitors). The whole CI run still took 16 minutes on 8 cores (hawtern 649 s, output_core 77 s, bias 106 s). The cap stands in `signoff/pending`.
+One stepped-power transient of the chain took 30 to 72 s of ngspice CPU time in that run, and 7 of the 37 took more than the plan's cap of 60 s (fast_cold, and the mismatch samples at tt, 2.625 V and -20 C). The extracted bias couples nearly every pair of its nets, and the transient testbenches use the KLU solver because the default one took more than twice as long on that dense block (`doc/failures/extracted-bias-cputime.rst`). The whole CI run took 10.6 minutes on 8 cores (hawtern 286 s, output_core 86 s, bias 92 s). The cap stands in `signoff/pending`.
 
 ## Blocks
 
