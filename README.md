@@ -60,7 +60,7 @@ The same run gives stage currents of 11.63 to 12.25, 23.21 to 24.32 and 38.63 to
 
 Area is reported and never held to a limit.
 
-Three margins are thin. The Vce figure reads the peak through the first power step past the 1-dB point, so a few tenths of a dB of gain can move it by about 60 mV, and the row must be rerun after any change to the output core or its coils. The output stage alone, driven to its own 1-dB point, reaches 1.664 V on its lower device at fast_cold (output_stage testbench, same run). In the chain it stays at 1.52 V because the chain compresses about 0.4 dB earlier, so overdrive past OP1dB reaches 1.6 V quickly. PAE at OP1dB is 3.0% at slow_hot.
+Four margins are thin. The Vce figure reads the peak through the first power step past the 1-dB point, so a few tenths of a dB of gain can move it by about 60 mV, and the row must be rerun after any change to the output core or its coils. The output stage alone, driven to its own 1-dB point, reaches 1.664 V on its lower device at fast_cold (output_stage testbench, same run). In the chain it stays at 1.52 V because the chain compresses about 0.4 dB earlier, so overdrive past OP1dB reaches 1.6 V quickly. PAE at OP1dB is 3.0% at slow_hot. With the HBT and passive corners crossed, outside the locked corners, the stage currents move by about 10% and vce_powerup reaches 1.599 V, although every row is still met there (`make crossings`, `doc/crossings.rst`).
 
 One stepped-power transient of the chain took 30 to 72 s of ngspice CPU time in that run, and 7 of the 37 took more than the plan's cap of 60 s (fast_cold, and the mismatch samples at tt, 2.625 V and -20 C). The extracted bias couples nearly every pair of its nets, and the transient testbenches use the KLU solver because the default one took more than twice as long on that dense block (`doc/failures/extracted-bias-cputime.rst`). The whole CI run took 10.6 minutes on 8 cores (hawtern 286 s, output_core 86 s, bias 92 s). The cap stands in `signoff/pending`.
 
