@@ -42,7 +42,7 @@ Every figure below is from the compression testbench on the schematics at slow p
      - 1.557 V
      - output cascode
      - not run
-     - testbench deck by hand, scratch
+     - scratch copy of the compression deck, run by ngspice outside signoff
    * - New networks, R_opt 25 ohm (this tree)
      - 9.38 dBm
      - 1.549 V
@@ -62,7 +62,7 @@ Every figure below is from the compression testbench on the schematics at slow p
      - not run
      - signoff sim, scratch
 
-With the first-cut networks, lowering R_opt from 28 to 25 ohm cost 0.36 dB and took 13 mV off the peak, because the interstage cascode then became the highest HBT. With the new low-band networks (see the note on the gain hump below the band) the output cascode already starts 30 mV lower, and the same step leaves the driver cascode highest, 38 mV under the first cut. At slow_hot (2.375 V, 85 C), the corner that sets the OP1dB margin, R_opt 25 ohm gives 7.53 dBm against 8.0 dBm for the first cut and 7.85 dBm for the new networks at 28 ohm (the last by hand, scratch).
+With the first-cut networks, lowering R_opt from 28 to 25 ohm cost 0.36 dB and took 13 mV off the peak, because the interstage cascode then became the highest HBT. With the new low-band networks (see the note on the gain hump below the band) the output cascode already starts 30 mV lower, and the same step leaves the driver cascode highest, 38 mV under the first cut. At slow_hot (2.375 V, 85 C), the corner that sets the OP1dB margin, R_opt 25 ohm gives 7.53 dBm against 8.0 dBm for the first cut and 7.85 dBm for the new networks at 28 ohm (the last from that scratch deck).
 
 The driver tail step lowers the driver current by 5.5% (11.68 to 11.04 mA), which breaks the 5% rule, and gains only 14 mV. The vcas1 step takes at least 71 mV off the driver cascode for no OP1dB, and the output cascode then peaks at 1.478 V. That is the cheapest lever left, but it raises the Vce of the lower driver device and must be checked against the power-up row (vce_powerup) before it is taken.
 

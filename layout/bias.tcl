@@ -1,5 +1,3 @@
-# Bias cell of Hawtern: one row of kit devices, a Metal3 track per net above it, the MIMs over the row.
-
 set build build/layout/bias
 gds readonly true
 gds rescale false

@@ -9,7 +9,7 @@ Once the chain ran on the extracted output core and bias, one stepped-power tran
 Cause
 -----
 
-The bias is drawn as one row of devices under a Metal3 track per net, so nearly every pair of its nets is coupled (747 capacitors in the extraction). The run deck of that CI run at tt, run again by hand with `rusage all`, showed the same 29400 accepted and 12800 rejected time points with and without the coupling capacitors (the copy had each one moved to gnd), but 67.7 s of matrix factoring against 12.3 s. The default sparse solver fills in the dense block of bias nets at every factorisation.
+The bias is drawn as one row of devices under a Metal3 track per net, so nearly every pair of its nets is coupled (747 capacitors in the extraction). The run deck of that CI run at tt, rerun by ngspice outside signoff with `rusage all`, showed the same 29400 accepted and 12800 rejected time points with and without the coupling capacitors (the copy had each one moved to gnd), but 67.7 s of matrix factoring against 12.3 s. The default sparse solver fills in the dense block of bias nets at every factorisation.
 
 Fix
 ---

@@ -17,7 +17,7 @@ Three cascode stages on npn13G2 are designed backwards from the output stage, ea
 
 ## Results
 
-Every figure below is the worst case over the corners of one CI run: `make test` on a clean clone of commit ef937b8 (2026-12-20), which ran `signoff run` on signoff/hawtern.toml, signoff/output_core.toml and signoff/bias.toml. In that run the output core and the bias were simulated from their extracted layouts (capacitance only) and the driver and interstage cores from their schematics. signoff marks the chain rows "met on the schematic" because two of the four cells are still schematics. No figure comes from the model yet.
+Every figure below is the worst case over the corners of one CI run: `make test` on a clean clone of commit ef937b8 (2026-12-20), which ran `signoff run` on signoff/hawtern.toml, signoff/output_core.toml and signoff/bias.toml. In that run the output core and the bias were simulated from their extracted layouts (capacitance only) and the driver and interstage cores from their schematics. signoff labels the chain rows "met on the schematic", and its run notes name driver_core and interstage_core as simulated from their SPICE netlists. No figure comes from the model yet.
 
 | Figure | Limit | Worst | Corner | View | Run |
 |---|---|---|---|---|---|
