@@ -8,13 +8,15 @@ space := $(subst ,, )
 CROSSINGS := slow_cold_high fast_hot_low slow_hbt_fast_passives fast_hbt_slow_passives
 CROSSING_RUNS := hawtern:sparams hawtern:cascode_rin hawtern:power hawtern:function hawtern:compression output_core:output_stage bias:startup
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MODEL_RTL := model/hawtern_pkg.sv model/stage.sv model/hawtern_model.sv
+MODEL_CASES := tests/cases/model
 LAYOUTS := output_core bias
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout centroid png test pytest signoff sim crossings r1 clean
+.PHONY: all netlists layout centroid png model test pytest signoff sim crossings r1 clean
 
 all: netlists
 
@@ -43,7 +45,20 @@ centroid:
 png: build/layout/output_core.gds
 	$(PYTHON_EXE) layout/png.py $< doc/output_core.png --layers $(KLAYOUT_PATH)/tech/sg13g2.lyp
 
-test: netlists layout pytest centroid signoff
+# Linear tables for the driver and interstage put the knee table alone in the chain.
+model: build/model/model_check
+	vvp -n $< +linear=$(MODEL_CASES)/linear.txt +ampm=$(MODEL_CASES)/ampm.txt \
+	  +driver=$(MODEL_CASES)/linear.txt +interstage=$(MODEL_CASES)/linear.txt +output=$(MODEL_CASES)/knee.txt
+
+build/model/model_check: $(MODEL_RTL) model/model_check_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+build/model/hawtern_tb: $(MODEL_RTL) model/hawtern_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+test: netlists layout model pytest centroid signoff
 
 pytest:
 	python3 -m pytest -q -p no:cacheprovider tests

@@ -3,7 +3,7 @@ import math
 import sys
 from pathlib import Path
 
-from . import compression, cputime, sparams
+from . import compression, cputime, sparams, spectrum
 from .wrdata import MeasureError
 
 
@@ -18,6 +18,12 @@ def main(argv=None):
     tone.add_argument("--cycles", type=int, default=20, help="carrier cycles analysed per step (default 20)")
     clock = kinds.add_parser("cputime", help="ngspice analysis time in RUN_DIR/run.log")
     clock.add_argument("run_dir", type=Path)
+    tones = kinds.add_parser("twotone", help="two-tone record of the model testbench")
+    tones.add_argument("file", type=Path)
+    channels = kinds.add_parser("regrowth", help="BPSK record of the model testbench")
+    channels.add_argument("file", type=Path)
+    channels.add_argument("--main-edge", type=float, default=spectrum.MAIN_EDGE_HZ, help="main channel edge in Hz (default 1.25e9)")
+    channels.add_argument("--adjacent-edge", type=float, default=spectrum.ADJACENT_EDGE_HZ, help="outer edge of each adjacent channel in Hz (default 3.75e9)")
     args = parser.parse_args(argv)
 
     try:
@@ -25,6 +31,10 @@ def main(argv=None):
             result = sparams.figures(args.run_dir)
         elif args.kind == "cputime":
             result = cputime.figures(args.run_dir)
+        elif args.kind == "twotone":
+            result = spectrum.two_tone(args.file)
+        elif args.kind == "regrowth":
+            result = spectrum.regrowth(args.file, args.main_edge, args.adjacent_edge)
         else:
             result = compression.figures(args.run_dir, args.f0, args.cycles)
         for name, value in result:

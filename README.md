@@ -105,12 +105,13 @@ The bias is one row of devices under a Metal3 track per net, with the MIMs above
 
 ## Using it
 
-The project needs ngspice 45, xschem, Magic, netgen, KLayout with its Python module (`$PYTHON_EXE`), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy (pytest and scikit-rf for the tests) and `signoff`, the project's sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
+The project needs ngspice 45, xschem, Magic, netgen, Icarus Verilog 13, KLayout with its Python module (`$PYTHON_EXE`), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy (pytest and scikit-rf for the tests) and `signoff`, the project's sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make sim` | netlists and draws the cells, then runs every testbench at the typical corner, printing every figure |
-| `make test` | netlists, draws, runs the pytest suite and the centroid check, then `signoff run` on every configuration in signoff/, printing each one's wall time |
+| `make test` | netlists, draws, runs the model's self-checking testbench, the pytest suite and the centroid check, then `signoff run` on every configuration in signoff/, printing each one's wall time |
+| `make model` | builds the envelope model in Icarus and runs its self-checking testbench against the tables in `tests/cases/model/` |
 | `make layout` | draws output_core and bias into `build/layout/` |
 | `make centroid` | fails unless the two input devices of the drawn output core share one emitter centroid within 0.1 um |
 | `make png` | redraws `doc/output_core.png` from the drawn output core |

@@ -5,6 +5,8 @@ The testbenches write their raw results with ngspice `wrdata` (with `set wr_sing
 ```
 python3 -m measure sparams RUN_DIR
 python3 -m measure compression RUN_DIR [--f0 60e9] [--cycles 20]
+python3 -m measure twotone FILE
+python3 -m measure regrowth FILE [--main-edge 1.25e9] [--adjacent-edge 3.75e9]
 ```
 
 The command must run with the repository root on the Python path. Each figure is printed on its own line as `name = number`. Any problem with the data (a missing file or column, an unreadable or NaN field, too few points or cycles, a sweep that misses the band) is reported on stderr with a non-zero exit, and no figure is printed. Column names are matched without regard to case, and a name that appears twice in the header is read as the real and imaginary parts of a complex vector.
@@ -51,6 +53,36 @@ The record is split into steps at the changes of `pin_dbm`. Runs shorter than on
 | `i_NAME_ma` | Mean of `istage_NAME` over the first step's analysis cycles, in mA |
 
 The name of the HBT with the highest collector voltage is printed on stderr. Gain expansion of more than 0.5 dB before the compression point gives a warning on stderr but does not fail, since a class-A stage can expand. The command fails if the gain never falls by 1 dB.
+
+## Two tones and regrowth
+
+`twotone` and `regrowth` read the records that the model testbench writes (`model/hawtern_tb.sv`). Each holds `# key number` lines and then rows of `time_s in_i in_q out_i out_q`. The input is the complex envelope of the source EMF (peak volts, 100 ohm differential source) and the output that of the load voltage (peak volts, 100 ohm differential load). Other comment lines are skipped. The rows must sit on the grid of `sample_rate_hz`, and the record must cover a whole number of periods, because its spectrum is taken with one DFT and no window.
+
+| Key | Needed by | Meaning |
+| --- | --- | --- |
+| `sample_rate_hz` | both | Sample rate of the rows |
+| `spacing_hz` | twotone | Tone spacing, with the tones at +-spacing/2 |
+| `bit_rate_hz` | regrowth | Bit rate of the BPSK envelope |
+| `period_bits` | regrowth | Length of the PRBS (127 for PRBS7) |
+
+For two tones the record must hold a whole number of tone periods (2 / spacing). Each tone and each third-order product (2f1 - f2 below, 2f2 - f1 above) is read from its own DFT bin. The two tones must carry at least half the output power, which catches a wrong spacing, and each product must lie above -150 dBc.
+
+| Figure | Meaning |
+| --- | --- |
+| `oip3_dbm` | The lower of the two sides |
+| `oip3_lower_dbm`, `oip3_upper_dbm` | P_tone + (P_tone - P_IM3) / 2, from the tone and the product on that side |
+| `tone_in_dbm` | Available input power per tone |
+| `tone_lower_dbm`, `tone_upper_dbm` | Output power of each tone into 100 ohm |
+| `im3_lower_dbm`, `im3_upper_dbm` | Output power of each third-order product |
+
+For regrowth the record must hold a whole number of PRBS periods, and when it holds more than one, input and output must repeat from period to period. The spectrum is taken over the whole record. The main channel is |f| <= 1.25 GHz and each adjacent channel runs from there to 3.75 GHz, which fits 2 Gb/s raised-cosine BPSK with roll-off 0.25 on a 2.5 GHz channel spacing. A bin on an edge belongs to the inner channel.
+
+| Figure | Meaning |
+| --- | --- |
+| `regrowth_dbc` | The higher adjacent channel of the output less its main channel |
+| `regrowth_lower_dbc`, `regrowth_upper_dbc` | Each adjacent channel of the output less its main channel |
+| `regrowth_input_dbc` | The same as `regrowth_dbc` for the input, the floor of the stimulus |
+| `channel_dbm` | Main-channel output power into 100 ohm |
 
 ## Tests
 
