@@ -101,7 +101,8 @@ place tail_resistor $tail_x -38
 rect via1 [expr {$tail_x + 0.13}] [expr {$tail_strip + 0.05}] [expr {$tail_x2 - 0.13}] [expr {$tail_strip + 0.25}]
 plate {m2 m3 m4 m5} {via2 via3 via4} [expr {$tail_x + 0.02}] $tail_strip [expr {$tail_x2 - 0.02}] -32.5 0.3
 rect via1 [expr {$tail_x + 0.13}] -38.38 [expr {$tail_x2 - 0.13}] -38.18
-plate {m2 m3 m4 m5} {via2 via3 via4} [expr {$tail_x + 0.02}] -44 [expr {$tail_x2 - 0.02}] -38.13 0.3
+# The ground plate spans the core whatever the resistor width, because the taps and the supply MIM land on it.
+plate {m2 m3 m4 m5} {via2 via3 via4} 5.47 -44 45.43 -38.13 0.3
 for {set x 7} {$x <= 42} {incr x 5} {
     place substrate_tap $x -43.2
     rect via1 [expr {$x + 0.15}] -43.05 [expr {$x + 0.85}] -42.35

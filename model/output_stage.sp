@@ -1,0 +1,69 @@
+* Hawtern output stage, stepped-power table run at 60 GHz
+.include $ROOT/spice/coil.spice
+.include $ROOT/spice/driver.spice
+.include $ROOT/spice/interstage.spice
+.include $ROOT/spice/output.spice
+.include $ROOT/spice/hawtern.spice
+
+* SUPPLY, REFERENCE AND BIAS, AS IN THE CHAIN
+* Every stage sits on the chain's feeds and bias, so the shared feed drop and the bias loading
+* are those of the chain. Stages that are not driven idle with 50 ohm at their open RF ports.
+vvcc vcc 0 {vdd}
+iref 0 irefs dc 0.5m
+rref irefs 0 20k
+cref irefs 0 0.2p
+vrefmeter irefs iref 0
+xfeeds vcc vcci 0 gndi feeds
+xbias iref vb1 vb2 vb3 vcas1 vcas2 vcas3 vcci gndi bias
+
+* IDLE DRIVER AND INTERSTAGE
+rtermip idleip 0 50
+rtermin idlein 0 50
+xdriver idleip idlein a1p a1n vb1 vcas1 vcci gndi driver
+xinterstage a1p a1n idleop idleon vb2 vcas2 vcci gndi interstage
+rtermop idleop 0 50
+rtermon idleon 0 50
+
+* STEPPED SOURCE WITH THE INTERSTAGE OUTPUT IMPEDANCE
+* The level in dBV sets the source EMF times the small-signal divider into this stage.
+* A first step of 24 carrier cycles settles the bias, then steps of 8, each starting on a zero crossing.
+vlevel level 0 pwl(0 -22 0.4000n -22 0.4001n -15 0.5333n -15 0.5334n -12 0.6667n -12 0.6668n -10
++ 0.8000n -10 0.8001n -9 0.9333n -9 0.9334n -8 1.0667n -8 1.0668n -7 1.2000n -7 1.2001n -6
++ 1.3333n -6 1.3334n -5 1.4667n -5 1.4668n -4 1.6000n -4 1.6001n -3 1.7333n -3 1.7334n -2
++ 1.8667n -2 1.8668n -1 2.0000n -1 2.0001n 0 2.1333n 0)
+.include source.spice
+bsp sp 0 v = {emf_scale}*pow(10, v(level)/20)/2*sin(2*3.14159265358979*60e9*time)
+bsn sn 0 v = -{emf_scale}*pow(10, v(level)/20)/2*sin(2*3.14159265358979*60e9*time)
+
+* The 2 pF blocks keep the bases at their own DC level, and the source network makes up for their reactance.
+* The leaks give the node between the two series capacitors a DC level.
+xblockp sourcep meterp cap_cmim w=36.5e-6 l=36.5e-6
+xblockn sourcen metern cap_cmim w=36.5e-6 l=36.5e-6
+rleakp sourcep 0 1meg
+rleakn sourcen 0 1meg
+vmeterp meterp inp 0
+vmetern metern inn 0
+
+* DRIVEN OUTPUT STAGE
+xdut inp inn outp outn vb3 vcas3 vcci gndi output
+rload outp outn 100
+
+.option klu
+
+.control
+set num_threads=1
+option method=gear
+tran 0.5p 2.1333n 0 1p
+
+let level = v(level)
+let vsource = v(sp) - v(sn)
+let vin = v(inp) - v(inn)
+let iin = (i(vmeterp) - i(vmetern))/2
+let vout = v(outp) - v(outn)
+
+set wr_singlescale
+set wr_vecnames
+wrdata stage.dat level vsource vin iin vout
+rusage time
+.endc
+.end
