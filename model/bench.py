@@ -1,6 +1,6 @@
 import math
-import re
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -12,25 +12,23 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import compression, cputime  # noqa: E402
-from measure import spectrum  # noqa: E402
+from measure import compression, cputime, spectrum  # noqa: E402
 from measure.wrdata import MeasureError, column, read_wrdata, strictly_increasing  # noqa: E402
 
 F0 = 60e9
 OMEGA = 2 * math.pi * F0
 WINDOW_CYCLES = 4  # analysed at the end of each 8-cycle step
 CHAIN_CYCLES = 16  # as the compression bench
+BLOCK_FARAD = 2e-12  # the 2 pF kit MIM in series with each stage source
+SWEEP_STEP_DB = 0.1
 TWO_TONE_BACKOFF_DB = 10  # each tone's linear output below the model's OP1dB
 BPSK_BACKOFF_DB = 6  # average linear output below the model's OP1dB
-SWEEP_STEP_DB = 0.1
 RTL = ["hawtern_pkg.sv", "stage.sv", "hawtern_model.sv", "hawtern_tb.sv"]
+IMPEDANCE = re.compile(r"^(zout|zin)_(\w+?)_(re|im) = (\S+)$")
 
 
 class BenchError(Exception):
     pass
-
-
-BLOCK_FARAD = 2e-12  # the 2 pF kit MIM in series with each stage source
 
 
 @dataclass
@@ -50,7 +48,6 @@ STAGES = [
     Stage("interstage", "driver", "", "vsource"),
     Stage("output", "interstage", "", "vin"),
 ]
-IMPEDANCE = re.compile(r"^(zout|zin)_(\w+?)_(re|im) = (\S+)$")
 
 
 def ngspice(folder, deck, header, netlist, extra=None):

@@ -112,6 +112,7 @@ The project needs ngspice 45, xschem, Magic, netgen, Icarus Verilog 13, KLayout 
 | `make sim` | netlists and draws the cells, then runs every testbench at the typical corner, printing every figure |
 | `make test` | netlists, draws, runs the model's self-checking testbench, the pytest suite and the centroid check, then `signoff run` on every configuration in signoff/, printing each one's wall time |
 | `make model` | builds the envelope model in Icarus and runs its self-checking testbench against the tables in `tests/cases/model/` |
+| `python3 model/bench.py` | the model bench, run by signoff with the corner's models and cells in its environment |
 | `make layout` | draws output_core and bias into `build/layout/` |
 | `make centroid` | fails unless the two input devices of the drawn output core share one emitter centroid within 0.1 um |
 | `make png` | redraws `doc/output_core.png` from the drawn output core |
@@ -139,6 +140,23 @@ The project needs ngspice 45, xschem, Magic, netgen, Icarus Verilog 13, KLayout 
 | `benches/startup.sp` | supply ramp with iref 1 us late, then a -25 dBm tone at 60 GHz | gain_db |
 
 Every testbench drives the amplifier from 50 ohm per side, loads it with 100 ohm differential, and feeds iref from a 0.5 mA source with 20 kohm and 0.2 pF across it. The measurements in `measure/` (mixed-mode Rollett k, flatness, low-band margin, OP1dB by a DFT over whole carrier cycles, CPU time) are called by the testbenches' post step. Flatness is the highest differential S21 over the whole sweep less the lowest from 57 to 64 GHz, so a response that peaks outside the band is caught.
+
+## Model
+
+The envelope model in `model/` is a cascade of three memoryless stages in real-number SystemVerilog for Icarus (`model/README.md`). Each stage applies its small-signal gain and its AM-AM and AM-PM tables to the complex envelope, with linear interpolation between table rows. The model bench (`python3 model/bench.py`, the command bench `model` in signoff/hawtern.toml) builds the tables at the bench's own corner from the drawn output core and bias and the driver and interstage schematics, then runs the chain's own stepped-power transient and the model.
+
+| Step | Run | Result |
+|---|---|---|
+| Port impedances | `model/impedances.sp`, .ac at 60 GHz | driver and interstage output impedances, interstage and output-stage input impedances |
+| Driver table | `model/driver_stage.sp`, 13 steps from -32 dBm, 50 ohm per side, loaded with the interstage's small-signal input | driver.table |
+| Interstage table | `model/interstage_stage.sp`, 13 steps, driven through the driver's output impedance, loaded with the output stage | interstage.table |
+| Output-stage table | `model/output_stage.sp`, 14 steps, driven through the interstage's output impedance, 100 ohm load | output.table |
+| Transistor chain | `benches/compression.sp` | the transistors' OP1dB |
+| Model | `model/hawtern_tb.sv` in Icarus: a 0.1 dB sweep, two tones 100 MHz apart, and 2 Gb/s BPSK | op1db_dbm, op1db_error_db, oip3_dbm, regrowth_dbc |
+
+Every stage run holds the whole supply network, the bias and all three stages, with the stages that are not driven idling into 50 ohm. A stage alone on an ideal supply missed the chain's compression by up to 1.35 dB at slow_cold, because the chain's feeds are shared (`doc/failures/model-stage-tables.rst`). Each step after the first lasts 8 carrier cycles and is read over its last 4.
+
+The two tones each sit 10 dB below the model's OP1dB on its small-signal gain, and OIP3 is taken from the worse third-order product. The BPSK envelope is PRBS7 with raised-cosine pulses of roll-off 0.25, at an average output 6 dB below the model's OP1dB on its small-signal gain. Regrowth is the worse adjacent channel (1.25 to 3.75 GHz from the carrier) against the main channel (within 1.25 GHz), and the stimulus alone gives -77.3 dBc. Both measurements are in `measure/spectrum.py`.
 
 ## Documents
 
