@@ -58,7 +58,7 @@ Each row gives the failing case, the fix or the reason for none, the test or run
      - The planted output-mirror fault was aimed at a row that cannot catch it.
      - medium
      - Declare it against op1db and against the project's own model_op1db row.
-     - Not built yet. It comes with the model, and both stand in signoff/pending.
+     - The [[fault]] entries output_tail_from_driver and output_tail_from_driver_model in signoff/hawtern.toml. Fixed. On a patched clone of commit 21db87a at tt (signoff sim of compression and model) op1db fell from 10.11 to 2.17 dBm and model_op1db from 10.33 to 2.27 dBm, while model_agreement still read 0.10 dB, as the review expected.
    * - S1
      - All three L_C return to one vcc with no inductance or decoupling in the plan, so a common-mode loop through the supply can oscillate while every testbench on an ideal vcc passes.
      - high
@@ -88,7 +88,7 @@ Each row gives the failing case, the fix or the reason for none, the test or run
      - The planted circuit faults could miss or crash.
      - medium
      - A fault in a drawn cell patches its layout script too. The damping slip is planted in an undrawn stage and declared only against a row that a run shows failing. Probed inner nets are labelled in the layouts.
-     - Partly built. The AABB layout fault is caught by ``make centroid`` in signoff/output_core.toml. The undamped cascode-base return of the driver trips no row (rin_min stays 5.12 ohm and k rises to 137 at the four corners, scratch signoff sim runs), so it is kept as a listed miss in signoff/pending and not declared. The 73 pH strap of the reference design trips no row either (``doc/failures/cascode-base-common-mode.rst``). The output-current fault comes with the model.
+     - Built. The output core takes the driver's R_tail in its schematic and its layout script, rebuilt by ``make netlists layout``, which leaves 15.2 mA of the 40 mA (tt). The layout script's ground plate no longer follows the resistor width, so the patched core still passes LVS. The AABB layout fault is caught by ``make centroid`` in signoff/output_core.toml. The undamped cascode-base return of the driver trips no row (rin_min stays 5.12 ohm and k rises to 137 at the four corners, scratch signoff sim runs), so it is kept as a listed miss in signoff/pending and not declared. The 73 pH strap of the reference design trips no row either (``doc/failures/cascode-base-common-mode.rst``).
    * - R14
      - A supply-power row on the drawn bias could not see the drawing, and an output-stage testbench with a DC-coupled source turns the stage off.
      - medium
