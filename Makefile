@@ -14,7 +14,22 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout centroid png test pytest signoff sim crossings r1 clean
+# DATASHEET
+JOBS ?= 8
+MODEL ?= 1
+TRIAL ?= 0
+RUN ?= make signoff at commit $(shell git rev-parse --short HEAD)
+RESULTS ?= hawtern=build/signoff/hawtern output_core=build/signoff/output_core bias=build/signoff/bias
+DATASHEET_CORNERS := tt,slow_cold,slow_hot,fast_cold
+OVERDRIVE_CORNERS := tt,slow_cold,fast_cold
+MODEL_RECORD := build/signoff/hawtern.sim.model/spec/model/tt/bpsk.txt
+DATASHEET = python3 doc/datasheet.py --run "$(RUN)" \
+  --sparams build/signoff/hawtern.sim.sparams --compression build/signoff/hawtern.sim.compression \
+  --overdrive build/signoff/hawtern-datasheet.sim.overdrive \
+  $(if $(filter 0,$(MODEL)),--no-model,--model $(MODEL_RECORD)) $(if $(filter 1,$(TRIAL)),--trial) \
+  $(addprefix --results ,$(RESULTS))
+
+.PHONY: all netlists layout centroid png test pytest signoff sim crossings r1 datasheet trade clean
 
 all: netlists
 
@@ -82,6 +97,25 @@ r1: netlists
 	cd build/r1 && ngspice -b ../../benches/output_match.sp > output_match.log 2>&1
 	@awk '/^r_collector_ohm|^x_collector_ohm/ {print} /^r_collector_ohm/ {found = 1; if ($$3 < 22.5 || $$3 > 27.5) bad = 1} \
 	  END {if (!found) {print "r1: no r_collector_ohm in build/r1/output_match.log"; exit 1} if (bad) {print "r1: outside 22.5 to 27.5 ohm"; exit 1} print "r1: within 10% of 25 ohm"}' build/r1/output_match.log
+
+# Plots and tables of doc/datasheet.md. The table reads the results of `make signoff` (RESULTS),
+# so run that first on the same commit and name it in RUN. MODEL=0 leaves out the model's plot
+# and rows, and TRIAL=1 lists rows missing from RESULTS instead of failing; both are for trials only.
+# slow_cold and slow_hot share one process, so the overdrive runs take slow_cold alone.
+datasheet: netlists layout
+	$(DATASHEET) --inputs-only
+	signoff sim -j $(JOBS) signoff/hawtern.toml sparams --corner $(DATASHEET_CORNERS) --samples 0
+	signoff sim -j $(JOBS) signoff/hawtern.toml compression --corner $(DATASHEET_CORNERS) --samples 0
+	@mkdir -p build/datasheet
+	@{ echo 'include = "signoff/hawtern.toml"'; echo 'name = "hawtern-datasheet"'; cat benches/datasheet.toml; } > build/datasheet/hawtern.toml
+	signoff sim -j $(JOBS) build/datasheet/hawtern.toml overdrive --corner $(OVERDRIVE_CORNERS) --at vdd=2.625 --at temp=-20,85 --samples 0
+	signoff sim -j $(JOBS) build/datasheet/hawtern.toml operating_point --corner tt --samples 0
+	$(DATASHEET) --document doc/datasheet.md
+
+# Output stage current against swing at about constant current-limited power, on the schematic
+# output core; the scratch netlists and runs stay in build/trade.
+trade: netlists layout
+	python3 doc/trade.py --jobs $(JOBS) --png doc/datasheet/trade.png
 
 clean:
 	rm -rf build

@@ -16,6 +16,11 @@ def main(argv=None):
     tone.add_argument("run_dir", type=Path)
     tone.add_argument("--f0", type=float, default=60e9, help="carrier frequency in Hz (default 60e9)")
     tone.add_argument("--cycles", type=int, default=20, help="carrier cycles analysed per step (default 20)")
+    drive = kinds.add_parser("overdrive", help="stepped-power transient past OP1dB in RUN_DIR/compression.dat")
+    drive.add_argument("run_dir", type=Path)
+    drive.add_argument("--f0", type=float, default=60e9, help="carrier frequency in Hz (default 60e9)")
+    drive.add_argument("--cycles", type=int, default=20, help="carrier cycles analysed per step (default 20)")
+    drive.add_argument("--limit", type=float, default=1.6, help="collector-emitter limit in V (default 1.6)")
     clock = kinds.add_parser("cputime", help="ngspice analysis time in RUN_DIR/run.log")
     clock.add_argument("run_dir", type=Path)
     args = parser.parse_args(argv)
@@ -23,6 +28,8 @@ def main(argv=None):
     try:
         if args.kind == "sparams":
             result = sparams.figures(args.run_dir)
+        elif args.kind == "overdrive":
+            result = compression.overdrive(args.run_dir, args.f0, args.cycles, args.limit)
         elif args.kind == "cputime":
             result = cputime.figures(args.run_dir)
         else:

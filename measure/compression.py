@@ -95,8 +95,22 @@ def dbm(watts):
     return 10 * np.log10(watts / 1e-3)
 
 
-def figures(run_dir, f0=60e9, cycles=20):
-    path = run_dir / "compression.dat"
+@dataclass
+class Record:
+    pin_dbm: np.ndarray  # per step
+    pout_dbm: np.ndarray
+    phase_deg: np.ndarray  # output phase against the first step
+    pdc_w: np.ndarray
+    vce_peak_v: np.ndarray  # highest Vce of any HBT within each step
+    vce_name: list  # the HBT that reaches it
+    found: list
+    t: np.ndarray
+    vce: dict
+    stages: dict
+
+
+def read_record(path, f0=60e9, cycles=20):
+    """Read a stepped-power transient and reduce it to one set of figures per step."""
     if f0 <= 0 or cycles < 1:
         raise MeasureError(f"need f0 > 0 and cycles >= 1, got f0 = {f0:g} Hz and {cycles} cycles")
     columns = read_wrdata(path)
@@ -111,13 +125,53 @@ def figures(run_dir, f0=60e9, cycles=20):
     if not vce:
         raise MeasureError(f"{path}: no vce_ columns to find the collector voltage peak")
 
-    # PER STEP
     found = steps(t, pin_column, f0, cycles)
     if len(found) < 3:
         raise MeasureError(f"{path}: {len(found)} power steps, need at least 3")
-    pin_dbm = np.array([step.pin_dbm for step in found])
-    pout_dbm = np.array([dbm(abs(fundamental(t, vout, f0, t[step.last], cycles)) ** 2 / (2 * LOAD_OHMS)) for step in found])
-    supply = np.array([average(t, pdc, f0, t[step.last], cycles) for step in found])
+    tone = np.array([fundamental(t, vout, f0, t[step.last], cycles) for step in found])
+    if not np.all(np.abs(tone) > 0):
+        raise MeasureError(f"{path}: no output tone at {f0 / 1e9:g} GHz in some step")
+
+    # HIGHEST VCE PER STEP
+    names = list(vce)
+    block = np.array([vce[name] for name in names])
+    peak, peak_name = [], []
+    for step in found:
+        highest = block[:, step.first:step.stop].max(axis=1)
+        peak.append(float(highest.max()))
+        peak_name.append(names[int(np.argmax(highest))])
+
+    return Record(
+        pin_dbm=np.array([step.pin_dbm for step in found]),
+        pout_dbm=dbm(np.abs(tone) ** 2 / (2 * LOAD_OHMS)),
+        phase_deg=np.degrees(np.unwrap(np.angle(tone) - np.angle(tone[0]))),
+        pdc_w=np.array([average(t, pdc, f0, t[step.last], cycles) for step in found]),
+        vce_peak_v=np.array(peak),
+        vce_name=peak_name,
+        found=found,
+        t=t,
+        vce=vce,
+        stages=stages,
+    )
+
+
+def crossing(pin_dbm, peak_v, limit_v):
+    """Input power at which the per-step peak first reaches limit_v, linear between steps."""
+    pin_dbm, peak_v = np.asarray(pin_dbm, float), np.asarray(peak_v, float)
+    above = np.flatnonzero(peak_v >= limit_v)
+    if not above.size:
+        raise MeasureError(f"peak Vce stays below {limit_v:g} V up to {pin_dbm[-1]:g} dBm (highest {peak_v.max():.4g} V)")
+    step = int(above[0])
+    if step == 0:
+        raise MeasureError(f"peak Vce is {peak_v[0]:.4g} V at the first step ({pin_dbm[0]:g} dBm), at or above {limit_v:g} V")
+    fraction = (limit_v - peak_v[step - 1]) / (peak_v[step] - peak_v[step - 1])
+    return float(pin_dbm[step - 1] + fraction * (pin_dbm[step] - pin_dbm[step - 1])), step
+
+
+def figures(run_dir, f0=60e9, cycles=20):
+    path = run_dir / "compression.dat"
+    record = read_record(path, f0, cycles)
+    t, found, pin_dbm, pout_dbm, supply = record.t, record.found, record.pin_dbm, record.pout_dbm, record.pdc_w
 
     # COMPRESSION POINT
     knee = op1db(pin_dbm, pout_dbm)
@@ -131,7 +185,7 @@ def figures(run_dir, f0=60e9, cycles=20):
 
     # COLLECTOR VOLTAGE UP TO THE KNEE STEP
     stop = found[knee.step].stop
-    peaks = {name: float(values[:stop].max()) for name, values in vce.items()}
+    peaks = {name: float(values[:stop].max()) for name, values in record.vce.items()}
     vce_name = max(peaks, key=peaks.get)
     print(f"measure: vce peak on {vce_name}", file=sys.stderr)
 
@@ -144,6 +198,22 @@ def figures(run_dir, f0=60e9, cycles=20):
         ("vce_peak_v", peaks[vce_name]),
     ]
     first = found[0]
-    for name, values in stages.items():
+    for name, values in record.stages.items():
         result.append((f"i_{name[len('istage_'):]}_ma", 1e3 * average(t, values, f0, t[first.last], cycles)))
     return result
+
+
+def overdrive(run_dir, f0=60e9, cycles=20, limit_v=1.6):
+    """Input power at which the highest Vce of any HBT first reaches limit_v, and how far past IP1dB that is."""
+    path = run_dir / "compression.dat"
+    record = read_record(path, f0, cycles)
+    knee = op1db(record.pin_dbm, record.pout_dbm)
+    pin_max, step = crossing(record.pin_dbm, record.vce_peak_v, limit_v)
+    print(f"measure: {limit_v:g} V first reached on {record.vce_name[step]}", file=sys.stderr)
+    return [
+        ("pin_max_dbm", pin_max),
+        ("past_ip1db_db", pin_max - knee.pin_dbm),
+        ("ip1db_dbm", knee.pin_dbm),
+        ("op1db_dbm", knee.pout_dbm),
+        ("vce_last_v", float(record.vce_peak_v[-1])),
+    ]

@@ -128,3 +128,53 @@ def test_command_line_compression(tmp_path, expansion):
     assert got["i_driver_ma"] == pytest.approx(12.0, abs=1e-6)
     assert got["i_output_ma"] == pytest.approx(45.0, abs=1e-3)
     assert len(got) == 8
+
+
+# OVERDRIVE
+def test_crossing_interpolates_between_steps():
+    pin_max, step = compression.crossing([-10, -9, -8, -7], [1.2, 1.5, 1.7, 1.9], 1.6)
+    assert step == 2
+    assert pin_max == pytest.approx(-8.5)
+    with pytest.raises(MeasureError, match="stays below"):
+        compression.crossing([-10, -9, -8], [1.2, 1.3, 1.4], 1.6)
+    with pytest.raises(MeasureError, match="first step"):
+        compression.crossing([-10, -9, -8], [1.6, 1.7, 1.8], 1.6)
+
+
+def overdrive_record(path, early_name):
+    """Two HBTs whose peaks climb by 0.02 and 0.03 V a step; the faster one reaches 1.6 V first, at -10.67 dBm."""
+    columns = read_wrdata(make_record(path))
+    t = columns["time"]
+    step = np.clip(np.floor(t / (STEP_CYCLES * PERIOD) + 1e-9), 0, len(PIN_DBM) - 1)
+    ripple = 0.1 * np.sin(2 * np.pi * F0 * t)
+    late_name = "vce_q2" if early_name == "vce_q1" else "vce_q1"
+    columns[late_name] = 0.9 + 0.02 * step + ripple
+    columns[early_name] = 0.7 + 0.03 * step + ripple
+    write_wrdata(path, list(columns.items()))
+
+
+@pytest.mark.parametrize("early_name", ["vce_q1", "vce_q2"])
+def test_command_line_overdrive(tmp_path, early_name):
+    overdrive_record(tmp_path / "compression.dat", early_name)
+    result = run_measure("overdrive", tmp_path, "--f0", "60e9", "--cycles", "20", "--limit", "1.6")
+    assert result.returncode == 0, result.stderr
+    got = figures(result.stdout)
+    assert got["pin_max_dbm"] == pytest.approx(-24 + 0.5 * 80 / 3, abs=0.02)
+    assert got["past_ip1db_db"] == pytest.approx(got["pin_max_dbm"] - rapp_knee()[1], abs=0.1)
+    assert got["vce_last_v"] == pytest.approx(0.7 + 0.03 * (len(PIN_DBM) - 1) + 0.1, abs=1e-3)
+    assert f"reached on {early_name}" in result.stderr
+
+
+@pytest.mark.parametrize("limit, says", [("5", "stays below"), ("0.5", "first step")])
+def test_overdrive_limit_out_of_reach_fails(tmp_path, limit, says):
+    overdrive_record(tmp_path / "compression.dat", "vce_q1")
+    result = run_measure("overdrive", tmp_path, "--cycles", "20", "--limit", limit)
+    assert result.returncode != 0
+    assert says in result.stderr
+    assert not figures(result.stdout)
+
+
+def test_overdrive_missing_record_fails(tmp_path):
+    result = run_measure("overdrive", tmp_path, "--cycles", "20")
+    assert result.returncode != 0
+    assert "not found" in result.stderr

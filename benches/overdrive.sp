@@ -1,0 +1,82 @@
+* Hawtern overdrive past OP1dB at 60 GHz
+.include $ROOT/spice/coil.spice
+.include $ROOT/spice/driver.spice
+.include $ROOT/spice/interstage.spice
+.include $ROOT/spice/output.spice
+.include $ROOT/spice/hawtern.spice
+
+* SUPPLY AND REFERENCE
+vvcc vcc 0 {vdd}
+iref 0 irefs dc 0.5m
+rref irefs 0 20k
+cref irefs 0 0.2p
+vrefmeter irefs iref 0
+
+* STEPPED SOURCE, 50 OHM PER SIDE
+* 1 dB steps of 24 carrier cycles from -32 dBm to 0 dBm, each starting on a zero crossing
+bpin pin 0 v = -32 + floor(time*60e9/24)
+bsp sp 0 v = sqrt(8*100*pow(10, (v(pin) - 30)/10))/2*sin(2*3.14159265358979*60e9*time)
+bsn sn 0 v = -sqrt(8*100*pow(10, (v(pin) - 30)/10))/2*sin(2*3.14159265358979*60e9*time)
+rsp sp inp 50
+rsn sn inn 50
+
+* LOAD
+rload outp outn 100
+xdut inp inn outp outn iref vcc 0 hawtern
+
+* KLU factors the dense coupling block of the extracted bias several times faster than the default solver.
+.option klu
+
+.control
+set num_threads=1
+option method=gear
+tran 0.5p 13.2n 0 1p
+
+let pin_dbm = v(pin)
+let vout = v(outp) - v(outn)
+let pdc = -v(vcc)*i(vvcc) + v(iref)*i(vrefmeter)
+let istage_driver = l.xdut.xdriver.xlfeed.l1#branch
+let istage_interstage = l.xdut.xinterstage.xlfeed.l1#branch
+let istage_output = l.xdut.xoutput.xlfeed.l1#branch
+
+* EVERY HBT
+let vce_driver_lower_p = v(xdut.xdriver.xcore.xp) - v(xdut.xdriver.ep)
+let vce_driver_lower_n = v(xdut.xdriver.xcore.xn) - v(xdut.xdriver.en)
+let vce_driver_cascode_p = v(xdut.xdriver.cp) - v(xdut.xdriver.xcore.xp)
+let vce_driver_cascode_n = v(xdut.xdriver.cn) - v(xdut.xdriver.xcore.xn)
+let vce_interstage_lower_p = v(xdut.xinterstage.xcore.xp) - v(xdut.xinterstage.ep)
+let vce_interstage_lower_n = v(xdut.xinterstage.xcore.xn) - v(xdut.xinterstage.en)
+let vce_interstage_cascode_p = v(xdut.xinterstage.cp) - v(xdut.xinterstage.xcore.xp)
+let vce_interstage_cascode_n = v(xdut.xinterstage.cn) - v(xdut.xinterstage.xcore.xn)
+let vce_output_lower_p = v(xdut.xoutput.xcore.xp) - v(xdut.xoutput.ep)
+let vce_output_lower_n = v(xdut.xoutput.xcore.xn) - v(xdut.xoutput.en)
+let vce_output_cascode_p = v(xdut.xoutput.cp) - v(xdut.xoutput.xcore.xp)
+let vce_output_cascode_n = v(xdut.xoutput.cn) - v(xdut.xoutput.xcore.xn)
+let vce_bias_reference_cascode = v(iref) - v(xdut.xbias.refcol)
+let vce_bias_reference = v(xdut.xbias.refcol) - v(xdut.xbias.refemit)
+let vce_bias_follower = v(xdut.xbias.followcol) - v(xdut.vb3)
+let vce_bias_vcas1_cascode = v(xdut.vcas1) - v(xdut.xbias.casemit1)
+let vce_bias_vcas1_sink = v(xdut.xbias.casemit1) - v(xdut.xbias.sinkemit1)
+let vce_bias_vcas1_pull = v(xdut.xbias.casemit1) - v(xdut.xbias.pulltail)
+let vce_bias_vcas2_cascode = v(xdut.vcas2) - v(xdut.xbias.casemit2)
+let vce_bias_vcas2_sink = v(xdut.xbias.casemit2) - v(xdut.xbias.sinkemit2)
+let vce_bias_vcas2_pull = v(xdut.xbias.casemit2) - v(xdut.xbias.pulltail)
+let vce_bias_vcas3_cascode = v(xdut.vcas3) - v(xdut.xbias.casemit3)
+let vce_bias_vcas3_sink = v(xdut.xbias.casemit3) - v(xdut.xbias.sinkemit3)
+let vce_bias_vcas3_pull = v(xdut.xbias.casemit3) - v(xdut.xbias.pulltail)
+let vce_bias_diode = v(xdut.xbias.diode) - v(xdut.gndi)
+let vce_bias_sense = v(xdut.xbias.pullbias) - v(xdut.gndi)
+let vce_bias_sense_diode = v(iref) - v(xdut.xbias.sensetop)
+let vce_bias_sense_reference = v(xdut.xbias.sensebase) - v(xdut.gndi)
+let vce_bias_clamp = v(xdut.xbias.clampcol) - v(xdut.xbias.pullbias)
+let vce_bias_clamp_top = v(xdut.vcci) - v(xdut.xbias.clampcol)
+let vce_bias_clamp_diode = v(xdut.xbias.clampdiode) - v(xdut.gndi)
+let vce_bias_follower_cascode = v(xdut.xbias.followcol) - v(xdut.xbias.followpull)
+let vce_bias_follower_pull = v(xdut.xbias.followpull) - v(xdut.xbias.pulltail)
+
+set wr_singlescale
+set wr_vecnames
+wrdata compression.dat pin_dbm vout pdc istage_driver istage_interstage istage_output vce_driver_lower_p vce_driver_lower_n vce_driver_cascode_p vce_driver_cascode_n vce_interstage_lower_p vce_interstage_lower_n vce_interstage_cascode_p vce_interstage_cascode_n vce_output_lower_p vce_output_lower_n vce_output_cascode_p vce_output_cascode_n vce_bias_reference_cascode vce_bias_reference vce_bias_follower vce_bias_vcas1_cascode vce_bias_vcas1_sink vce_bias_vcas1_pull vce_bias_vcas2_cascode vce_bias_vcas2_sink vce_bias_vcas2_pull vce_bias_vcas3_cascode vce_bias_vcas3_sink vce_bias_vcas3_pull vce_bias_diode vce_bias_sense vce_bias_sense_diode vce_bias_sense_reference vce_bias_clamp vce_bias_clamp_top vce_bias_clamp_diode vce_bias_follower_cascode vce_bias_follower_pull
+rusage time
+.endc
+.end

@@ -1,0 +1,474 @@
+import argparse
+import csv
+import json
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from measure import compression, sparams  # noqa: E402
+from measure.wrdata import MeasureError  # noqa: E402
+
+CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold")
+COLOURS = {"tt": "black", "slow_cold": "tab:blue", "slow_hot": "tab:red", "fast_cold": "tab:green"}
+F0 = 60e9
+CYCLES = 16
+VCE_LIMIT_V = 1.6
+LOAD_OHMS = 100.0
+MODEL_FIGURES = "model."
+VIEWS = {"layout": "L", "schematic": "S", "model": "M", "mixed": "S+L"}
+
+
+class DatasheetError(Exception):
+    pass
+
+
+# RUN FOLDERS
+def corner_runs(folder, bench, name):
+    """The run folder of each corner of one bench, none missing."""
+    runs = {}
+    for corner in CORNERS:
+        run = Path(folder) / "spec" / bench / corner
+        if not (run / name).is_file():
+            raise DatasheetError(f"{run / name} is missing; run make datasheet's simulations first")
+        runs[corner] = run
+    return runs
+
+
+def overdrive_runs(folder):
+    """Every corner and temperature of the overdrive run, which must all be there."""
+    runs = sorted((Path(folder) / "spec" / "overdrive").glob("*/compression.dat"))
+    if not runs:
+        raise DatasheetError(f"no overdrive runs under {folder}/spec/overdrive")
+    return {run.parent.name: run.parent for run in runs}
+
+
+def conditions(where):
+    """slow_cold_temp_85.0_vdd_2.625 -> ("slow_cold", "85", "2.625"), or None for a plain corner"""
+    match = re.fullmatch(r"(\w+?)_temp_(-?[\d.]+)_vdd_([\d.]+)", where)
+    if not match:
+        return None
+    return match.group(1), f"{float(match.group(2)):g}", f"{float(match.group(3)):g}"
+
+
+def label(where):
+    found = conditions(where)
+    return f"{process_of(where)}, {found[1]} C, {found[2]} V" if found else where
+
+
+def process_of(where):
+    return {"slow_cold": "slow", "slow_hot": "slow", "fast_cold": "fast", "tt": "typical"}.get(where.split("_temp_")[0], where)
+
+
+# PLOTS
+def pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    plt.rcParams.update({"font.size": 8, "figure.dpi": 90, "savefig.dpi": 90, "lines.linewidth": 1.2})
+    return plt
+
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot().close(figure)
+    print(f"datasheet: wrote {path}")
+
+
+def plot_sparams(runs, out):
+    plt = pyplot()
+    data = {}
+    for corner, run in runs.items():
+        try:
+            freq, s4 = sparams.load(run / "sparams.dat")
+        except MeasureError as error:
+            raise DatasheetError(str(error)) from None
+        data[corner] = (freq / 1e9, *sparams.mixed_mode(s4))
+
+    figure, axis = plt.subplots(figsize=(5, 3))
+    for corner, (ghz, sdd, scc) in data.items():
+        axis.plot(ghz, sparams.db(sdd[:, 1, 0]), color=COLOURS[corner], label=corner)
+    axis.axvspan(57, 64, color="grey", alpha=0.15)
+    axis.set(xlabel="frequency, GHz", ylabel="differential S21, dB", xlim=(1, 120))
+    axis.grid(alpha=0.3)
+    axis.legend()
+    save(figure, out / "s21.png")
+
+    figure, axes = plt.subplots(1, 2, figsize=(6.5, 2.8), sharey=True)
+    for corner, (ghz, sdd, scc) in data.items():
+        axes[0].plot(ghz, sparams.db(sdd[:, 0, 0]), color=COLOURS[corner], label=corner)
+        axes[1].plot(ghz, sparams.db(sdd[:, 1, 1]), color=COLOURS[corner], label=corner)
+    for axis, name in zip(axes, ("S11", "S22")):
+        axis.axvspan(57, 64, color="grey", alpha=0.15)
+        axis.set(xlabel="frequency, GHz", title=f"differential {name}", xlim=(1, 120))
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("dB")
+    axes[0].axhline(-8, color="grey", ls="--", lw=0.8)
+    axes[1].legend()
+    save(figure, out / "s11_s22.png")
+
+    figure, axes = plt.subplots(1, 2, figsize=(6.5, 2.8))
+    for corner, (ghz, sdd, scc) in data.items():
+        for two_port, style, mode in ((sdd, "-", "DM"), (scc, "--", "CM")):
+            k, delta = sparams.rollett(two_port)
+            axes[0].semilogy(ghz, k, style, color=COLOURS[corner], label=f"{corner} {mode}")
+            axes[1].plot(ghz, delta, style, color=COLOURS[corner])
+    axes[0].axhline(1, color="grey", ls=":", lw=0.8)
+    axes[1].axhline(1, color="grey", ls=":", lw=0.8)
+    axes[0].set(xlabel="frequency, GHz", ylabel="Rollett k", xlim=(1, 120), ylim=(0.5, 1e6))
+    axes[1].set(xlabel="frequency, GHz", ylabel="|Delta|", xlim=(1, 120), ylim=(0, 1.1))
+    for axis in axes:
+        axis.grid(alpha=0.3)
+    axes[0].legend(fontsize=6, ncol=2)
+    save(figure, out / "stability.png")
+
+
+def read_records(runs):
+    records = {}
+    for name, run in runs.items():
+        try:
+            records[name] = compression.read_record(run / "compression.dat", F0, CYCLES)
+        except MeasureError as error:
+            raise DatasheetError(str(error)) from None
+    return records
+
+
+def plot_compression(runs, out):
+    plt = pyplot()
+    records = read_records(runs)
+
+    figure, axes = plt.subplots(1, 3, figsize=(8, 2.8))
+    for corner, record in records.items():
+        gain = record.pout_dbm - record.pin_dbm
+        pae = 100 * (10 ** (record.pout_dbm / 10) - 10 ** (record.pin_dbm / 10)) * 1e-3 / record.pdc_w
+        axes[0].plot(record.pin_dbm, record.pout_dbm, color=COLOURS[corner], label=corner)
+        axes[1].plot(record.pin_dbm, gain, color=COLOURS[corner])
+        axes[2].plot(record.pin_dbm, pae, color=COLOURS[corner])
+    axes[0].set(xlabel="input power, dBm", ylabel="output power, dBm")
+    axes[1].set(xlabel="input power, dBm", ylabel="gain, dB")
+    axes[2].set(xlabel="input power, dBm", ylabel="PAE, %")
+    for axis in axes:
+        axis.grid(alpha=0.3)
+    axes[0].legend()
+    save(figure, out / "compression.png")
+
+    figure, axis = plt.subplots(figsize=(4.2, 2.8))
+    for corner, record in records.items():
+        axis.plot(record.pin_dbm, record.phase_deg, color=COLOURS[corner], label=corner)
+    axis.set(xlabel="input power, dBm", ylabel="output phase from the first step, deg")
+    axis.grid(alpha=0.3)
+    axis.legend()
+    save(figure, out / "am_pm.png")
+
+
+def overdrive_results(runs):
+    """Absolute maximum input power of every run: (where, pin_max_dbm, hbt, ip1db_dbm)."""
+    results = []
+    for where, record in read_records(runs).items():
+        try:
+            pin_max, step = compression.crossing(record.pin_dbm, record.vce_peak_v, VCE_LIMIT_V)
+            knee = compression.op1db(record.pin_dbm, record.pout_dbm)
+        except MeasureError as error:
+            raise DatasheetError(f"{runs[where]}: {error}") from None
+        results.append((where, pin_max, record.vce_name[step], knee.pin_dbm, record))
+    return results
+
+
+def plot_overdrive(results, out):
+    plt = pyplot()
+    figure, axis = plt.subplots(figsize=(4.6, 3))
+    for where, pin_max, hbt, ip1db, record in results:
+        colour = {"typical": "black", "slow": "tab:red", "fast": "tab:green"}[process_of(where)]
+        style = "--" if "_temp_-" in where else "-"
+        axis.plot(record.pin_dbm, record.vce_peak_v, style, color=colour, label=label(where))
+        axis.plot([pin_max], [VCE_LIMIT_V], "o", color=colour, ms=3)
+    axis.axhline(VCE_LIMIT_V, color="grey", ls=":", lw=0.8)
+    axis.set(xlabel="input power, dBm", ylabel="highest Vce of any HBT, V")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=6)
+    save(figure, out / "vce_overdrive.png")
+
+
+def overdrive_table(results):
+    lines = [
+        "| Process | Temperature | Supply | Absolute maximum input power | Past IP1dB | First HBT at 1.6 V |",
+        "|---|---|---|---|---|---|",
+    ]
+    for where, pin_max, hbt, ip1db, record in results:
+        found = conditions(where)
+        if not found:
+            raise DatasheetError(f"overdrive run {where} names no temperature and supply")
+        hbt_name = hbt[len("vce_"):].replace("_", " ")
+        lines.append(f"| {process_of(where)} | {found[1]} C | {found[2]} V | {pin_max:.1f} dBm | {pin_max - ip1db:.1f} dB | {hbt_name} |")
+    worst = min(results, key=lambda result: result[1])
+    lines.append("")
+    lines.append(f"Lowest: {worst[1]:.1f} dBm at {label(worst[0])}.")
+    return "\n".join(lines)
+
+
+# MODEL SPECTRUM
+def read_envelope(path):
+    """Complex envelopes (input, output) and sample rate from the model's BPSK record."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing; run the model testbench first, or give MODEL=0 for a trial datasheet without the model's plot")
+    lines = path.read_text().splitlines()
+    header = re.fullmatch(r"#\s*sample_rate_hz\s+(\S+)\s*", lines[0]) if lines else None
+    if not header:
+        raise DatasheetError(f"{path}: first line must be '# sample_rate_hz R'")
+    try:
+        rate = float(header.group(1))
+        rows = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    if rows.ndim != 2 or rows.shape[1] != 5:
+        raise DatasheetError(f"{path}: need rows of time_s in_i in_q out_i out_q")
+    if not (np.isfinite(rate) and rate > 0) or not np.all(np.isfinite(rows)):
+        raise DatasheetError(f"{path}: sample rate or a field is not a finite number")
+    if len(rows) < 256:
+        raise DatasheetError(f"{path}: {len(rows)} samples, need at least 256")
+    if not np.allclose(np.diff(rows[:, 0]), 1 / rate, rtol=1e-3, atol=0):
+        raise DatasheetError(f"{path}: time steps differ from 1 / sample_rate_hz")
+    return rows[:, 1] + 1j * rows[:, 2], rows[:, 3] + 1j * rows[:, 4], rate
+
+
+def spectrum(envelope, rate, segment=1024):
+    """Welch power spectrum of a complex envelope in W/Hz across 100 ohm, centred on the carrier."""
+    segment = min(segment, len(envelope))
+    window = np.hanning(segment)
+    hop = segment // 2
+    starts = range(0, len(envelope) - segment + 1, hop)
+    power = np.mean([np.abs(np.fft.fft(window * envelope[start:start + segment])) ** 2 for start in starts], axis=0)
+    # Envelope amplitude is the peak of the carrier, so its power is |a|^2 / 2R.
+    density = power / (rate * np.sum(window**2)) / (2 * LOAD_OHMS)
+    return np.fft.fftshift(np.fft.fftfreq(segment, 1 / rate)), np.fft.fftshift(density)
+
+
+def plot_regrowth(path, out):
+    plt = pyplot()
+    envelope_in, envelope_out, rate = read_envelope(path)
+    figure, axis = plt.subplots(figsize=(4.6, 3))
+    for envelope, name, colour in ((envelope_in, "input", "grey"), (envelope_out, "output", "black")):
+        freq, density = spectrum(envelope, rate)
+        with np.errstate(divide="ignore"):
+            axis.plot(freq / 1e9, 10 * np.log10(density / density.max()), color=colour, label=name)
+    axis.set(xlabel="offset from 60 GHz, GHz", ylabel="power density, dB from peak", ylim=(-80, 5))
+    axis.grid(alpha=0.3)
+    axis.legend()
+    save(figure, out / "regrowth.png")
+
+
+# CHARACTERISTICS TABLE
+def load_config(path):
+    """Spec rows of a configuration and the files it includes, in order."""
+    path = Path(path)
+    try:
+        config = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    included = config.get("include", [])
+    rows = []
+    for name in [included] if isinstance(included, str) else included:
+        rows += load_config(ROOT / name)
+    return rows + config.get("spec", [])
+
+
+def read_values(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing; run signoff on that configuration first")
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames != ["row", "where", "value", "unit", "netlist"]:
+            raise DatasheetError(f"{path}: header is {reader.fieldnames}, expected row,where,value,unit,netlist")
+        values = []
+        for number, entry in enumerate(reader, 2):
+            try:
+                value = float(entry["value"])
+            except (TypeError, ValueError):
+                raise DatasheetError(f"{path}:{number}: value {entry['value']!r} is not a number") from None
+            if not np.isfinite(value):
+                raise DatasheetError(f"{path}:{number}: value is {entry['value']}")
+            values.append(dict(entry, value=value))
+    return values
+
+
+def view_of(folder):
+    """How a run simulated its cells: extracted layouts, schematics or both."""
+    netlists = sorted((Path(folder) / "netlists").glob("*.spice"))
+    if not netlists:
+        raise DatasheetError(f"{folder}/netlists holds no netlist, so the view of its figures is unknown")
+    schematic = [path for path in netlists if path.name.endswith(".schematic.spice")]
+    if schematic and len(schematic) < len(netlists):
+        return "mixed"
+    return "schematic" if schematic else "layout"
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    text = " and ".join(parts) or "printed"
+    return f"{text} (stretch)" if row.get("stretch") else text
+
+
+def number(value):
+    return f"{value:.4g}" if abs(value) < 1e4 else f"{value:.0f}"
+
+
+def characteristics(configs, results, run, model, trial=False):
+    """Markdown table of every row of each configuration, from its values.csv files."""
+    lines = [
+        "| Row | Figure | Min | Typical (tt) | Max | Unit | Limit | View | Run |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    missing = []
+    for config in configs:
+        rows = load_config(ROOT / "signoff" / f"{config}.toml")
+        folders = results.get(config)
+        if not folders:
+            raise DatasheetError(f"no results given for signoff/{config}.toml")
+        # A folder may hold only a report.json (area, DRC and LVS), but one at least must hold figures.
+        tables = [Path(folder) for folder in folders if (Path(folder) / "spec" / "values.csv").is_file()]
+        if not tables:
+            raise DatasheetError(f"no spec/values.csv in {', '.join(map(str, folders))}; run signoff on signoff/{config}.toml first")
+        values, views = [], {}
+        for folder in tables:
+            found = read_values(folder / "spec" / "values.csv")
+            view = view_of(folder)
+            for entry in found:
+                views[entry["row"]] = view
+            values += found
+        for row in rows:
+            mine = [entry for entry in values if entry["row"] == row["name"]]
+            is_model = row["figure"].startswith(MODEL_FIGURES)
+            if not mine:
+                if is_model and not model:
+                    lines.append(f"| {row['name']} | {row.get('about', row['figure'])} | | | | {row.get('unit', '')} | {limit_text(row)} | M | not run (MODEL=0) |")
+                    continue
+                if trial:
+                    lines.append(f"| {row['name']} | {row.get('about', row['figure'])} | | | | {row.get('unit', '')} | {limit_text(row)} | | not in this trial run |")
+                else:
+                    missing.append(f"{config}:{row['name']}")
+                continue
+            numbers = [entry["value"] for entry in mine]
+            typical = [entry["value"] for entry in mine if entry["where"] == "tt"]
+            if is_model:
+                view = "M"
+            elif mine[0]["netlist"] == "layout":
+                view = "L"
+            else:
+                view = VIEWS[views[row["name"]]]
+            lines.append(
+                f"| {row['name']} | {row.get('about', row['figure'])} | {number(min(numbers))} | "
+                f"{number(typical[0]) if len(typical) == 1 else ''} | {number(max(numbers))} | {row.get('unit', '')} | "
+                f"{limit_text(row)} | {view} | {run} |"
+            )
+    if missing:
+        raise DatasheetError("no figure for row " + ", ".join(missing) + " in the given results")
+    return "\n".join(lines)
+
+
+def area_table(cells, results, run):
+    """Area, DRC and LVS of each drawn cell from the report.json of its own signoff run."""
+    lines = ["| Drawn cell | Area | DRC | LVS | Run |", "|---|---|---|---|---|"]
+    for cell in cells:
+        reports = [Path(folder) / "report.json" for folder in results.get(cell, []) if (Path(folder) / "report.json").is_file()]
+        if not reports:
+            raise DatasheetError(f"no report.json among the results of signoff/{cell}.toml, so its area is unknown")
+        try:
+            report = json.loads(reports[0].read_text())
+            area = report["figures"][f"{cell}.area_um2"]
+            checks = {name: report["checks"][name] for name in ("drc", "lvs")}
+        except (json.JSONDecodeError, KeyError, TypeError) as error:
+            raise DatasheetError(f"{reports[0]}: no {error} in the report") from None
+        status = {name: f"{check['status']}, " + "; ".join(item["text"] for item in check["items"]) for name, check in checks.items()}
+        lines.append(f"| {cell} | {area:.0f} um2 | {status['drc']} | {status['lvs']} | {run} |")
+    return "\n".join(lines)
+
+
+def splice(document, block, text):
+    """Replace the generated block named block in the document."""
+    source = Path(document).read_text()
+    begin = f"<!-- BEGIN GENERATED {block} -->"
+    end = f"<!-- END GENERATED {block} -->"
+    if source.count(begin) != 1 or source.count(end) != 1:
+        raise DatasheetError(f"{document}: needs exactly one {begin} and one {end}")
+    head, rest = source.split(begin)
+    _, tail = rest.split(end)
+    Path(document).write_text(f"{head}{begin}\n{text}\n{end}{tail}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Plots and tables of the Hawtern datasheet.")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc/datasheet", help="folder for the PNGs")
+    parser.add_argument("--sparams", type=Path, required=True, help="signoff sim folder of the sparams testbench")
+    parser.add_argument("--compression", type=Path, required=True, help="signoff sim folder of the compression testbench")
+    parser.add_argument("--overdrive", type=Path, required=True, help="signoff sim folder of the overdrive testbench")
+    parser.add_argument("--model", type=Path, help="the model's BPSK envelope record")
+    parser.add_argument("--no-model", action="store_true", help="trial datasheet without the model's plot and rows")
+    parser.add_argument("--results", action="append", default=[], metavar="CONFIG=FOLDER",
+                        help="signoff folder holding spec/values.csv of signoff/CONFIG.toml; may repeat")
+    parser.add_argument("--trial", action="store_true", help="list rows missing from the results as not run instead of failing")
+    parser.add_argument("--run", required=True, help="the run that made the table's figures")
+    parser.add_argument("--document", type=Path, help="datasheet whose generated blocks are rewritten")
+    parser.add_argument("--inputs-only", action="store_true", help="check the table's results and the model record, and write nothing")
+    arguments = parser.parse_args(argv)
+
+    try:
+        if not arguments.no_model and not arguments.model:
+            raise DatasheetError("give --model, or --no-model for a trial datasheet")
+        results = {}
+        for entry in arguments.results:
+            config, _, folder = entry.partition("=")
+            if not folder:
+                raise DatasheetError(f"--results {entry}: expected CONFIG=FOLDER")
+            results.setdefault(config, []).append(Path(folder))
+
+        # Inputs are all read before any PNG is written, so a missing one leaves no half-made set.
+        if not arguments.no_model:
+            read_envelope(arguments.model)
+        table = characteristics(("hawtern", "output_core", "bias"), results, arguments.run, not arguments.no_model, arguments.trial)
+        areas = area_table(("output_core", "bias"), results, arguments.run)
+        if arguments.inputs_only:
+            print("datasheet: the results and the model record are there")
+            return 0
+        sparams_runs = corner_runs(arguments.sparams, "sparams", "sparams.dat")
+        compression_runs = corner_runs(arguments.compression, "compression", "compression.dat")
+        overdrive = overdrive_results(overdrive_runs(arguments.overdrive))
+        limits = overdrive_table(overdrive)
+
+        arguments.out.mkdir(parents=True, exist_ok=True)
+        plot_sparams(sparams_runs, arguments.out)
+        plot_compression(compression_runs, arguments.out)
+        plot_overdrive(overdrive, arguments.out)
+        if not arguments.no_model:
+            plot_regrowth(arguments.model, arguments.out)
+
+        tables = ROOT / "build/datasheet"
+        tables.mkdir(parents=True, exist_ok=True)
+        (tables / "characteristics.md").write_text(table + "\n")
+        (tables / "overdrive.md").write_text(limits + "\n")
+        (tables / "area.md").write_text(areas + "\n")
+        for text in (table, limits, areas):
+            print(text)
+            print()
+        if arguments.document:
+            splice(arguments.document, "characteristics", table)
+            splice(arguments.document, "overdrive", limits)
+            splice(arguments.document, "area", areas)
+    except DatasheetError as error:
+        print(f"datasheet: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,103 @@
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "doc"))
+import datasheet  # noqa: E402
+
+ROWS = [("tt", 10.5), ("slow_cold", 9.7), ("slow_hot", 8.9), ("fast_cold", 11.2)]
+
+
+def results(folder, rows=ROWS, netlist="layout", cells=("output_core.spice",)):
+    (folder / "spec").mkdir(parents=True)
+    (folder / "netlists").mkdir()
+    for cell in cells:
+        (folder / "netlists" / cell).write_text("* cell\n")
+    lines = ["row,where,value,unit,netlist"] + [f"output_stage_op1db,{where},{value},dBm,{netlist}" for where, value in rows]
+    (folder / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+# CHARACTERISTICS
+@pytest.mark.parametrize("order", [1, -1])
+def test_table_takes_min_typical_and_max(tmp_path, order):
+    folder = results(tmp_path / "run", ROWS[::order])
+    table = datasheet.characteristics(("output_core",), {"output_core": [folder]}, "trial run", model=True)
+    row = next(line for line in table.splitlines() if line.startswith("| output_stage_op1db"))
+    cells = [cell.strip() for cell in row.split("|")[1:-1]]
+    assert cells[2:9] == ["8.9", "10.5", "11.2", "dBm", "at least 5", "L", "trial run"]
+
+
+def test_table_names_the_view_of_a_mixed_run(tmp_path):
+    folder = results(tmp_path / "run", netlist="schematic", cells=("output_core.spice", "driver_core.schematic.spice"))
+    table = datasheet.characteristics(("output_core",), {"output_core": [folder]}, "trial run", model=True)
+    assert "| S+L |" in table
+
+
+def test_table_fails_on_a_missing_row(tmp_path):
+    folder = results(tmp_path / "run", rows=[])
+    with pytest.raises(datasheet.DatasheetError, match="output_core:output_stage_op1db"):
+        datasheet.characteristics(("output_core",), {"output_core": [folder]}, "trial run", model=True)
+    table = datasheet.characteristics(("output_core",), {"output_core": [folder]}, "trial run", model=True, trial=True)
+    assert "not in this trial run" in table
+
+
+@pytest.mark.parametrize("value, says", [("9.7x", "not a number"), ("nan", "is nan")])
+def test_table_fails_on_a_garbled_value(tmp_path, value, says):
+    folder = results(tmp_path / "run", rows=[("tt", value)])
+    with pytest.raises(datasheet.DatasheetError, match=says):
+        datasheet.characteristics(("output_core",), {"output_core": [folder]}, "trial run", model=True)
+
+
+def test_table_fails_without_results(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no spec/values.csv"):
+        datasheet.characteristics(("output_core",), {"output_core": [tmp_path]}, "trial run", model=True)
+
+
+# MODEL SPECTRUM
+def envelope_file(path, rate=16e9, count=4096, offset_hz=1e9, amplitude=0.2, header=None):
+    t = np.arange(count) / rate
+    tone = amplitude * np.exp(2j * np.pi * offset_hz * t)
+    rows = np.column_stack([t, tone.real / 10, tone.imag / 10, tone.real, tone.imag])
+    lines = [header or f"# sample_rate_hz {rate:g}"] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_spectrum_of_a_known_tone(tmp_path):
+    envelope_in, envelope_out, rate = datasheet.read_envelope(envelope_file(tmp_path / "bpsk.txt"))
+    freq, density = datasheet.spectrum(envelope_out, rate)
+    assert freq[np.argmax(density)] == pytest.approx(1e9, abs=rate / 1024)
+    assert np.sum(density) * rate / len(freq) == pytest.approx(0.2**2 / 2 / 100, rel=0.02)
+    freq, density = datasheet.spectrum(envelope_in, rate)
+    assert np.sum(density) * rate / len(freq) == pytest.approx(0.02**2 / 2 / 100, rel=0.02)
+
+
+@pytest.mark.parametrize("header, says", [("# rate 16e9", "sample_rate_hz"), ("# sample_rate_hz 8e9", "time steps")])
+def test_envelope_with_a_bad_header_fails(tmp_path, header, says):
+    with pytest.raises(datasheet.DatasheetError, match=says):
+        datasheet.read_envelope(envelope_file(tmp_path / "bpsk.txt", header=header))
+
+
+def test_missing_envelope_names_the_way_out(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="MODEL=0"):
+        datasheet.read_envelope(tmp_path / "bpsk.txt")
+
+
+# AREA
+def test_area_comes_from_the_report(tmp_path):
+    report = {"figures": {"bias.area_um2": 26706.4}, "checks": {
+        "drc": {"status": "pass", "items": [{"text": "no violation"}]},
+        "lvs": {"status": "pass", "items": [{"text": "53 devices and 9 ports match"}]}}}
+    (tmp_path / "report.json").write_text(json.dumps(report))
+    table = datasheet.area_table(("bias",), {"bias": [tmp_path / "elsewhere", tmp_path]}, "trial run")
+    assert "| bias | 26706 um2 | pass, no violation | pass, 53 devices and 9 ports match | trial run |" in table
+    del report["figures"]["bias.area_um2"]
+    (tmp_path / "report.json").write_text(json.dumps(report))
+    with pytest.raises(datasheet.DatasheetError, match="bias.area_um2"):
+        datasheet.area_table(("bias",), {"bias": [tmp_path]}, "trial run")
+    with pytest.raises(datasheet.DatasheetError, match="no report.json"):
+        datasheet.area_table(("bias",), {"bias": [tmp_path / "elsewhere"]}, "trial run")

@@ -116,6 +116,8 @@ The project needs ngspice 45, xschem, Magic, netgen, KLayout with its Python mod
 | `make png` | redraws `doc/output_core.png` from the drawn output core |
 | `make r1` | the output level with a port at its collectors, which must show 25 ohm per side within 10% at 60 GHz |
 | `make crossings` | every block's testbenches once at the crossed corners of `benches/crossings.toml`, outside CI (`doc/crossings.rst`) |
+| `make datasheet` | the sparams and compression testbenches at every corner, the overdrive and operating-point testbenches of `benches/datasheet.toml`, then the plots in `doc/datasheet/` and the generated tables of `doc/datasheet.md` from the results of `make signoff` (JOBS, RUN, MODEL=0 and TRIAL=1 are described in the Makefile) |
+| `make trade` | the output stage alone at five currents with R_opt scaled to hold its current-limited power, printing OP1dB, peak Vce and supply power (`doc/datasheet.md`) |
 
 `.ci/run` checks the tools, installs the Python packages, prints `signoff/pending` and runs `make test`.
 
@@ -136,11 +138,14 @@ The project needs ngspice 45, xschem, Magic, netgen, KLayout with its Python mod
 | `benches/function.sp` | power-up, then a -25 dBm tone at 60 GHz | gain_db |
 | `benches/output_stage.sp` | the output level alone through 470 fF kit MIMs, bias cell as schematic, 1 dB steps from -14 dBm | op1db_dbm |
 | `benches/startup.sp` | supply ramp with iref 1 us late, then a -25 dBm tone at 60 GHz | gain_db |
+| `benches/overdrive.sp` | the compression steps continued to 0 dBm, datasheet only | pin_max_dbm, past_ip1db_db |
+| `benches/operating_point.sp` | port and bias DC levels after power-up, datasheet only | vcc_ma, iref_v and the bias levels |
 
 Every testbench drives the amplifier from 50 ohm per side, loads it with 100 ohm differential, and feeds iref from a 0.5 mA source with 20 kohm and 0.2 pF across it. The measurements in `measure/` (mixed-mode Rollett k, flatness, low-band margin, OP1dB by a DFT over whole carrier cycles, CPU time) are called by the testbenches' post step. Flatness is the highest differential S21 over the whole sweep less the lowest from 57 to 64 GHz, so a response that peaks outside the band is caught.
 
 ## Documents
 
+- `doc/datasheet.md` is the datasheet for a system designer, with its plots in `doc/datasheet/`.
 - `doc/design_review.rst` holds the reviews of the plan and of the first cut, and what covers each finding.
 - `doc/layout.rst` describes the drawn output core and the tail-path estimate.
 - `doc/vce_margin.rst` records the trade between swing, tail and supply split against the 1.6 V limit.

@@ -52,6 +52,23 @@ The record is split into steps at the changes of `pin_dbm`. Runs shorter than on
 
 The name of the HBT with the highest collector voltage is printed on stderr. Gain expansion of more than 0.5 dB before the compression point gives a warning on stderr but does not fail, since a class-A stage can expand. The command fails if the gain never falls by 1 dB.
 
+## Overdrive
+
+```
+python3 -m measure overdrive RUN_DIR [--f0 60e9] [--cycles 20] [--limit 1.6]
+```
+
+This reads the same `RUN_DIR/compression.dat` as the compression command, from a record that runs well past OP1dB. In every step it takes the highest sample of any `vce_*` column, edge samples included.
+
+| Figure | Meaning |
+| --- | --- |
+| `pin_max_dbm` | Input power at which the per-step peak first reaches `--limit`, interpolated linearly between steps |
+| `past_ip1db_db` | `pin_max_dbm` less the input 1-dB point |
+| `ip1db_dbm`, `op1db_dbm` | As for the compression command |
+| `vce_last_v` | Highest `vce_*` sample of the last step |
+
+The HBT that reaches the limit first is printed on stderr. The command fails if the peak never reaches the limit, or reaches it already in the first step.
+
 ## Tests
 
 ```
