@@ -194,17 +194,29 @@ def plot_overdrive(results, out):
     save(figure, out / "vce_overdrive.png")
 
 
+def device_name(column):
+    """vce_output_lower_n -> output lower device, n side"""
+    parts = column[len("vce_"):].split("_")
+    if len(parts) == 3 and parts[1] in ("lower", "cascode") and parts[2] in ("p", "n"):
+        return f"{parts[0]} {'lower device' if parts[1] == 'lower' else 'cascode'}, {parts[2]} side"
+    return " ".join(parts)
+
+
 def overdrive_table(results):
     lines = [
-        "| Process | Temperature | Supply | Absolute maximum input power | Past IP1dB | First HBT at 1.6 V |",
-        "|---|---|---|---|---|---|",
+        "| Process | Temperature | Supply | Absolute maximum input power | Past IP1dB | Output power there | First HBT at 1.6 V |",
+        "|---|---|---|---|---|---|---|",
     ]
+    order = {"typical": 0, "slow": 1, "fast": 2}
+    rows = []
     for where, pin_max, hbt, ip1db, record in results:
         found = conditions(where)
         if not found:
             raise DatasheetError(f"overdrive run {where} names no temperature and supply")
-        hbt_name = hbt[len("vce_"):].replace("_", " ")
-        lines.append(f"| {process_of(where)} | {found[1]} C | {found[2]} V | {pin_max:.1f} dBm | {pin_max - ip1db:.1f} dB | {hbt_name} |")
+        pout = float(np.interp(pin_max, record.pin_dbm, record.pout_dbm))
+        rows.append(((order.get(process_of(where), 3), float(found[1])),
+                     f"| {process_of(where)} | {found[1]} C | {found[2]} V | {pin_max:.1f} dBm | {pin_max - ip1db:.1f} dB | {pout:.1f} dBm | {device_name(hbt)} |"))
+    lines += [line for _, line in sorted(rows)]
     worst = min(results, key=lambda result: result[1])
     lines.append("")
     lines.append(f"Lowest: {worst[1]:.1f} dBm at {label(worst[0])}.")
