@@ -6,6 +6,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from measure import compression  # noqa: E402
@@ -105,10 +107,21 @@ def simulate(folder, figure):
         done = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
     if done.returncode:
         raise SystemExit(f"trade: {' '.join(command)} failed, see {folder / f'{figure}.log'}")
+    return run_folder(out)
+
+
+def run_folder(out):
     found = sorted(out.glob("spec/output_stage/*/compression.dat"))
     if len(found) != 1:
         raise SystemExit(f"trade: expected one compression.dat under {out}, found {len(found)}")
     return found[0].parent
+
+
+def vce_at_knee(run):
+    """Highest Vce per step, interpolated at the input 1-dB point."""
+    record = compression.read_record(run / "compression.dat", 60e9, 16)
+    knee = compression.op1db(record.pin_dbm, record.pout_dbm)
+    return float(np.interp(knee.pin_dbm, record.pin_dbm, record.vce_peak_v))
 
 
 def measure_point(point, runs):
@@ -116,23 +129,24 @@ def measure_point(point, runs):
         supply = dict(compression.figures(runs["supply"], 60e9, 16))
         idle = compression.read_record(runs["supply"] / "compression.dat", 60e9, 16).pdc_w[0]
         slow = dict(compression.figures(runs["op1db"], 60e9, 16))
-        high = dict(compression.figures(runs["vce"], 60e9, 16))
+        vce = vce_at_knee(runs["vce"])
     except MeasureError as error:
         raise SystemExit(f"trade: {error}") from None
     return dict(point, current_ma=supply["i_output_ma"], pdc_mw=1e3 * idle, op1db_dbm=slow["op1db_dbm"],
-                vce_v=high["vce_peak_v"], op1db_tt_dbm=supply["op1db_dbm"])
+                gain_db=slow["gain_ss_db"], vce_v=vce, op1db_tt_dbm=supply["op1db_dbm"])
 
 
 def table(rows):
     lines = [
-        "| Current scale | R_tail | Output current, tt | R_opt per side | Series MIM | Shunt coil | OP1dB, slow_hot | Peak Vce, slow, 2.625 V, 85 C | Supply power, tt |",
-        "|---|---|---|---|---|---|---|---|---|",
+        "| Current scale | R_tail | Output current, tt | R_opt per side | Series MIM | Shunt coil | Gain, slow_hot | OP1dB, slow_hot | OP1dB, tt | Peak Vce, slow, 2.625 V, 85 C | Supply power, tt |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for row in rows:
         mark = " (design)" if row["scale"] == 1.0 else ""
         lines.append(
             f"| {row['scale']:.2f}{mark} | {row['r_tail']:.2f} ohm | {row['current_ma']:.1f} mA | {row['r_opt']:.1f} ohm "
-            f"| {row['mim_um']:.2f} um | {row['shunt_ph']:.0f} pH | {row['op1db_dbm']:.2f} dBm | {row['vce_v']:.3f} V | {row['pdc_mw']:.1f} mW |"
+            f"| {row['mim_um']:.2f} um | {row['shunt_ph']:.0f} pH | {row['gain_db']:.1f} dB | {row['op1db_dbm']:.2f} dBm "
+            f"| {row['op1db_tt_dbm']:.2f} dBm | {row['vce_v']:.3f} V | {row['pdc_mw']:.1f} mW |"
         )
     return "\n".join(lines)
 
@@ -143,15 +157,15 @@ def plot(rows, path):
     import matplotlib.pyplot as plt
 
     current = [row["current_ma"] for row in rows]
-    figure, axes = plt.subplots(3, 1, figsize=(4.2, 5.4), sharex=True, dpi=90)
+    figure, axes = plt.subplots(3, 1, figsize=(4.4, 5.6), sharex=True, dpi=90)
     axes[0].plot(current, [row["op1db_dbm"] for row in rows], "o-")
     axes[0].axhline(5, color="grey", lw=0.8, ls="--")
-    axes[0].set_ylabel("OP1dB, dBm")
+    axes[0].set_ylabel("OP1dB at slow_hot, dBm")
     axes[1].plot(current, [row["vce_v"] for row in rows], "o-", color="C3")
     axes[1].axhline(1.6, color="grey", lw=0.8, ls="--")
-    axes[1].set_ylabel("peak Vce, V")
+    axes[1].set_ylabel("peak Vce, slow 2.625 V 85 C")
     axes[2].plot(current, [row["pdc_mw"] for row in rows], "o-", color="C2")
-    axes[2].set_ylabel("supply, mW")
+    axes[2].set_ylabel("supply at tt, mW")
     axes[2].set_xlabel("output stage current at tt, mA")
     design = next(row["current_ma"] for row in rows if row["scale"] == 1.0)
     for axis in axes:
@@ -166,6 +180,7 @@ def main():
     parser = argparse.ArgumentParser(description="Output stage current against swing: OP1dB, peak Vce and supply power.")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--png", type=Path, help="also draw the trade into this PNG")
+    parser.add_argument("--measure-only", action="store_true", help="read the runs already in build/trade instead of simulating")
     arguments = parser.parse_args()
 
     points = [point_values(scale) for scale in SCALES]
@@ -174,8 +189,11 @@ def main():
         write_point(point, folder)
 
     jobs = [(folder, figure) for folder in folders for figure in RUNS]
-    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        found = list(pool.map(lambda job: simulate(*job), jobs))
+    if arguments.measure_only:
+        found = [run_folder(folder / figure) for folder, figure in jobs]
+    else:
+        with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+            found = list(pool.map(lambda job: simulate(*job), jobs))
     runs = {job: run for job, run in zip(jobs, found)}
 
     rows = [measure_point(point, {figure: runs[(folder, figure)] for figure in RUNS}) for point, folder in zip(points, folders)]
