@@ -95,6 +95,7 @@ def plot_sparams(runs, out):
         axis.plot(ghz, sparams.db(sdd[:, 1, 0]), color=COLOURS[corner], label=corner)
     axis.axvspan(57, 64, color="grey", alpha=0.15)
     axis.set(xlabel="frequency, GHz", ylabel="differential S21, dB", xlim=(1, 120))
+    axis.set_ylim(bottom=-20)
     axis.grid(alpha=0.3)
     axis.legend()
     save(figure, out / "s21.png")
