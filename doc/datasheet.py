@@ -332,6 +332,10 @@ def limit_text(row):
     return f"{text} (stretch)" if row.get("stretch") else text
 
 
+def cell_text(text):
+    return str(text).replace("|", "\\|")
+
+
 def number(value):
     return f"{value:.4g}" if abs(value) < 1e4 else f"{value:.0f}"
 
@@ -364,10 +368,10 @@ def characteristics(configs, results, run, model, trial=False):
             is_model = row["figure"].startswith(MODEL_FIGURES)
             if not mine:
                 if is_model and not model:
-                    lines.append(f"| {row['name']} | {row.get('about', row['figure'])} | | | | {row.get('unit', '')} | {limit_text(row)} | M | not run (MODEL=0) |")
+                    lines.append(f"| {row['name']} | {cell_text(row.get('about', row['figure']))} | | | | {row.get('unit', '')} | {limit_text(row)} | M | not run (MODEL=0) |")
                     continue
                 if trial:
-                    lines.append(f"| {row['name']} | {row.get('about', row['figure'])} | | | | {row.get('unit', '')} | {limit_text(row)} | | not in this trial run |")
+                    lines.append(f"| {row['name']} | {cell_text(row.get('about', row['figure']))} | | | | {row.get('unit', '')} | {limit_text(row)} | | not in this trial run |")
                 else:
                     missing.append(f"{config}:{row['name']}")
                 continue
@@ -380,7 +384,7 @@ def characteristics(configs, results, run, model, trial=False):
             else:
                 view = VIEWS[views[row["name"]]]
             lines.append(
-                f"| {row['name']} | {row.get('about', row['figure'])} | {number(min(numbers))} | "
+                f"| {row['name']} | {cell_text(row.get('about', row['figure']))} | {number(min(numbers))} | "
                 f"{number(typical[0]) if len(typical) == 1 else ''} | {number(max(numbers))} | {row.get('unit', '')} | "
                 f"{limit_text(row)} | {view} | {run} |"
             )
