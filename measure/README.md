@@ -84,6 +84,23 @@ For regrowth the record must hold a whole number of PRBS periods, and when it ho
 | `regrowth_input_dbc` | The same as `regrowth_dbc` for the input, the floor of the stimulus |
 | `channel_dbm` | Main-channel output power into 100 ohm |
 
+## Overdrive
+
+```
+python3 -m measure overdrive RUN_DIR [--f0 60e9] [--cycles 20] [--limit 1.6]
+```
+
+This reads the same `RUN_DIR/compression.dat` as the compression command, from a record that runs well past OP1dB. In every step it takes the highest sample of any `vce_*` column, edge samples included.
+
+| Figure | Meaning |
+| --- | --- |
+| `pin_max_dbm` | Input power at which the per-step peak first reaches `--limit`, interpolated linearly between steps |
+| `past_ip1db_db` | `pin_max_dbm` less the input 1-dB point |
+| `ip1db_dbm`, `op1db_dbm` | As for the compression command |
+| `vce_last_v` | Highest `vce_*` sample of the last step |
+
+The HBT that reaches the limit first is printed on stderr. The command fails if the peak never reaches the limit, or reaches it already in the first step.
+
 ## Tests
 
 ```
