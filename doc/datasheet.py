@@ -11,6 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from measure import compression, sparams  # noqa: E402
+from measure import spectrum as envelope  # noqa: E402
 from measure.wrdata import MeasureError  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold")
@@ -230,24 +231,13 @@ def read_envelope(path):
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"{path} is missing; run the model testbench first, or give MODEL=0 for a trial datasheet without the model's plot")
-    lines = path.read_text().splitlines()
-    header = re.fullmatch(r"#\s*sample_rate_hz\s+(\S+)\s*", lines[0]) if lines else None
-    if not header:
-        raise DatasheetError(f"{path}: first line must be '# sample_rate_hz R'")
     try:
-        rate = float(header.group(1))
-        rows = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError as error:
-        raise DatasheetError(f"{path}: {error}") from None
-    if rows.ndim != 2 or rows.shape[1] != 5:
-        raise DatasheetError(f"{path}: need rows of time_s in_i in_q out_i out_q")
-    if not (np.isfinite(rate) and rate > 0) or not np.all(np.isfinite(rows)):
-        raise DatasheetError(f"{path}: sample rate or a field is not a finite number")
-    if len(rows) < 256:
-        raise DatasheetError(f"{path}: {len(rows)} samples, need at least 256")
-    if not np.allclose(np.diff(rows[:, 0]), 1 / rate, rtol=1e-3, atol=0):
-        raise DatasheetError(f"{path}: time steps differ from 1 / sample_rate_hz")
-    return rows[:, 1] + 1j * rows[:, 2], rows[:, 3] + 1j * rows[:, 4], rate
+        header, columns = envelope.read_envelope(path)
+    except MeasureError as error:
+        raise DatasheetError(str(error)) from None
+    if len(columns["time_s"]) < 256:
+        raise DatasheetError(f"{path}: {len(columns['time_s'])} samples, need at least 256")
+    return columns["in_i"] + 1j * columns["in_q"], columns["out_i"] + 1j * columns["out_q"], header["sample_rate_hz"]
 
 
 def spectrum(envelope, rate, segment=1024):

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand and reported nine faults (R1 to R9). A second reading of the plan and the specification added two cases (S1 and S2), which we checked by simulation once the first cut existed. The first cut was then read against the specification, with a few scratch runs at corner crossings, and a second review of the revised plan found seven more faults (R10 to R16).
 
-Each row gives the failing case, the fix or the reason for none, the test or run that covers it, and its status in this tree. Unless a row says otherwise, its figures come from the CI run of ``make test`` on a clean clone of commit ef937b8, with the output core and the bias extracted from their layouts and the driver and interstage cores as schematics. No figure comes from the model yet.
+Each row gives the failing case, the fix or the reason for none, the test or run that covers it, and its status in this tree. Unless a row says otherwise, its figures come from ``make signoff`` on commit 83895f8, with the output core and the bias extracted from their layouts and the driver and interstage cores as schematics. The model rows come from the envelope model, with its tables made in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -53,7 +53,7 @@ Each row gives the failing case, the fix or the reason for none, the test or run
      - Two CPU minutes for each transient did not close the 30 minute CI target.
      - medium
      - One CPU minute for a chain stepped transient, 30 s for a stage transient, three minutes for a model run.
-     - Every testbench prints cpu_s. Not met for the chain and listed in signoff/pending. With the extracted bias and the KLU solver one stepped-power transient of the chain took 30 to 72 s, and 7 of 37 took more than 60 s. Before KLU they took 83 to 182 s (CI run of commit 4152ccc), against 46 s on the schematics. The output stage transient took 29 to 35 s. The whole CI run took 10.6 minutes on 8 cores.
+     - Every testbench prints cpu_s. Met for the model and not met for the chain, which stands in signoff/pending. In ``make signoff`` at commit 83895f8 the model's stage transients took 8.8 to 22.9 s and a whole model run 93 to 158 s, and one stepped-power transient of the chain took 56 to 116 s, with 35 of 37 over 60 s. The CI run of commit ef937b8 had given 30 to 72 s for the same chain runs with the extracted bias and the KLU solver. The output stage transient took 32 to 43 s. The hawtern configuration took 729 s of wall time on 8 cores.
    * - R9
      - The planted output-mirror fault was aimed at a row that cannot catch it.
      - medium

@@ -76,7 +76,7 @@ def test_spectrum_of_a_known_tone(tmp_path):
     assert np.sum(density) * rate / len(freq) == pytest.approx(0.02**2 / 2 / 100, rel=0.02)
 
 
-@pytest.mark.parametrize("header, says", [("# rate 16e9", "sample_rate_hz"), ("# sample_rate_hz 8e9", "time steps")])
+@pytest.mark.parametrize("header, says", [("# rate 16e9", "sample_rate_hz"), ("# sample_rate_hz 8e9", "sample grid")])
 def test_envelope_with_a_bad_header_fails(tmp_path, header, says):
     with pytest.raises(datasheet.DatasheetError, match=says):
         datasheet.read_envelope(envelope_file(tmp_path / "bpsk.txt", header=header))

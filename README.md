@@ -17,7 +17,7 @@ Three cascode stages on npn13G2 are designed backwards from the output stage, ea
 
 ## Results
 
-Every figure below is the worst case over the corners of one CI run: `make test` on a clean clone of commit ef937b8 (2026-12-20), which ran `signoff run` on signoff/hawtern.toml, signoff/output_core.toml and signoff/bias.toml. In that run the output core and the bias were simulated from their extracted layouts (capacitance only) and the driver and interstage cores from their schematics. signoff labels the chain rows "met on the schematic", and its run notes name driver_core and interstage_core as simulated from their SPICE netlists. No figure comes from the model yet.
+Every figure below is the worst case over the corners of one run of `make signoff` on commit 83895f8 (2026-12-20), which ran `signoff run` on signoff/hawtern.toml, signoff/output_core.toml and signoff/bias.toml, and all three ended in SIGNOFF PASS. In that run the output core and the bias were simulated from their extracted layouts (capacitance only) and the driver and interstage cores from their schematics. signoff labels the chain rows "met on the schematic", and its run notes name driver_core and interstage_core as simulated from their SPICE netlists. The model rows come from the envelope model, whose tables that run made at each corner from the same netlists.
 
 | Figure | Limit | Worst | Corner | View | Run |
 |---|---|---|---|---|---|
@@ -36,13 +36,13 @@ Every figure below is the worst case over the corners of one CI run: `make test`
 | Supply power, vcc and iref | at most 220 mW | 195.7 mW | tt | extracted output core and bias | hawtern, power |
 | Gain after power-up, -25 dBm tone | at least 10 dB | 30.5 dB | tt | extracted output core and bias | hawtern, function |
 | Gain after power-up, every corner | at least 10 dB | 24.4 dB | slow_hot | extracted output core and bias | hawtern, function |
+| OP1dB of the model less the transistors | at most 1 dB | 0.59 dB | slow_hot | model, tables from the extracted output core and bias | hawtern, model |
+| OIP3 (stretch) | at least 13 dBm | 16.6 dBm | slow_hot | model | hawtern, model |
+| Spectral regrowth, 2 Gb/s BPSK at 6 dB output back-off (stretch) | printed | -38.6 dBc | slow_cold | model | hawtern, model |
 | OP1dB of the output stage alone | at least 5 dBm | 8.99 dBm | slow_hot | extracted output core | output_core, output_stage |
 | Gain after power-up with iref 1 us late, both supply and temperature ends | at least 10 dB | 24.9 dB | slow process, 85 C, 2.375 V | extracted bias | bias, startup |
-| OP1dB of the model less the transistors | at most 1 dB | not built | | model | |
-| OIP3 (stretch) | at least 13 dBm | not built | | model | |
-| Spectral regrowth (stretch) | printed | not built | | model | |
 
-The project holds four rows of its own beside the specification's, all met in the same run.
+The project holds five rows of its own beside the specification's, all met in the same run.
 
 | Own row | Limit | Worst | Corner | Why |
 |---|---|---|---|---|
@@ -50,6 +50,9 @@ The project holds four rows of its own beside the specification's, all met in th
 | low_band_margin, lowest S21 from 57 to 64 GHz less the highest from 1 to 45 GHz | at least 3 dB | 3.99 dB | slow process, 85 C, 2.375 V | no gain hump below the band |
 | vce_peak_mismatch, five samples at tt and slow process, 2.625 V, both temperature ends | at most 1.6 V | 1.566 V | slow process, 85 C | the Vce row must hold over mismatch |
 | vce_powerup, iref on time, 1 us late and absent, 2.625 V, both temperature ends | at most 1.6 V | 1.564 V | fast_cold | no HBT breaks down during power-up |
+| model_op1db, the model's own OP1dB | at least 5 dBm | 10.33 dBm | tt | the output-current fault must move a figure of the model |
+
+The model's OP1dB is 10.33, 8.99, 7.92 and 10.53 dBm at tt, slow_cold, slow_hot and fast_cold, against 10.11, 8.56, 7.33 and 10.48 dBm on the transistors. Its OIP3 runs from 16.6 to 20.8 dBm and its regrowth from -40.3 to -38.6 dBc, against -77.3 dBc for the stimulus alone.
 
 The same run gives stage currents of 11.63 to 12.25, 23.21 to 24.32 and 38.63 to 40.53 mA (both sides together, design 12, 24 and 40 mA). The output L-match shows the collectors 25.3 ohm per side at 60 GHz (`make r1`, tt, schematic).
 
@@ -60,9 +63,17 @@ The same run gives stage currents of 11.63 to 12.25, 23.21 to 24.32 and 38.63 to
 
 Area is reported and never held to a limit.
 
-Four margins are thin. The Vce figure reads the peak through the first power step past the 1-dB point, so a few tenths of a dB of gain can move it by about 60 mV, and the row must be rerun after any change to the output core or its coils. The output stage alone, driven to its own 1-dB point, reaches 1.664 V on its lower device at fast_cold (output_stage testbench, same run). In the chain it stays at 1.52 V because the chain compresses about 0.4 dB earlier, so overdrive past OP1dB reaches 1.6 V quickly. PAE at OP1dB is 3.0% at slow_hot. With the HBT and passive corners crossed, outside the locked corners, the stage currents move by about 10% and vce_powerup reaches 1.599 V, although every row is still met there (`make crossings`, `doc/crossings.rst`).
+| Planted fault | Declared against | Caught by |
+|---|---|---|
+| The output core takes the driver's R_tail, schematic and layout script (`tests/faults/output_tail_from_driver.patch`) | op1db, and model_op1db | both rows, in the same run (2.17 and 2.27 dBm at tt on a patched clone of 21db87a) |
+| The output input pair drawn AABB (`tests/faults/output_pair_aabb.patch`) | the own centroid check | `make centroid`, 29 um apart |
+| The driver's cascode-base common-mode return without its damping resistors (`tests/faults/driver_cascode_base_undamped.patch`) | not declared | no row, kept as a listed miss in `signoff/pending` |
 
-One stepped-power transient of the chain took 30 to 72 s of ngspice CPU time in that run, and 7 of the 37 took more than the plan's cap of 60 s (fast_cold, and the mismatch samples at tt, 2.625 V and -20 C). The extracted bias couples nearly every pair of its nets, and the transient testbenches use the KLU solver because the default one took more than twice as long on that dense block (`doc/failures/extracted-bias-cputime.rst`). The whole CI run took 10.6 minutes on 8 cores (hawtern 286 s, output_core 86 s, bias 92 s). The cap stands in `signoff/pending`.
+Four margins are thin. The Vce figure reads the peak through the first power step past the 1-dB point, so a few tenths of a dB of gain can move it by about 60 mV, and the row must be rerun after any change to the output core or its coils. Past OP1dB the peaks climb fast, and the first HBT reaches 1.6 V only 1.3 to 3.3 dB of input past the 1-dB point, which the datasheet gives as the absolute maximum input power (-20.8 dBm at fast process and -20 C). PAE at OP1dB is 3.0% at slow_hot. With the HBT and passive corners crossed, outside the locked corners, the stage currents move by about 10% and vce_powerup reaches 1.599 V, although every row is still met there (`make crossings`, `doc/crossings.rst`).
+
+The estimated supply and ground feeds (50 pH and 20 pH, with their coil resistance) cost the chain about 1.1 dB of OP1dB at slow_cold, where the stages have the least headroom (`doc/failures/model-stage-tables.rst`). A decoupled supply node at the top level would buy that back.
+
+In that run one stepped-power transient of the chain took 56 to 116 s of ngspice CPU time, and 35 of the 37 took more than the plan's cap of 60 s. The model's stage transients took 8.8 to 22.9 s and a whole model run 93 to 158 s, within the plan's 30 s and 3 minutes. The wall times were 729 s for hawtern, 94 s for output_core and 140 s for bias. The extracted bias couples nearly every pair of its nets, and the transient testbenches use the KLU solver because the default one took more than twice as long on that dense block (`doc/failures/extracted-bias-cputime.rst`). The chain's cap stands in `signoff/pending`.
 
 ## Blocks
 
