@@ -103,4 +103,4 @@ Each row gives the failing case, the fix or the reason for none, the test or run
      - Overdrive past OP1dB breaks the 1.6 V rule quickly.
      - medium
      - None in the circuit. The datasheet states an absolute maximum input power.
-     - The overdrive testbench of ``make datasheet`` (outside CI) continues the compression steps to 0 dBm at 2.625 V and both temperature ends. Stated. The first HBT reaches 1.6 V at -20.8 dBm of input at fast process and -20 C, 1.6 dB past the input 1-dB point, and the datasheet gives that as the absolute maximum input power (``make datasheet`` at commit 9fcefc6, output core and bias extracted).
+     - The overdrive testbench of ``make datasheet`` (outside CI) continues the compression steps to 0 dBm at 2.625 V and both temperature ends. Stated. The first HBT reaches 1.6 V at -20.8 dBm of input at fast process and -20 C, 1.6 dB past the input 1-dB point, and the datasheet gives that as the absolute maximum input power (``make datasheet`` at commit c8bb19f, output core and bias extracted).
