@@ -2,7 +2,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .wrdata import MeasureError, is_number
+from .wrdata import MeasureError, is_number, read_text
 
 SOURCE_OHMS = 100.0
 LOAD_OHMS = 100.0
@@ -17,12 +17,7 @@ IM3_FLOOR_DBC = -150.0  # products below this are rounding noise of the record
 def read_envelope(path):
     """Read a model record into (header, columns): '# key number' lines and rows of COLUMNS."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: file not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: cannot read ({error})") from None
+    text = read_text(path)
 
     header, rows = {}, []
     for number, line in enumerate(text.splitlines(), 1):

@@ -7,15 +7,20 @@ class MeasureError(Exception):
     pass
 
 
-def read_wrdata(path):
-    """Read an ngspice wrdata file into a dict of column name to array."""
+def read_text(path):
     path = Path(path)
     try:
-        text = path.read_text()
+        return path.read_text()
     except FileNotFoundError:
         raise MeasureError(f"{path}: file not found") from None
     except (OSError, UnicodeDecodeError) as error:
         raise MeasureError(f"{path}: cannot read ({error})") from None
+
+
+def read_wrdata(path):
+    """Read an ngspice wrdata file into a dict of column name to array."""
+    path = Path(path)
+    text = read_text(path)
 
     lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
     if not lines:

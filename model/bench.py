@@ -152,7 +152,7 @@ def vvp(folder, image, log, *plusargs):
     with open(folder / log, "w") as output:
         done = subprocess.run(["vvp", "-n", str(image), *plusargs], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
     text = (folder / log).read_text(errors="replace")
-    if done.returncode or "FATAL" in text.upper() or "ERROR" in text.upper():
+    if done.returncode or re.search(r"^(FATAL|ERROR)", text, re.MULTILINE):
         raise BenchError(f"the model run {log} failed (exit {done.returncode}), see {folder / log}")
 
 

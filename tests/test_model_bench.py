@@ -25,14 +25,14 @@ def phase_change_deg(amplitude):
     return -5.0 * amplitude  # 5 degrees per volt
 
 
-def write_stage(path, levels=LEVELS_DBV, divider=1.0, points=32):
+def write_stage(path, levels=LEVELS_DBV, divider=1.0, points=32, amplitudes=None):
     """A stage record: 24 carrier cycles on the first level, 8 on every later one."""
     t, level, source, port, current, output = [], [], [], [], [], []
     start = 0.0
     for index, dbv in enumerate(levels):
         cycles = 24 if index == 0 else 8
         time = start + np.arange(cycles * points) / (points * F0)
-        amplitude = 10 ** (dbv / 20)
+        amplitude = 10 ** (dbv / 20) if amplitudes is None else amplitudes[index]
         table_input = amplitude * abs(divider)
         gain = 10 ** ((SMALL_GAIN_DB + compression_db(table_input)) / 20)
         phase = math.radians(SMALL_PHASE_DEG + phase_change_deg(table_input)) + np.angle(divider)
@@ -78,9 +78,15 @@ def test_table_reads_the_port_when_asked(tmp_path):
     assert rows[-1, 0] == pytest.approx(0.25, rel=1e-6)
 
 
-def test_falling_input_fails(tmp_path):
+def test_falling_level_fails(tmp_path):
     write_stage(tmp_path, levels=[-20.0, -6.0, -12.0])
     with pytest.raises(MeasureError):
+        bench.stage_table(tmp_path, "output", "vsource", 1)
+
+
+def test_falling_amplitude_fails(tmp_path):
+    write_stage(tmp_path, levels=[-20.0, -12.0, -6.0], amplitudes=[0.1, 0.4, 0.3])
+    with pytest.raises(bench.BenchError, match="does not rise"):
         bench.stage_table(tmp_path, "output", "vsource", 1)
 
 

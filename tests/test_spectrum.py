@@ -209,29 +209,21 @@ REGROWTH_CASES = {
 }
 
 
-@pytest.mark.parametrize("case", TWOTONE_CASES)
-def test_twotone_bad_input_fails(tmp_path, case):
-    make, message = TWOTONE_CASES[case]
-    path = tmp_path / "twotone.txt"
-    make(path)
-    with pytest.raises(MeasureError, match=message):
-        spectrum.two_tone(path)
-    completed = run_measure("twotone", path)
-    assert completed.returncode != 0
-    assert completed.stderr.startswith("measure twotone: error:")
-    assert completed.stdout == ""
+BAD_INPUTS = [("twotone", name, make, message) for name, (make, message) in TWOTONE_CASES.items()] + [
+    ("regrowth", name, make, message) for name, (make, message) in REGROWTH_CASES.items()
+]
 
 
-@pytest.mark.parametrize("case", REGROWTH_CASES)
-def test_regrowth_bad_input_fails(tmp_path, case):
-    make, message = REGROWTH_CASES[case]
-    path = tmp_path / "bpsk.txt"
+@pytest.mark.parametrize("kind, case, make, message", BAD_INPUTS, ids=[f"{kind}-{case}" for kind, case, _, _ in BAD_INPUTS])
+def test_bad_input_fails(tmp_path, kind, case, make, message):
+    path = tmp_path / f"{kind}.txt"
     make(path)
+    reader = spectrum.two_tone if kind == "twotone" else spectrum.regrowth
     with pytest.raises(MeasureError, match=message):
-        spectrum.regrowth(path)
-    completed = run_measure("regrowth", path)
+        reader(path)
+    completed = run_measure(kind, path)
     assert completed.returncode != 0
-    assert completed.stderr.startswith("measure regrowth: error:")
+    assert completed.stderr.startswith(f"measure {kind}: error:")
     assert completed.stdout == ""
 
 

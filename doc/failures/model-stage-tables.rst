@@ -1,7 +1,7 @@
 Model tables that missed the chain's compression
 ================================================
 
-The envelope model cascades three stage tables, and model_agreement holds its OP1dB within 1 dB of the transistor chain at every corner. Each table comes from a stepped-power transient of one stage at the corner of the comparison, and the way a stage is driven and loaded in that run decides whether the tables add up to the chain. Four set-ups were run, each with `signoff sim signoff/hawtern.toml model` on the drawn output core and bias (the first three on scratch copies of the stage decks).
+The envelope model cascades three stage tables, and model_agreement holds its OP1dB within 1 dB of the transistor chain at every corner. Each table comes from a stepped-power transient of one stage at the corner of the comparison, and the way a stage is driven and loaded in that run decides whether the tables add up to the chain. Four set-ups were run, each with `signoff sim signoff/hawtern.toml model` at the four corners, with the output core and the bias extracted from their layouts and the driver and interstage cores as schematics. The first three used earlier versions of the stage decks that were not committed, on the tree of commit ee1f0eb. The last is the model bench of this tree, and `make signoff` at commit 83895f8 gave the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -36,13 +36,13 @@ What we saw
 -----------
 
 * The interstage's collector sees the output stage through the coupling MIM, and the interstage's output impedance is 58 - j342 ohm per side at 60 GHz (tt), not the 46 ohm of its R_opt. Driven from 46 ohm, the output stage held its port voltage too well and compressed too late, so the first model was 0.72 dB optimistic at tt.
-* With the measured output impedances as sources the model met tt, but at slow_cold it was 1.11 dB optimistic. Splitting the chain's gain at its two inner ports showed the output stage 0.42 dB down at 0.347 V on its input in the chain, against 0.10 dB alone at the same voltage. Loading the interstage with the output stage itself did not close the gap.
+* With the measured output impedances as sources the model met tt, but at slow_cold it was 1.11 dB optimistic. Splitting the chain's gain at its two inner ports (a scratch copy of the chain deck that also wrote the inner port voltages, run in ngspice outside signoff at slow_cold) showed the output stage 0.42 dB down at 0.347 V on its input in the chain, against 0.10 dB alone at the same voltage. Loading the interstage with the output stage itself did not close the gap.
 * The slow_hot runs failed to find an operating point, because the port of the impedance deck and the node between the source capacitor and the 2 pF block had no DC path.
 
 Cause
 -----
 
-The chain runs every stage from the 50 pH vcc feed and the 20 pH gnd feed of the top level, and a stage alone on an ideal supply does not see them. A scratch copy of the chain's stepped-power deck at slow_cold, run in ngspice outside signoff, gave 9.67 dBm without those two coils against 8.56 dBm with them. We did not separate the coils' DC drop (their Q = 15 resistance carries the whole supply current) from their coupling at the harmonics. At 2.375 V and -20 C the stages have the least headroom, so that corner shows it most.
+The chain runs every stage from the 50 pH vcc feed and the 20 pH gnd feed of the top level, and a stage alone on an ideal supply does not see them. A scratch copy of the chain's stepped-power deck at slow_cold, run in ngspice outside signoff with the cells of commit ee1f0eb, gave 9.67 dBm without those two coils against 8.56 dBm with them. We did not separate the coils' DC drop (their Q = 15 resistance carries the whole supply current) from their coupling at the harmonics. At 2.375 V and -20 C the stages have the least headroom, so that corner shows it most.
 
 Fix
 ---
@@ -51,4 +51,4 @@ Fix
 * The driver is driven from 50 ohm per side and loaded with the interstage's small-signal input impedance. The interstage is driven through the driver's output impedance and loaded with the output stage itself. The output stage is driven through the interstage's output impedance into 100 ohm. `model/impedances.sp` measures those impedances at the same corner.
 * Each port behind a series capacitor has a 1 Mohm leak to ground.
 
-The remaining error is largest at slow_hot (0.59 dB), where the chain's stages also load the shared feeds with their harmonic currents, which no run of one stage can show. The chain itself loses about 1.1 dB of OP1dB to the estimated feeds at slow_cold, so a decoupled supply node at the top level would buy back OP1dB at the headroom corner.
+The remaining error is largest at slow_hot (0.59 dB). Our guess is that the stages, all driven at once in the chain, also share the feeds' harmonic currents, which no run of one stage can show, but we have not checked it. The impedance run (`model/impedances.sp`) still puts each measurement on its own bias with an ideal supply, so its impedances miss the feed drop. The chain itself loses about 1.1 dB of OP1dB to the estimated feeds at slow_cold. A decoupled supply node at the top level may win some of it back, but it has not been tried.

@@ -71,7 +71,7 @@ Area is reported and never held to a limit.
 
 Four margins are thin. The Vce figure reads the peak through the first power step past the 1-dB point, so a few tenths of a dB of gain can move it by about 60 mV, and the row must be rerun after any change to the output core or its coils. Past OP1dB the peaks climb fast, and the first HBT reaches 1.6 V only 1.3 to 3.3 dB of input past the 1-dB point, which the datasheet gives as the absolute maximum input power (-20.8 dBm at fast process and -20 C). PAE at OP1dB is 3.0% at slow_hot. With the HBT and passive corners crossed, outside the locked corners, the stage currents move by about 10% and vce_powerup reaches 1.599 V, although every row is still met there (`make crossings`, `doc/crossings.rst`).
 
-The estimated supply and ground feeds (50 pH and 20 pH, with their coil resistance) cost the chain about 1.1 dB of OP1dB at slow_cold, where the stages have the least headroom (`doc/failures/model-stage-tables.rst`). A decoupled supply node at the top level would buy that back.
+The estimated supply and ground feeds (50 pH and 20 pH, with their coil resistance) cost the chain about 1.1 dB of OP1dB at slow_cold, where the stages have the least headroom: a scratch copy of the chain's stepped-power deck without them, run in ngspice outside signoff with the cells of commit ee1f0eb, gave 9.67 dBm against 8.56 dBm (`doc/failures/model-stage-tables.rst`). A decoupled supply node at the top level may win some of it back, but it has not been tried.
 
 In that run one stepped-power transient of the chain took 56 to 116 s of ngspice CPU time, and 35 of the 37 took more than the plan's cap of 60 s. The model's stage transients took 8.8 to 22.9 s and a whole model run 93 to 158 s, within the plan's 30 s and 3 minutes. The wall times were 729 s for hawtern, 94 s for output_core and 140 s for bias. The extracted bias couples nearly every pair of its nets, and the transient testbenches use the KLU solver because the default one took more than twice as long on that dense block (`doc/failures/extracted-bias-cputime.rst`). The chain's cap stands in `signoff/pending`.
 
