@@ -8,7 +8,7 @@
 * SUPPLY AND REFERENCE
 vvcc vcc 0 dc 0 pwl(0 0 100n {vdd})
 iref 0 irefs dc 0 pwl(0 0 1n 0 101n 0.5m)
-rref irefs 0 20k
+rref irefs 0 1meg
 cref irefs 0 0.2p
 vrefmeter irefs iref 0
 

@@ -11,7 +11,7 @@
 * SUPPLY AND REFERENCE
 vvcc vcc 0 {vdd}
 iref 0 iref dc 0.5m
-rref iref 0 20k
+rref iref 0 1meg
 cref iref 0 0.2p
 xbias iref vb1 vb2 vb3 vcas1 vcas2 vcas3 vcc 0 bias
 

@@ -6,7 +6,7 @@
 * SUPPLY AND BIAS
 vvcc vcc 0 {vdd}
 iref 0 irefs dc 0.5m
-rref irefs 0 20k
+rref irefs 0 1meg
 cref irefs 0 0.2p
 vrefmeter irefs iref 0
 xbias iref vb1 vb2 vb3 vcas1 vcas2 vcas3 vcc 0 bias

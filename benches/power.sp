@@ -4,13 +4,13 @@
 .include $ROOT/spice/interstage.spice
 .include $ROOT/spice/output.spice
 .include $ROOT/spice/hawtern.spice
-.param late=0 on=1
+.param late=0 on=1 iref_dc=0.5m
 
 * SUPPLY AND REFERENCE
 * vcc ramps in 100 ns, and iref follows after 'late' seconds with a 100 ns edge, or never when on=0
 vvcc vcc 0 dc 0 pwl(0 0 100n {vdd})
-iref 0 irefs dc 0 pwl(0 0 {late+1n} 0 {late+101n} {0.5m*on})
-rref irefs 0 20k
+iref 0 irefs dc 0 pwl(0 0 {late+1n} 0 {late+101n} {iref_dc*on})
+rref irefs 0 1meg
 cref irefs 0 0.2p
 vrefmeter irefs iref 0
 

@@ -8,7 +8,7 @@
 * SUPPLY AND REFERENCE
 vvcc vcc 0 {vdd}
 iref 0 iref dc 0.5m
-rref iref 0 20k
+rref iref 0 1meg
 cref iref 0 0.2p
 
 * PORTS

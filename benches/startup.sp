@@ -12,7 +12,7 @@
 * vcc ramps in 100 ns and iref follows 1 us later with a 100 ns edge
 vvcc vcc 0 dc 0 pwl(0 0 100n {vdd})
 iref 0 iref dc 0 pwl(0 0 1.001u 0 1.101u 0.5m)
-rref iref 0 20k
+rref iref 0 1meg
 cref iref 0 0.2p
 
 * SOURCE, 50 OHM PER SIDE

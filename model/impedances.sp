@@ -11,7 +11,8 @@ vvcc vcc 0 {vdd}
 
 * DRIVER OUTPUT, FROM 50 OHM PER SIDE
 iref1 0 iref1 dc 0.5m
-rref1 iref1 0 20k
+rref1 iref1 0 1meg
+cref1 iref1 0 0.2p
 xbias1 iref1 b11 b12 b13 c11 c12 c13 vcc 0 bias
 rs1p in1p 0 50
 rs1n in1n 0 50
@@ -23,7 +24,8 @@ iprobe1n 0 x1n dc 0 ac -1
 
 * INTERSTAGE OUTPUT, FROM THE DRIVER
 iref2 0 iref2 dc 0.5m
-rref2 iref2 0 20k
+rref2 iref2 0 1meg
+cref2 iref2 0 0.2p
 xbias2 iref2 b21 b22 b23 c21 c22 c23 vcc 0 bias
 rs2p in2p 0 50
 rs2n in2n 0 50
@@ -36,7 +38,8 @@ iprobe2n 0 x2n dc 0 ac -1
 
 * INTERSTAGE INPUT, INTO THE OUTPUT STAGE AND 100 OHM
 iref3 0 iref3 dc 0.5m
-rref3 iref3 0 20k
+rref3 iref3 0 1meg
+cref3 iref3 0 0.2p
 xbias3 iref3 b31 b32 b33 c31 c32 c33 vcc 0 bias
 xinterstage3 x3p x3n m3p m3n b32 c32 vcc 0 interstage
 xoutput3 m3p m3n o3p o3n b33 c33 vcc 0 output
@@ -46,7 +49,8 @@ iprobe3n 0 x3n dc 0 ac -1
 
 * OUTPUT STAGE INPUT, INTO 100 OHM
 iref4 0 iref4 dc 0.5m
-rref4 iref4 0 20k
+rref4 iref4 0 1meg
+cref4 iref4 0 0.2p
 xbias4 iref4 b41 b42 b43 c41 c42 c43 vcc 0 bias
 xoutput4 x4p x4n o4p o4n b43 c43 vcc 0 output
 rload4 o4p o4n 100

@@ -10,7 +10,7 @@
 * are those of the chain. Stages that are not driven idle with 50 ohm at their open RF ports.
 vvcc vcc 0 {vdd}
 iref 0 irefs dc 0.5m
-rref irefs 0 20k
+rref irefs 0 1meg
 cref irefs 0 0.2p
 vrefmeter irefs iref 0
 xfeeds vcc vcci 0 gndi feeds

@@ -1,4 +1,50 @@
+* Lumped coil with Q = 15 at 60 GHz, a DC resistance of its own, and the rest of the 60 GHz loss
+* in rungs that vanish at DC.
+*
+* coil_rdc below zero takes the drawn-metal estimate; zero or above is a fraction of omega_0 L / 15.
+* coil_shape 0 spreads the loss like skin effect, 1 puts it in the 60 GHz rung alone (the high-Q end).
+.param coil_rdc=-1 coil_shape=0
+
 .subckt coil a b l=100p
-r1 a m {2*3.14159265*60e9*l/15}
-l1 m b {l}
+
+* DRAWN-METAL ESTIMATE
+* One-turn loop of 10 um by 3 um TopMetal2 at 11 mohm/sq: L = mu0 r (ln(8 r / a) - 2),
+* a the strip's geometric mean distance, solved for r by three Newton steps from r = L / mu0.
+.param mu0=1.25664e-6 tm2_width=10e-6 tm2_sheet=0.011
+.param gmd={0.2235*(tm2_width + 3e-6)}
+.param r0={l/mu0}
+.param r1={r0 - (r0*(ln(8*r0/gmd) - 2) - l/mu0)/(ln(8*r0/gmd) - 1)}
+.param r2={r1 - (r1*(ln(8*r1/gmd) - 2) - l/mu0)/(ln(8*r1/gmd) - 1)}
+.param r3={r2 - (r2*(ln(8*r2/gmd) - 2) - l/mu0)/(ln(8*r2/gmd) - 1)}
+.param rdc_drawn={tm2_sheet*2*3.14159265*r3/tm2_width}
+
+* LOSS AT 60 GHZ
+.param w0={2*3.14159265*60e9}
+.param rloss={w0*l/15}
+.param rdc={coil_rdc < 0 ? rdc_drawn : coil_rdc*rloss}
+
+* SKIN-EFFECT RUNGS
+* Corners at 3.75, 15, 60 and 240 GHz, each rung's inductance in proportion to 1/sqrt(f),
+* so that the resistance grows about as sqrt(f).
+.param wk1={w0/16} wk2={w0/4} wk3={w0} wk4={w0*4}
+.param a1={2*(1 - coil_shape)} a2={1 - coil_shape} a3={0.5*(1 - coil_shape) + coil_shape} a4={0.25*(1 - coil_shape)}
+
+* Rung k adds Lk wk x^2 / (1 + x^2) of resistance at 60 GHz, with x = w0 / wk.
+.param runit={a1*wk1*256/257 + a2*wk2*16/17 + a3*wk3/2 + a4*wk4/17}
+.param scale={(rloss - rdc)/runit}
+.param lr1={scale*a1} lr2={scale*a2} lr3={scale*a3} lr4={scale*a4}
+
+* The series inductance tops up to exactly l at 60 GHz.
+.param lmain={l - lr1/257 - lr2/17 - lr3/2 - lr4*16/17}
+
+r0 a n0 {max(rdc, 1e-6)}
+l1 n0 n1 {lmain}
+lk1 n1 n2 {max(lr1, 1e-18)}
+rk1 n1 n2 {max(lr1*wk1, 1e-9)}
+lk2 n2 n3 {max(lr2, 1e-18)}
+rk2 n2 n3 {max(lr2*wk2, 1e-9)}
+lk3 n3 n4 {max(lr3, 1e-18)}
+rk3 n3 n4 {max(lr3*wk3, 1e-9)}
+lk4 n4 b {max(lr4, 1e-18)}
+rk4 n4 b {max(lr4*wk4, 1e-9)}
 .ends coil
