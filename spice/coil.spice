@@ -2,7 +2,8 @@
 * in rungs that vanish at DC.
 *
 * coil_rdc below zero takes the drawn-metal estimate; zero or above is a fraction of omega_0 L / 15.
-* coil_shape 0 spreads the loss like skin effect, 1 puts it in the 60 GHz rung alone (the high-Q end).
+* coil_shape 0 spreads the loss like skin effect, 1 puts all but a hundredth of the skin rungs' share
+* into the 60 GHz rung (the high-Q end).
 .param coil_rdc=-1 coil_shape=0
 
 .subckt coil a b l=100p
@@ -27,7 +28,10 @@
 * Corners at 3.75, 15, 60 and 240 GHz, each rung's inductance in proportion to 1/sqrt(f),
 * so that the resistance grows about as sqrt(f).
 .param wk1={w0/16} wk2={w0/4} wk3={w0} wk4={w0*4}
-.param a1={2*(1 - coil_shape)} a2={1 - coil_shape} a3={0.5*(1 - coil_shape) + coil_shape} a4={0.25*(1 - coil_shape)}
+* Every rung keeps a hundredth at the high-Q end, because a vanishing rung is a micro-ohm resistor
+* that stalls the operating point.
+.param skin={1 - 0.99*coil_shape}
+.param a1={2*skin} a2={skin} a3={0.5*skin + coil_shape} a4={0.25*skin}
 
 * Rung k adds Lk wk x^2 / (1 + x^2) of resistance at 60 GHz, with x = w0 / wk.
 .param runit={a1*wk1*256/257 + a2*wk2*16/17 + a3*wk3/2 + a4*wk4/17}
@@ -39,12 +43,12 @@
 
 r0 a n0 {max(rdc, 1e-6)}
 l1 n0 n1 {lmain}
-lk1 n1 n2 {max(lr1, 1e-18)}
-rk1 n1 n2 {max(lr1*wk1, 1e-9)}
-lk2 n2 n3 {max(lr2, 1e-18)}
-rk2 n2 n3 {max(lr2*wk2, 1e-9)}
-lk3 n3 n4 {max(lr3, 1e-18)}
-rk3 n3 n4 {max(lr3*wk3, 1e-9)}
-lk4 n4 b {max(lr4, 1e-18)}
-rk4 n4 b {max(lr4*wk4, 1e-9)}
+lk1 n1 n2 {lr1}
+rk1 n1 n2 {lr1*wk1}
+lk2 n2 n3 {lr2}
+rk2 n2 n3 {lr2*wk2}
+lk3 n3 n4 {lr3}
+rk3 n3 n4 {lr3*wk3}
+lk4 n4 b {lr4}
+rk4 n4 b {lr4*wk4}
 .ends coil

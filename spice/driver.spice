@@ -1,5 +1,5 @@
 .subckt driver ip in op on vb vcas vcc gnd
-xcore ip in dp dn bp bn ep en tail cp cn op on vb vcas dgnd vl gnd tp tn driver_core
+xcore ip in dp dn bp bn ep en tail cp cn op on vb vcas dgnd vf gnd tp tn vl driver_core
 
 * L_B resonates the input pair with the input match
 xlbp dp bp coil l=42p
@@ -16,7 +16,7 @@ xltail tj tail coil l=60p
 xlcp cp vl coil l=187p
 xlcn cn vl coil l=187p
 * estimated supply feed to this stage
-xlfeed vcc vl coil l=30p
+xlfeed vcc vf coil l=30p
 * estimated strap from dgnd to gnd
 xstrap dgnd gnd coil l=15p
 

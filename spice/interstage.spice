@@ -1,5 +1,5 @@
 .subckt interstage ip in op on vb vcas vcc gnd
-xcore bp bn ep en tail cp cn op on vb vcas dgnd vl gnd interstage_core
+xcore bp bn ep en tail cp cn op on vb vcas dgnd vf gnd vl dampp dampn interstage_core
 
 * L_B resonates the input pair against the driver match
 xlbp ip bp coil l=42p
@@ -9,11 +9,15 @@ xlep ep tj coil l=60p
 xlen en tj coil l=60p
 * tail coil degenerates the common mode only
 xltail tj tail coil l=60p
-* L_C resonates the collector with the output-stage match
-xlcp cp vl coil l=373p
-xlcn cn vl coil l=373p
+* L_C and the damping branch resonate the collector with the output-stage match
+xlcp cp vl coil l=700p
+xlcn cn vl coil l=700p
+* The damping coil returns through the core's R12 and R13, which load the tank near 19 GHz
+* and barely at 60 GHz, so the low band does not rest on the coils' own loss.
+xldp cp dampp coil l=700p
+xldn cn dampn coil l=700p
 * estimated supply feed to this stage
-xlfeed vcc vl coil l=30p
+xlfeed vcc vf coil l=30p
 * estimated strap from dgnd to gnd
 xstrap dgnd gnd coil l=15p
 

@@ -1,5 +1,5 @@
 .subckt output ip in op on vb vcas vcc gnd
-xcore bp bn ep en tail cp cn op on vb vcas dgnd vl gnd output_core
+xcore bp bn ep en tail cp cn op on vb vcas dgnd vf gnd vl dampp dampn output_core
 
 * L_B resonates the input pair against the interstage match
 xlbp ip bp coil l=80p
@@ -17,11 +17,15 @@ rwep ep epw 0.19
 rwen en enw 0.11
 rwtail tailw tail 0.22
 
-* L_C resonates the collector capacitance only
-xlcp cp vl coil l=384p
-xlcn cn vl coil l=384p
+* L_C and the damping branch resonate the collector capacitance
+xlcp cp vl coil l=740p
+xlcn cn vl coil l=740p
+* The damping coil returns through the core's R12 and R13, which load the tank near 19 GHz
+* and barely at 60 GHz, so the low band does not rest on the coils' own loss.
+xldp cp dampp coil l=740p
+xldn cn dampn coil l=740p
 * estimated supply feed to this stage
-xlfeed vcc vl coil l=30p
+xlfeed vcc vf coil l=30p
 * estimated strap from dgnd to gnd
 xstrap dgnd gnd coil l=15p
 

@@ -26,11 +26,11 @@ C {lab_pin.sym} -20 -350 0 0 {name=l6 lab=refbase}
 C {lab_pin.sym} 20 -320 0 0 {name=l7 lab=refemit}
 C {lab_pin.sym} 20 -350 0 0 {name=l8 lab=gnd}
 T {quarter density, self-heating offsets the density step} 60 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=RREF w=2e-06 l=7.872e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=RREF w=2e-06 l=6.19e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -130 0 0 {name=l9 lab=refemit}
 C {lab_pin.sym} 0 -70 0 0 {name=l10 lab=refsil}
 T {tail ratio to every stage} 30 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 0 150 0 0 {name=RREFSIL w=5e-07 l=5.1e-07 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 150 0 0 {name=RREFSIL w=5e-07 l=5.57e-06 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 120 0 0 {name=l11 lab=refsil}
 C {lab_pin.sym} 0 180 0 0 {name=l12 lab=gnd}
 T {tempco trim of the density error} 30 130 0 0 0.2 0.2 {}
@@ -44,7 +44,7 @@ C {lab_pin.sym} 680 -350 0 0 {name=l16 lab=iref}
 C {lab_pin.sym} 720 -320 0 0 {name=l17 lab=vb3}
 C {lab_pin.sym} 720 -350 0 0 {name=l18 lab=gnd}
 T {beta helper, drives all base feeds} 760 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 -100 0 0 {name=RREFBASE w=5e-07 l=3.476e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 -100 0 0 {name=RREFBASE w=5e-07 l=2.78e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -130 0 0 {name=l19 lab=vb3}
 C {lab_pin.sym} 700 -70 0 0 {name=l20 lab=refbase}
 T {base current compensation, emitter ratio} 730 -120 0 0 0.2 0.2 {}
@@ -60,7 +60,7 @@ C {sg13g2_pr/rsil.sym} 1400 -350 0 0 {name=RSTAGE2 w=1e-06 l=4.04e-06 model=rsil
 C {lab_pin.sym} 1400 -380 0 0 {name=l25 lab=vb3}
 C {lab_pin.sym} 1400 -320 0 0 {name=l26 lab=vb2}
 T {interstage has a smaller Ib rb product} 1430 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 -100 0 0 {name=CIREF model=cap_cmim w=2.582e-05 l=2.582e-05 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 -100 0 0 {name=CIREF model=cap_cmim w=3.651e-05 l=3.651e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -130 0 0 {name=l27 lab=iref}
 C {lab_pin.sym} 1400 -70 0 0 {name=l28 lab=gnd}
 T {dominant pole, fastest start without ringing} 1430 -120 0 0 0.2 0.2 {}
@@ -97,7 +97,7 @@ C {lab_pin.sym} -20 900 0 0 {name=l42 lab=vb3}
 C {lab_pin.sym} 20 930 0 0 {name=l43 lab=sinkemit1}
 C {lab_pin.sym} 20 900 0 0 {name=l44 lab=gnd}
 T {vcas1 current from the reference} 60 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1150 0 0 {name=RSINK1 w=5e-07 l=4.663e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1150 0 0 {name=RSINK1 w=5e-07 l=5.137e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1120 0 0 {name=l45 lab=sinkemit1}
 C {lab_pin.sym} 0 1180 0 0 {name=l46 lab=gnd}
 T {sink current ratio to vb3} 30 1130 0 0 0.2 0.2 {}
@@ -131,7 +131,7 @@ C {lab_pin.sym} 680 900 0 0 {name=l60 lab=vb3}
 C {lab_pin.sym} 720 930 0 0 {name=l61 lab=sinkemit2}
 C {lab_pin.sym} 720 900 0 0 {name=l62 lab=gnd}
 T {vcas2 current from the reference} 760 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 1150 0 0 {name=RSINK2 w=5e-07 l=2.061e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 1150 0 0 {name=RSINK2 w=5e-07 l=2.285e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 1120 0 0 {name=l63 lab=sinkemit2}
 C {lab_pin.sym} 700 1180 0 0 {name=l64 lab=gnd}
 T {sink current ratio to vb3} 730 1130 0 0 0.2 0.2 {}
@@ -165,7 +165,7 @@ C {lab_pin.sym} 1380 900 0 0 {name=l78 lab=vb3}
 C {lab_pin.sym} 1420 930 0 0 {name=l79 lab=sinkemit3}
 C {lab_pin.sym} 1420 900 0 0 {name=l80 lab=gnd}
 T {vcas3 current from the reference} 1460 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 1150 0 0 {name=RSINK3 w=5e-07 l=1.351e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 1150 0 0 {name=RSINK3 w=5e-07 l=1.506e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 1120 0 0 {name=l81 lab=sinkemit3}
 C {lab_pin.sym} 1400 1180 0 0 {name=l82 lab=gnd}
 T {sink current ratio to vb3} 1430 1130 0 0 0.2 0.2 {}

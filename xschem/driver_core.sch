@@ -34,7 +34,7 @@ C {sg13g2_pr/rppd.sym} 800 300 0 0 {name=R2 w=1e-6 l=3.6e-6 model=rppd body=gnd 
 C {lab_pin.sym} 800 270 0 0 {name=l15 lab=vb}
 C {lab_pin.sym} 800 330 0 0 {name=l16 lab=bn}
 T {matches R1} 820 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 500 0 0 {name=R3 w=10e-6 l=0.61e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 500 0 0 {name=R3 w=10e-6 l=0.837e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 470 0 0 {name=l17 lab=tail}
 C {lab_pin.sym} 300 530 0 0 {name=l18 lab=gnd}
 T {22.9 ohm, 0.30 V tail at 2 x 6 mA with the coils} 320 490 0 0 0.2 0.2 {}
@@ -94,17 +94,22 @@ C {lab_pin.sym} 1200 70 0 0 {name=l45 lab=cn}
 C {lab_pin.sym} 1200 130 0 0 {name=l46 lab=on}
 T {matches C5} 1220 90 0 0 0.2 0.2 {}
 T {LOW-BAND TRAP} -560 560 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} -500 650 0 0 {name=C8 model=cap_cmim w=7.78e-6 l=7.78e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -500 650 0 0 {name=C8 model=cap_cmim w=7.17e-6 l=7.17e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -500 620 0 0 {name=l51 lab=tp}
 C {lab_pin.sym} -500 680 0 0 {name=l52 lab=gnd}
 T {92 fF with the 203 pH trap coil notches 37 GHz below the band} -480 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -500 800 0 0 {name=C9 model=cap_cmim w=7.78e-6 l=7.78e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -500 800 0 0 {name=C9 model=cap_cmim w=7.17e-6 l=7.17e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -500 770 0 0 {name=l53 lab=tn}
 C {lab_pin.sym} -500 830 0 0 {name=l54 lab=gnd}
 T {matches C8} -480 790 0 0 0.2 0.2 {}
+T {SUPPLY FEED} 1300 230 0 0 0.3 0.3 {}
+C {sg13g2_pr/rsil.sym} 1340 300 0 0 {name=R11 w=10e-6 l=2.97e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1340 270 0 0 {name=l51 lab=vcc}
+C {lab_pin.sym} 1340 330 0 0 {name=l52 lab=vl}
+T {14 ohm drops 0.17 V at 2 x 6 mA, the stack's share of the supply} 1360 290 0 0 0.2 0.2 {}
 T {SUPPLY DECOUPLING} 960 230 0 0 0.3 0.3 {}
 C {sg13g2_pr/rsil.sym} 1000 300 0 0 {name=R10 w=5e-6 l=2.29e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 270 0 0 {name=l47 lab=vcc}
+C {lab_pin.sym} 1000 270 0 0 {name=l47 lab=vl}
 C {lab_pin.sym} 1000 330 0 0 {name=l48 lab=vd}
 T {5 ohm damps the feed coil against the MIM} 1020 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 450 0 0 {name=C7 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
@@ -131,3 +136,4 @@ C {iopin.sym} -800 -80 0 0 {name=p17 lab=vcc}
 C {iopin.sym} -800 -60 0 0 {name=p18 lab=gnd}
 C {iopin.sym} -800 -40 0 0 {name=p19 lab=tp}
 C {iopin.sym} -800 -20 0 0 {name=p20 lab=tn}
+C {iopin.sym} -800 0 0 0 {name=p21 lab=vl}

@@ -25,7 +25,7 @@ C {sg13g2_pr/rppd.sym} 800 300 0 0 {name=R2 w=1e-6 l=2.44e-6 model=rppd body=gnd
 C {lab_pin.sym} 800 270 0 0 {name=l15 lab=vb}
 C {lab_pin.sym} 800 330 0 0 {name=l16 lab=bn}
 T {matches R1} 820 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 500 0 0 {name=R3 w=20e-6 l=0.52e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 500 0 0 {name=R3 w=20e-6 l=0.828e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 470 0 0 {name=l17 lab=tail}
 C {lab_pin.sym} 300 530 0 0 {name=l18 lab=gnd}
 T {10.25 ohm, 0.30 V tail at 2 x 12 mA with the coils} 320 490 0 0 0.2 0.2 {}
@@ -84,9 +84,23 @@ C {sg13g2_pr/cap_cmim.sym} 1200 100 0 0 {name=C6 model=cap_cmim w=17.67e-6 l=17.
 C {lab_pin.sym} 1200 70 0 0 {name=l45 lab=cn}
 C {lab_pin.sym} 1200 130 0 0 {name=l46 lab=on}
 T {matches C5} 1220 90 0 0 0.2 0.2 {}
+T {LOW-BAND DAMPING} 1300 -250 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 1340 -200 0 0 {name=R12 w=2e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1340 -230 0 0 {name=l53 lab=dampp}
+C {lab_pin.sym} 1340 -170 0 0 {name=l54 lab=vl}
+T {100 ohm with the damping coil loads the collector tank near 19 GHz and barely at 60 GHz} 1360 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 -200 0 0 {name=R13 w=2e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 -230 0 0 {name=l55 lab=dampn}
+C {lab_pin.sym} 1600 -170 0 0 {name=l56 lab=vl}
+T {matches R12} 1620 -210 0 0 0.2 0.2 {}
+T {SUPPLY FEED} 1300 230 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 1340 300 0 0 {name=R11 w=40e-6 l=0.514e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1340 270 0 0 {name=l51 lab=vcc}
+C {lab_pin.sym} 1340 330 0 0 {name=l52 lab=vl}
+T {11 ohm drops 0.27 V at 2 x 12 mA, the stack's share of the supply} 1360 290 0 0 0.2 0.2 {}
 T {SUPPLY DECOUPLING} 960 230 0 0 0.3 0.3 {}
 C {sg13g2_pr/rsil.sym} 1000 300 0 0 {name=R10 w=5e-6 l=2.29e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 270 0 0 {name=l47 lab=vcc}
+C {lab_pin.sym} 1000 270 0 0 {name=l47 lab=vl}
 C {lab_pin.sym} 1000 330 0 0 {name=l48 lab=vd}
 T {5 ohm damps the feed coil against the MIM} 1020 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 450 0 0 {name=C7 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
@@ -107,3 +121,6 @@ C {iopin.sym} -800 -120 0 0 {name=p15 lab=vcas}
 C {iopin.sym} -800 -100 0 0 {name=p16 lab=dgnd}
 C {iopin.sym} -800 -80 0 0 {name=p17 lab=vcc}
 C {iopin.sym} -800 -60 0 0 {name=p18 lab=gnd}
+C {iopin.sym} -800 -40 0 0 {name=p19 lab=vl}
+C {iopin.sym} -800 -20 0 0 {name=p20 lab=dampp}
+C {iopin.sym} -800 0 0 0 {name=p21 lab=dampn}
