@@ -3,7 +3,7 @@ import math
 import sys
 from pathlib import Path
 
-from . import compression, cputime, sparams, spectrum
+from . import compression, cputime, loopgain, sparams, spectrum
 from .wrdata import MeasureError
 
 
@@ -21,6 +21,8 @@ def main(argv=None):
     drive.add_argument("--f0", type=float, default=60e9, help="carrier frequency in Hz (default 60e9)")
     drive.add_argument("--cycles", type=int, default=20, help="carrier cycles analysed per step (default 20)")
     drive.add_argument("--limit", type=float, default=1.6, help="collector-emitter limit in V (default 1.6)")
+    loop = kinds.add_parser("loopgain", help="Tian's two injection runs in RUN_DIR/voltage.dat and RUN_DIR/current.dat")
+    loop.add_argument("run_dir", type=Path)
     clock = kinds.add_parser("cputime", help="ngspice analysis time in RUN_DIR/run.log")
     clock.add_argument("run_dir", type=Path)
     tones = kinds.add_parser("twotone", help="two-tone record of the model testbench")
@@ -36,6 +38,8 @@ def main(argv=None):
             result = sparams.figures(args.run_dir)
         elif args.kind == "overdrive":
             result = compression.overdrive(args.run_dir, args.f0, args.cycles, args.limit)
+        elif args.kind == "loopgain":
+            result = loopgain.figures(args.run_dir)
         elif args.kind == "cputime":
             result = cputime.figures(args.run_dir)
         elif args.kind == "twotone":

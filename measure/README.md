@@ -7,6 +7,7 @@ python3 -m measure sparams RUN_DIR
 python3 -m measure compression RUN_DIR [--f0 60e9] [--cycles 20]
 python3 -m measure twotone FILE
 python3 -m measure regrowth FILE [--main-edge 1.25e9] [--adjacent-edge 3.75e9]
+python3 -m measure loopgain RUN_DIR
 ```
 
 The command must run with the repository root on the Python path. Each figure is printed on its own line as `name = number`. Any problem with the data (a missing file or column, an unreadable or NaN field, too few points or cycles, a sweep that misses the band) is reported on stderr with a non-zero exit, and no figure is printed. Column names are matched without regard to case, and a name that appears twice in the header is read as the real and imaginary parts of a complex vector.
@@ -83,6 +84,27 @@ For regrowth the record must hold a whole number of PRBS periods, and when it ho
 | `regrowth_lower_dbc`, `regrowth_upper_dbc` | Each adjacent channel of the output less its main channel |
 | `regrowth_input_dbc` | The same as `regrowth_dbc` for the input, the floor of the stimulus |
 | `channel_dbm` | Main-channel output power into 100 ohm |
+
+## Loop gain
+
+`loopgain` reads the two runs of Tian's method (Middlebrook's double injection) at one break of a feedback loop. The break lies between a driver side, which drives the loop's signal into the break, and a load side. A series voltage source runs from the load side to the driver side, and a shunt current source feeds the load side.
+
+| File | Run | Columns |
+| --- | --- | --- |
+| `RUN_DIR/voltage.dat` | series source at 1 V, shunt source open | `frequency`, complex `vp` (driver side) and `vq` (load side) |
+| `RUN_DIR/current.dat` | shunt source at 1 A, series source at 0 V | `frequency`, complex `ip`, the current through the series source into the driver side |
+
+With T_v = -vp/vq and T_i = ip/(1 - ip), the return ratio is T = (T_v T_i - 1)/(T_v + T_i + 2), which for a loop with a driver of output impedance Z_o and a load of input impedance Z_i is A Z_i/(Z_i + Z_o). T is positive at low frequency for negative feedback. Its phase is unwrapped from the lowest frequency, where it must lie within 90 degrees of zero, and neighbouring points up to each crossing must differ by at most 90 degrees of phase. Each crossing of |T| = 1 from above is interpolated linearly in log |T| against log f, and its phase linearly in log f.
+
+| Figure | Meaning |
+| --- | --- |
+| `phase_margin_deg` | 180 degrees plus the phase of T at the first crossing from above |
+| `unity_mhz` | Frequency of that crossing |
+| `loop_gain_db` | \|T\| at the lowest frequency |
+| `crossings` | Number of crossings from above |
+| `phase_margin_min_deg` | The lowest margin over all crossings from above |
+
+The command fails when the two files hold different frequencies, when the frequencies do not rise, when T is not finite or is zero, when its low-frequency phase is more than 90 degrees from zero (positive feedback), and when |T| never falls through 1 within the sweep.
 
 ## Overdrive
 
