@@ -90,6 +90,7 @@ sim: netlists layout
 	@for bench in $(BENCHES); do signoff sim signoff/hawtern.toml $$bench --corner tt || exit 1; done
 	signoff sim signoff/output_core.toml output_stage --corner tt
 	signoff sim signoff/bias.toml startup --corner tt
+	signoff sim signoff/bias.toml bias_loop --corner tt
 
 # Each block's benches once at the crossed corners of benches/crossings.toml, outside CI.
 # The locked corners stay as they are; the logs stay in build/crossings.

@@ -138,7 +138,7 @@ The project needs ngspice 45, xschem, Magic, netgen, Icarus Verilog 13, KLayout 
 |---|---|---|---|
 | `signoff/hawtern.toml` | models | the four leaf cells, output_core and bias from their layouts | every row of the specification and the project's own rows |
 | `signoff/output_core.toml` | analog | output_core | output_stage_op1db, DRC, LVS, and the planted AABB fault |
-| `signoff/bias.toml` | analog | bias | bias_startup, DRC, LVS |
+| `signoff/bias.toml` | analog | bias | bias_startup, bias_loop_pm, DRC, LVS |
 
 ## Testbenches
 
@@ -151,6 +151,7 @@ The project needs ngspice 45, xschem, Magic, netgen, Icarus Verilog 13, KLayout 
 | `benches/function.sp` | power-up, then a -25 dBm tone at 60 GHz | gain_db |
 | `benches/output_stage.sp` | the output level alone through 470 fF kit MIMs, bias cell as schematic, 1 dB steps from -14 dBm | op1db_dbm |
 | `benches/startup.sp` | supply ramp with iref 1 us late, then a -25 dBm tone at 60 GHz | gain_db |
+| `benches/bias_loop.py` | the reference loop broken at the follower's emitter in a copy of the extracted bias, Tian's two .ac injections from 1 kHz to 100 GHz (`benches/bias_loop.sp`) | phase_margin_deg, unity_mhz, loop_gain_db |
 | `benches/overdrive.sp` | the compression steps continued to 0 dBm, datasheet only | pin_max_dbm, past_ip1db_db |
 | `benches/operating_point.sp` | port and bias DC levels after power-up, datasheet only | vcc_ma, iref_v and the bias levels |
 
