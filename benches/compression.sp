@@ -30,6 +30,45 @@ xdut inp inn outp outn iref vcc 0 hawtern
 .control
 set num_threads=1
 option method=gear
+
+* DEVICE CURRENTS
+* A save list replaces the default of every node, so it starts with all. [ic] is the static collector
+* current (no junction charge), the quantity behind the kit's stated range, and counts every copy of m.
+save all
++ @q.xdut.xdriver.xcore.xq1.qnpn13g2[ic]
++ @q.xdut.xdriver.xcore.xq2.qnpn13g2[ic]
++ @q.xdut.xdriver.xcore.xq3.qnpn13g2[ic]
++ @q.xdut.xdriver.xcore.xq4.qnpn13g2[ic]
++ @q.xdut.xinterstage.xcore.xq1.qnpn13g2[ic]
++ @q.xdut.xinterstage.xcore.xq2.qnpn13g2[ic]
++ @q.xdut.xinterstage.xcore.xq3.qnpn13g2[ic]
++ @q.xdut.xinterstage.xcore.xq4.qnpn13g2[ic]
++ @q.xdut.xoutput.xcore.xq1.qnpn13g2[ic]
++ @q.xdut.xoutput.xcore.xq2.qnpn13g2[ic]
++ @q.xdut.xoutput.xcore.xq3.qnpn13g2[ic]
++ @q.xdut.xoutput.xcore.xq4.qnpn13g2[ic]
++ @q.xdut.xbias.xqrefcas.qnpn13g2[ic]
++ @q.xdut.xbias.xqref.qnpn13g2[ic]
++ @q.xdut.xbias.xqfollow.qnpn13g2[ic]
++ @q.xdut.xbias.xqvcas1.qnpn13g2[ic]
++ @q.xdut.xbias.xqsink1.qnpn13g2[ic]
++ @q.xdut.xbias.xqpull1.qnpn13g2[ic]
++ @q.xdut.xbias.xqvcas2.qnpn13g2[ic]
++ @q.xdut.xbias.xqsink2.qnpn13g2[ic]
++ @q.xdut.xbias.xqpull2.qnpn13g2[ic]
++ @q.xdut.xbias.xqvcas3.qnpn13g2[ic]
++ @q.xdut.xbias.xqsink3.qnpn13g2[ic]
++ @q.xdut.xbias.xqpull3.qnpn13g2[ic]
++ @q.xdut.xbias.xqdiode.qnpn13g2[ic]
++ @q.xdut.xbias.xqsense.qnpn13g2[ic]
++ @q.xdut.xbias.xqsensediode.qnpn13g2[ic]
++ @q.xdut.xbias.xqsenseref.qnpn13g2[ic]
++ @q.xdut.xbias.xqclamp.qnpn13g2[ic]
++ @q.xdut.xbias.xqclamptop.qnpn13g2[ic]
++ @q.xdut.xbias.xqclampdiode.qnpn13g2[ic]
++ @q.xdut.xbias.xqfollowcas.qnpn13g2[ic]
++ @q.xdut.xbias.xqfollowpull.qnpn13g2[ic]
+
 tran 0.5p 8.8n 0 1p
 
 let pin_dbm = v(pin)
@@ -74,9 +113,45 @@ let vce_bias_clamp_diode = v(xdut.xbias.clampdiode) - v(xdut.gndi)
 let vce_bias_follower_cascode = v(xdut.xbias.followcol) - v(xdut.xbias.followpull)
 let vce_bias_follower_pull = v(xdut.xbias.followpull) - v(xdut.xbias.pulltail)
 
+* COLLECTOR CURRENT PER EMITTER
+* The output pair is Nx = 5 with m = 2 in the schematic and one nx = 10 device in the extraction, 10 emitters either way.
+let ic_driver_lower_p = @q.xdut.xdriver.xcore.xq1.qnpn13g2[ic]/3
+let ic_driver_lower_n = @q.xdut.xdriver.xcore.xq2.qnpn13g2[ic]/3
+let ic_driver_cascode_p = @q.xdut.xdriver.xcore.xq3.qnpn13g2[ic]/3
+let ic_driver_cascode_n = @q.xdut.xdriver.xcore.xq4.qnpn13g2[ic]/3
+let ic_interstage_lower_p = @q.xdut.xinterstage.xcore.xq1.qnpn13g2[ic]/6
+let ic_interstage_lower_n = @q.xdut.xinterstage.xcore.xq2.qnpn13g2[ic]/6
+let ic_interstage_cascode_p = @q.xdut.xinterstage.xcore.xq3.qnpn13g2[ic]/6
+let ic_interstage_cascode_n = @q.xdut.xinterstage.xcore.xq4.qnpn13g2[ic]/6
+let ic_output_lower_p = @q.xdut.xoutput.xcore.xq1.qnpn13g2[ic]/10
+let ic_output_lower_n = @q.xdut.xoutput.xcore.xq2.qnpn13g2[ic]/10
+let ic_output_cascode_p = @q.xdut.xoutput.xcore.xq3.qnpn13g2[ic]/10
+let ic_output_cascode_n = @q.xdut.xoutput.xcore.xq4.qnpn13g2[ic]/10
+let ic_bias_reference_cascode = @q.xdut.xbias.xqrefcas.qnpn13g2[ic]/1
+let ic_bias_reference = @q.xdut.xbias.xqref.qnpn13g2[ic]/1
+let ic_bias_follower = @q.xdut.xbias.xqfollow.qnpn13g2[ic]/2
+let ic_bias_vcas1_cascode = @q.xdut.xbias.xqvcas1.qnpn13g2[ic]/1
+let ic_bias_vcas1_sink = @q.xdut.xbias.xqsink1.qnpn13g2[ic]/1
+let ic_bias_vcas1_pull = @q.xdut.xbias.xqpull1.qnpn13g2[ic]/1
+let ic_bias_vcas2_cascode = @q.xdut.xbias.xqvcas2.qnpn13g2[ic]/2
+let ic_bias_vcas2_sink = @q.xdut.xbias.xqsink2.qnpn13g2[ic]/1
+let ic_bias_vcas2_pull = @q.xdut.xbias.xqpull2.qnpn13g2[ic]/2
+let ic_bias_vcas3_cascode = @q.xdut.xbias.xqvcas3.qnpn13g2[ic]/3
+let ic_bias_vcas3_sink = @q.xdut.xbias.xqsink3.qnpn13g2[ic]/2
+let ic_bias_vcas3_pull = @q.xdut.xbias.xqpull3.qnpn13g2[ic]/3
+let ic_bias_diode = @q.xdut.xbias.xqdiode.qnpn13g2[ic]/1
+let ic_bias_sense = @q.xdut.xbias.xqsense.qnpn13g2[ic]/5
+let ic_bias_sense_diode = @q.xdut.xbias.xqsensediode.qnpn13g2[ic]/1
+let ic_bias_sense_reference = @q.xdut.xbias.xqsenseref.qnpn13g2[ic]/1
+let ic_bias_clamp = @q.xdut.xbias.xqclamp.qnpn13g2[ic]/1
+let ic_bias_clamp_top = @q.xdut.xbias.xqclamptop.qnpn13g2[ic]/1
+let ic_bias_clamp_diode = @q.xdut.xbias.xqclampdiode.qnpn13g2[ic]/1
+let ic_bias_follower_cascode = @q.xdut.xbias.xqfollowcas.qnpn13g2[ic]/1
+let ic_bias_follower_pull = @q.xdut.xbias.xqfollowpull.qnpn13g2[ic]/2
+
 set wr_singlescale
 set wr_vecnames
-wrdata compression.dat pin_dbm vout pdc istage_driver istage_interstage istage_output vce_driver_lower_p vce_driver_lower_n vce_driver_cascode_p vce_driver_cascode_n vce_interstage_lower_p vce_interstage_lower_n vce_interstage_cascode_p vce_interstage_cascode_n vce_output_lower_p vce_output_lower_n vce_output_cascode_p vce_output_cascode_n vce_bias_reference_cascode vce_bias_reference vce_bias_follower vce_bias_vcas1_cascode vce_bias_vcas1_sink vce_bias_vcas1_pull vce_bias_vcas2_cascode vce_bias_vcas2_sink vce_bias_vcas2_pull vce_bias_vcas3_cascode vce_bias_vcas3_sink vce_bias_vcas3_pull vce_bias_diode vce_bias_sense vce_bias_sense_diode vce_bias_sense_reference vce_bias_clamp vce_bias_clamp_top vce_bias_clamp_diode vce_bias_follower_cascode vce_bias_follower_pull
+wrdata compression.dat pin_dbm vout pdc istage_driver istage_interstage istage_output vce_driver_lower_p vce_driver_lower_n vce_driver_cascode_p vce_driver_cascode_n vce_interstage_lower_p vce_interstage_lower_n vce_interstage_cascode_p vce_interstage_cascode_n vce_output_lower_p vce_output_lower_n vce_output_cascode_p vce_output_cascode_n vce_bias_reference_cascode vce_bias_reference vce_bias_follower vce_bias_vcas1_cascode vce_bias_vcas1_sink vce_bias_vcas1_pull vce_bias_vcas2_cascode vce_bias_vcas2_sink vce_bias_vcas2_pull vce_bias_vcas3_cascode vce_bias_vcas3_sink vce_bias_vcas3_pull vce_bias_diode vce_bias_sense vce_bias_sense_diode vce_bias_sense_reference vce_bias_clamp vce_bias_clamp_top vce_bias_clamp_diode vce_bias_follower_cascode vce_bias_follower_pull ic_driver_lower_p ic_driver_lower_n ic_driver_cascode_p ic_driver_cascode_n ic_interstage_lower_p ic_interstage_lower_n ic_interstage_cascode_p ic_interstage_cascode_n ic_output_lower_p ic_output_lower_n ic_output_cascode_p ic_output_cascode_n ic_bias_reference_cascode ic_bias_reference ic_bias_follower ic_bias_vcas1_cascode ic_bias_vcas1_sink ic_bias_vcas1_pull ic_bias_vcas2_cascode ic_bias_vcas2_sink ic_bias_vcas2_pull ic_bias_vcas3_cascode ic_bias_vcas3_sink ic_bias_vcas3_pull ic_bias_diode ic_bias_sense ic_bias_sense_diode ic_bias_sense_reference ic_bias_clamp ic_bias_clamp_top ic_bias_clamp_diode ic_bias_follower_cascode ic_bias_follower_pull
 rusage time
 .endc
 .end

@@ -23,6 +23,15 @@ LOAD_OHMS = 100.0
 MODEL_FIGURES = "model."
 VIEWS = {"layout": "L", "schematic": "S", "model": "M", "mixed": "S+L"}
 
+# KIT MODEL RANGE
+IC_MODEL_MAX_MA = 3.0  # per emitter
+VCE_MODEL_MIN_V = 0.4
+VCE_MODEL_MAX_V = 2.0
+MODEL_RANGE = {
+    "compression.ic_emitter_peak_ma": ("highest collector current per emitter", None, IC_MODEL_MAX_MA),
+    "compression.vce_min_v": ("lowest Vce", VCE_MODEL_MIN_V, VCE_MODEL_MAX_V),
+}
+
 
 class DatasheetError(Exception):
     pass
@@ -313,6 +322,9 @@ def view_of(folder):
 
 
 def limit_text(row):
+    # Rows against the kit's model range need stretch = true to be printed, though they are no stretch goal.
+    if row["figure"] in MODEL_RANGE and "min" not in row and "max" not in row:
+        return "printed"
     parts = []
     if "min" in row:
         parts.append(f"at least {row['min']:g}")
@@ -330,6 +342,35 @@ def number(value):
     return f"{value:.4g}" if abs(value) < 1e4 else f"{value:.0f}"
 
 
+def outside_model_range(row, value):
+    _, low, high = MODEL_RANGE[row["figure"]]
+    return value >= high or (low is not None and value < low)
+
+
+def listing(items):
+    return items[0] if len(items) == 1 else f"{', '.join(items[:-1])} and {items[-1]}"
+
+
+def model_range(ranged):
+    """Sentences on where the printed figures leave the range in which the kit states its HBT model."""
+    sentences = [
+        f"The kit states its npn13G2 model valid for a collector current under {IC_MODEL_MAX_MA:g} mA per emitter "
+        f"and a Vce from {VCE_MODEL_MIN_V:.1f} to {VCE_MODEL_MAX_V:.1f} V."
+    ]
+    for row, entries in ranged:
+        what = f"The {MODEL_RANGE[row['figure']][0]} of any HBT through the OP1dB step (row {row['name']})"
+        unit = row.get("unit", "")
+        outside = [f"{entry['where']} ({number(entry['value'])} {unit})" for entry in entries if outside_model_range(row, entry["value"])]
+        values = [entry["value"] for entry in entries]
+        if not entries:
+            sentences.append(f"{what} is not in this trial run.")
+        elif outside:
+            sentences.append(f"{what} leaves that range at {listing(outside)}.")
+        else:
+            sentences.append(f"{what} stays inside it, from {number(min(values))} to {number(max(values))} {unit}.")
+    return " ".join(sentences)
+
+
 def characteristics(configs, results, run, model, trial=False):
     """Markdown table of every row of each configuration, from its values.csv files."""
     lines = [
@@ -337,6 +378,7 @@ def characteristics(configs, results, run, model, trial=False):
         "|---|---|---|---|---|---|---|---|---|",
     ]
     missing = []
+    ranged = []
     for config in configs:
         rows = load_config(ROOT / "signoff" / f"{config}.toml")
         folders = results.get(config)
@@ -356,6 +398,8 @@ def characteristics(configs, results, run, model, trial=False):
         for row in rows:
             mine = [entry for entry in values if entry["row"] == row["name"]]
             is_model = row["figure"].startswith(MODEL_FIGURES)
+            if row["figure"] in MODEL_RANGE:
+                ranged.append((row, mine))
             if not mine:
                 if is_model and not model:
                     lines.append(f"| {row['name']} | {cell_text(row.get('about', row['figure']))} | | | | {row.get('unit', '')} | {limit_text(row)} | M | not run (MODEL=0) |")
@@ -380,6 +424,8 @@ def characteristics(configs, results, run, model, trial=False):
             )
     if missing:
         raise DatasheetError("no figure for row " + ", ".join(missing) + " in the given results")
+    if ranged:
+        lines += ["", model_range(ranged)]
     return "\n".join(lines)
 
 

@@ -106,6 +106,7 @@ class Record:
     found: list
     t: np.ndarray
     vce: dict
+    ic: dict  # collector current per emitter, in A
     stages: dict
 
 
@@ -119,6 +120,7 @@ def read_record(path, f0=60e9, cycles=20):
     vout = column(columns, "vout", path)
     pdc = column(columns, "pdc", path)
     vce = {name: column(columns, name, path) for name in columns if name.startswith("vce_")}
+    ic = {name: column(columns, name, path) for name in columns if name.startswith("ic_")}
     stages = {name: column(columns, name, path) for name in columns if name.startswith("istage_")}
     if not strictly_increasing(t):
         raise MeasureError(f"{path}: time does not increase from row to row")
@@ -151,6 +153,7 @@ def read_record(path, f0=60e9, cycles=20):
         found=found,
         t=t,
         vce=vce,
+        ic=ic,
         stages=stages,
     )
 
@@ -166,6 +169,21 @@ def crossing(pin_dbm, peak_v, limit_v):
         raise MeasureError(f"peak Vce is {peak_v[0]:.4g} V at the first step ({pin_dbm[0]:g} dBm), at or above {limit_v:g} V")
     fraction = (limit_v - peak_v[step - 1]) / (peak_v[step] - peak_v[step - 1])
     return float(pin_dbm[step - 1] + fraction * (pin_dbm[step] - pin_dbm[step - 1])), step
+
+
+def emitter_currents(record, path):
+    """The ic_ columns, one for every HBT that has a vce_ column."""
+    if not record.ic:
+        raise MeasureError(f"{path}: no ic_ columns to find the collector current peak")
+    devices = {name[len("vce_"):] for name in record.vce}
+    unmatched = devices.symmetric_difference(name[len("ic_"):] for name in record.ic)
+    if unmatched:
+        raise MeasureError(f"{path}: the ic_ and vce_ columns name different HBTs ({', '.join(sorted(unmatched))})")
+    # Even an off HBT leaks, so a column that is exactly zero throughout was never read.
+    for name, values in record.ic.items():
+        if not np.any(values):
+            raise MeasureError(f"{path}: column {name} is zero throughout, so its current was not read")
+    return record.ic
 
 
 def figures(run_dir, f0=60e9, cycles=20):
@@ -188,6 +206,15 @@ def figures(run_dir, f0=60e9, cycles=20):
     peaks = {name: float(values[:stop].max()) for name, values in record.vce.items()}
     vce_name = max(peaks, key=peaks.get)
     print(f"measure: vce peak on {vce_name}", file=sys.stderr)
+    lows = {name: float(values[:stop].min()) for name, values in record.vce.items()}
+    low_name = min(lows, key=lows.get)
+    print(f"measure: vce minimum on {low_name}", file=sys.stderr)
+
+    # COLLECTOR CURRENT PER EMITTER UP TO THE KNEE STEP
+    currents = emitter_currents(record, path)
+    highs = {name: float(values[:stop].max()) for name, values in currents.items()}
+    ic_name = max(highs, key=highs.get)
+    print(f"measure: ic per emitter peak on {ic_name}", file=sys.stderr)
 
     result = [
         ("gain_ss_db", float(gain[0])),
@@ -196,6 +223,8 @@ def figures(run_dir, f0=60e9, cycles=20):
         ("psat_dbm", float(pout_dbm.max())),
         ("pae_pct", float(pae)),
         ("vce_peak_v", peaks[vce_name]),
+        ("ic_emitter_peak_ma", 1e3 * highs[ic_name]),
+        ("vce_min_v", lows[low_name]),
     ]
     first = found[0]
     for name, values in record.stages.items():

@@ -13,6 +13,8 @@ SMOOTHNESS = 2.0
 STEP_CYCLES = 22
 PIN_DBM = np.arange(-24.0, 0.01, 0.5)
 VCE_PEAK = 2.345
+VCE_MIN = 0.345
+IC_PEAK = 4.321e-3
 
 
 def rapp(pin_dbm, vsat=VSAT):
@@ -62,10 +64,18 @@ def make_record(path, pin_dbm=PIN_DBM, step_cycles=STEP_CYCLES, vsat=VSAT, expan
     carrier = 2 * np.pi * F0 * t
     vce_q1 = 1.5 + 0.4 * np.sin(carrier + 1)
     vce_q2 = 1.0 + 0.2 * np.sin(carrier)
+    ic_q1 = 2e-3 + 0.5e-3 * np.sin(carrier)
+    ic_q2 = 1e-3 + 0.3e-3 * np.sin(carrier + 1)
     if len(pin_dbm) == len(PIN_DBM):
         knee = knee_step()
-        vce_q1[np.flatnonzero(t < edges[knee + 1])[-3]] = VCE_PEAK
-        vce_q2[np.flatnonzero(t > edges[knee + 1] + PERIOD)[0]] = VCE_PEAK + 1
+        inside = np.flatnonzero(t < edges[knee + 1])
+        past = np.flatnonzero(t > edges[knee + 1] + PERIOD)[0]
+        vce_q1[inside[-3]] = VCE_PEAK
+        vce_q2[past] = VCE_PEAK + 1
+        vce_q2[inside[-5]] = VCE_MIN
+        vce_q1[past + 1] = VCE_MIN - 0.2
+        ic_q1[inside[-4]] = IC_PEAK
+        ic_q2[past + 2] = 2 * IC_PEAK
     write_wrdata(path, [
         ("time", t),
         ("pin_dbm", pin),
@@ -73,6 +83,8 @@ def make_record(path, pin_dbm=PIN_DBM, step_cycles=STEP_CYCLES, vsat=VSAT, expan
         ("pdc", pdc_at(pin_dbm[step]) + 0.01 * np.sin(2 * carrier)),
         ("vce_q1", vce_q1),
         ("vce_q2", vce_q2),
+        ("ic_q1", ic_q1),
+        ("ic_q2", ic_q2),
         ("istage_driver", 0.012 + 0.001 * step),
         ("istage_output", 0.045 + 0.002 * np.sin(carrier)),
     ])
@@ -124,10 +136,78 @@ def test_command_line_compression(tmp_path, expansion):
     assert got["pae_pct"] == pytest.approx(100 * (10 ** (op1db / 10) - 10 ** (ip1db / 10)) * 1e-3 / pdc_at(ip1db), rel=0.03)
 
     assert got["vce_peak_v"] == pytest.approx(VCE_PEAK, abs=1e-6)
-    assert "vce_q1" in result.stderr
+    assert "vce peak on vce_q1" in result.stderr
+    assert got["ic_emitter_peak_ma"] == pytest.approx(1e3 * IC_PEAK, abs=1e-6)
+    assert "ic per emitter peak on ic_q1" in result.stderr
+    assert got["vce_min_v"] == pytest.approx(VCE_MIN, abs=1e-6)
+    assert "vce minimum on vce_q2" in result.stderr
     assert got["i_driver_ma"] == pytest.approx(12.0, abs=1e-6)
     assert got["i_output_ma"] == pytest.approx(45.0, abs=1e-3)
-    assert len(got) == 8
+    assert len(got) == 10
+
+
+# MODEL RANGE
+def rewrite(path, change):
+    columns = read_wrdata(path)
+    change(columns)
+    write_wrdata(path, list(columns.items()))
+
+
+def swap_devices(columns):
+    for prefix in ("vce_", "ic_"):
+        columns[f"{prefix}q1"], columns[f"{prefix}q2"] = columns[f"{prefix}q2"], columns[f"{prefix}q1"]
+
+
+@pytest.mark.parametrize("swapped", [False, True])
+def test_model_range_figures_follow_the_device(tmp_path, swapped):
+    path = make_record(tmp_path / "compression.dat")
+    if swapped:
+        rewrite(path, swap_devices)
+    result = run_measure("compression", tmp_path, "--cycles", "20")
+    assert result.returncode == 0, result.stderr
+    got = figures(result.stdout)
+    assert got["ic_emitter_peak_ma"] == pytest.approx(1e3 * IC_PEAK, abs=1e-6)
+    assert got["vce_min_v"] == pytest.approx(VCE_MIN, abs=1e-6)
+    high, low = ("ic_q2", "vce_q1") if swapped else ("ic_q1", "vce_q2")
+    assert f"ic per emitter peak on {high}" in result.stderr
+    assert f"vce minimum on {low}" in result.stderr
+
+
+def drop(*names):
+    def change(columns):
+        for name in names:
+            del columns[name]
+    return change
+
+
+def silence(columns):
+    columns["ic_q2"] = np.zeros_like(columns["ic_q2"])
+
+
+@pytest.mark.parametrize("change, says", [
+    (drop("ic_q1", "ic_q2"), "no ic_ columns"),
+    (drop("ic_q2"), "name different HBTs"),
+    (silence, "ic_q2 is zero throughout"),
+])
+def test_model_range_without_currents_fails(tmp_path, change, says):
+    rewrite(make_record(tmp_path / "compression.dat"), change)
+    result = run_measure("compression", tmp_path, "--cycles", "20")
+    assert result.returncode != 0
+    assert says in result.stderr
+    assert not figures(result.stdout)
+
+
+def test_model_range_with_garbled_current_fails(tmp_path):
+    path = make_record(tmp_path / "compression.dat")
+    lines = path.read_text().splitlines()
+    fields = lines[40].split()
+    fields[lines[0].split().index("ic_q2")] = "2.0e-3mA"
+    lines[40] = " " + " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    result = run_measure("compression", tmp_path, "--cycles", "20")
+    assert result.returncode != 0
+    assert "cannot read '2.0e-3mA' in column ic_q2" in result.stderr
+    assert not figures(result.stdout)
 
 
 # OVERDRIVE

@@ -52,6 +52,54 @@ def test_table_fails_on_a_garbled_value(tmp_path, value, says):
         datasheet.characteristics(("output_core",), {"output_core": [folder]}, "trial run", model=True)
 
 
+# KIT MODEL RANGE
+RANGE_ROWS = [
+    ("ic_emitter_peak", "tt", 5.07, "mA"), ("ic_emitter_peak", "slow_cold", 2.91, "mA"),
+    ("ic_emitter_peak", "slow_hot", 2.6, "mA"), ("ic_emitter_peak", "fast_cold", 5.78, "mA"),
+    ("vce_min", "tt", 0.424, "V"), ("vce_min", "slow_cold", 0.43, "V"),
+    ("vce_min", "slow_hot", 0.45, "V"), ("vce_min", "fast_cold", 0.41, "V"),
+]
+
+
+def range_results(folder, rows):
+    (folder / "spec").mkdir(parents=True)
+    (folder / "netlists").mkdir()
+    (folder / "netlists" / "bias.spice").write_text("* cell\n")
+    lines = ["row,where,value,unit,netlist"] + [f"{row},{where},{value},{unit},layout" for row, where, value, unit in rows]
+    (folder / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def range_table(folder):
+    return datasheet.characteristics(("hawtern",), {"hawtern": [folder]}, "trial run", model=True, trial=True)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_model_range_rows_and_note(tmp_path, order):
+    table = range_table(range_results(tmp_path / "run", RANGE_ROWS[::order]))
+    rows = {line.split("|")[1].strip(): [cell.strip() for cell in line.split("|")[1:-1]] for line in table.splitlines() if line.startswith("| ")}
+    assert rows["ic_emitter_peak"][2:7] == ["2.6", "5.07", "5.78", "mA", "printed"]
+    assert rows["vce_min"][2:7] == ["0.41", "0.424", "0.45", "V", "printed"]
+    note = table.splitlines()[-1]
+    assert "under 3 mA per emitter and a Vce from 0.4 to 2.0 V." in note
+    places = ("tt (5.07 mA) and fast_cold (5.78 mA)", "fast_cold (5.78 mA) and tt (5.07 mA)")[order < 0]
+    assert f"(row ic_emitter_peak) leaves that range at {places}." in note
+    assert "(row vce_min) stays inside it, from 0.41 to 0.45 V." in note
+
+
+def test_model_range_note_names_a_low_vce(tmp_path):
+    rows = RANGE_ROWS[:-1] + [("vce_min", "fast_cold", 0.38, "V")]
+    note = range_table(range_results(tmp_path / "run", rows)).splitlines()[-1]
+    assert "(row vce_min) leaves that range at fast_cold (0.38 V)." in note
+
+
+def test_model_range_note_in_a_trial_without_the_rows(tmp_path):
+    note = range_table(range_results(tmp_path / "run", RANGE_ROWS[:4])).splitlines()[-1]
+    assert "(row vce_min) is not in this trial run." in note
+    with pytest.raises(datasheet.DatasheetError, match="hawtern:vce_min"):
+        datasheet.characteristics(("hawtern",), {"hawtern": [tmp_path / "run"]}, "trial run", model=True)
+
+
 def test_table_fails_without_results(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="no spec/values.csv"):
         datasheet.characteristics(("output_core",), {"output_core": [tmp_path]}, "trial run", model=True)

@@ -52,6 +52,8 @@ The project holds five rows of its own beside the specification's, all met in th
 | vce_powerup, iref on time, 1 us late and absent, 2.625 V, both temperature ends | at most 1.6 V | 1.564 V | fast_cold | no HBT breaks down during power-up |
 | model_op1db, the model's own OP1dB | at least 5 dBm | 10.33 dBm | tt | the output-current fault must move a figure of the model |
 
+Two printed rows, ic_emitter_peak and vce_min, give the highest collector current per emitter and the lowest Vce of any HBT through the OP1dB step. They gate nothing, and the datasheet states where they leave the range in which the kit states its npn13G2 model.
+
 The model's OP1dB is 10.33, 8.99, 7.92 and 10.53 dBm at tt, slow_cold, slow_hot and fast_cold, against 10.11, 8.56, 7.33 and 10.48 dBm on the transistors. Its OIP3 runs from 16.6 to 20.8 dBm and its regrowth from -40.3 to -38.6 dBc, against -77.3 dBc for the stimulus alone.
 
 The same run gives stage currents of 11.63 to 12.25, 23.21 to 24.32 and 38.63 to 40.53 mA (both sides together, design 12, 24 and 40 mA). The output L-match shows the collectors 25.3 ohm per side at 60 GHz (`make r1`, tt, schematic).
@@ -146,7 +148,7 @@ The project needs ngspice 45, xschem, Magic, netgen, Icarus Verilog 13, KLayout 
 |---|---|---|
 | `benches/sparams.sp` | .sp with four 50 ohm ports, 1 to 120 GHz | s21_db, flatness_db, s11_db, k_min, delta_max, k_cm_min, low_band_margin_db |
 | `benches/cascode_rin.sp` | .ac into every cascode base, differential and common mode | rin_min_ohm |
-| `benches/compression.sp` | 1 dB steps of 24 carrier cycles at 60 GHz from -32 dBm | op1db_dbm, vce_peak_v, pae_pct, stage currents |
+| `benches/compression.sp` | 1 dB steps of 24 carrier cycles at 60 GHz from -32 dBm | op1db_dbm, vce_peak_v, pae_pct, ic_emitter_peak_ma, vce_min_v, stage currents |
 | `benches/power.sp` | supply ramp, then iref on time, 1 us late and absent | pdc_mw, vce_powerup_v |
 | `benches/function.sp` | power-up, then a -25 dBm tone at 60 GHz | gain_db |
 | `benches/output_stage.sp` | the output level alone through 470 fF kit MIMs, bias cell as schematic, 1 dB steps from -14 dBm | op1db_dbm |
