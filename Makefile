@@ -31,7 +31,7 @@ DATASHEET = python3 doc/datasheet.py --run "$(RUN)" \
   $(if $(filter 0,$(MODEL)),--no-model,--model $(MODEL_RECORD)) $(if $(filter 1,$(TRIAL)),--trial) \
   $(addprefix --results ,$(RESULTS))
 
-.PHONY: all netlists layout centroid png model test pytest signoff sim crossings r1 datasheet trade clean
+.PHONY: all netlists layout centroid png model test pytest signoff sim crossings r1 coil datasheet trade clean
 
 all: netlists
 
@@ -113,6 +113,12 @@ r1: netlists
 	cd build/r1 && ngspice -b ../../benches/output_match.sp > output_match.log 2>&1
 	@awk '/^r_collector_ohm|^x_collector_ohm/ {print} /^r_collector_ohm/ {found = 1; if ($$3 < 22.5 || $$3 > 27.5) bad = 1} \
 	  END {if (!found) {print "r1: no r_collector_ohm in build/r1/output_match.log"; exit 1} if (bad) {print "r1: outside 22.5 to 27.5 ohm"; exit 1} print "r1: within 10% of 25 ohm"}' build/r1/output_match.log
+
+# DC resistance and Q of the coil model at 20, 60 and 120 GHz, at both ends of its brackets
+coil:
+	@mkdir -p build/coil
+	cd build/coil && ngspice -b ../../benches/coil.sp > coil.log 2>&1
+	@awk '/^coil_pH/ {found = 1} found && NF == 9 {print} END {if (!found) {print "coil: no table in build/coil/coil.log"; exit 1}}' build/coil/coil.log
 
 # Plots and tables of doc/datasheet.md. The table reads the results of `make signoff` (RESULTS),
 # so run that first on the same commit and name it in RUN. MODEL=0 leaves out the model's plot
