@@ -41,7 +41,7 @@
 * The series inductance tops up to exactly l at 60 GHz.
 .param lmain={l - lr1/257 - lr2/17 - lr3/2 - lr4*16/17}
 
-r0 a n0 {max(rdc, 1e-6)}
+r0 a n0 {max(rdc, 1e-3)}
 l1 n0 n1 {lmain}
 lk1 n1 n2 {lr1}
 rk1 n1 n2 {lr1*wk1}
