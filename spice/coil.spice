@@ -1,9 +1,7 @@
-* Lumped coil with Q = 15 at 60 GHz, a DC resistance of its own, and the rest of the 60 GHz loss
-* in rungs that vanish at DC.
-*
-* coil_rdc below zero takes the drawn-metal estimate; zero or above is a fraction of omega_0 L / 15.
-* coil_shape 0 spreads the loss like skin effect, 1 puts all but a hundredth of the skin rungs' share
-* into the 60 GHz rung (the high-Q end).
+* BRACKETS
+* coil_rdc below zero takes the drawn-metal estimate, otherwise it is a fraction of omega_0 L / 15.
+* coil_shape 0 gives skin-effect loss below 60 GHz and 1 the high-Q end, where the 60 GHz rung
+* takes all but a hundredth of the skin rungs' share.
 .param coil_rdc=-1 coil_shape=0
 
 .subckt coil a b l=100p
@@ -22,14 +20,14 @@
 * LOSS AT 60 GHZ
 .param w0={2*3.14159265*60e9}
 .param rloss={w0*l/15}
-.param rdc={coil_rdc < 0 ? rdc_drawn : coil_rdc*rloss}
+* A zero DC resistance is floored at 1 mohm, because 1 uohm stalled transients of the whole amplifier.
+.param rdc={max(coil_rdc < 0 ? rdc_drawn : coil_rdc*rloss, 1e-3)}
 
 * SKIN-EFFECT RUNGS
 * Corners at 3.75, 15, 60 and 240 GHz, each rung's inductance in proportion to 1/sqrt(f),
 * so that the resistance grows about as sqrt(f).
 .param wk1={w0/16} wk2={w0/4} wk3={w0} wk4={w0*4}
-* Every rung keeps a hundredth at the high-Q end, because a vanishing rung is a micro-ohm resistor
-* that stalls the operating point.
+* A vanishing rung would be a micro-ohm resistor that stalls the operating point.
 .param skin={1 - 0.99*coil_shape}
 .param a1={2*skin} a2={skin} a3={0.5*skin + coil_shape} a4={0.25*skin}
 
@@ -41,7 +39,7 @@
 * The series inductance tops up to exactly l at 60 GHz.
 .param lmain={l - lr1/257 - lr2/17 - lr3/2 - lr4*16/17}
 
-r0 a n0 {max(rdc, 1e-3)}
+r0 a n0 {rdc}
 l1 n0 n1 {lmain}
 lk1 n1 n2 {lr1}
 rk1 n1 n2 {lr1*wk1}
