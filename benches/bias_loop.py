@@ -1,12 +1,3 @@
-"""Loop gain of the bias reference loop on the extracted bias, by Tian's two injections.
-
-The loop runs from the iref node through the follower to vb3, through the base resistor to the
-reference HBT and its cascode, and back to the iref node. It is broken at the follower's emitter,
-a low-impedance point: the bench copies the extracted bias, moves XQFOLLOW's emitter terminal onto
-a node of its own, and the deck puts a series voltage source and a shunt current source between
-that node and vb3. Everything else on vb3 stays there. Only the device XQFOLLOW and the net vb3
-are relied on, so the bench holds through a retrim of the bias.
-"""
 import math
 import os
 import re
@@ -54,7 +45,11 @@ def tokens_of(lines, group):
 
 
 def break_loop(text):
-    """Copy of the netlist with the follower's emitter on DRIVER_NODE and vb3 tied to LOAD_NODE."""
+    """Copy of the netlist with the follower's emitter on DRIVER_NODE and vb3 tied to LOAD_NODE.
+
+    The loop is broken at the follower's emitter, a low-impedance point. Everything else on vb3
+    stays there, and only XQFOLLOW and vb3 are relied on, so a retrim of the bias does not matter.
+    """
     lines = text.splitlines()
     used = {token.lower() for token in re.split(r"[\s=(),]+", text) if token}
     taken = [name for name in (DRIVER_NODE, LOAD_NODE) if name in used]

@@ -1,7 +1,6 @@
 * Hawtern bias reference loop broken at the follower's emitter, Tian's two injections
-* benches/bias_loop.py puts the model header and its copy of the extracted bias after this title.
-* In that copy the follower's emitter sits on the global node bias_loop_e and vb3 reaches the
-* global node bias_loop_b through a 0 V source, so the injections below stand at the break.
+* benches/bias_loop.py puts the model header and its broken copy of the extracted bias after this
+* title. There the follower's emitter sits on bias_loop_e and vb3 reaches bias_loop_b through 0 V.
 .include $ROOT/spice/coil.spice
 .include $ROOT/spice/driver.spice
 .include $ROOT/spice/interstage.spice

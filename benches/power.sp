@@ -39,7 +39,8 @@ meas tran output_a avg l.xdut.xoutput.xlfeed.l1#branch from=500n to=600n
 let i_driver_ma = 1e3*driver_a
 let i_interstage_ma = 1e3*interstage_a
 let i_output_ma = 1e3*output_a
-print i_driver_ma i_interstage_ma i_output_ma
+meas tran iref_pin_v avg v(iref) from=500n to=600n
+print i_driver_ma i_interstage_ma i_output_ma iref_pin_v
 set pdc = $&pdc_mw
 
 * POWER-UP STRESS AT 2.625 V, BOTH TEMPERATURE ENDS

@@ -234,6 +234,51 @@ def overdrive_table(results):
     return "\n".join(lines)
 
 
+# REFERENCE CURRENT
+REFERENCE_FIGURES = ("pdc_mw", "i_driver_ma", "i_interstage_ma", "i_output_ma", "iref_pin_v")
+REFERENCE_LINE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def reference_runs(folder):
+    """The power testbench at tt for every iref value, keyed by iref in mA."""
+    runs = {}
+    for run in sorted((Path(folder) / "spec" / "power").glob("tt_iref_dc_*")):
+        value = run.name[len("tt_iref_dc_"):]
+        if not value.endswith("m"):
+            raise DatasheetError(f"{run}: iref {value!r} is not in mA")
+        try:
+            runs[float(value[:-1])] = run
+        except ValueError:
+            raise DatasheetError(f"{run}: iref {value!r} is not a number") from None
+    if len(runs) < 2:
+        raise DatasheetError(f"{folder}/spec/power holds {len(runs)} tt_iref_dc_ runs, need the low and the high iref")
+    return runs
+
+
+def reference_figures(run):
+    figures = {}
+    for line in (Path(run) / "run.log").read_text(errors="replace").splitlines():
+        match = REFERENCE_LINE.match(line.strip())
+        if match and match.group(1) in REFERENCE_FIGURES:
+            figures[match.group(1)] = float(match.group(2))
+    missing = [name for name in REFERENCE_FIGURES if name not in figures]
+    if missing:
+        raise DatasheetError(f"{run}/run.log: no {', '.join(missing)}")
+    return figures
+
+
+def reference_table(runs, nominal):
+    lines = [
+        "| iref | Supply power | Driver | Interstage | Output | iref pin |",
+        "|---|---|---|---|---|---|",
+    ]
+    for iref_ma, run in sorted({**runs, 0.5: nominal}.items()):
+        figures = reference_figures(run)
+        lines.append(f"| {iref_ma:g} mA | {figures['pdc_mw']:.1f} mW | {figures['i_driver_ma']:.2f} mA | "
+                     f"{figures['i_interstage_ma']:.2f} mA | {figures['i_output_ma']:.2f} mA | {figures['iref_pin_v']:.3f} V |")
+    return "\n".join(lines)
+
+
 # MODEL SPECTRUM
 def read_envelope(path):
     """Complex envelopes (input, output) and sample rate from the model's BPSK record."""
@@ -465,6 +510,7 @@ def main(argv=None):
     parser.add_argument("--sparams", type=Path, required=True, help="signoff sim folder of the sparams testbench")
     parser.add_argument("--compression", type=Path, required=True, help="signoff sim folder of the compression testbench")
     parser.add_argument("--overdrive", type=Path, required=True, help="signoff sim folder of the overdrive testbench")
+    parser.add_argument("--power", type=Path, required=True, help="signoff sim folder of the power testbench at tt, iref low and high")
     parser.add_argument("--model", type=Path, help="the model's BPSK envelope record")
     parser.add_argument("--no-model", action="store_true", help="trial datasheet without the model's plot and rows")
     parser.add_argument("--results", action="append", default=[], metavar="CONFIG=FOLDER",
@@ -497,6 +543,7 @@ def main(argv=None):
         compression_runs = corner_runs(arguments.compression, "compression", "compression.dat")
         overdrive = overdrive_results(overdrive_runs(arguments.overdrive))
         limits = overdrive_table(overdrive)
+        reference = reference_table(reference_runs(arguments.power), Path(arguments.power) / "spec" / "power" / "tt")
 
         arguments.out.mkdir(parents=True, exist_ok=True)
         plot_sparams(sparams_runs, arguments.out)
@@ -510,13 +557,15 @@ def main(argv=None):
         (tables / "characteristics.md").write_text(table + "\n")
         (tables / "overdrive.md").write_text(limits + "\n")
         (tables / "area.md").write_text(areas + "\n")
-        for text in (table, limits, areas):
+        (tables / "reference.md").write_text(reference + "\n")
+        for text in (table, limits, areas, reference):
             print(text)
             print()
         if arguments.document:
             splice(arguments.document, "characteristics", table)
             splice(arguments.document, "overdrive", limits)
             splice(arguments.document, "area", areas)
+            splice(arguments.document, "reference", reference)
     except DatasheetError as error:
         print(f"datasheet: error: {error}", file=sys.stderr)
         return 1

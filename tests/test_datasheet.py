@@ -149,3 +149,43 @@ def test_area_comes_from_the_report(tmp_path):
         datasheet.area_table(("bias",), {"bias": [tmp_path]}, "trial run")
     with pytest.raises(datasheet.DatasheetError, match="no report.json"):
         datasheet.area_table(("bias",), {"bias": [tmp_path / "elsewhere"]}, "trial run")
+
+
+# REFERENCE CURRENT
+def power_run(folder, name, pdc, output_ma, skip=None):
+    run = folder / "spec" / "power" / name
+    run.mkdir(parents=True)
+    figures = {"pdc_mw": pdc, "i_driver_ma": output_ma * 0.3, "i_interstage_ma": output_ma * 0.6,
+               "i_output_ma": output_ma, "iref_pin_v": 2.09}
+    lines = [f"{key} = {value}" for key, value in figures.items() if key != skip]
+    (run / "run.log").write_text("noise = line\n" + "\n".join(lines) + "\n")
+    return run
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_reference_table_lists_iref_in_order(tmp_path, order):
+    names = [("tt_iref_dc_0.45m", 175.6, 36.0), ("tt_iref_dc_0.55m", 215.5, 44.0)][::order]
+    for name, pdc, output_ma in names:
+        power_run(tmp_path, name, pdc, output_ma)
+    nominal = power_run(tmp_path, "tt", 194.9, 40.0)
+    table = datasheet.reference_table(datasheet.reference_runs(tmp_path), nominal)
+    rows = table.splitlines()[2:]
+    assert [row.split("|")[1].strip() for row in rows] == ["0.45 mA", "0.5 mA", "0.55 mA"]
+    assert [row.split("|")[2].strip() for row in rows] == ["175.6 mW", "194.9 mW", "215.5 mW"]
+    assert rows[2].split("|")[5].strip() == "44.00 mA"
+
+
+def test_reference_table_fails_without_a_figure(tmp_path):
+    power_run(tmp_path, "tt_iref_dc_0.45m", 175.6, 36.0, skip="i_output_ma")
+    power_run(tmp_path, "tt_iref_dc_0.55m", 215.5, 44.0)
+    nominal = power_run(tmp_path, "tt", 194.9, 40.0)
+    with pytest.raises(datasheet.DatasheetError, match="no i_output_ma"):
+        datasheet.reference_table(datasheet.reference_runs(tmp_path), nominal)
+
+
+@pytest.mark.parametrize("names", [["tt_iref_dc_0.45m"], ["tt_iref_dc_0.45m", "tt_iref_dc_x.55m"], ["tt_iref_dc_0.45", "tt_iref_dc_0.55m"]])
+def test_reference_runs_fail_on_missing_or_garbled_folders(tmp_path, names):
+    for name in names:
+        power_run(tmp_path, name, 200.0, 40.0)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.reference_runs(tmp_path)
