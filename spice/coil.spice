@@ -5,6 +5,7 @@
 .param coil_rdc=-1 coil_shape=0
 
 .subckt coil a b l=100p
+.param rdc_fraction={coil_rdc} shape={coil_shape}
 
 * DRAWN-METAL ESTIMATE
 * One-turn loop of 10 um by 3 um TopMetal2 at 11 mohm/sq: L = mu0 r (ln(8 r / a) - 2),
@@ -21,15 +22,15 @@
 .param w0={2*3.14159265*60e9}
 .param rloss={w0*l/15}
 * A zero DC resistance is floored at 1 mohm, because 1 uohm stalled transients of the whole amplifier.
-.param rdc={max(coil_rdc < 0 ? rdc_drawn : coil_rdc*rloss, 1e-3)}
+.param rdc={max(rdc_fraction < 0 ? rdc_drawn : rdc_fraction*rloss, 1e-3)}
 
 * SKIN-EFFECT RUNGS
 * Corners at 3.75, 15, 60 and 240 GHz, each rung's inductance in proportion to 1/sqrt(f),
 * so that the resistance grows about as sqrt(f).
 .param wk1={w0/16} wk2={w0/4} wk3={w0} wk4={w0*4}
 * A vanishing rung would be a micro-ohm resistor that stalls the operating point.
-.param skin={1 - 0.99*coil_shape}
-.param a1={2*skin} a2={skin} a3={0.5*skin + coil_shape} a4={0.25*skin}
+.param skin={1 - 0.99*shape}
+.param a1={2*skin} a2={skin} a3={0.5*skin + shape} a4={0.25*skin}
 
 * Rung k adds Lk wk x^2 / (1 + x^2) of resistance at 60 GHz, with x = w0 / wk.
 .param runit={a1*wk1*256/257 + a2*wk2*16/17 + a3*wk3/2 + a4*wk4/17}
