@@ -68,3 +68,89 @@ Schematic, ``signoff sim signoff/hawtern.toml sparams`` at every corner, the mis
      - fast_cold, 2.375 V, -20 C
 
 The worst margin is now at slow process and 85 C, where every resonance falls by a few GHz and the in-band minimum sits at 64 GHz. Fast process, which set the hump before, now keeps 7.9 dB, and at tt S21 at 22 GHz has fallen from 31.2 to 20.7 dB. The supply currents are unchanged, since no DC path moved (11.7, 23.3 and 38.8 mA at slow process, 85 C and 2.625 V in the compression testbench).
+
+Planted fault
+-------------
+
+The trap MIMs, like the 2 pF decoupling MIM C7, run from a driver_core node to gnd, and a copy of C7 that keeps its 36.5 um square is an easy slip. ``tests/faults/driver_trap_from_decoupling.patch`` makes that slip in C8 and C9. With the 203 pH coils the trap arm then notches at about 7 GHz (39.6 GHz with the 7.17 um MIMs, in an .ac run of the arm alone at typical), and from there up it acts as a plain shunt coil. The high-pass edge of the input match moves down, and at tt S21 at 45 GHz rises from 19.5 to 29.3 dB.
+
+We applied the patch with ``git apply`` to a fresh copy of commit e993540, built it with ``make netlists layout``, and ran ``signoff sim signoff/hawtern.toml BENCH --corner tt,slow_cold,slow_hot,fast_cold --schematic --samples 0 -j 2`` for sparams, cascode_rin and power there and in this tree. The drawn cells were simulated from their schematics in both, because the drawn output core does not yet carry the new vl, dampp and dampn ports. low_band_margin runs at every corner with both supply ends and both temperature ends. slow_cold and slow_hot share their process, so they give the same sixteen values.
+
+.. list-table:: low_band_margin_db, without and with the patch (at least 3 dB)
+   :header-rows: 1
+
+   * - Process
+     - 2.375 V, -20 C
+     - 2.625 V, -20 C
+     - 2.375 V, 85 C
+     - 2.625 V, 85 C
+   * - tt
+     - 10.88 / 1.66
+     - 10.87 / 1.70
+     - 10.49 / 0.94
+     - 10.55 / 1.04
+   * - slow_cold, slow_hot
+     - 7.77 / 0.39
+     - 8.05 / 0.56
+     - 5.78 / -0.94
+     - 6.57 / -0.46
+   * - fast_cold
+     - 9.13 / 1.49
+     - 9.11 / 1.45
+     - 9.46 / 1.65
+     - 9.45 / 1.60
+
+Every one of the sixteen points falls below the bar, by 1.3 dB at the closest and 3.9 dB at slow process, 85 C and 2.375 V. With coil_shape set to 1 in ``spice/coil.spice`` of both copies (the high-Q end of the coil bracket) the row reads 5.13 to 9.91 dB without the patch and -1.38 to 1.36 dB with it.
+
+The other short rows at the four corners, without and with the patch:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - s21_60ghz (dB)
+     - 30.89 / 31.22
+     - 29.22 / 29.33
+     - 24.80 / 24.90
+     - 33.97 / 34.82
+   * - s21_flatness (dB)
+     - 0.76 / 0.53
+     - 1.02 / 1.41
+     - 1.85 / 2.39
+     - 2.41 / 0.71
+   * - s11_60ghz (dB)
+     - -18.23 / -9.88
+     - -22.42 / -9.68
+     - -30.23 / -10.89
+     - -11.88 / -9.77
+   * - rollett_k and supply_loop_k
+     - 129.9 / 111.7
+     - 106.4 / 90.9
+     - 123.6 / 105.4
+     - 114.6 / 112.7
+   * - rollett_delta
+     - 0.980 / 0.988
+     - 0.979 / 0.988
+     - 0.979 / 0.988
+     - 0.980 / 0.988
+   * - cascode_base_rin (ohm)
+     - 6.43 / 6.43
+     - 5.99 / 5.99
+     - 7.74 / 7.74
+     - 5.10 / 5.10
+   * - supply_power (mW)
+     - 194.9 / 194.9
+     - 183.1 / 183.1
+     - 181.5 / 181.5
+     - 206.1 / 206.1
+   * - vce_powerup (V)
+     - 1.551 / 1.539
+     - 1.533 / 1.550
+     - 1.533 / 1.550
+     - 1.574 / 1.540
+
+No specification row fails. The rise below the band stays under the in-band peak, so flatness holds, and S11 loses 2 to 19 dB because the shunt arm at 60 GHz goes from 43 to 75 ohm of reactance, but it keeps 1.7 dB to its bar. The MIMs carry no DC, so the stage currents and supply power do not move. They do hang on vb1 through R1, R2 and the coils, and in the power testbench this lowers the bias devices' peak with iref on time (1.574 to 1.522 V at fast_cold) and raises that of an RF HBT with iref late (1.522 to 1.550 V at slow process, -20 C). The fault is therefore declared against low_band_margin, the row that the notch exists to hold.

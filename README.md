@@ -68,6 +68,7 @@ Area is reported and never held to a limit.
 | Planted fault | Declared against | Caught by |
 |---|---|---|
 | The output core takes the driver's R_tail, schematic and layout script (`tests/faults/output_tail_from_driver.patch`) | op1db, and model_op1db | both rows, in the same run (2.17 and 2.27 dBm at tt on a patched clone of 21db87a) |
+| The driver's trap MIMs C8 and C9 at the 36.5 um square of the decoupling MIM C7, which drops the input notch to about 7 GHz (`tests/faults/driver_trap_from_decoupling.patch`) | low_band_margin | the row at all sixteen of its corner, supply and temperature points (-0.94 to 1.70 dB, schematic signoff sim on a patched copy of e993540, `doc/failures/low-band-hump.rst`) |
 | The output input pair drawn AABB (`tests/faults/output_pair_aabb.patch`) | the own centroid check | `make centroid`, 29 um apart |
 | The driver's cascode-base common-mode return without its damping resistors (`tests/faults/driver_cascode_base_undamped.patch`) | not declared | no row, kept as a listed miss in `signoff/pending` |
 
