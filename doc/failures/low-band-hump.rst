@@ -154,3 +154,5 @@ The other short rows at the four corners, without and with the patch:
      - 1.574 / 1.540
 
 No specification row fails. The rise below the band stays under the in-band peak, so flatness holds, and S11 loses 2 to 19 dB because the shunt arm at 60 GHz goes from 43 to 75 ohm of reactance, but it keeps 1.7 dB to its bar. The MIMs carry no DC, so the stage currents and supply power do not move. They do hang on vb1 through R1, R2 and the coils, and in the power testbench this lowers the bias devices' peak with iref on time (1.574 to 1.522 V at fast_cold) and raises that of an RF HBT with iref late (1.522 to 1.550 V at slow process, -20 C). The fault is therefore declared against low_band_margin, the row that the notch exists to hold.
+
+The entry was exercised with ``signoff run signoff/hawtern.toml --only faults -j 2`` on a copy of commit 8fffea4. In this tree the drawn output core has no labels for vl, dampp and dampn, so every row fails to extract with or without the patch, and the copy's configuration therefore simulated the output core and the bias from their schematics and left out the two output-tail entries. The clean copy met all 20 rows, and the patched one failed low_band_margin at all sixteen points (-0.94 dB at worst), so the fault was caught.
