@@ -4,7 +4,7 @@ xcore ip in dp dn bp bn ep en tail cp cn op on vb vcas dgnd vf gnd tp tn vl driv
 * L_B resonates the input pair with the input match
 xlbp dp bp coil l=42p
 xlbn dn bn coil l=42p
-* shunt arm of the input match, and with the trap MIMs a notch at 37 GHz
+* shunt arm of the input match, and with the trap MIMs a notch at 40 GHz
 xltp dp tp coil l=203p
 xltn dn tn coil l=203p
 * L_E: 6 mA x 18.8 ohm = 0.11 V linear input swing, and about 90 ohm input resistance for S11

@@ -97,7 +97,7 @@ T {LOW-BAND TRAP} -560 560 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} -500 650 0 0 {name=C8 model=cap_cmim w=7.17e-6 l=7.17e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -500 620 0 0 {name=l51 lab=tp}
 C {lab_pin.sym} -500 680 0 0 {name=l52 lab=gnd}
-T {92 fF with the 203 pH trap coil notches 37 GHz below the band} -480 640 0 0 0.2 0.2 {}
+T {78 fF with the 203 pH trap coil notches 40 GHz below the band} -480 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -500 800 0 0 {name=C9 model=cap_cmim w=7.17e-6 l=7.17e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -500 770 0 0 {name=l53 lab=tn}
 C {lab_pin.sym} -500 830 0 0 {name=l54 lab=gnd}
