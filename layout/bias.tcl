@@ -105,11 +105,11 @@ proc tap {x} {
 # Reference and mirror devices sit together, alike and in one orientation.
 set x 0.0
 set x [expr {[tap $x] + 1.5}]
-set x [expr {[res1 $x rppd 2 7.87 refemit refsil] + 1.5}]
-set x [expr {[res1 $x rsil 0.5 0.51 refsil gnd] + 1.5}]
-set x [expr {[res1 $x rppd 0.5 4.66 sinkemit1 gnd] + 1.5}]
-set x [expr {[res1 $x rppd 0.5 2.06 sinkemit2 gnd] + 1.5}]
-set x [expr {[res1 $x rppd 0.5 1.35 sinkemit3 gnd] + 3.5}]
+set x [expr {[res1 $x rppd 2 6.19 refemit refsil] + 1.5}]
+set x [expr {[res1 $x rsil 0.5 5.57 refsil gnd] + 1.5}]
+set x [expr {[res1 $x rppd 0.5 5.135 sinkemit1 gnd] + 1.5}]
+set x [expr {[res1 $x rppd 0.5 2.285 sinkemit2 gnd] + 1.5}]
+set x [expr {[res1 $x rppd 0.5 1.505 sinkemit3 gnd] + 3.5}]
 set x [expr {[hbt $x 1 refcol refbase refemit] + 1.0}]
 set x [expr {[hbt $x 1 casemit1 vb3 sinkemit1] + 1.0}]
 set x [expr {[hbt $x 1 casemit2 vb3 sinkemit2] + 1.0}]
@@ -119,7 +119,7 @@ set x [expr {[hbt $x 2 followcol iref vb3] + 1.5}]
 set x [expr {[tap $x] + 1.5}]
 
 # base feeds and follower supply
-set x [expr {[res $x rppd 0.5 17.24 2 vb3 refbase] + 1.5}]
+set x [expr {[res1 $x rppd 0.5 27.8 vb3 refbase] + 1.5}]
 set x [expr {[res $x rppd 1 19.07 2 vb3 gnd] + 1.5}]
 set x [expr {[res1 $x rppd 2 1.5 vb3 vb1] + 1.5}]
 set x [expr {[res1 $x rsil 1 4.04 vb3 vb2] + 1.5}]
@@ -190,7 +190,7 @@ proc mim {x size top bottom} {
 }
 
 set x 0.0
-set x [expr {[mim $x 25.82 iref gnd] + 3.0}]
+set x [expr {[mim $x 36.51 iref gnd] + 3.0}]
 set x [expr {[mim $x 44.72 vb1 gnd] + 3.0}]
 set x [expr {[mim $x 44.72 vb2 gnd] + 3.0}]
 set x [expr {[mim $x 44.72 vb3 gnd] + 3.0}]

@@ -11,9 +11,9 @@ proc device {cell params name} {
     gds read $build/$name.gds
 }
 
-proc place {cell x y} {
+proc place {cell x y {orientation 0}} {
     box ${x}um ${y}um ${x}um ${y}um
-    getcell $cell child 0 0 parent ${x}um ${y}um
+    getcell $cell $orientation child 0 0 parent ${x}um ${y}um
 }
 
 proc rect {layers x1 y1 x2 y2} {
@@ -34,9 +34,10 @@ proc plate {metals vias x1 y1 x2 y2 {inset 0.15}} {
 }
 
 # KIT DEVICES
+# Lengths are rounded to the 5 nm grid, within 0.3% of the schematic.
 # Tail resistor R_tail, trimmed against the drawn tail path (see the layout note)
 set tail_w 40
-set tail_l 0.55
+set tail_l 0.99
 
 gds readonly true
 device npn13G2 Nx=5 q1_half
@@ -51,6 +52,8 @@ device cmim w=25.8u,l=25.8u base_mim
 device cmim w=8.51u,l=8.51u coupling_mim
 device rsil w=5u,l=2.29u supply_damping
 device cmim w=36.5u,l=36.5u supply_mim
+device rppd w=40u,l=0.53u,b=0 supply_feed
+device rppd w=3u,l=0.655u,b=0 low_band_damping
 device ptap1 w=1u,l=1u substrate_tap
 
 load output_core -silent
@@ -98,9 +101,16 @@ set tail_x [expr {25.45 - $tail_w / 2.0}]
 set tail_x2 [expr {$tail_x + $tail_w}]
 set tail_strip [expr {-38 + $tail_l + 0.13}]
 place tail_resistor $tail_x -38
+
+# Each contact gets two Via1 rows, because one row of 97 cuts is rated just under the 40 mA tail current.
+rect m1 [expr {$tail_x + 0.02}] $tail_strip [expr {$tail_x2 - 0.02}] [expr {$tail_strip + 0.85}]
 rect via1 [expr {$tail_x + 0.13}] [expr {$tail_strip + 0.05}] [expr {$tail_x2 - 0.13}] [expr {$tail_strip + 0.25}]
+rect via1 [expr {$tail_x + 0.13}] [expr {$tail_strip + 0.6}] [expr {$tail_x2 - 0.13}] [expr {$tail_strip + 0.8}]
 plate {m2 m3 m4 m5} {via2 via3 via4} [expr {$tail_x + 0.02}] $tail_strip [expr {$tail_x2 - 0.02}] -32.5 0.3
+rect m1 [expr {$tail_x + 0.02}] -38.98 [expr {$tail_x2 - 0.02}] -38.13
 rect via1 [expr {$tail_x + 0.13}] -38.38 [expr {$tail_x2 - 0.13}] -38.18
+rect via1 [expr {$tail_x + 0.13}] -38.93 [expr {$tail_x2 - 0.13}] -38.73
+
 # The ground plate spans the core whatever the resistor width, because the taps and the supply MIM land on it.
 plate {m2 m3 m4 m5} {via2 via3 via4} 5.47 -44 45.43 -38.13 0.3
 for {set x 7} {$x <= 42} {incr x 5} {
@@ -193,8 +203,41 @@ rect {m2 m3 m4 m5} 70.1 -1.6 74.9 0.45
 rect {via1 via2 via3 via4} 70.3 -1.4 74.7 0.3
 rect m6 70.1 -4 74.9 0.45
 rect via5 70.5 -1.3 74.5 0.1
-rect m1 70.02 3.36 74.98 5
 plate {m2 m3 m4 m5} {via2 via3 via4} 45 -46 95.1 -40.4 0.3
+
+# SUPPLY FEED
+# R11 stands on end beside the vl plate, which also takes R10 and R13. Both of its contacts
+# get two Via1 columns and a plate on Metal2 to Metal5 for the 40 mA stage current.
+rect m1 70.02 3.36 74.98 5.5
+rect via1 70.3 3.6 74.7 5.3
+plate {m2 m3 m4 m5} {via2 via3 via4} 70.1 3.36 76.87 46 0.3
+place supply_feed 77 46 90
+rect m1 75.9 6.02 76.87 45.98
+rect via1 76.62 6.15 76.82 45.85
+rect via1 76.0 6.15 76.2 45.85
+rect m1 77.66 6.02 78.6 45.98
+rect via1 77.71 6.15 77.91 45.85
+rect via1 78.35 6.15 78.55 45.85
+plate {m2 m3 m4 m5} {via2 via3 via4} 77.66 6 81.5 46 0.3
+
+# LOW-BAND DAMPING
+# R12 and R13 sit outside the coupling MIMs, with dampp and dampn on Metal1 pads below them.
+# Their vl ends meet on a TopMetal1 bus around the top of the core, clear of every RF net.
+place low_band_damping -14.6 23
+place low_band_damping 62.5 23
+rect m1 -14.58 21.6 -11.62 22.87
+rect m1 62.52 21.6 65.48 22.87
+
+# vl bus
+rect m6 70.1 3.3 74.9 82.6
+rect via5 70.5 3.8 74.5 45.6
+rect m6 -19.5 78.2 74.9 82.6
+rect m6 -19.5 23.3 -15.5 82.6
+rect m1 -19.3 23.785 -11.62 25.8
+rect {m2 m3 m4 m5} -19.3 23.8 -15.7 25.8
+rect {via1 via2 via3 via4 via5} -19.1 24 -15.9 25.6
+rect m1 62.52 23.785 72.5 25.8
+rect via1 70.3 24 72.3 25.6
 
 # PORTS AND PROBED NETS
 pin bp m2 40 -16.25
@@ -202,7 +245,6 @@ pin bn m2 25.45 -8.25
 pin ep m3 25.45 -11.25
 pin en m3 25.45 -5.25
 pin tail m2 25.45 -34
-pin gnd m2 25.45 -41
 pin cp m6 -5.5 18.5
 pin cn m6 56.4 18.5
 pin op m5 -5.5 30
@@ -210,7 +252,11 @@ pin on m5 56.4 30
 pin vb m1 25.25 -20.7
 pin vcas m1 25.45 17.85
 pin dgnd m5 25.45 78.5
-pin vcc m1 72.5 4.2
+pin vcc m2 79.6 26
+pin gnd m2 25.45 -41
+pin vl m2 73.5 26
+pin dampp m1 -13.1 22.2
+pin dampn m1 64 22.2
 pin xp m2 40 6
 pin xn m2 25.45 3.5
 pin kbp m1 6 12.2
