@@ -16,7 +16,9 @@ Floorplan
 - The cascode pair (Nx = 10) sits above the row as mirror images. Its bases leave sideways on Metal1 to the cascode-base feed between the two devices, where C3 (kp to kn) and above it C4 (km to dgnd) are placed.
 - Each cascode collector goes straight up through a via stack to TopMetal1, which is also the top plate of its series MIM (C5, C6). op and on are the Metal5 bottom plates.
 - R_tail is a 40 um wide rppd below the pair, strapped along both contacts on Metal2 to Metal5. Only gnd taps the substrate, through eight ptap1 under the gnd plate. dgnd is the Metal5 bottom plate of C4 and taps nothing.
-- The supply damping resistor and the 2 pF decoupling MIM sit at the right.
+- The 2 pF decoupling MIM (C7) sits at the lower right on the gnd plate, with its 5 ohm damping resistor R10 above it.
+- The supply feed resistor R11 (rppd, 40 um by 0.53 um) stands on end at the right above C7, between the vcc plate on its right and the vl plate on its left. Both plates are Metal2 to Metal5, and each contact of R11 has two Via1 columns, because it carries the stage's 40 mA. The vl plate reaches down to R10 and also takes R13.
+- The low-band damping resistors R12 and R13 (rppd, 3 um by 0.655 um) sit just outside the coupling MIMs, above the cascodes, so dampp and dampn lie next to cp and cn. Their vl ends meet on a TopMetal1 bus about 4 um wide that runs up the left side, across the top above C4 and down the right side to the vl plate. The bus passes no RF net, and against the extraction of the core before these resistors the totals on cp, cn, op, on and xn moved by 0.07 fF or less.
 
 .. list-table:: Labels in the top cell
    :header-rows: 1
@@ -42,16 +44,31 @@ Floorplan
    * - op, on, dgnd
      - Metal5
      - MIM bottom plates
-   * - vb, vcas, vcc
+   * - vb, vcas
      - Metal1
      - resistor leads
+   * - vcc, vl
+     - Metal2
+     - middle of the R11 plates
+   * - dampp, dampn
+     - Metal1
+     - pads below R12 and R13
 
-DRC (the kit's KLayout deck) and LVS (netgen) pass with ``signoff run signoff/output_core.toml --only drc,lvs``, which reports an area of 14169 um2 (output_core.area_um2).
+DRC (the kit's KLayout deck) and LVS (netgen) pass with ``signoff run signoff/output_core.toml``, which reports an area of 14738 um2 (output_core.area_um2). The core was 14169 um2 before the supply feed and the damping resistors were added.
+
+Every length is drawn on the kit's 5 nm grid, within 0.3% of the schematic (R_tail 0.99 um for 0.992 um, R11 0.53 um for 0.529 um, R12 and R13 0.655 um for 0.654 um). LVS allows 1%.
+
+Current ratings
+---------------
+
+The kit's technology LEF rates DC current at 1 mA per um of Metal1, 2 mA per um of Metal2 to Metal5, 15 mA per um of TopMetal1 and 0.4 mA per Via1 to Via4 cut. R11 and R_tail each carry the stage's 40 mA. Each of their contacts has two Via1 rows of 97 cuts (77.6 mA) under a Metal2 to Metal5 plate as wide as the resistor, and the Metal1 of the contact is widened outward from the PCell to hold the second row.
+
+The collector straps of the input pair (1 um of Metal1 with 10 mA per half) and the xp and xn wiring up to the cascode emitters are well beyond these ratings. They are kept narrow to hold the collector capacitance down (see the design-failure note on the output Vce peak), so widening them must be weighed against the Vce margin.
 
 Drawn tail-path resistance
 --------------------------
 
-The output current flows through about 7.5 ohm of tail path per side, so each ohm of drawn metal and vias in ep, en, tail and gnd moves it by about 12%. The extraction gives capacitance only, so we estimate that resistance from the drawn geometry and carry it as three resistors in ``spice/output.spice`` (rwep, rwen and rwtail, in series with the coils). The sheet and via resistances are the kit's typical values from its Magic extraction rules: 88 mohm per square on Metal2 to Metal5 and 9 ohm per Via1 to Via4 cut. The Via1 cuts inside the npn13G2 PCell are left out, because its emitter pin is on Metal2.
+The output current flows through about 8.5 ohm of tail path, most of it R_tail (8.2 ohm at tt), so each ohm of drawn metal and vias in ep, en, tail and gnd moves it by about 12%. The extraction gives capacitance only, so we estimate that resistance from the drawn geometry and carry it as three resistors in ``spice/output.spice`` (rwep, rwen and rwtail, in series with the coils). The sheet and via resistances are the kit's typical values from its Magic extraction rules: 88 mohm per square on Metal2 to Metal5, 18 mohm per square on TopMetal1, 9 ohm per Via1 to Via4 cut and 2.2 ohm per TopVia1 cut. The Via1 cuts inside the npn13G2 PCell are left out, because its emitter pin is on Metal2.
 
 .. list-table:: Estimate at typical sheet and via resistance
    :header-rows: 1
@@ -72,41 +89,38 @@ The output current flows through about 7.5 ohm of tail path per side, so each oh
      -
      - 0.11 ohm
    * - tail and gnd (rwtail)
-     - 97 Via1 cuts on each R_tail contact, spreading in the Metal2 to Metal5 straps
-     - 2 x 0.093 + 0.03 = 0.22 ohm
+     - 194 Via1 cuts in two rows on each R_tail contact, spreading in the Metal2 to Metal5 straps
+     - 2 x 0.046 + 0.03 = 0.12 ohm
 
-The ep rail is longer than the en rail, so the sides differ by 0.08 ohm, about 1% of current. R_tail was retrimmed from l = 0.59 um (5.58 ohm) to l = 0.55 um (5.33 ohm) to take up the drawn path. The Via1 rows on the R_tail contacts are most of the estimate. The kit's high-end extraction values (20 ohm a cut) would roughly double it, and the resistors do not follow the corners.
+The ep rail is longer than the en rail, so the sides differ by 0.08 ohm, about 1% of current. The second Via1 row on each R_tail contact (see Current ratings) halved the via term, so rwtail fell from 0.22 to 0.12 ohm. The output stage alone at tt then draws 40.35 mA against 40.00 mA with 0.22 ohm (the output_stage testbench on the extracted core), so R_tail would need about 1.007 um to bring it back to 40 mA. The kit's high-end extraction values (20 ohm a cut) would roughly double the estimate, and the resistors do not follow the corners.
 
-.. list-table:: Output stage with the extracted core and the three resistors (CI run of make test, commit ef937b8, bias also extracted)
+The supply side carries no estimate. The contacts of R11 add about 0.1 ohm to its 5.2 ohm, which costs 4 mV of headroom at 40 mA and does not set the current. The vias and TopMetal1 on the vl side add about 1.4 ohm to R12, 0.1 ohm to R13 and 0.6 ohm to R10.
+
+.. list-table:: Output stage alone on the extracted core (output_stage testbench, ``signoff run signoff/output_core.toml``)
    :header-rows: 1
 
    * - Corner
      - i_output_ma
      - From 40 mA
-     - Chain OP1dB (dBm)
-     - Vce peak at 2.625 V, 85 C (V)
+     - OP1dB (dBm)
    * - tt
-     - 40.11
-     - +0.3%
-     - 10.11
-     - 1.455
+     - 40.35
+     - +0.9%
+     - 10.15
    * - slow_cold
-     - 39.81
+     - 39.78
      - -0.5%
-     - 8.56
-     - 1.551
+     - 9.15
    * - slow_hot
-     - 38.63
-     - -3.4%
-     - 7.33
-     - 1.551
+     - 39.10
+     - -2.3%
+     - 7.87
    * - fast_cold
-     - 40.53
-     - +1.3%
-     - 10.48
-     - 1.550
+     - 40.96
+     - +2.4%
+     - 10.60
 
-The Vce column is the highest HBT of the chain, which is the driver cascode at slow process and the output lower device at tt and fast process. Before the layout the schematic gave 40.15 mA at tt (signoff sim, schematic with 5 fF wire loads). In the same CI run the output stage alone (output_stage testbench, signoff/output_core.toml) gives an OP1dB of 10.53 dBm at tt and 8.99 dBm at slow_hot, its worst corner.
+The testbench's post step stopped in that run, because ``measure compression`` requires ic_ columns that the output_stage testbench does not write, so the row itself gave no value. The figures above were read from the run's records by the same measure, on scratch copies with constant ic_ columns added.
 
 Centroid check
 --------------

@@ -198,18 +198,20 @@ rect m5 51.6 28.5 61.2 31.5
 # SUPPLY DECOUPLING
 place supply_mim 58 -40
 place supply_damping 70 1
-rect m1 70.02 -1.6 74.98 0.93
-rect {m2 m3 m4 m5} 70.1 -1.6 74.9 0.45
-rect {via1 via2 via3 via4} 70.3 -1.4 74.7 0.3
-rect m6 70.1 -4 74.9 0.45
-rect via5 70.5 -1.3 74.5 0.1
+
+# The vd stack is wider than R10, because its vias add to R10's 5 ohm.
+rect m1 68 -2.5 77 0.93
+rect {m2 m3 m4 m5} 68 -2.5 77 0.45
+rect {via1 via2 via3 via4} 68.2 -2.3 76.8 0.25
+rect m6 68 -4 77 0.45
+rect via5 68.4 -2.1 76.6 0.05
 plate {m2 m3 m4 m5} {via2 via3 via4} 45 -46 95.1 -40.4 0.3
 
 # SUPPLY FEED
 # R11 stands on end beside the vl plate, which also takes R10 and R13. Both of its contacts
 # get two Via1 columns and a plate on Metal2 to Metal5 for the 40 mA stage current.
-rect m1 70.02 3.36 74.98 5.5
-rect via1 70.3 3.6 74.7 5.3
+rect m1 70.02 3.36 74.98 8
+rect via1 70.3 3.6 74.7 7.8
 plate {m2 m3 m4 m5} {via2 via3 via4} 70.1 3.36 76.87 46 0.3
 place supply_feed 77 46 90
 rect m1 75.9 6.02 76.87 45.98
@@ -233,11 +235,12 @@ rect m6 70.1 3.3 74.9 82.6
 rect via5 70.5 3.8 74.5 45.6
 rect m6 -19.5 78.2 74.9 82.6
 rect m6 -19.5 23.3 -15.5 82.6
-rect m1 -19.3 23.785 -11.62 25.8
-rect {m2 m3 m4 m5} -19.3 23.8 -15.7 25.8
-rect {via1 via2 via3 via4 via5} -19.1 24 -15.9 25.6
-rect m1 62.52 23.785 72.5 25.8
-rect via1 70.3 24 72.3 25.6
+rect m1 -19.3 23.785 -11.62 27.6
+plate {m2 m3 m4 m5} {via1 via2 via3 via4} -19.3 23.8 -14.2 27.6 0.2
+rect via5 -19.1 24 -15.9 27.4
+rect m1 62.52 23.785 75.6 27.6
+plate {m2 m3 m4 m5} {via2 via3 via4} 65.1 23.8 76.87 27.6 0.2
+rect via1 65.3 24 75.4 27.4
 
 # PORTS AND PROBED NETS
 pin bp m2 40 -16.25

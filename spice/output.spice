@@ -15,7 +15,7 @@ xltail tj tailw coil l=60p
 * are estimated from the drawn geometry and added here. The ep rail is longer than the en rail.
 rwep ep epw 0.19
 rwen en enw 0.11
-rwtail tailw tail 0.22
+rwtail tailw tail 0.12
 
 * L_C and the damping branch resonate the collector capacitance
 xlcp cp vl coil l=740p

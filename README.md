@@ -88,7 +88,7 @@ In that run one stepped-power transient of the chain took 56 to 116 s of ngspice
 | Lumped coil, Q = 15 at 60 GHz | | `spice/coil.spice` | |
 | Whole amplifier | | `spice/hawtern.spice` | |
 
-The coils sit in the SPICE level above each leaf cell, so a drawn core is exactly its leaf cell. The levels above carry a 15 pH strap from each dgnd to gnd, a 30 pH feed to each stage, and 50 pH in vcc and 20 pH in gnd at the top. The undrawn driver and interstage cores carry an estimated 5 fF of wire load at every RF pin. The drawn output core has none, because its extraction carries its own capacitance. Its drawn tail path (0.19, 0.11 and 0.22 ohm in ep, en and tail) is carried as resistors in `spice/output.spice`, since the extraction has no resistance (see `doc/layout.rst`).
+The coils sit in the SPICE level above each leaf cell, so a drawn core is exactly its leaf cell. The levels above carry a 15 pH strap from each dgnd to gnd, a 30 pH feed to each stage, and 50 pH in vcc and 20 pH in gnd at the top. The undrawn driver and interstage cores carry an estimated 5 fF of wire load at every RF pin. The drawn output core has none, because its extraction carries its own capacitance. Its drawn tail path (0.19, 0.11 and 0.12 ohm in ep, en and tail) is carried as resistors in `spice/output.spice`, since the extraction has no resistance (see `doc/layout.rst`).
 
 The driver input is a high-pass match. A 72 fF series MIM feeds each base through a 42 pH L_B, and a 203 pH shunt coil at dp and dn returns to a 92 fF MIM, which puts a notch at 37 GHz. This keeps the gain hump that two 20 GHz series resonances made in the first cut at least 3 dB under the band.
 
@@ -112,7 +112,7 @@ While iref is missing a detector holds every vcas at 1.66 to 1.69 V at 85 C and 
 
 The output core and the bias are drawn in Magic, each by one short script in `layout/` that makes every kit device with `layout/pcell.py` (one KLayout PCell a call), reads it after `gds readonly true`, places it and draws every wire. Only gnd taps the substrate. Every port and every inner net that a testbench probes is labelled on metal in the top cell.
 
-The output input pair is four Nx = 5 halves in ABBA order on one row, so both devices share one emitter centroid. `make centroid` checks that the centroids coincide within 0.1 um (0.000 um as drawn), because signoff does not check matching. The cascode pair sits above the row, the cascode-base MIMs between the cascode bases, and the collectors rise to TopMetal1 into the series MIMs. `doc/layout.rst` has the floorplan, the labels, the tail-path estimate and the picture.
+The output input pair is four Nx = 5 halves in ABBA order on one row, so both devices share one emitter centroid. `make centroid` checks that the centroids coincide within 0.1 um (0.000 um as drawn), because signoff does not check matching. The cascode pair sits above the row, the cascode-base MIMs between the cascode bases, and the collectors rise to TopMetal1 into the series MIMs. The supply feed resistor R11 stands beside the decoupling MIM between the vcc and vl plates, and the low-band damping resistors sit outside the series MIMs, joined to vl by a TopMetal1 bus around the core. R11 and R_tail carry the stage's 40 mA, so each of their contacts has two Via1 rows. `doc/layout.rst` has the floorplan, the labels, the tail-path estimate and the picture.
 
 The bias is one row of devices under a Metal3 track per net, with the MIMs above. Its precision resistors are drawn in one piece, because folding added head resistance that LVS does not see (`doc/failures/bias-folded-resistors.rst`).
 
