@@ -30,6 +30,9 @@ xdut inp inn outp outn vb3 vcas3 vcc 0 output
 .control
 set num_threads=1
 option method=gear
+* A save list replaces the default of every node, so it starts with all.
+save all
+save @q.xdut.xcore.xq1.qnpn13g2[ic] @q.xdut.xcore.xq2.qnpn13g2[ic] @q.xdut.xcore.xq3.qnpn13g2[ic] @q.xdut.xcore.xq4.qnpn13g2[ic]
 tran 0.5p 9.6n 0 1p
 
 let pin_dbm = v(pin)
@@ -40,10 +43,14 @@ let vce_output_lower_p = v(xdut.xcore.xp) - v(xdut.ep)
 let vce_output_lower_n = v(xdut.xcore.xn) - v(xdut.en)
 let vce_output_cascode_p = v(xdut.cp) - v(xdut.xcore.xp)
 let vce_output_cascode_n = v(xdut.cn) - v(xdut.xcore.xn)
+let ic_output_lower_p = @q.xdut.xcore.xq1.qnpn13g2[ic]/10
+let ic_output_lower_n = @q.xdut.xcore.xq2.qnpn13g2[ic]/10
+let ic_output_cascode_p = @q.xdut.xcore.xq3.qnpn13g2[ic]/10
+let ic_output_cascode_n = @q.xdut.xcore.xq4.qnpn13g2[ic]/10
 
 set wr_singlescale
 set wr_vecnames
-wrdata compression.dat pin_dbm vout pdc istage_output vce_output_lower_p vce_output_lower_n vce_output_cascode_p vce_output_cascode_n
+wrdata compression.dat pin_dbm vout pdc istage_output vce_output_lower_p vce_output_lower_n vce_output_cascode_p vce_output_cascode_n ic_output_lower_p ic_output_lower_n ic_output_cascode_p ic_output_cascode_n
 rusage time
 .endc
 .end

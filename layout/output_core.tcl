@@ -37,7 +37,7 @@ proc plate {metals vias x1 y1 x2 y2 {inset 0.15}} {
 # Lengths are rounded to the 5 nm grid, within 0.3% of the schematic.
 # Tail resistor R_tail, trimmed against the drawn tail path (see the layout note)
 set tail_w 40
-set tail_l 0.99
+set tail_l 1.005
 
 gds readonly true
 device npn13G2 Nx=5 q1_half

@@ -28,7 +28,7 @@ T {matches R1} 820 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 500 0 0 {name=R3 w=20e-6 l=0.828e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 470 0 0 {name=l17 lab=tail}
 C {lab_pin.sym} 300 530 0 0 {name=l18 lab=gnd}
-T {10.25 ohm, 0.30 V tail at 2 x 12 mA with the coils} 320 490 0 0 0.2 0.2 {}
+T {14.3 ohm, 0.35 V tail at 2 x 12 mA with the coils} 320 490 0 0 0.2 0.2 {}
 T {CASCODE PAIR} -40 30 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 0 100 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=6}
 C {lab_pin.sym} 20 70 0 1 {name=l19 lab=cp}
@@ -97,7 +97,7 @@ T {SUPPLY FEED} 1300 230 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 1340 300 0 0 {name=R11 w=40e-6 l=0.514e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1340 270 0 0 {name=l51 lab=vcc}
 C {lab_pin.sym} 1340 330 0 0 {name=l52 lab=vl}
-T {11 ohm drops 0.27 V at 2 x 12 mA, the stack's share of the supply} 1360 290 0 0 0.2 0.2 {}
+T {5.1 ohm drops 0.12 V at 2 x 12 mA and sets the cascode's Vce} 1360 290 0 0 0.2 0.2 {}
 T {SUPPLY DECOUPLING} 960 230 0 0 0.3 0.3 {}
 C {sg13g2_pr/rsil.sym} 1000 300 0 0 {name=R10 w=5e-6 l=2.29e-6 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 270 0 0 {name=l47 lab=vl}
