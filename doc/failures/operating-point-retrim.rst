@@ -25,3 +25,10 @@ Fix
 * The reference resistor was re-centred on 0.5 mA and 0.35 V (RREF 0.84 kohm with 96 ohm of it silicide, whose rising resistance offsets the stages' falling current at 85 C), the reference base resistor shortened in proportion to the larger reference current, and each vcas sink resistor lengthened by the same 48 mV so that the vcas drops stay where they were.
 
 With these the stage currents stay within -3.4% and +1.0% of design at the four corners, the lowest OP1dB is 7.19 dBm at slow_hot, and the highest Vce under OP1dB drive is 1.556 V at fast process, 2.625 V and 85 C (same scratch decks, schematic, with the low-band damping in place).
+
+The drawn output core then failed the vce_peak row. ``make signoff`` at commit 595b476 gave 1.615 V on the output lower device at fast process, 2.625 V and 85 C (1.624 V with the coils' DC resistance at zero), against 1.556 V on the schematic. Every voltage of the stack is iref times a resistor, so the tail drop and the vcas drop both shrink by about 10% at the fast resistor corner, and the 0.69 V they now hold together moves the lower device by about 70 mV from slow to fast process, where the old 0.47 V moved it by 47 mV. We tried two ways to give the output lower device 40 mV back, each in a scratch compression deck with the extracted output core:
+
+* every tail 40 mV higher, which cost 0.6 dB of OP1dB at slow_hot and 1% of stage current;
+* vcas3 alone 40 mV lower through a longer RVCAS3, which cost 0.7 dB at slow_hot and took the peak from 1.615 to 1.582 V.
+
+We kept the second, at 50 mV (RVCAS3 from 1.389 to 2.045 um of rppd), because it leaves the driver and interstage alone and the output cascode has more than 0.15 V to spare. The same decks give 1.573 V at fast process, 2.625 V and 85 C (1.582 V with no coil DC resistance), and 6.21 dBm at slow_hot (6.18 dBm with a quarter of the loss at DC).
