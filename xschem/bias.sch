@@ -145,7 +145,7 @@ C {sg13g2_pr/cap_cmim.sym} 2800 650 0 0 {name=CVCAS2 model=cap_cmim w=3.651e-05 
 C {lab_pin.sym} 2800 620 0 0 {name=l69 lab=vcas2}
 C {lab_pin.sym} 2800 680 0 0 {name=l70 lab=gnd}
 T {decoupling, same RC on every vcas line} 2830 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 400 0 0 {name=RVCAS3 w=2e-06 l=2.045e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 400 0 0 {name=RVCAS3 w=2e-06 l=1.389e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 370 0 0 {name=l71 lab=vcc}
 C {lab_pin.sym} 1400 430 0 0 {name=l72 lab=vsil3}
 T {fixed half of the vcas3 drop} 1430 380 0 0 0.2 0.2 {}
@@ -165,7 +165,7 @@ C {lab_pin.sym} 1380 900 0 0 {name=l78 lab=vb3}
 C {lab_pin.sym} 1420 930 0 0 {name=l79 lab=sinkemit3}
 C {lab_pin.sym} 1420 900 0 0 {name=l80 lab=gnd}
 T {vcas3 current from the reference} 1460 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 1150 0 0 {name=RSINK3 w=5e-07 l=1.506e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 1150 0 0 {name=RSINK3 w=5e-07 l=1.15e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 1120 0 0 {name=l81 lab=sinkemit3}
 C {lab_pin.sym} 1400 1180 0 0 {name=l82 lab=gnd}
 T {sink current ratio to vb3} 1430 1130 0 0 0.2 0.2 {}

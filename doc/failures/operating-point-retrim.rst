@@ -29,6 +29,6 @@ With these the stage currents stay within -3.4% and +1.0% of design at the four 
 The drawn output core then failed the vce_peak row. ``make signoff`` at commit 595b476 gave 1.615 V on the output lower device at fast process, 2.625 V and 85 C (1.624 V with the coils' DC resistance at zero), against 1.556 V on the schematic. Every voltage of the stack is iref times a resistor, so the tail drop and the vcas drop both shrink by about 10% at the fast resistor corner, and the 0.69 V they now hold together moves the lower device by about 70 mV from slow to fast process, where the old 0.47 V moved it by 47 mV. We tried two ways to give the output lower device 40 mV back, each in a scratch compression deck with the extracted output core:
 
 * every tail 40 mV higher, which cost 0.6 dB of OP1dB at slow_hot and 1% of stage current;
-* vcas3 alone 40 mV lower through a longer RVCAS3, which cost 0.7 dB at slow_hot and took the peak from 1.615 to 1.582 V.
+* vcas3 alone 40 mV lower, which cost 0.7 dB at slow_hot and took the peak from 1.615 to 1.582 V.
 
-We kept the second, at 50 mV (RVCAS3 from 1.389 to 2.045 um of rppd), because it leaves the driver and interstage alone and the output cascode has more than 0.15 V to spare. The same decks give 1.573 V at fast process, 2.625 V and 85 C (1.582 V with no coil DC resistance), and 6.21 dBm at slow_hot (6.18 dBm with a quarter of the loss at DC).
+We kept the second, at 50 mV, first as a longer RVCAS3 (1.389 to 2.045 um of rppd). That failed vce_powerup: with iref 1 us late the detector's pull current also runs through RVCAS3, so vcas3 was held at 1.59 V instead of about 1.77 V at -20 C, the output cascode emitter floated near 1.0 V, and the output cascode reached 1.72 V at tt and 1.74 V at fast_cold (power testbench, extracted cells). The shift now comes from the sink instead: RSINK3 went from 1.506 to 1.15 um, so the sink current rises by a quarter and the pull level does not move. The scratch compression decks with the extracted output core give 1.570 V at fast process, 2.625 V and 85 C (1.579 V with no coil DC resistance), and 6.33 dBm at slow_hot (6.30 dBm with a quarter of the loss at DC). The power testbench gives vce_powerup_v = 1.589 V at worst (fast_cold), and the extra sink current costs 0.3 mW.
