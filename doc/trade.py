@@ -22,13 +22,13 @@ SHUNT_COIL_PH = 130.0
 # The stage current at tt follows V / (R_tail + R_fixed), with R_fixed fitted to a first sweep at tt.
 # It also holds the emitter resistance and the base feeds seen through beta, which make it about
 # twice the coil and wire resistance of the tail path.
-R_FIXED_OHM = 5.052
+R_FIXED_OHM = 3.3
 
 # rppd in the kit: rsh l / (w + 6 nm) plus two heads of 35 ohm um / w
 RPPD_SHEET_OHM = 260.0
 RPPD_WIDTH_M = 40e-6
 RPPD_HEADS_OHM = 2 * 35e-6 / RPPD_WIDTH_M
-R_TAIL_LENGTH_M = 0.55e-6
+R_TAIL_LENGTH_M = 1.005e-6
 R_TAIL_OHM = RPPD_SHEET_OHM * R_TAIL_LENGTH_M / (RPPD_WIDTH_M + 6e-9) + RPPD_HEADS_OHM
 
 SCALES = (0.8, 0.9, 1.0, 1.1, 1.25)
@@ -105,7 +105,12 @@ def simulate(folder, figure):
         command += ["--at", f"vdd={vdd}"]
     with open(folder / f"{figure}.log", "w") as log:
         done = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
-    if done.returncode:
+    # A point off the design may miss the output stage's own row; that is a result of the sweep.
+    # Any other failure stops it.
+    text = (folder / f"{figure}.log").read_text(errors="replace")
+    rows = [line for line in text.splitlines() if line.startswith("row ")]
+    measured = rows and all(line.startswith(("row output_stage_op1db, met", "row output_stage_op1db, missed")) for line in rows)
+    if done.returncode and not measured:
         raise SystemExit(f"trade: {' '.join(command)} failed, see {folder / f'{figure}.log'}")
     return run_folder(out)
 
