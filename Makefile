@@ -132,7 +132,7 @@ datasheet: netlists layout
 	@{ echo 'include = "signoff/hawtern.toml"'; echo 'name = "hawtern-datasheet"'; cat benches/datasheet.toml; } > build/datasheet/hawtern.toml
 	signoff sim -j $(JOBS) build/datasheet/hawtern.toml overdrive --corner $(OVERDRIVE_CORNERS) --at vdd=2.625 --at temp=-20,85 --samples 0
 	signoff sim -j $(JOBS) build/datasheet/hawtern.toml operating_point --corner tt --samples 0
-	signoff sim -j $(JOBS) signoff/hawtern.toml power --corner tt --at iref_dc=0.45m,0.55m --samples 0
+	signoff sim -j $(JOBS) signoff/hawtern.toml power --corner tt --at iref_dc=0.45m,0.5m,0.55m --samples 0
 	$(DATASHEET) --document doc/datasheet.md
 
 # Output stage current against swing at about constant current-limited power, on the schematic

@@ -32,12 +32,12 @@ The locked corners move process, supply and temperature together: slow_cold and 
      - 2.5 V
      - 27 C
 
-The crossings are listed in ``benches/crossings.toml``. ``make crossings`` appends them to a copy of each configuration and runs ``signoff sim --samples 0`` on sparams, cascode_rin, power, function and compression of hawtern, output_stage of output_core and startup of bias, with all four crossings of a testbench in one call. Rows that carry their own supply and temperature ends (vce_peak, low_band_margin, bias_startup) ran at those ends, at the crossing's process. The figures below come from one such run at commit 4152ccc, with the output core and the bias extracted from their layouts and the driver and interstage cores as schematics. It took 8.6 minutes on 8 cores.
+The crossings are listed in ``benches/crossings.toml``. ``make crossings`` appends them to a copy of each configuration and runs ``signoff sim --samples 0`` on sparams, cascode_rin, power, function and compression of hawtern, output_stage of output_core and startup of bias, with all four crossings of a testbench in one call. Rows that carry their own supply and temperature ends, coil brackets or iref ran at those, at the crossing's process. The figures below come from one such run at commit cb9c049 (the cells of ``make signoff`` at commit 5c05996), with the output core and the bias extracted from their layouts and the driver and interstage cores as schematics. The bias_loop testbench is not in the run.
 
 Results
 -------
 
-Every row of the three configurations was met at every crossing.
+Every row was met at every crossing except two. vce_powerup reached 1.602 V at fast HBTs with slow passives, and supply_power_iref_high reached 231.6 mW there and 224.8 mW at slow_cold_high. The second row holds the specification's supply power at the typical corner only, so the crossings are outside its reach, but the figures show how much a 10% high reference costs off the typical corner.
 
 .. list-table:: Worst figure of each row over the four crossings
    :header-rows: 1
@@ -48,94 +48,88 @@ Every row of the three configurations was met at every crossing.
      - Where
    * - S21 at 60 GHz
      - at least 10 dB
-     - 27.3 dB
+     - 26.5 dB
      - slow_hbt_fast_passives
-   * - Flatness
+   * - Flatness (skin effect, high-Q end)
      - at most 3 dB
-     - 1.26 dB
+     - 1.71 dB, 1.52 dB
      - fast_hot_low
    * - S11 at 60 GHz
      - at most -8 dB
-     - -15.6 dB
-     - fast_hbt_slow_passives
-   * - Rollett k, both modes
+     - -13.6 dB
+     - fast_hot_low
+   * - Rollett k, both modes (skin effect, high-Q end)
      - above 1
-     - 70.1
+     - 96.9, 104
      - fast_hbt_slow_passives
-   * - \|Delta\|
+   * - \|Delta\| (skin effect, high-Q end)
      - below 1
-     - 0.871
+     - 0.981, 0.982
      - slow_hbt_fast_passives
-   * - low_band_margin
+   * - low_band_margin (skin effect, high-Q end)
      - at least 3 dB
-     - 3.99 dB
+     - 5.91 dB, 5.26 dB
      - slow process, 85 C, 2.375 V
    * - Cascode base resistance
      - at least 0 ohm
      - 5.79 ohm
      - slow_hbt_fast_passives
-   * - OP1dB
+   * - OP1dB (with a quarter of the coil loss at DC)
      - at least 5 dBm
-     - 9.12 dBm
+     - 9.06 dBm (8.85 dBm)
      - slow_hbt_fast_passives
-   * - Peak Vce under OP1dB drive, 2.625 V
+   * - Peak Vce under OP1dB drive, 2.625 V (with no coil DC resistance)
      - at most 1.6 V
-     - 1.551 V
-     - slow process, 85 C
+     - 1.570 V (1.579 V)
+     - fast process, 85 C
+   * - PAE at OP1dB
+     - at least 3% (stretch)
+     - 4.40%
+     - slow_hbt_fast_passives
+   * - Supply power (with no coil DC resistance)
+     - at most 220 mW
+     - 209.5 mW (212.5 mW)
+     - fast_hbt_slow_passives
+   * - Supply power, iref 0.55 mA
+     - at most 220 mW at tt
+     - 231.6 mW
+     - fast_hbt_slow_passives
    * - vce_powerup
      - at most 1.6 V
-     - 1.599 V
-     - slow_hbt_fast_passives
-   * - Supply power (held at tt only)
-     - at most 220 mW
-     - 214.9 mW
+     - 1.602 V
      - fast_hbt_slow_passives
    * - Gain after power-up
      - at least 10 dB
-     - 27.1 dB
+     - 26.4 dB
      - slow_hbt_fast_passives
-   * - output_stage_op1db
+   * - Output stage OP1dB
      - at least 5 dBm
-     - 9.50 dBm
+     - 9.33 dBm
      - slow_hbt_fast_passives
    * - bias_startup
      - at least 10 dB
-     - 24.9 dB
+     - 24.2 dB
      - slow process, 85 C, 2.375 V
 
-.. list-table:: Stage currents from the power testbench, both sides together (design 12, 24 and 40 mA)
+Stage currents
+--------------
+
+The stage current follows the ratio of the reference resistor to the tail resistor, which both corners of the passives move together, but the Vbe of the reference and of each stage come from the HBT corner. Where the two are crossed the currents move further than at the locked corners:
+
+.. list-table:: Stage currents, both sides together (design 12, 24 and 40 mA), compression testbench at the first step
    :header-rows: 1
 
    * - Crossing
      - Driver
      - Interstage
      - Output
-     - Supply power
-   * - slow_cold_high
-     - 11.94 mA
-     - 23.97 mA
-     - 40.04 mA
-     - 205.0 mW
-   * - fast_hot_low
-     - 12.13 mA
-     - 24.06 mA
-     - 39.86 mA
-     - 185.5 mW
    * - slow_hbt_fast_passives
-     - 10.92 mA (-9.0%)
-     - 21.62 mA (-9.9%)
-     - 35.74 mA (-10.7%)
-     - 176.4 mW
+     - 11.05 mA (-7.9%)
+     - 22.04 mA (-8.2%)
+     - 36.61 mA (-8.5%)
    * - fast_hbt_slow_passives
-     - 13.16 mA (+9.7%)
-     - 26.48 mA (+10.3%)
-     - 44.37 mA (+10.9%)
-     - 214.9 mW
+     - 12.89 mA (+7.4%)
+     - 25.81 mA (+7.5%)
+     - 42.98 mA (+7.5%)
 
-What the crossings show
------------------------
-
-* The crossings of supply and temperature (slow_cold_high, fast_hot_low) change nothing of note. Every stage current stays within 0.5% of design, because the bias tracks Vbe and vcas follows temperature.
-* Crossing the HBTs against the passives moves every stage current by about 10%, twice the 5% that the plan allows. The locked corners move the HBT and resistor corners together, and their effects cancel there, so the first cut never showed it. Reading the kit's corner libraries, we expect two causes, which no run has separated yet. A slower HBT corner raises the emitter resistance by 27% (vbic_re in the kit's corner library), which only the stage devices feel, since the reference runs at a fifth of their density. A lower rppd sheet lowers the reference drop iref times RREF, while the coil resistance in each stage's tail path (about a quarter of it) does not follow. At the crossings both effects act in the same direction.
-* No row fails there. OP1dB falls to 9.1 dBm with 10.7% less current, and the highest Vce under OP1dB drive with 10.9% more current is 1.46 V at 2.625 V. The one thin figure is vce_powerup at slow_hbt_fast_passives, 1.599 V against 1.6 V, on the RF stacks during power-up.
-* The stage currents at the crossings and the 1 mV power-up margin stand in ``signoff/pending``. The fix is a reference branch whose emitter path has the same make-up as a stage's tail path (kit resistor, fixed series resistance and emitter resistance in the same proportions), which is bias polishing for the next pass.
+At the locked corners they stay within -3.4% and +1.4%. The 0.35 V tail holds the crossings to about 8%, where the 0.30 V tail of the earlier operating point, with part of its drop in coil resistance, let them reach about 11% (run at commit 4152ccc). Both crossings and the vce_powerup miss stand in signoff/pending.

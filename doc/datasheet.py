@@ -250,14 +250,18 @@ def reference_runs(folder):
             runs[float(value[:-1])] = run
         except ValueError:
             raise DatasheetError(f"{run}: iref {value!r} is not a number") from None
-    if len(runs) < 2:
-        raise DatasheetError(f"{folder}/spec/power holds {len(runs)} tt_iref_dc_ runs, need the low and the high iref")
+    if len(runs) < 3:
+        raise DatasheetError(f"{folder}/spec/power holds {len(runs)} tt_iref_dc_ runs, need iref low, nominal and high")
     return runs
 
 
 def reference_figures(run):
     figures = {}
-    for line in (Path(run) / "run.log").read_text(errors="replace").splitlines():
+    try:
+        text = (Path(run) / "run.log").read_text(errors="replace")
+    except OSError as error:
+        raise DatasheetError(f"{run}: {error}") from None
+    for line in text.splitlines():
         match = REFERENCE_LINE.match(line.strip())
         if match and match.group(1) in REFERENCE_FIGURES:
             figures[match.group(1)] = float(match.group(2))
@@ -267,12 +271,12 @@ def reference_figures(run):
     return figures
 
 
-def reference_table(runs, nominal):
+def reference_table(runs):
     lines = [
         "| iref | Supply power | Driver | Interstage | Output | iref pin |",
         "|---|---|---|---|---|---|",
     ]
-    for iref_ma, run in sorted({**runs, 0.5: nominal}.items()):
+    for iref_ma, run in sorted(runs.items()):
         figures = reference_figures(run)
         lines.append(f"| {iref_ma:g} mA | {figures['pdc_mw']:.1f} mW | {figures['i_driver_ma']:.2f} mA | "
                      f"{figures['i_interstage_ma']:.2f} mA | {figures['i_output_ma']:.2f} mA | {figures['iref_pin_v']:.3f} V |")
@@ -366,9 +370,12 @@ def view_of(folder):
     return "schematic" if schematic else "layout"
 
 
+# Rows that only print a figure need stretch = true, though they are no stretch goal.
+PRINTED_FIGURES = (*MODEL_RANGE, "power.iref_pin_v")
+
+
 def limit_text(row):
-    # Rows against the kit's model range need stretch = true to be printed, though they are no stretch goal.
-    if row["figure"] in MODEL_RANGE and "min" not in row and "max" not in row:
+    if row["figure"] in PRINTED_FIGURES and "min" not in row and "max" not in row:
         return "printed"
     parts = []
     if "min" in row:
@@ -543,7 +550,7 @@ def main(argv=None):
         compression_runs = corner_runs(arguments.compression, "compression", "compression.dat")
         overdrive = overdrive_results(overdrive_runs(arguments.overdrive))
         limits = overdrive_table(overdrive)
-        reference = reference_table(reference_runs(arguments.power), Path(arguments.power) / "spec" / "power" / "tt")
+        reference = reference_table(reference_runs(arguments.power))
 
         arguments.out.mkdir(parents=True, exist_ok=True)
         plot_sparams(sparams_runs, arguments.out)

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand and reported nine faults (R1 to R9). A second reading of the plan and the specification added two cases (S1 and S2), which we checked by simulation once the first cut existed. The first cut was then read against the specification, with a few scratch runs at corner crossings, and a second review of the revised plan found seven more faults (R10 to R16).
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand and reported nine faults (R1 to R9). A second reading of the plan and the specification added two cases (S1 and S2), which we checked by simulation once the first cut existed. The first cut was then read against the specification, with a few scratch runs at corner crossings, and a second review of the revised plan found seven more faults (R10 to R16). With every configuration signed off, the design was read again against the conditions that it will meet in an array, with scratch runs of the coil and reference cases and of load mismatch, and a reader of the revised plan found R17 to R30.
 
-Each row gives the failing case, the fix or the reason for none, the test or run that covers it, and its status in this tree. Unless a row says otherwise, its figures come from ``make signoff`` on commit 83895f8, with the output core and the bias extracted from their layouts and the driver and interstage cores as schematics. The model rows come from the envelope model, with its tables made in the same run.
+Each row gives the failing case, the fix or the reason for none, the test or run that covers it, and its status in this tree. Unless a row says otherwise, the figures of R1 to R16 come from ``make signoff`` on commit 83895f8, before the operating point was rebuilt, and those of R17 to R30 from ``make signoff`` on commit 5c05996. Both runs had the output core and the bias extracted from their layouts and the driver and interstage cores as schematics. The model rows come from the envelope model, with its tables made in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +32,7 @@ Each row gives the failing case, the fix or the reason for none, the test or run
    * - R4
      - A diode-connected reference with a beta helper sits at two Vbe, 1.71 to 1.77 V at -20 C.
      - high
-     - The reference HBT is cascoded from vcas3, and the follower has a 500 ohm collector resistor.
+     - The reference HBT is cascoded from vcas3, and the follower has a collector resistor (RFOLLOW, rppd 2 um by 7 um, about 0.94 kohm).
      - The compression testbench at 2.625 V and both temperature ends, with vce_peak_v taken over every HBT, bias included. Fixed. The highest Vce of any HBT under OP1dB drive is 1.551 V, on the driver cascode at slow process and 85 C. The first cut showed every bias HBT below 1.3 V at DC (signoff run of the first cut).
    * - R5
      - With iref absent or late the lower HBTs sat with open bases at up to 2 V.
@@ -83,7 +83,7 @@ Each row gives the failing case, the fix or the reason for none, the test or run
      - With iref late the follower of the bias saw 2.47 V and the RF HBTs 1.66 V.
      - high
      - The follower collector gets its own cascoded pull stack from the detector, which pulls it to about 1.3 V without iref. The detector holds every vcas at 1.66 to 1.78 V and releases only once the stages draw current. A cascode from vcas3 was not used, because it would saturate the follower at slow_cold. Own row vce_powerup.
-     - The power testbench at 2.625 V, -20 C and 85 C with iref on time, 1 us late and absent. Fixed. vce_powerup_v is 1.564 V at worst (fast_cold). At the crossing of slow HBTs with fast passives it is 1.599 V (``doc/crossings.rst``), which stands in signoff/pending (``doc/failures/bias-powerup.rst``).
+     - The power testbench at 2.625 V, -20 C and 85 C with iref on time, 1 us late and absent. Partly fixed, reopened by R19. vce_powerup_v was 1.564 V at worst (fast_cold), and 1.599 V at the crossing of slow HBTs with fast passives (``doc/crossings.rst``, ``doc/failures/bias-powerup.rst``). The held level at -20 C (1.75 to 1.78 V) lies outside the 1.43 to 1.69 V window set here, and the off state was read 1.4 us after power-up, not settled.
    * - R13
      - The planted circuit faults could miss or crash.
      - medium
@@ -104,3 +104,73 @@ Each row gives the failing case, the fix or the reason for none, the test or run
      - medium
      - None in the circuit. The datasheet states an absolute maximum input power.
      - The overdrive testbench of ``make datasheet`` (outside CI) continues the compression steps to 0 dBm at 2.625 V and both temperature ends. Stated. The first HBT reaches 1.6 V at -20.8 dBm of input at fast process and -20 C, 1.6 dB past the input 1-dB point, and the datasheet gives that as the absolute maximum input power (``make datasheet`` at commit c8bb19f, output core and bias extracted).
+   * - R17
+     - The coils kept their 60 GHz loss resistance at DC, which set the tails and the collector levels (193 mV across each output L_C, 137 mV in the shared feeds). With a quarter of it at DC the peak Vce reached 1.635 V, and with 3% of it 1.749 V.
+     - high
+     - A coil model with its own DC resistance from drawn metal and the rest of the loss in rungs that vanish at DC (``doc/coil.rst``). Each core has a feed resistor R11 to the L_C centre tap, and the tails were lengthened to 0.35 V. vcas3 sits 50 mV lower through a larger sink current, which keeps the drawn output lower device under 1.6 V at the fast resistor corner (``doc/failures/operating-point-retrim.rst``).
+     - Every row on the new coil, and the own rows vce_peak_coil_rdc_zero, supply_power_coil_rdc_zero and op1db_coil_rdc_quarter. Fixed. The peak Vce is 1.571 V (1.579 V with no coil DC resistance) at fast process, 2.625 V and 85 C, supply power 195.5 mW at tt (198.3 mW with no coil DC resistance), and OP1dB 6.30 dBm at slow_hot with a quarter of the loss at DC. The stage currents stay within -3.4% and +1.4% of design at the four corners.
+   * - R18
+     - Every testbench lost a fifth of iref into 20 kohm, and with a true 0.5 mA the stages ran 27% high at 249 mW.
+     - high
+     - iref from 0.5 mA with 1 Mohm and 0.2 pF in every testbench. The reference re-centred on it: RREF 0.84 kohm with 96 ohm of silicide, the reference base resistor 14.4 kohm, CIREF 2 pF (``doc/failures/reference-powerup.rst``).
+     - Every row, and the own row supply_power_iref_high. Fixed. Supply power is 195.5 mW at tt and 216.1 mW with iref 10% high. The iref pin sits at 2.09 to 2.23 V (row iref_pin, printed), which the modes must bring under 1.8 V (R24).
+   * - R19
+     - The off state was read 1.4 us after power-up, while each cascode emitter still floats between two off HBTs.
+     - high
+     - A defined off state with a bleed through every stack, judged at DC and settled.
+     - Open. It comes with the enable and the off state, and stands in signoff/pending (settled_off_state).
+   * - R20
+     - The bias reference loop had no stability check.
+     - medium
+     - The bias_loop testbench: the loop broken at the follower's emitter in a copy of the extracted bias, with Tian's two injections, in the whole amplifier.
+     - The locked row bias_loop_pm. Fixed. The phase margin is 51.4 degrees at worst (fast_cold) and 64.8 degrees at best. On the schematic it was 66 to 78 degrees, so the extraction costs about 15 degrees.
+   * - R21
+     - Into a 2:1 load the output cascode reached 1.70 to 1.84 V.
+     - high
+     - The swing limiter.
+     - Open. It comes with the limiter, and stands in signoff/pending (swing_limiter).
+   * - R22
+     - The second circuit fault was a listed miss.
+     - medium
+     - The driver's trap MIMs at the size of its 2 pF decoupling MIM, which drops the input notch to about 7 GHz, declared against low_band_margin. The undamped cascode-base return stays a listed miss.
+     - The [[fault]] entry driver_trap_from_decoupling. Fixed. With the patch low_band_margin reads -0.80 to 1.61 dB at all sixteen of its points.
+   * - R23
+     - R4 named a 500 ohm follower resistor, and R12 was marked fixed.
+     - low
+     - Both rows corrected.
+     - This table. Fixed.
+   * - R24
+     - The iref pin is one Vbe over vb3 and can't sit low enough for an integrator's source.
+     - high
+     - A low-voltage reference input with the modes.
+     - Open. The pin level is printed at every corner (row iref_pin). It stands in signoff/pending (bias_code).
+   * - R25
+     - Switching the reference resistor for the code would undo the beta cancellation.
+     - medium
+     - Switched mirror legs with thin-oxide switches in their emitters.
+     - Open. It comes with the code, and stands in signoff/pending (bias_code).
+   * - R26
+     - A defined off state with a 1% bleed can't stay within 2 mW.
+     - medium
+     - An off-state limit of 5 mW at tt, with the vcas lines pulled down or cut off.
+     - Open. It comes with the off state, and stands in signoff/pending (off_state).
+   * - R27
+     - The limiter would watch one HBT, and cutting current lifts the others.
+     - high
+     - vcas sinks that neither the code nor the limiter moves, and the limiter claimed for load mismatch only.
+     - Open. It comes with the code and the limiter, and stands in signoff/pending.
+   * - R28
+     - The planned transient rows for the modes don't fit in CI.
+     - high
+     - Turn-on and off S21 without the carrier, 30 ns of carrier after enable falls, the limiter's sweep as a make target, a CPU cap for every new bench.
+     - Open. It comes with the modes. In the run of this table CI's three configurations took 693, 92 and 94 s of wall time on 8 cores.
+   * - R29
+     - The 1-dB knee lies outside the HBT model's stated range.
+     - medium
+     - None in the circuit. The compression testbench prints the highest collector current per emitter and the lowest Vce of any HBT through the 1-dB step.
+     - Printed rows ic_emitter_peak and vce_min, and the datasheet. Stated. The output devices reach 3.40 to 4.45 mA per emitter, past the stated 3 mA at every corner. The lowest Vce is 0.32 to 0.50 V. It falls under the stated 0.4 V at slow process on the bias's vcas1 sink, whose DC level sits there, and at fast process, 2.625 V and 85 C on the reference cascode.
+   * - R30
+     - Stability and the low band rested on the coils' loss below the band. With high-Q coils low_band_margin fell to -4.6 dB at slow_hot.
+     - high
+     - A bracket of the coil's loss shape, and damping branches of their own: a coil of the L_C value with a kit resistor (R12 and R13, 100 and 80 ohm) in parallel with each interstage and output L_C, and the input notch moved from 37 to 40 GHz (``doc/failures/low-band-high-q.rst``).
+     - The own rows rollett_k_high_q, rollett_delta_high_q, cascode_base_rin_high_q, s21_flatness_high_q and low_band_margin_high_q at every corner. Fixed. At the high-Q end low_band_margin is 5.26 dB at worst, flatness 2.12 dB, the lowest k 119 and |Delta| at most 0.982. With skin-effect loss the margin is 5.91 dB and the flatness 2.33 dB.

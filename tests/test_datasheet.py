@@ -164,11 +164,10 @@ def power_run(folder, name, pdc, output_ma, skip=None):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_reference_table_lists_iref_in_order(tmp_path, order):
-    names = [("tt_iref_dc_0.45m", 175.6, 36.0), ("tt_iref_dc_0.55m", 215.5, 44.0)][::order]
+    names = [("tt_iref_dc_0.45m", 175.6, 36.0), ("tt_iref_dc_0.5m", 194.9, 40.0), ("tt_iref_dc_0.55m", 215.5, 44.0)][::order]
     for name, pdc, output_ma in names:
         power_run(tmp_path, name, pdc, output_ma)
-    nominal = power_run(tmp_path, "tt", 194.9, 40.0)
-    table = datasheet.reference_table(datasheet.reference_runs(tmp_path), nominal)
+    table = datasheet.reference_table(datasheet.reference_runs(tmp_path))
     rows = table.splitlines()[2:]
     assert [row.split("|")[1].strip() for row in rows] == ["0.45 mA", "0.5 mA", "0.55 mA"]
     assert [row.split("|")[2].strip() for row in rows] == ["175.6 mW", "194.9 mW", "215.5 mW"]
@@ -177,13 +176,22 @@ def test_reference_table_lists_iref_in_order(tmp_path, order):
 
 def test_reference_table_fails_without_a_figure(tmp_path):
     power_run(tmp_path, "tt_iref_dc_0.45m", 175.6, 36.0, skip="i_output_ma")
+    power_run(tmp_path, "tt_iref_dc_0.5m", 194.9, 40.0)
     power_run(tmp_path, "tt_iref_dc_0.55m", 215.5, 44.0)
-    nominal = power_run(tmp_path, "tt", 194.9, 40.0)
     with pytest.raises(datasheet.DatasheetError, match="no i_output_ma"):
-        datasheet.reference_table(datasheet.reference_runs(tmp_path), nominal)
+        datasheet.reference_table(datasheet.reference_runs(tmp_path))
 
 
-@pytest.mark.parametrize("names", [["tt_iref_dc_0.45m"], ["tt_iref_dc_0.45m", "tt_iref_dc_x.55m"], ["tt_iref_dc_0.45", "tt_iref_dc_0.55m"]])
+def test_reference_table_fails_without_a_log(tmp_path):
+    for name in ("tt_iref_dc_0.45m", "tt_iref_dc_0.5m", "tt_iref_dc_0.55m"):
+        power_run(tmp_path, name, 200.0, 40.0)
+    (tmp_path / "spec" / "power" / "tt_iref_dc_0.5m" / "run.log").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="run.log"):
+        datasheet.reference_table(datasheet.reference_runs(tmp_path))
+
+
+@pytest.mark.parametrize("names", [["tt_iref_dc_0.45m", "tt_iref_dc_0.55m"], ["tt_iref_dc_0.45m", "tt_iref_dc_0.5m", "tt_iref_dc_x.55m"],
+                                   ["tt_iref_dc_0.45", "tt_iref_dc_0.5m", "tt_iref_dc_0.55m"]])
 def test_reference_runs_fail_on_missing_or_garbled_folders(tmp_path, names):
     for name in names:
         power_run(tmp_path, name, 200.0, 40.0)

@@ -17,66 +17,71 @@ Three cascode stages on npn13G2 are designed backwards from the output stage, ea
 
 ## Results
 
-Every figure below is the worst case over the corners of one run of `make signoff` on commit 83895f8 (2026-12-20), which ran `signoff run` on signoff/hawtern.toml, signoff/output_core.toml and signoff/bias.toml, and all three ended in SIGNOFF PASS. In that run the output core and the bias were simulated from their extracted layouts (capacitance only) and the driver and interstage cores from their schematics. signoff labels the chain rows "met on the schematic", and its run notes name driver_core and interstage_core as simulated from their SPICE netlists. The model rows come from the envelope model, whose tables that run made at each corner from the same netlists.
+Every figure below is the worst case over the corners of one run of `make signoff` on commit 5c05996 (2026-12-20), which ran `signoff run` on signoff/hawtern.toml, signoff/output_core.toml and signoff/bias.toml, and all three ended in SIGNOFF PASS. In that run the output core and the bias were simulated from their extracted layouts (capacitance only) and the driver and interstage cores from their schematics. signoff labels the chain rows "met on the schematic", and its run notes name driver_core and interstage_core as simulated from their SPICE netlists. The model rows come from the envelope model, whose tables that run made at each corner from the same netlists. Every testbench fed iref from 0.5 mA with 1 Mohm and 0.2 pF, and every coil had its drawn-metal DC resistance and skin-effect loss unless a row names another end of the coil brackets (`doc/coil.rst`).
 
 | Figure | Limit | Worst | Corner | View | Run |
 |---|---|---|---|---|---|
-| Differential S21 at 60 GHz | at least 10 dB | 24.7 dB | slow_hot | extracted output core and bias | hawtern, sparams |
-| S21 at 60 GHz, 10 mismatch samples | at least 10 dB | 30.4 dB | tt | extracted output core and bias | hawtern, sparams |
-| S21 flatness, 57 to 64 GHz | at most 3 dB | 1.94 dB | slow_hot | extracted output core and bias | hawtern, sparams |
-| Differential S11 at 60 GHz | at most -8 dB | -15.6 dB | fast_cold | extracted output core and bias | hawtern, sparams |
-| Rollett k, 1 to 120 GHz, both modes | above 1 | 72.2 | fast_cold | extracted output core and bias | hawtern, sparams |
-| Rollett k, 10 mismatch samples | above 1 | 90.2 | tt | extracted output core and bias | hawtern, sparams |
-| \|Delta\|, 1 to 120 GHz, both modes | below 1 | 0.871 | fast_cold | extracted output core and bias | hawtern, sparams |
+| Differential S21 at 60 GHz | at least 10 dB | 24.0 dB | slow_hot | extracted output core and bias | hawtern, sparams |
+| S21 at 60 GHz, 10 mismatch samples | at least 10 dB | 29.7 dB | tt | extracted output core and bias | hawtern, sparams |
+| S21 flatness, 57 to 64 GHz | at most 3 dB | 2.33 dB | fast_cold | extracted output core and bias | hawtern, sparams |
+| Differential S11 at 60 GHz | at most -8 dB | -11.9 dB | fast_cold | extracted output core and bias | hawtern, sparams |
+| Rollett k, 1 to 120 GHz, both modes | above 1 | 108 | fast_cold | extracted output core and bias | hawtern, sparams |
+| Rollett k, 10 mismatch samples | above 1 | 128 | tt | extracted output core and bias | hawtern, sparams |
+| \|Delta\|, 1 to 120 GHz, both modes | below 1 | 0.980 | fast_cold, 1 GHz | extracted output core and bias | hawtern, sparams |
 | Lowest cascode base input resistance | at least 0 ohm | 5.16 ohm | fast_cold | extracted output core and bias | hawtern, cascode_rin |
-| OP1dB at 60 GHz | at least 5 dBm | 7.33 dBm | slow_hot | extracted output core and bias | hawtern, compression |
-| OP1dB, 5 mismatch samples | at least 5 dBm | 9.89 dBm | tt | extracted output core and bias | hawtern, compression |
-| Peak Vce of every HBT under OP1dB drive, 2.625 V | at most 1.6 V | 1.551 V | slow process, 85 C | extracted output core and bias | hawtern, compression |
-| PAE at OP1dB (stretch) | at least 3% | 5.18% | tt | extracted output core and bias | hawtern, compression |
-| Supply power, vcc and iref | at most 220 mW | 195.7 mW | tt | extracted output core and bias | hawtern, power |
-| Gain after power-up, -25 dBm tone | at least 10 dB | 30.5 dB | tt | extracted output core and bias | hawtern, function |
-| Gain after power-up, every corner | at least 10 dB | 24.4 dB | slow_hot | extracted output core and bias | hawtern, function |
-| OP1dB of the model less the transistors | at most 1 dB | 0.59 dB | slow_hot | model, tables from the extracted output core and bias | hawtern, model |
-| OIP3 (stretch) | at least 13 dBm | 16.6 dBm | slow_hot | model | hawtern, model |
-| Spectral regrowth, 2 Gb/s BPSK at 6 dB output back-off (stretch) | printed | -38.6 dBc | slow_cold | model | hawtern, model |
-| OP1dB of the output stage alone | at least 5 dBm | 8.99 dBm | slow_hot | extracted output core | output_core, output_stage |
-| Gain after power-up with iref 1 us late, both supply and temperature ends | at least 10 dB | 24.9 dB | slow process, 85 C, 2.375 V | extracted bias | bias, startup |
+| OP1dB at 60 GHz | at least 5 dBm | 6.33 dBm | slow_hot | extracted output core and bias | hawtern, compression |
+| OP1dB, 5 mismatch samples | at least 5 dBm | 9.63 dBm | tt | extracted output core and bias | hawtern, compression |
+| Peak Vce of every HBT under OP1dB drive, 2.625 V | at most 1.6 V | 1.571 V | fast process, 85 C | extracted output core and bias | hawtern, compression |
+| PAE at OP1dB (stretch) | at least 3% | 5.07% | tt | extracted output core and bias | hawtern, compression |
+| Supply power, vcc and iref | at most 220 mW | 195.5 mW | tt | extracted output core and bias | hawtern, power |
+| Gain after power-up, -25 dBm tone | at least 10 dB | 29.8 dB | tt | extracted output core and bias | hawtern, function |
+| Gain after power-up, every corner | at least 10 dB | 23.4 dB | slow_hot | extracted output core and bias | hawtern, function |
+| OP1dB of the model less the transistors | at most 1 dB | 0.49 dB | slow_hot | model, tables from the extracted output core and bias | hawtern, model |
+| OIP3 (stretch) | at least 13 dBm | 16.4 dBm | slow_hot | model | hawtern, model |
+| Spectral regrowth, 2 Gb/s BPSK at 6 dB output back-off (stretch) | printed | -40.3 dBc | slow_hot | model | hawtern, model |
+| OP1dB of the output stage alone | at least 5 dBm | 6.94 dBm | slow_hot | extracted output core | output_core, output_stage |
+| Gain after power-up with iref 1 us late, both supply and temperature ends | at least 10 dB | 24.2 dB | slow process, 85 C, 2.375 V | extracted bias | bias, startup |
+| Phase margin of the bias reference loop | at least 45 deg | 51.4 deg | fast_cold | extracted bias | bias, bias_loop |
 
-The project holds five rows of its own beside the specification's, all met in the same run.
+The project holds rows of its own beside the specification's, all met in the same run.
 
 | Own row | Limit | Worst | Corner | Why |
 |---|---|---|---|---|
-| supply_loop_k, common-mode k with the supply feeds | above 1 | 72.2 | fast_cold | the three L_C share one supply feed |
-| low_band_margin, lowest S21 from 57 to 64 GHz less the highest from 1 to 45 GHz | at least 3 dB | 3.99 dB | slow process, 85 C, 2.375 V | no gain hump below the band |
-| vce_peak_mismatch, five samples at tt and slow process, 2.625 V, both temperature ends | at most 1.6 V | 1.566 V | slow process, 85 C | the Vce row must hold over mismatch |
-| vce_powerup, iref on time, 1 us late and absent, 2.625 V, both temperature ends | at most 1.6 V | 1.564 V | fast_cold | no HBT breaks down during power-up |
-| model_op1db, the model's own OP1dB | at least 5 dBm | 10.33 dBm | tt | the output-current fault must move a figure of the model |
+| supply_loop_k, common-mode k with the supply feeds | above 1 | 108 | fast_cold | the three L_C share one supply feed |
+| low_band_margin, lowest S21 from 57 to 64 GHz less the highest from 1 to 45 GHz | at least 3 dB | 5.91 dB | slow process, 85 C, 2.375 V | no gain hump below the band |
+| vce_peak_mismatch, five samples at tt and slow process, 2.625 V, both temperature ends | at most 1.6 V | 1.562 V | slow process, 85 C | the Vce row must hold over mismatch |
+| vce_powerup, iref on time, 1 us late and absent, 2.625 V, both temperature ends | at most 1.6 V | 1.589 V | fast_cold | no HBT breaks down during power-up |
+| model_op1db, the model's own OP1dB | at least 5 dBm | 10.02 dBm | tt | the output-current fault must move a figure of the model |
+| rollett_k_high_q, rollett_delta_high_q, cascode_base_rin_high_q | k above 1, \|Delta\| below 1, at least 0 ohm | 119, 0.982, 5.16 ohm | fast_cold | stability must not rest on the coils' loss below the band |
+| s21_flatness_high_q, low_band_margin_high_q | at most 3 dB, at least 3 dB | 2.12 dB, 5.26 dB | fast_cold, slow process at 85 C and 2.375 V | the low band must not rest on the coils' loss either |
+| vce_peak_coil_rdc_zero, 2.625 V, both temperature ends | at most 1.6 V | 1.579 V | fast process, 85 C | coils without DC resistance raise every stage current |
+| supply_power_coil_rdc_zero | at most 220 mW | 198.3 mW | tt | the same |
+| op1db_coil_rdc_quarter | at least 5 dBm | 6.30 dBm | slow_hot | a quarter of the coils' 60 GHz loss at DC lowers every stage current |
+| supply_power_iref_high, iref 0.55 mA | at most 220 mW | 216.1 mW | tt | a reference source 10% high must not break the power budget |
 
-Two printed rows, ic_emitter_peak and vce_min, give the highest collector current per emitter and the lowest Vce of any HBT through the OP1dB step. They gate nothing, and the datasheet states where they leave the range in which the kit states its npn13G2 model.
+Three more rows are printed and hold no limit. The iref pin sits at 2.09 V at tt and 2.23 V at slow_cold (row iref_pin), because it is the follower's base, one Vbe over vb3; a low-voltage reference input comes with the bias modes. Through the 1-dB step the output devices reach 3.40 to 4.45 mA per emitter (row ic_emitter_peak), past the 3 mA to which the kit states its npn13G2 model, and the lowest Vce of any HBT is 0.32 to 0.50 V (row vce_min), under the stated 0.4 V on the bias's vcas1 sink at slow process. The datasheet states both.
 
-The model's OP1dB is 10.33, 8.99, 7.92 and 10.53 dBm at tt, slow_cold, slow_hot and fast_cold, against 10.11, 8.56, 7.33 and 10.48 dBm on the transistors. Its OIP3 runs from 16.6 to 20.8 dBm and its regrowth from -40.3 to -38.6 dBc, against -77.3 dBc for the stimulus alone.
+The model's OP1dB is 10.02, 8.30, 6.83 and 10.36 dBm at tt, slow_cold, slow_hot and fast_cold, against 10.01, 7.89, 6.33 and 10.42 dBm on the transistors. Its OIP3 runs from 16.4 to 21.8 dBm and its regrowth from -42.5 to -40.3 dBc.
 
-The same run gives stage currents of 11.63 to 12.25, 23.21 to 24.32 and 38.63 to 40.53 mA (both sides together, design 12, 24 and 40 mA). The output L-match shows the collectors 25.3 ohm per side at 60 GHz (`make r1`, tt, schematic).
+The same run gives stage currents of 11.74 to 12.09, 23.34 to 24.22 and 38.64 to 40.55 mA (both sides together, design 12, 24 and 40 mA), within -3.4% and +1.4% of design. With iref 10% low and high the currents and the supply power follow iref (`doc/datasheet.md`). The output L-match shows the collectors 23.1 ohm per side at 60 GHz (`make r1`, tt, schematic).
 
 | Drawn cell | Area (lvs figure) | DRC | LVS |
 |---|---|---|---|
-| output_core | 14169 um2 | 0 errors | match |
-| bias | 26706 um2 | 0 errors | match |
+| output_core | 14738 um2 | 0 errors | match |
+| bias | 26664 um2 | 0 errors | match |
 
 Area is reported and never held to a limit.
 
 | Planted fault | Declared against | Caught by |
 |---|---|---|
-| The output core takes the driver's R_tail, schematic and layout script (`tests/faults/output_tail_from_driver.patch`) | op1db, and model_op1db | both rows, in the same run (2.17 and 2.27 dBm at tt on a patched clone of 21db87a) |
-| The driver's trap MIMs C8 and C9 at the 36.5 um square of the decoupling MIM C7, which drops the input notch to about 7 GHz (`tests/faults/driver_trap_from_decoupling.patch`) | low_band_margin | the row at all sixteen of its corner, supply and temperature points (-0.94 to 1.70 dB, schematic signoff sim on a patched copy of e993540, `doc/failures/low-band-hump.rst`) |
+| The output core takes the driver's R_tail, schematic and layout script (`tests/faults/output_tail_from_driver.patch`) | op1db, and model_op1db | both rows, in the same run (op1db 1.52 to 1.69 dBm at the four corners, model_op1db 1.62 dBm at tt) |
+| The driver's trap MIMs C8 and C9 at the 36.5 um square of the decoupling MIM C7, which drops the input notch to about 7 GHz (`tests/faults/driver_trap_from_decoupling.patch`) | low_band_margin | the row at all sixteen of its corner, supply and temperature points, in the same run (-0.80 to 1.61 dB) |
 | The output input pair drawn AABB (`tests/faults/output_pair_aabb.patch`) | the own centroid check | `make centroid`, 29 um apart |
 | The driver's cascode-base common-mode return without its damping resistors (`tests/faults/driver_cascode_base_undamped.patch`) | not declared | no row, kept as a listed miss in `signoff/pending` |
 
-Four margins are thin. The Vce figure reads the peak through the first power step past the 1-dB point, so a few tenths of a dB of gain can move it by about 60 mV, and the row must be rerun after any change to the output core or its coils. Past OP1dB the peaks climb fast, and the first HBT reaches 1.6 V only 1.3 to 3.3 dB of input past the 1-dB point, which the datasheet gives as the absolute maximum input power (-20.8 dBm at fast process and -20 C). PAE at OP1dB is 3.0% at slow_hot. With the HBT and passive corners crossed, outside the locked corners, the stage currents move by about 10% and vce_powerup reaches 1.599 V, although every row is still met there (`make crossings`, `doc/crossings.rst`).
+Some margins are thin. The Vce figure reads the peak through the first power step past the 1-dB point, so a few tenths of a dB of gain can move it by about 60 mV, and the row must be rerun after any change to the output core or its coils. The output lower device sets it at fast process, where every voltage of the stack, being iref times a resistor, shrinks with the sheet resistance, and OP1dB at slow_hot (6.33 dBm) pays for the margin there (`doc/failures/operating-point-retrim.rst`). Past OP1dB the peaks climb fast, which the datasheet gives as the absolute maximum input power. vce_powerup keeps 11 mV, supply power with iref 10% high 3.9 mW, and PAE at OP1dB is 2.4% at slow_hot against the stretch figure of 3% at tt. The crossed-corner runs are in `doc/crossings.rst`.
 
-The estimated supply and ground feeds (50 pH and 20 pH, with their coil resistance) cost the chain about 1.1 dB of OP1dB at slow_cold, where the stages have the least headroom: a scratch copy of the chain's stepped-power deck without them, run in ngspice outside signoff with the cells of commit ee1f0eb, gave 9.67 dBm against 8.56 dBm (`doc/failures/model-stage-tables.rst`). A decoupled supply node at the top level may win some of it back, but it has not been tried.
-
-In that run one stepped-power transient of the chain took 56 to 116 s of ngspice CPU time, and 35 of the 37 took more than the plan's cap of 60 s. The model's stage transients took 8.8 to 22.9 s and a whole model run 93 to 158 s, within the plan's 30 s and 3 minutes. The wall times were 729 s for hawtern, 94 s for output_core and 140 s for bias. The extracted bias couples nearly every pair of its nets, and the transient testbenches use the KLU solver because the default one took more than twice as long on that dense block (`doc/failures/extracted-bias-cputime.rst`). The chain's cap stands in `signoff/pending`.
+In that run one stepped-power transient of the chain took 46 to 97 s of ngspice CPU time, and 27 of the 43 took more than the plan's cap of 60 s. The model's stage transients took 6.8 to 18.7 s and a whole model run 88 to 123 s, within the plan's 30 s and 3 minutes. The bias loop testbench took under 1 s a corner. The wall times were 693 s for hawtern, 92 s for output_core and 94 s for bias. The extracted bias couples nearly every pair of its nets, and the transient testbenches use the KLU solver because the default one took more than twice as long on that dense block (`doc/failures/extracted-bias-cputime.rst`). The chain's cap stands in `signoff/pending`.
 
 ## Blocks
 
@@ -86,26 +91,26 @@ In that run one stepped-power transient of the chain took 56 to 116 s of ngspice
 | Interstage cascode | `xschem/interstage_core.sch` | `spice/interstage.spice` | 12 mA, Nx = 6 |
 | Output cascode with the step-down L-match to 25 ohm, drawn | `xschem/output_core.sch`, `layout/output_core.tcl` | `spice/output.spice` | 20 mA, two Nx = 5 halves |
 | Bias from iref, drawn | `xschem/bias.sch`, `layout/bias.tcl` | in `spice/hawtern.spice` | |
-| Lumped coil, Q = 15 at 60 GHz | | `spice/coil.spice` | |
+| Lumped coil, Q = 15 at 60 GHz, with its own DC resistance | | `spice/coil.spice` | |
 | Whole amplifier | | `spice/hawtern.spice` | |
 
-The coils sit in the SPICE level above each leaf cell, so a drawn core is exactly its leaf cell. The levels above carry a 15 pH strap from each dgnd to gnd, a 30 pH feed to each stage, and 50 pH in vcc and 20 pH in gnd at the top. The undrawn driver and interstage cores carry an estimated 5 fF of wire load at every RF pin. The drawn output core has none, because its extraction carries its own capacitance. Its drawn tail path (0.19, 0.11 and 0.12 ohm in ep, en and tail) is carried as resistors in `spice/output.spice`, since the extraction has no resistance (see `doc/layout.rst`).
+The coils sit in the SPICE level above each leaf cell, so a drawn core is exactly its leaf cell. Each coil has a DC resistance estimated from drawn metal and the rest of its 60 GHz loss in rungs that vanish at DC, so every DC drop that the operating point needs is a kit resistor in a core: a feed resistor R11 from each stage's supply to its L_C centre tap (3.0, 5.1 and 5.2 ohm), which holds the cascodes at their Vce, and a tail resistor that takes 0.35 V (`doc/coil.rst`, `doc/failures/operating-point-retrim.rst`). The levels above carry a 15 pH strap from each dgnd to gnd, a 30 pH feed to each stage, and 50 pH in vcc and 20 pH in gnd at the top. The undrawn driver and interstage cores carry an estimated 5 fF of wire load at every RF pin. The drawn output core has none, because its extraction carries its own capacitance. Its drawn tail path (0.19, 0.11 and 0.12 ohm in ep, en and tail) is carried as resistors in `spice/output.spice`, since the extraction has no resistance (see `doc/layout.rst`).
 
-The driver input is a high-pass match. A 72 fF series MIM feeds each base through a 42 pH L_B, and a 203 pH shunt coil at dp and dn returns to a 92 fF MIM, which puts a notch at 37 GHz. This keeps the gain hump that two 20 GHz series resonances made in the first cut at least 3 dB under the band.
+The driver input is a high-pass match. A 72 fF series MIM feeds each base through a 42 pH L_B, and a 203 pH shunt coil at dp and dn returns to a 78 fF MIM, which puts a notch at 40 GHz. The interstage and output collectors each have a damping branch in parallel with L_C, a coil of the L_C value in series with a kit resistor (R12 and R13, 100 and 80 ohm) to the centre tap, which loads the collector tanks near 19 GHz and barely at 60 GHz. Together they keep the low band at least 3 dB under the band with coils whose loss below 60 GHz runs from skin effect to a high-Q end (`doc/failures/low-band-high-q.rst`).
 
 | Port | Meaning |
 |---|---|
 | inp, inn | RF input, 100 ohm differential, AC coupled inside the driver |
 | outp, outn | RF output, 100 ohm differential, DC at ground through the L-match coils |
-| iref | 0.5 mA reference current into the chip |
+| iref | 0.5 mA reference current into the chip, from a source of 1 Mohm or more |
 | vcc | 2.375 to 2.625 V |
 | gnd | ground |
 
 ## Bias
 
-The iref current sets one reference HBT through a cascode and a 1.08 kohm emitter resistor. A beta-helper follower drives vb3 from the reference collector, and vb1 and vb2 hang off vb3 through small resistors that make up for their smaller base-current drops. Each stage follows through the ratio of the reference emitter resistor to its own tail resistor and coils. The reference runs at about a fifth of the RF current density, and its lower self-heating offsets most of that density step in Vbe. An 18 kohm base resistor in the reference path matches the RF base feeds, so the beta spread cancels.
+The iref current sets one reference HBT through a cascode and a 0.84 kohm emitter resistor, of which 96 ohm is silicide so that the stage currents hold up at 85 C. A beta-helper follower drives vb3 from the reference collector, and vb1 and vb2 hang off vb3 through small resistors that make up for their smaller base-current drops. Each stage follows through the ratio of the reference emitter resistor to its own tail resistor, so every tail takes 0.35 V. A 14.4 kohm base resistor in the reference path matches the RF base feeds, so the beta spread cancels. The reference, its cascode and the follower form a loop, compensated by the 2 pF CIREF at the iref node, and the bias_loop testbench shows its phase margin on the extracted bias.
 
-Each vcas is a resistor from vcc carrying a current mirrored from vb3. Half of that resistor is silicide, so the drop rises with temperature and the output cascode keeps about 0.95 V at DC from -20 to 85 C.
+Each vcas is a resistor from vcc carrying a current mirrored from vb3. Half of that resistor is silicide, so the drop rises with temperature and the cascodes keep their DC level from -20 to 85 C. The output stage's sink carries a quarter more current than its share, which puts vcas3 50 mV lower and gives the output lower device its margin at fast process.
 
 While iref is missing a detector holds every vcas at 1.66 to 1.69 V at 85 C and 1.75 to 1.78 V at -20 C, and pulls the follower collector down to about 1.3 V through its own cascoded pull stack, so no bias or RF HBT sees more than 1.6 V during power-up. Every vb and follower base has a resistive path to gnd. The detector releases only once the stages draw current. `doc/failures/bias-powerup.rst` explains why the follower is not cascoded from vcas3 and why vcas is held above the 1.55 V first planned.
 
@@ -130,9 +135,10 @@ The project needs ngspice 45, xschem, Magic, netgen, Icarus Verilog 13, KLayout 
 | `make layout` | draws output_core and bias into `build/layout/` |
 | `make centroid` | fails unless the two input devices of the drawn output core share one emitter centroid within 0.1 um |
 | `make png` | redraws `doc/output_core.png` from the drawn output core |
+| `make coil` | the coil model's DC resistance and Q at 20, 60 and 120 GHz at both ends of its brackets (`doc/coil.rst`) |
 | `make r1` | the output level with a port at its collectors, which must show 25 ohm per side within 10% at 60 GHz |
 | `make crossings` | every block's testbenches once at the crossed corners of `benches/crossings.toml`, outside CI (`doc/crossings.rst`) |
-| `make datasheet` | the sparams and compression testbenches at every corner, the overdrive and operating-point testbenches of `benches/datasheet.toml`, then the plots in `doc/datasheet/` and the generated tables of `doc/datasheet.md` from the results of `make signoff` (JOBS, RUN, MODEL=0 and TRIAL=1 are described in the Makefile) |
+| `make datasheet` | the sparams and compression testbenches at every corner, the overdrive and operating-point testbenches of `benches/datasheet.toml`, the power testbench with iref 10% low and high, then the plots in `doc/datasheet/` and the generated tables of `doc/datasheet.md` from the results of `make signoff` (JOBS, RUN, MODEL=0 and TRIAL=1 are described in the Makefile) |
 | `make trade` | the output stage alone at five currents with R_opt scaled to hold its current-limited power, printing OP1dB, peak Vce and supply power (`doc/datasheet.md`) |
 
 `.ci/run` checks the tools, installs the Python packages, prints `signoff/pending` and runs `make test`.
@@ -150,7 +156,7 @@ The project needs ngspice 45, xschem, Magic, netgen, Icarus Verilog 13, KLayout 
 | `benches/sparams.sp` | .sp with four 50 ohm ports, 1 to 120 GHz | s21_db, flatness_db, s11_db, k_min, delta_max, k_cm_min, low_band_margin_db |
 | `benches/cascode_rin.sp` | .ac into every cascode base, differential and common mode | rin_min_ohm |
 | `benches/compression.sp` | 1 dB steps of 24 carrier cycles at 60 GHz from -32 dBm | op1db_dbm, vce_peak_v, pae_pct, ic_emitter_peak_ma, vce_min_v, stage currents |
-| `benches/power.sp` | supply ramp, then iref on time, 1 us late and absent | pdc_mw, vce_powerup_v |
+| `benches/power.sp` | supply ramp, then iref on time, 1 us late and absent | pdc_mw, vce_powerup_v, iref_pin_v, stage currents |
 | `benches/function.sp` | power-up, then a -25 dBm tone at 60 GHz | gain_db |
 | `benches/output_stage.sp` | the output level alone through 470 fF kit MIMs, bias cell as schematic, 1 dB steps from -14 dBm | op1db_dbm |
 | `benches/startup.sp` | supply ramp with iref 1 us late, then a -25 dBm tone at 60 GHz | gain_db |
@@ -158,7 +164,7 @@ The project needs ngspice 45, xschem, Magic, netgen, Icarus Verilog 13, KLayout 
 | `benches/overdrive.sp` | the compression steps continued to 0 dBm, datasheet only | pin_max_dbm, past_ip1db_db |
 | `benches/operating_point.sp` | port and bias DC levels after power-up, datasheet only | vcc_ma, iref_v and the bias levels |
 
-Every testbench drives the amplifier from 50 ohm per side, loads it with 100 ohm differential, and feeds iref from a 0.5 mA source with 20 kohm and 0.2 pF across it. The measurements in `measure/` (mixed-mode Rollett k, flatness, low-band margin, OP1dB by a DFT over whole carrier cycles, CPU time) are called by the testbenches' post step. Flatness is the highest differential S21 over the whole sweep less the lowest from 57 to 64 GHz, so a response that peaks outside the band is caught.
+Every testbench drives the amplifier from 50 ohm per side, loads it with 100 ohm differential, and feeds iref from a 0.5 mA source with 1 Mohm and 0.2 pF across it. The deck parameters coil_rdc and coil_shape set the coil brackets, and iref_dc the reference current. The measurements in `measure/` (mixed-mode Rollett k, flatness, low-band margin, OP1dB by a DFT over whole carrier cycles, CPU time) are called by the testbenches' post step. Flatness is the highest differential S21 over the whole sweep less the lowest from 57 to 64 GHz, so a response that peaks outside the band is caught.
 
 ## Model
 
@@ -180,8 +186,13 @@ The two tones each sit 10 dB below the model's OP1dB on its small-signal gain, a
 ## Documents
 
 - `doc/datasheet.md` is the datasheet for a system designer, with its plots in `doc/datasheet/`.
-- `doc/design_review.rst` holds the reviews of the plan and of the first cut, and what covers each finding.
+- `doc/design_review.rst` holds the reviews of the plan, of the first cut and of the signed-off design, and what covers each finding.
+- `doc/coil.rst` describes the coil model and its brackets.
 - `doc/layout.rst` describes the drawn output core and the tail-path estimate.
 - `doc/vce_margin.rst` records the trade between swing, tail and supply split against the 1.6 V limit.
 - `doc/crossings.rst` records the crossed-corner runs.
 - `doc/failures/` holds a short note on each design failure met so far, with its cause and fix.
+
+## Licence
+
+Hawtern is released under the Apache License 2.0 (`LICENSE`), the licence of the IHP SG13G2 PDK that it is built on.
