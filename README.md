@@ -59,11 +59,11 @@ The project holds rows of its own beside the specification's, all met in the sam
 | op1db_coil_rdc_quarter | at least 5 dBm | 6.30 dBm | slow_hot | a quarter of the coils' 60 GHz loss at DC lowers every stage current |
 | supply_power_iref_high, iref 0.55 mA | at most 220 mW | 216.1 mW | tt | a reference source 10% high must not break the power budget |
 
-Three more rows are printed and hold no limit. The iref pin sits at 2.09 V at tt and 2.23 V at slow_cold (row iref_pin), because it is the follower's base, one Vbe over vb3; a low-voltage reference input comes with the bias modes. Through the 1-dB step the output devices reach 3.40 to 4.45 mA per emitter (row ic_emitter_peak), past the 3 mA to which the kit states its npn13G2 model, and the lowest Vce of any HBT is 0.32 to 0.50 V (row vce_min), under the stated 0.4 V on the bias's vcas1 sink at slow process. The datasheet states both.
+Three more rows are printed and hold no limit. The iref pin sits at 2.091, 2.232, 2.102 and 2.091 V at tt, slow_cold, slow_hot and fast_cold (row iref_pin), because it is the follower's base, one Vbe over vb3, and a low-voltage reference input comes only with the bias modes. Through the 1-dB step the output devices reach 3.40 to 4.45 mA per emitter (row ic_emitter_peak), past the 3 mA to which the kit states its npn13G2 model, and the lowest Vce of any HBT is 0.32 to 0.50 V (row vce_min), under the stated 0.4 V on the bias's vcas1 sink at slow process. The datasheet states both.
 
 The model's OP1dB is 10.02, 8.30, 6.83 and 10.36 dBm at tt, slow_cold, slow_hot and fast_cold, against 10.01, 7.89, 6.33 and 10.42 dBm on the transistors. Its OIP3 runs from 16.4 to 21.8 dBm and its regrowth from -42.5 to -40.3 dBc.
 
-The same run gives stage currents of 11.74 to 12.09, 23.34 to 24.22 and 38.64 to 40.55 mA (both sides together, design 12, 24 and 40 mA), within -3.4% and +1.4% of design. With iref 10% low and high the currents and the supply power follow iref (`doc/datasheet.md`). The output L-match shows the collectors 23.1 ohm per side at 60 GHz (`make r1`, tt, schematic).
+The same run gives stage currents of 11.74 to 12.09, 23.34 to 24.22 and 38.64 to 40.55 mA (both sides together, design 12, 24 and 40 mA), within -3.4% and +1.4% of design. With iref 10% low and high (0.45 and 0.55 mA) the power testbench at tt gives 174.8 and 216.1 mW of supply power and 35.66 and 44.08 mA in the output stage (10.72 and 13.27 mA in the driver, 21.43 and 26.52 mA in the interstage), from `signoff sim signoff/hawtern.toml power --corner tt --at iref_dc=0.45m,0.5m,0.55m --samples 0` in `make datasheet` at commit cb9c049 (`doc/datasheet.md`). The output L-match shows the collectors 23.1 ohm per side at 60 GHz (`make r1`, tt, schematic).
 
 | Drawn cell | Area (lvs figure) | DRC | LVS |
 |---|---|---|---|
