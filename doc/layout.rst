@@ -68,7 +68,7 @@ The collector straps of the input pair (1 um of Metal1 with 10 mA per half) and 
 Drawn tail-path resistance
 --------------------------
 
-The output current flows through about 8.5 ohm of tail path, most of it R_tail (8.2 ohm at tt), so each ohm of drawn metal and vias in ep, en, tail and gnd moves it by about 12%. The extraction gives capacitance only, so we estimate that resistance from the drawn geometry and carry it as three resistors in ``spice/output.spice`` (rwep, rwen and rwtail, in series with the coils). The sheet and via resistances are the kit's typical values from its Magic extraction rules: 88 mohm per square on Metal2 to Metal5, 18 mohm per square on TopMetal1, 9 ohm per Via1 to Via4 cut and 2.2 ohm per TopVia1 cut. The Via1 cuts inside the npn13G2 PCell are left out, because its emitter pin is on Metal2.
+The output current flows through about 8.5 ohm of tail path, most of it R_tail (8.3 ohm at tt), so each ohm of drawn metal and vias in ep, en, tail and gnd moves it by about 12%. The extraction gives capacitance only, so we estimate that resistance from the drawn geometry and carry it as three resistors in ``spice/output.spice`` (rwep, rwen and rwtail, in series with the coils). The sheet and via resistances are the kit's typical values from its Magic extraction rules: 88 mohm per square on Metal2 to Metal5, 18 mohm per square on TopMetal1, 9 ohm per Via1 to Via4 cut and 2.2 ohm per TopVia1 cut. The Via1 cuts inside the npn13G2 PCell are left out, because its emitter pin is on Metal2.
 
 .. list-table:: Estimate at typical sheet and via resistance
    :header-rows: 1
@@ -92,7 +92,7 @@ The output current flows through about 8.5 ohm of tail path, most of it R_tail (
      - 194 Via1 cuts in two rows on each R_tail contact, spreading in the Metal2 to Metal5 straps
      - 2 x 0.046 + 0.03 = 0.12 ohm
 
-The ep rail is longer than the en rail, so the sides differ by 0.08 ohm, about 1% of current. The second Via1 row on each R_tail contact (see Current ratings) halved the via term, so rwtail fell from 0.22 to 0.12 ohm. The output stage alone at tt then draws 40.35 mA against 40.00 mA with 0.22 ohm (the output_stage testbench on the extracted core), so R_tail would need about 1.007 um to bring it back to 40 mA. The kit's high-end extraction values (20 ohm a cut) would roughly double the estimate, and the resistors do not follow the corners.
+The ep rail is longer than the en rail, so the sides differ by 0.08 ohm, about 1% of current. The second Via1 row on each R_tail contact (see Current ratings) halved the via term, so rwtail fell from 0.22 to 0.12 ohm. The output stage alone at tt then drew 40.35 mA against 40.00 mA with 0.22 ohm (the output_stage testbench on the extracted core), so R_tail went from 0.99 to 1.005 um, which brings it back to 40.01 mA. The kit's high-end extraction values (20 ohm a cut) would roughly double the estimate, and the resistors do not follow the corners.
 
 The supply side carries no estimate. The contacts of R11 add about 0.1 ohm to its 5.2 ohm, which costs 4 mV of headroom at 40 mA and does not set the current. The vias and TopMetal1 on the vl side add about 1.4 ohm to R12, 0.1 ohm to R13 and 0.6 ohm to R10.
 

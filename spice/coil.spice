@@ -5,6 +5,7 @@
 .param coil_rdc=-1 coil_shape=0
 
 .subckt coil a b l=100p
+* The brackets are read once, as whole parameters, so that a row's at can set them.
 .param rdc_fraction={coil_rdc} shape={coil_shape}
 
 * DRAWN-METAL ESTIMATE
