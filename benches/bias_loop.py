@@ -1,15 +1,12 @@
-import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import cputime, loopgain  # noqa: E402
+from measure import cputime, figures, loopgain, ngspice  # noqa: E402
 from measure.wrdata import MeasureError  # noqa: E402
 
 CELL = "bias"
@@ -123,18 +120,8 @@ def check_includes(body):
 def run(folder, header, netlist):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "bias_loop.spice").write_text(break_loop(Path(netlist).read_text()))
-    body = DECK.read_text().replace("$ROOT", str(ROOT)).splitlines()
-    check_includes(body[1:])
-    deck = [body[0], f".include {header}", f".include {folder / 'bias_loop.spice'}", *body[1:]]
-    (folder / "run.sp").write_text("\n".join(deck) + "\n")
-    shutil.copy(environment_path("PDK_ROOT") / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "run.log").read_text(errors="replace")
-    if done.returncode or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
-        raise BenchError(f"ngspice failed in {folder} (exit {done.returncode}), see run.log")
+    check_includes(DECK.read_text().replace("$ROOT", str(ROOT)).splitlines()[1:])
+    text = ngspice.run_deck(folder, DECK, header, folder / "bias_loop.spice")
 
     found = {}
     for line in text.splitlines():
@@ -158,12 +145,7 @@ def environment_path(name):
 def main():
     folder = environment_path("SIGNOFF_DIR")
     operating_point = run(folder, environment_path("SIGNOFF_HEADER"), environment_path("SIGNOFF_NETLIST"))
-    result = [*loopgain.figures(folder), *operating_point, *cputime.figures(folder)]
-    for name, value in result:
-        if not math.isfinite(value):
-            raise BenchError(f"{name} came out as {value}")
-    for name, value in result:
-        print(f"{name} = {value:.7g}")
+    figures.emit([*loopgain.figures(folder), *operating_point, *cputime.figures(folder)])
 
 
 if __name__ == "__main__":

@@ -35,7 +35,7 @@ Two deck parameters bracket the model, and own rows of signoff/hawtern.toml hold
 Figures
 -------
 
-``make coil`` at commit 6eabf45 runs ``benches/coil.sp`` in ngspice alone (no kit models) and prints R_dc and Q at 20, 60 and 120 GHz for six inductances at both ends of both brackets. A selection:
+``make coil`` on the coil model of commit 76e24be (unchanged in value since commit 6eabf45) runs ``benches/coil.sp`` in ngspice alone (no kit models) and prints R_dc and Q at 20, 60 and 120 GHz for six inductances at both ends of both brackets. A selection:
 
 .. list-table::
    :header-rows: 1

@@ -18,7 +18,7 @@ Each row gives the failing case, the fix or the reason for none, the test or run
      - A shunt L_C at the collector with a series MIM towards 50 ohm can only step the load up, to 50 ohm or more, so 20 mA needs about 1.0 V of swing.
      - high
      - Step-down L-match: 107 fF series MIM on the collector side, 150 pH shunt coil at outp and outn. L_C only resonates the collector.
-     - ``make r1`` (an .sp run of the output level with a port at the collectors) and the compression testbench. Fixed. The match was later stepped down further to R_opt = 25 ohm for R11, and ``make r1`` shows 25.3 ohm per side at 60 GHz at tt (schematic). OP1dB is 10.1 dBm at tt and 7.33 dBm at slow_hot.
+     - ``make r1`` (an .sp run of the output level with a port at the collectors) and the compression testbench. Fixed. With the low-band damping of R30 ``make r1`` shows 23.2 ohm per side (commit 76e24be, tt, schematic). The match was later stepped down further to R_opt = 25 ohm for R11, and ``make r1`` shows 25.3 ohm per side at 60 GHz at tt (schematic). OP1dB is 10.1 dBm at tt and 7.33 dBm at slow_hot.
    * - R2
      - Without an input DC block a port holds the driver bases near 0 V and the driver is off.
      - high

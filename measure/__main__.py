@@ -1,9 +1,8 @@
 import argparse
-import math
 import sys
 from pathlib import Path
 
-from . import compression, cputime, loopgain, sparams, spectrum
+from . import compression, cputime, figures, loopgain, sparams, spectrum
 from .wrdata import MeasureError
 
 
@@ -48,16 +47,10 @@ def main(argv=None):
             result = spectrum.regrowth(args.file, args.main_edge, args.adjacent_edge)
         else:
             result = compression.figures(args.run_dir, args.f0, args.cycles)
-        for name, value in result:
-            if not math.isfinite(value):
-                raise MeasureError(f"{name} came out as {value}")
+        figures.emit(result)
     except MeasureError as error:
         print(f"measure {args.kind}: error: {error}", file=sys.stderr)
         return 1
-
-    # Figures go out only after every one of them is known, so a failure never leaves a partial set.
-    for name, value in result:
-        print(f"{name} = {value:.7g}")
     return 0
 
 

@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -12,7 +11,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import compression, cputime, spectrum  # noqa: E402
+from measure import compression, cputime, figures, spectrum  # noqa: E402
+from measure import ngspice as ngspice_deck  # noqa: E402
 from measure.wrdata import MeasureError, column, read_wrdata, strictly_increasing  # noqa: E402
 
 F0 = 60e9
@@ -51,20 +51,10 @@ STAGES = [
 
 
 def ngspice(folder, deck, header, netlist, extra=None):
-    folder.mkdir(parents=True, exist_ok=True)
-    body = deck.read_text().replace("$ROOT", str(ROOT)).splitlines()
-    lines = [body[0], f".include {header}", f".include {netlist}", *body[1:]]
-    (folder / "run.sp").write_text("\n".join(lines) + "\n")
-    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-    for name, text in (extra or {}).items():
-        (folder / name).write_text(text)
-
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "run.log").read_text(errors="replace")
-    if done.returncode or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
-        raise BenchError(f"ngspice failed in {folder} (exit {done.returncode}), see run.log")
+    try:
+        ngspice_deck.run_deck(folder, deck, header, netlist, extra)
+    except MeasureError as error:
+        raise BenchError(str(error)) from None
     return dict(cputime.figures(folder))["cpu_s"]
 
 
@@ -242,11 +232,7 @@ def main():
         *[(f"cpu_{name}_s", seconds) for name, seconds in cpu.items()],
         ("cpu_s", sum(cpu.values())),
     ]
-    for name, value in result:
-        if not math.isfinite(value):
-            raise BenchError(f"{name} came out as {value}")
-    for name, value in result:
-        print(f"{name} = {value:.7g}")
+    figures.emit(result)
 
 
 if __name__ == "__main__":

@@ -29,11 +29,11 @@ T {quarter density, self-heating offsets the density step} 60 -370 0 0 0.2 0.2 {
 C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=RREF w=2e-06 l=6.19e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -130 0 0 {name=l9 lab=refemit}
 C {lab_pin.sym} 0 -70 0 0 {name=l10 lab=refsil}
-T {tail ratio to every stage} 30 -120 0 0 0.2 0.2 {}
+T {0.42 V at 0.5 mA, the 0.35 V tails and their Vbe step} 30 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 0 150 0 0 {name=RREFSIL w=5e-07 l=5.57e-06 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 120 0 0 {name=l11 lab=refsil}
 C {lab_pin.sym} 0 180 0 0 {name=l12 lab=gnd}
-T {tempco trim of the density error} 30 130 0 0 0.2 0.2 {}
+T {96 ohm silicide lifts the stage currents at 85 C} 30 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 -600 0 0 {name=RFOLLOW w=2e-06 l=7e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -630 0 0 {name=l13 lab=vcc}
 C {lab_pin.sym} 700 -570 0 0 {name=l14 lab=followcol}
@@ -47,7 +47,7 @@ T {beta helper, drives all base feeds} 760 -370 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 -100 0 0 {name=RREFBASE w=5e-07 l=2.78e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -130 0 0 {name=l19 lab=vb3}
 C {lab_pin.sym} 700 -70 0 0 {name=l20 lab=refbase}
-T {base current compensation, emitter ratio} 730 -120 0 0 0.2 0.2 {}
+T {14.4 kohm cancels the stage base drops at a 0.5 mA reference} 730 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 150 0 0 {name=RPULLDOWN w=1e-06 l=3.842e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 120 0 0 {name=l21 lab=vb3}
 C {lab_pin.sym} 700 180 0 0 {name=l22 lab=gnd}
@@ -63,7 +63,7 @@ T {interstage has a smaller Ib rb product} 1430 -370 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 -100 0 0 {name=CIREF model=cap_cmim w=3.651e-05 l=3.651e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -130 0 0 {name=l27 lab=iref}
 C {lab_pin.sym} 1400 -70 0 0 {name=l28 lab=gnd}
-T {dominant pole, fastest start without ringing} 1430 -120 0 0 0.2 0.2 {}
+T {2 pF dominant pole, and slows the iref node in a supply ramp} 1430 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 150 0 0 {name=CVB1 model=cap_cmim w=4.472e-05 l=4.472e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 120 0 0 {name=l29 lab=vb1}
 C {lab_pin.sym} 1400 180 0 0 {name=l30 lab=gnd}
@@ -168,7 +168,7 @@ T {vcas3 current from the reference} 1460 880 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1400 1150 0 0 {name=RSINK3 w=5e-07 l=1.15e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 1120 0 0 {name=l81 lab=sinkemit3}
 C {lab_pin.sym} 1400 1180 0 0 {name=l82 lab=gnd}
-T {sink current ratio to vb3} 1430 1130 0 0 0.2 0.2 {}
+T {a quarter over its share, so vcas3 sits 50 mV lower} 1430 1130 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2100 900 0 0 {name=QPULL3 model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 2120 870 0 0 {name=l83 lab=casemit3}
 C {lab_pin.sym} 2080 900 0 0 {name=l84 lab=pullbias}

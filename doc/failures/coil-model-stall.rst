@@ -4,8 +4,8 @@ Coil model stalling the solver
 What we saw
 -----------
 
-* At the high-Q end of the first coil model the sparams testbench stopped at its operating point (``Timestep too small`` in the driver input pair), at tt, slow_hot and fast_cold.
-* With coil_rdc = 0 the power testbench stopped in its idle transient at 769 ns (``Timestep too small`` in the bias's QFOLLOWPULL).
+* At the high-Q end of the first coil model the sparams testbench stopped at its operating point (``Timestep too small`` in the driver input pair), at tt, slow_hot and fast_cold (scratch copies run in ngspice outside signoff with the coil of commit 3cd598a, schematic cells).
+* With coil_rdc = 0 the power testbench stopped in its idle transient at 769 ns (``Timestep too small`` in the bias's QFOLLOWPULL), in ``signoff sim signoff/hawtern.toml power --corner tt --schematic --samples 0 --at coil_rdc=0`` at commit cc39b0d.
 
 Cause
 -----

@@ -4,7 +4,7 @@ Low band with high-Q coils
 What we saw
 -----------
 
-With coils of Q 15 at 60 GHz and less loss below it, the gain near 19 GHz rose above the band. At the high-Q end of the coil model low_band_margin_db was -0.5 dB at tt, -4.6 dB at slow_hot and -1.2 dB at fast_cold, and with skin-effect loss 0.8 dB at slow_hot (sparams testbench, scratch copies run outside signoff, schematic cells).
+With coils of Q 15 at 60 GHz and less loss below it, the gain near 19 GHz rose above the band. At the high-Q end of the coil model low_band_margin_db was -0.5 dB at tt, -4.6 dB at slow_hot and -1.2 dB at fast_cold, and with skin-effect loss 0.8 dB at slow_hot (sparams testbench, scratch copies run in ngspice outside signoff on working trees between commits 3cd598a and 826c27c, schematic cells, not kept).
 
 Cause
 -----
@@ -18,4 +18,4 @@ Fix
 * The input notch moved from 37 to 40 GHz (C8 and C9 from 92 to 78 fF), because with less coil loss the band edge near 45 GHz set the margin at slow_hot.
 * The output damping alone gave 1.9 dB at slow_hot, and the interstage damping alone did not help, so both stay.
 
-The lowest low_band_margin_db is now 5.1 dB at the high-Q end and 5.8 dB with skin-effect loss (slow process, 85 C, 2.375 V), the highest flatness 2.42 dB (fast_cold), S21 at 60 GHz 30.9 dB at tt against 31.7 dB without damping, and OP1dB at tt 9.87 dBm (same scratch decks). The output collectors show 23.1 ohm per side at 60 GHz (``make r1``), inside the 10% window around R_opt.
+The lowest low_band_margin_db is now 5.1 dB at the high-Q end and 5.8 dB with skin-effect loss (slow process, 85 C, 2.375 V), the highest flatness 2.42 dB (fast_cold), S21 at 60 GHz 30.9 dB at tt against 31.7 dB without damping, and OP1dB at tt 9.87 dBm (same scratch decks). The signed-off figures of the same design are in the README, from ``make signoff`` at commit 5c05996. The output collectors show 23.1 ohm per side at 60 GHz (``make r1``), inside the 10% window around R_opt.

@@ -8,7 +8,7 @@ With the new coil model and iref from 1 Mohm, the signed-off cells ran far off t
 
 The first retrim brought the currents back but lost OP1dB at slow_hot: 5.46 dBm against 7.33 dBm before. The second lost Vce margin at fast process: the output lower device reached 1.594 V at 2.625 V and 85 C.
 
-All figures in this note come from scratch copies of the operating-point and compression decks run in ngspice outside signoff, with every cell as a schematic.
+Unless a paragraph names a signoff run, the figures in this note come from scratch copies of the operating-point and compression decks run in ngspice outside signoff, on working trees between commits 3cd598a (new coil and 1 Mohm source, old cells) and 826c27c (the retrimmed cells), with every cell as a schematic. Those working trees were not kept.
 
 Cause
 -----

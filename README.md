@@ -63,7 +63,7 @@ Three more rows are printed and hold no limit. The iref pin sits at 2.091, 2.232
 
 The model's OP1dB is 10.02, 8.30, 6.83 and 10.36 dBm at tt, slow_cold, slow_hot and fast_cold, against 10.01, 7.89, 6.33 and 10.42 dBm on the transistors. Its OIP3 runs from 16.4 to 21.8 dBm and its regrowth from -42.5 to -40.3 dBc.
 
-The same run gives stage currents of 11.74 to 12.09, 23.34 to 24.22 and 38.64 to 40.55 mA (both sides together, design 12, 24 and 40 mA), within -3.4% and +1.4% of design. With iref 10% low and high (0.45 and 0.55 mA) the power testbench at tt gives 174.8 and 216.1 mW of supply power and 35.66 and 44.08 mA in the output stage (10.72 and 13.27 mA in the driver, 21.43 and 26.52 mA in the interstage), from `signoff sim signoff/hawtern.toml power --corner tt --at iref_dc=0.45m,0.5m,0.55m --samples 0` in `make datasheet` at commit cb9c049 (`doc/datasheet.md`). The output L-match shows the collectors 23.1 ohm per side at 60 GHz (`make r1`, tt, schematic).
+The same run gives stage currents of 11.74 to 12.09, 23.34 to 24.22 and 38.64 to 40.55 mA (both sides together, design 12, 24 and 40 mA), within -3.4% and +1.4% of design. With iref 10% low and high (0.45 and 0.55 mA) the power testbench at tt gives 174.8 and 216.1 mW of supply power and 35.66 and 44.08 mA in the output stage (10.72 and 13.27 mA in the driver, 21.43 and 26.52 mA in the interstage), from `signoff sim signoff/hawtern.toml power --corner tt --at iref_dc=0.45m,0.5m,0.55m --samples 0` in `make datasheet` at commit cb9c049 (`doc/datasheet.md`). The output L-match with its damping branches shows the collectors 23.2 ohm and -2.7 ohm per side at 60 GHz (`make r1` at commit 76e24be, tt, schematic), inside the 10% window around R_opt.
 
 | Drawn cell | Area (lvs figure) | DRC | LVS |
 |---|---|---|---|
