@@ -7,14 +7,17 @@
 
 * SUPPLY AND REFERENCE
 vvcc vcc 0 {vdd}
-iref 0 irefs dc 0.5m
+.param iref_dc=0.5m
+iref 0 irefs dc {iref_dc}
 rref irefs 0 1meg
 cref irefs 0 0.2p
 vrefmeter irefs iref 0
 
 * STEPPED SOURCE, 50 OHM PER SIDE
-* 1 dB steps of 24 carrier cycles from -32 dBm, each starting on a zero crossing
-bpin pin 0 v = -32 + floor(time*60e9/24)
+* Steps of 12 carrier cycles, each starting on a zero crossing. The first, at -32 dBm, gives the
+* small-signal gain and the idle stage currents. The drive then jumps to -23 dBm, a dB under the
+* earliest 1-dB point, and rises in 1 dB steps to -14 dBm, past the latest one.
+bpin pin 0 v = time < 12/60e9 ? -32 : -24 + floor(time*60e9/12)
 bsp sp 0 v = sqrt(8*100*pow(10, (v(pin) - 30)/10))/2*sin(2*3.14159265358979*60e9*time)
 bsn sn 0 v = -sqrt(8*100*pow(10, (v(pin) - 30)/10))/2*sin(2*3.14159265358979*60e9*time)
 rsp sp inp 50
@@ -29,7 +32,9 @@ xdut inp inn outp outn iref vcc 0 hawtern
 
 .control
 set num_threads=1
-option method=gear
+* Trapezoidal integration, because gear read the Vce peak up to 33 mV high against a run with a
+* quarter of the time step and a tenth of reltol.
+option method=trap
 
 * DEVICE CURRENTS
 * A save list replaces the default of every node, so it starts with all. [ic] is the static collector
@@ -68,8 +73,9 @@ save all
 + @q.xdut.xbias.xqclampdiode.qnpn13g2[ic]
 + @q.xdut.xbias.xqfollowcas.qnpn13g2[ic]
 + @q.xdut.xbias.xqfollowpull.qnpn13g2[ic]
++ @q.xdut.xbias.xqhold.qnpn13g2[ic]
 
-tran 0.5p 8.8n 0 1p
+tran 0.5p 2.2n 0 1p
 
 let pin_dbm = v(pin)
 let vout = v(outp) - v(outn)
@@ -112,6 +118,7 @@ let vce_bias_clamp_top = v(xdut.vcci) - v(xdut.xbias.clampcol)
 let vce_bias_clamp_diode = v(xdut.xbias.clampdiode) - v(xdut.gndi)
 let vce_bias_follower_cascode = v(xdut.xbias.followcol) - v(xdut.xbias.followpull)
 let vce_bias_follower_pull = v(xdut.xbias.followpull) - v(xdut.xbias.pulltail)
+let vce_bias_hold = v(xdut.vb3) - v(xdut.gndi)
 
 * COLLECTOR CURRENT PER EMITTER
 * The output pair is Nx = 5 with m = 2 in the schematic and one nx = 10 device in the extraction, 10 emitters either way.
@@ -132,13 +139,13 @@ let ic_bias_reference = @q.xdut.xbias.xqref.qnpn13g2[ic]/1
 let ic_bias_follower = @q.xdut.xbias.xqfollow.qnpn13g2[ic]/2
 let ic_bias_vcas1_cascode = @q.xdut.xbias.xqvcas1.qnpn13g2[ic]/1
 let ic_bias_vcas1_sink = @q.xdut.xbias.xqsink1.qnpn13g2[ic]/1
-let ic_bias_vcas1_pull = @q.xdut.xbias.xqpull1.qnpn13g2[ic]/1
+let ic_bias_vcas1_pull = @q.xdut.xbias.xqpull1.qnpn13g2[ic]/4
 let ic_bias_vcas2_cascode = @q.xdut.xbias.xqvcas2.qnpn13g2[ic]/2
-let ic_bias_vcas2_sink = @q.xdut.xbias.xqsink2.qnpn13g2[ic]/1
-let ic_bias_vcas2_pull = @q.xdut.xbias.xqpull2.qnpn13g2[ic]/2
+let ic_bias_vcas2_sink = @q.xdut.xbias.xqsink2.qnpn13g2[ic]/2
+let ic_bias_vcas2_pull = @q.xdut.xbias.xqpull2.qnpn13g2[ic]/6
 let ic_bias_vcas3_cascode = @q.xdut.xbias.xqvcas3.qnpn13g2[ic]/3
-let ic_bias_vcas3_sink = @q.xdut.xbias.xqsink3.qnpn13g2[ic]/2
-let ic_bias_vcas3_pull = @q.xdut.xbias.xqpull3.qnpn13g2[ic]/3
+let ic_bias_vcas3_sink = @q.xdut.xbias.xqsink3.qnpn13g2[ic]/4
+let ic_bias_vcas3_pull = @q.xdut.xbias.xqpull3.qnpn13g2[ic]/9
 let ic_bias_diode = @q.xdut.xbias.xqdiode.qnpn13g2[ic]/1
 let ic_bias_sense = @q.xdut.xbias.xqsense.qnpn13g2[ic]/5
 let ic_bias_sense_diode = @q.xdut.xbias.xqsensediode.qnpn13g2[ic]/1
@@ -147,11 +154,12 @@ let ic_bias_clamp = @q.xdut.xbias.xqclamp.qnpn13g2[ic]/1
 let ic_bias_clamp_top = @q.xdut.xbias.xqclamptop.qnpn13g2[ic]/1
 let ic_bias_clamp_diode = @q.xdut.xbias.xqclampdiode.qnpn13g2[ic]/1
 let ic_bias_follower_cascode = @q.xdut.xbias.xqfollowcas.qnpn13g2[ic]/1
-let ic_bias_follower_pull = @q.xdut.xbias.xqfollowpull.qnpn13g2[ic]/2
+let ic_bias_follower_pull = @q.xdut.xbias.xqfollowpull.qnpn13g2[ic]/10
+let ic_bias_hold = @q.xdut.xbias.xqhold.qnpn13g2[ic]/2
 
 set wr_singlescale
 set wr_vecnames
-wrdata compression.dat pin_dbm vout pdc istage_driver istage_interstage istage_output vce_driver_lower_p vce_driver_lower_n vce_driver_cascode_p vce_driver_cascode_n vce_interstage_lower_p vce_interstage_lower_n vce_interstage_cascode_p vce_interstage_cascode_n vce_output_lower_p vce_output_lower_n vce_output_cascode_p vce_output_cascode_n vce_bias_reference_cascode vce_bias_reference vce_bias_follower vce_bias_vcas1_cascode vce_bias_vcas1_sink vce_bias_vcas1_pull vce_bias_vcas2_cascode vce_bias_vcas2_sink vce_bias_vcas2_pull vce_bias_vcas3_cascode vce_bias_vcas3_sink vce_bias_vcas3_pull vce_bias_diode vce_bias_sense vce_bias_sense_diode vce_bias_sense_reference vce_bias_clamp vce_bias_clamp_top vce_bias_clamp_diode vce_bias_follower_cascode vce_bias_follower_pull ic_driver_lower_p ic_driver_lower_n ic_driver_cascode_p ic_driver_cascode_n ic_interstage_lower_p ic_interstage_lower_n ic_interstage_cascode_p ic_interstage_cascode_n ic_output_lower_p ic_output_lower_n ic_output_cascode_p ic_output_cascode_n ic_bias_reference_cascode ic_bias_reference ic_bias_follower ic_bias_vcas1_cascode ic_bias_vcas1_sink ic_bias_vcas1_pull ic_bias_vcas2_cascode ic_bias_vcas2_sink ic_bias_vcas2_pull ic_bias_vcas3_cascode ic_bias_vcas3_sink ic_bias_vcas3_pull ic_bias_diode ic_bias_sense ic_bias_sense_diode ic_bias_sense_reference ic_bias_clamp ic_bias_clamp_top ic_bias_clamp_diode ic_bias_follower_cascode ic_bias_follower_pull
+wrdata compression.dat pin_dbm vout pdc istage_driver istage_interstage istage_output vce_driver_lower_p vce_driver_lower_n vce_driver_cascode_p vce_driver_cascode_n vce_interstage_lower_p vce_interstage_lower_n vce_interstage_cascode_p vce_interstage_cascode_n vce_output_lower_p vce_output_lower_n vce_output_cascode_p vce_output_cascode_n vce_bias_reference_cascode vce_bias_reference vce_bias_follower vce_bias_vcas1_cascode vce_bias_vcas1_sink vce_bias_vcas1_pull vce_bias_vcas2_cascode vce_bias_vcas2_sink vce_bias_vcas2_pull vce_bias_vcas3_cascode vce_bias_vcas3_sink vce_bias_vcas3_pull vce_bias_diode vce_bias_sense vce_bias_sense_diode vce_bias_sense_reference vce_bias_clamp vce_bias_clamp_top vce_bias_clamp_diode vce_bias_follower_cascode vce_bias_follower_pull vce_bias_hold ic_driver_lower_p ic_driver_lower_n ic_driver_cascode_p ic_driver_cascode_n ic_interstage_lower_p ic_interstage_lower_n ic_interstage_cascode_p ic_interstage_cascode_n ic_output_lower_p ic_output_lower_n ic_output_cascode_p ic_output_cascode_n ic_bias_reference_cascode ic_bias_reference ic_bias_follower ic_bias_vcas1_cascode ic_bias_vcas1_sink ic_bias_vcas1_pull ic_bias_vcas2_cascode ic_bias_vcas2_sink ic_bias_vcas2_pull ic_bias_vcas3_cascode ic_bias_vcas3_sink ic_bias_vcas3_pull ic_bias_diode ic_bias_sense ic_bias_sense_diode ic_bias_sense_reference ic_bias_clamp ic_bias_clamp_top ic_bias_clamp_diode ic_bias_follower_cascode ic_bias_follower_pull ic_bias_hold
 rusage time
 .endc
 .end

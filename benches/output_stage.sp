@@ -29,7 +29,7 @@ xdut inp inn outp outn vb3 vcas3 vcc 0 output
 
 .control
 set num_threads=1
-option method=gear
+option method=trap
 * A save list replaces the default of every node, so it starts with all.
 save all
 save @q.xdut.xcore.xq1.qnpn13g2[ic] @q.xdut.xcore.xq2.qnpn13g2[ic] @q.xdut.xcore.xq3.qnpn13g2[ic] @q.xdut.xcore.xq4.qnpn13g2[ic]

@@ -7,14 +7,15 @@
 
 * SUPPLY AND REFERENCE
 vvcc vcc 0 {vdd}
-iref 0 irefs dc 0.5m
+.param iref_dc=0.5m
+iref 0 irefs dc {iref_dc}
 rref irefs 0 1meg
 cref irefs 0 0.2p
 vrefmeter irefs iref 0
 
 * STEPPED SOURCE, 50 OHM PER SIDE
-* 1 dB steps of 24 carrier cycles from -32 dBm to 0 dBm, each starting on a zero crossing
-bpin pin 0 v = -32 + floor(time*60e9/24)
+* 1 dB steps of 12 carrier cycles from -32 dBm to 0 dBm, each starting on a zero crossing
+bpin pin 0 v = -32 + floor(time*60e9/12)
 bsp sp 0 v = sqrt(8*100*pow(10, (v(pin) - 30)/10))/2*sin(2*3.14159265358979*60e9*time)
 bsn sn 0 v = -sqrt(8*100*pow(10, (v(pin) - 30)/10))/2*sin(2*3.14159265358979*60e9*time)
 rsp sp inp 50
@@ -29,8 +30,8 @@ xdut inp inn outp outn iref vcc 0 hawtern
 
 .control
 set num_threads=1
-option method=gear
-tran 0.5p 13.2n 0 1p
+option method=trap
+tran 0.5p 6.6n 0 1p
 
 let pin_dbm = v(pin)
 let vout = v(outp) - v(outn)
@@ -73,6 +74,7 @@ let vce_bias_clamp_top = v(xdut.vcci) - v(xdut.xbias.clampcol)
 let vce_bias_clamp_diode = v(xdut.xbias.clampdiode) - v(xdut.gndi)
 let vce_bias_follower_cascode = v(xdut.xbias.followcol) - v(xdut.xbias.followpull)
 let vce_bias_follower_pull = v(xdut.xbias.followpull) - v(xdut.xbias.pulltail)
+let vce_bias_hold = v(xdut.vb3) - v(xdut.gndi)
 
 set wr_singlescale
 set wr_vecnames

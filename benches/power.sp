@@ -166,6 +166,10 @@ foreach temperature -20 85
     if vce > $worst
       set worst = $&vce
     end
+    let vce = vecmax(v(xdut.vb3) - v(xdut.gndi))
+    if vce > $worst
+      set worst = $&vce
+    end
     echo "power-up at $temperature C, case $case (1 on time, 2 late, 3 absent): largest Vce $worst_rf V on an RF HBT, $worst V on any HBT"
     if $worst > $vce_max
       set vce_max = $worst

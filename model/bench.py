@@ -18,7 +18,7 @@ from measure.wrdata import MeasureError, column, read_wrdata, strictly_increasin
 F0 = 60e9
 OMEGA = 2 * math.pi * F0
 WINDOW_CYCLES = 4  # analysed at the end of each 8-cycle step
-CHAIN_CYCLES = 16  # as the compression bench
+CHAIN_CYCLES = 8  # as the compression bench
 BLOCK_FARAD = 2e-12  # the 2 pF kit MIM in series with each stage source
 SWEEP_STEP_DB = 0.1
 TWO_TONE_BACKOFF_DB = 10  # each tone's linear output below the model's OP1dB

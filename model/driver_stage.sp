@@ -49,7 +49,7 @@ ridleload idleop idleon 100
 
 .control
 set num_threads=1
-option method=gear
+option method=trap
 tran 0.5p 2.0000n 0 1p
 
 let level = v(pin)

@@ -53,7 +53,7 @@ rload loadp loadn 100
 
 .control
 set num_threads=1
-option method=gear
+option method=trap
 tran 0.5p 2.0000n 0 1p
 
 let level = v(level)

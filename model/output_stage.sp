@@ -52,7 +52,7 @@ rload outp outn 100
 
 .control
 set num_threads=1
-option method=gear
+option method=trap
 tran 0.5p 2.1333n 0 1p
 
 let level = v(level)

@@ -77,14 +77,14 @@ C {lab_pin.sym} 2100 -380 0 0 {name=l33 lab=vb3}
 C {lab_pin.sym} 2100 -320 0 0 {name=l34 lab=gnd}
 T {base feed decoupling} 2130 -370 0 0 0.2 0.2 {}
 T {CASCODE BASE BIAS} -500 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RVCAS1 w=2e-06 l=4.706e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RVCAS1 w=2e-06 l=3.84e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 370 0 0 {name=l35 lab=vcc}
 C {lab_pin.sym} 0 430 0 0 {name=l36 lab=vsil1}
-T {fixed half of the vcas1 drop} 30 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 350 400 0 0 {name=RVCASSIL1 w=5e-07 l=4.568e-05 model=rsil body=gnd spiceprefix=X b=0 m=1}
+T {rppd half of 1.0 kohm, vcas1 0.25 V under vcc at 2.5 V} 30 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 350 400 0 0 {name=RVCASSIL1 w=5e-07 l=3.565e-05 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 350 370 0 0 {name=l200 lab=vsil1}
 C {lab_pin.sym} 350 430 0 0 {name=l201 lab=vcas1}
-T {silicide half, drop rises with temperature} 380 380 0 0 0.2 0.2 {}
+T {silicide half, the pulled level falls with temperature} 380 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 650 0 0 {name=QVCAS1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 620 0 0 {name=l37 lab=vcas1}
 C {lab_pin.sym} -20 650 0 0 {name=l38 lab=casbias}
@@ -93,88 +93,88 @@ C {lab_pin.sym} 20 650 0 0 {name=l40 lab=gnd}
 T {cascode, shares the vcas swing} 60 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 900 0 0 {name=QSINK1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 870 0 0 {name=l41 lab=casemit1}
-C {lab_pin.sym} -20 900 0 0 {name=l42 lab=vb3}
+C {lab_pin.sym} -20 900 0 0 {name=l42 lab=vsink}
 C {lab_pin.sym} 20 930 0 0 {name=l43 lab=sinkemit1}
 C {lab_pin.sym} 20 900 0 0 {name=l44 lab=gnd}
-T {vcas1 current from the reference} 60 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1150 0 0 {name=RSINK1 w=5e-07 l=5.137e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {sink from vsink, 0.2 mA an emitter} 60 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1150 0 0 {name=RSINK1 w=2e-06 l=9.63e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1120 0 0 {name=l45 lab=sinkemit1}
-C {lab_pin.sym} 0 1180 0 0 {name=l46 lab=gnd}
-T {sink current ratio to vb3} 30 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 2100 400 0 0 {name=QPULL1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 0 1180 0 0 {name=l46 lab=sinksil1}
+T {RVCAS1 scaled by 2.41, so the drop is a ratio of like resistors} 30 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2100 400 0 0 {name=QPULL1 model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 2120 370 0 0 {name=l47 lab=casemit1}
 C {lab_pin.sym} 2080 400 0 0 {name=l48 lab=pullbias}
 C {lab_pin.sym} 2120 430 0 0 {name=l49 lab=pulltail}
 C {lab_pin.sym} 2120 400 0 0 {name=l50 lab=gnd}
-T {pulls vcas1 down, Nx in ratio to its resistor} 2160 380 0 0 0.2 0.2 {}
+T {pulls vcas1 down without iref, Nx for its drop on top of the sink} 2160 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2800 400 0 0 {name=CVCAS1 model=cap_cmim w=2.582e-05 l=2.582e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 2800 370 0 0 {name=l51 lab=vcas1}
 C {lab_pin.sym} 2800 430 0 0 {name=l52 lab=gnd}
 T {decoupling, same RC on every vcas line} 2830 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 400 0 0 {name=RVCAS2 w=2e-06 l=2.218e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 400 0 0 {name=RVCAS2 w=2e-06 l=2.305e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 370 0 0 {name=l53 lab=vcc}
 C {lab_pin.sym} 700 430 0 0 {name=l54 lab=vsil2}
-T {fixed half of the vcas2 drop} 730 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1050 400 0 0 {name=RVCASSIL2 w=5e-07 l=2.218e-05 model=rsil body=gnd spiceprefix=X b=0 m=1}
+T {rppd half of 600 ohm, vcas2 0.31 V under vcc} 730 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1050 400 0 0 {name=RVCASSIL2 w=5e-07 l=2.14e-05 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1050 370 0 0 {name=l202 lab=vsil2}
 C {lab_pin.sym} 1050 430 0 0 {name=l203 lab=vcas2}
-T {silicide half, drop rises with temperature} 1080 380 0 0 0.2 0.2 {}
+T {silicide half, the pulled level falls with temperature} 1080 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 700 650 0 0 {name=QVCAS2 model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 720 620 0 0 {name=l55 lab=vcas2}
 C {lab_pin.sym} 680 650 0 0 {name=l56 lab=casbias}
 C {lab_pin.sym} 720 680 0 0 {name=l57 lab=casemit2}
 C {lab_pin.sym} 720 650 0 0 {name=l58 lab=gnd}
 T {cascode, shares the vcas swing} 760 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 700 900 0 0 {name=QSINK2 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 700 900 0 0 {name=QSINK2 model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 720 870 0 0 {name=l59 lab=casemit2}
-C {lab_pin.sym} 680 900 0 0 {name=l60 lab=vb3}
+C {lab_pin.sym} 680 900 0 0 {name=l60 lab=vsink}
 C {lab_pin.sym} 720 930 0 0 {name=l61 lab=sinkemit2}
 C {lab_pin.sym} 720 900 0 0 {name=l62 lab=gnd}
-T {vcas2 current from the reference} 760 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 1150 0 0 {name=RSINK2 w=5e-07 l=2.285e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {sink from vsink, 0.2 mA an emitter} 760 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 1150 0 0 {name=RSINK2 w=2e-06 l=4.59e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 1120 0 0 {name=l63 lab=sinkemit2}
-C {lab_pin.sym} 700 1180 0 0 {name=l64 lab=gnd}
-T {sink current ratio to vb3} 730 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 2100 650 0 0 {name=QPULL2 model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 700 1180 0 0 {name=l64 lab=sinksil2}
+T {RVCAS2 scaled by 1.99, so the drop is a ratio of like resistors} 730 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2100 650 0 0 {name=QPULL2 model=npn13G2 spiceprefix=X Nx=6}
 C {lab_pin.sym} 2120 620 0 0 {name=l65 lab=casemit2}
 C {lab_pin.sym} 2080 650 0 0 {name=l66 lab=pullbias}
 C {lab_pin.sym} 2120 680 0 0 {name=l67 lab=pulltail}
 C {lab_pin.sym} 2120 650 0 0 {name=l68 lab=gnd}
-T {pulls vcas2 down, Nx in ratio to its resistor} 2160 630 0 0 0.2 0.2 {}
+T {pulls vcas2 down without iref, Nx for its drop on top of the sink} 2160 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2800 650 0 0 {name=CVCAS2 model=cap_cmim w=3.651e-05 l=3.651e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 2800 620 0 0 {name=l69 lab=vcas2}
 C {lab_pin.sym} 2800 680 0 0 {name=l70 lab=gnd}
 T {decoupling, same RC on every vcas line} 2830 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 400 0 0 {name=RVCAS3 w=2e-06 l=1.389e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 400 0 0 {name=RVCAS3 w=2e-06 l=1.357e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 370 0 0 {name=l71 lab=vcc}
 C {lab_pin.sym} 1400 430 0 0 {name=l72 lab=vsil3}
-T {fixed half of the vcas3 drop} 1430 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1750 400 0 0 {name=RVCASSIL3 w=5e-07 l=1.435e-05 model=rsil body=gnd spiceprefix=X b=0 m=1}
+T {rppd half of 350 ohm, vcas3 0.35 V under vcc} 1430 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1750 400 0 0 {name=RVCASSIL3 w=5e-07 l=1.258e-05 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1750 370 0 0 {name=l204 lab=vsil3}
 C {lab_pin.sym} 1750 430 0 0 {name=l205 lab=vcas3}
-T {silicide half, drop rises with temperature} 1780 380 0 0 0.2 0.2 {}
+T {silicide half, the pulled level falls with temperature} 1780 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1400 650 0 0 {name=QVCAS3 model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 1420 620 0 0 {name=l73 lab=vcas3}
 C {lab_pin.sym} 1380 650 0 0 {name=l74 lab=casbias}
 C {lab_pin.sym} 1420 680 0 0 {name=l75 lab=casemit3}
 C {lab_pin.sym} 1420 650 0 0 {name=l76 lab=gnd}
 T {cascode, shares the vcas swing} 1460 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1400 900 0 0 {name=QSINK3 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 1400 900 0 0 {name=QSINK3 model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 1420 870 0 0 {name=l77 lab=casemit3}
-C {lab_pin.sym} 1380 900 0 0 {name=l78 lab=vb3}
+C {lab_pin.sym} 1380 900 0 0 {name=l78 lab=vsink}
 C {lab_pin.sym} 1420 930 0 0 {name=l79 lab=sinkemit3}
 C {lab_pin.sym} 1420 900 0 0 {name=l80 lab=gnd}
-T {vcas3 current from the reference} 1460 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 1150 0 0 {name=RSINK3 w=5e-07 l=1.15e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {sink from vsink, 0.2 mA an emitter} 1460 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 1150 0 0 {name=RSINK3 w=2e-06 l=2.435e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 1120 0 0 {name=l81 lab=sinkemit3}
-C {lab_pin.sym} 1400 1180 0 0 {name=l82 lab=gnd}
-T {a quarter over its share, so vcas3 sits 50 mV lower} 1430 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 2100 900 0 0 {name=QPULL3 model=npn13G2 spiceprefix=X Nx=3}
+C {lab_pin.sym} 1400 1180 0 0 {name=l82 lab=sinksil3}
+T {RVCAS3 scaled by 1.79, so the drop is a ratio of like resistors} 1430 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2100 900 0 0 {name=QPULL3 model=npn13G2 spiceprefix=X Nx=9}
 C {lab_pin.sym} 2120 870 0 0 {name=l83 lab=casemit3}
 C {lab_pin.sym} 2080 900 0 0 {name=l84 lab=pullbias}
 C {lab_pin.sym} 2120 930 0 0 {name=l85 lab=pulltail}
 C {lab_pin.sym} 2120 900 0 0 {name=l86 lab=gnd}
-T {pulls vcas3 down, Nx in ratio to its resistor} 2160 880 0 0 0.2 0.2 {}
+T {pulls vcas3 down without iref, Nx for its drop on top of the sink} 2160 880 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2800 900 0 0 {name=CVCAS3 model=cap_cmim w=4.472e-05 l=4.472e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 2800 870 0 0 {name=l87 lab=vcas3}
 C {lab_pin.sym} 2800 930 0 0 {name=l88 lab=gnd}
@@ -184,10 +184,10 @@ C {sg13g2_pr/rppd.sym} 0 1400 0 0 {name=RCASTOP w=5e-07 l=1.335e-05 model=rppd b
 C {lab_pin.sym} 0 1370 0 0 {name=l89 lab=vcc}
 C {lab_pin.sym} 0 1430 0 0 {name=l90 lab=casbias}
 T {cascode base at 0.72 vcc} 30 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1650 0 0 {name=RCASBOTTOM w=5e-07 l=3.476e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1650 0 0 {name=RSINKTOP w=5e-07 l=8.78e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1620 0 0 {name=l91 lab=casbias}
-C {lab_pin.sym} 0 1680 0 0 {name=l92 lab=gnd}
-T {cascode base at 0.72 vcc} 30 1630 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 1680 0 0 {name=l92 lab=vsink}
+T {vsink tap at 0.54 vcc} 30 1630 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 1400 0 0 {name=RPULLTOP w=5e-07 l=4.468e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 1370 0 0 {name=l93 lab=vcc}
 C {lab_pin.sym} 700 1430 0 0 {name=l94 lab=pullbias}
@@ -202,10 +202,10 @@ C {lab_pin.sym} 680 1900 0 0 {name=l98 lab=diode}
 C {lab_pin.sym} 720 1930 0 0 {name=l99 lab=gnd}
 C {lab_pin.sym} 720 1900 0 0 {name=l100 lab=gnd}
 T {cancels the pull-down Vbe} 760 1880 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 1400 0 0 {name=RTAIL w=4e-06 l=0.8e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 1400 0 0 {name=RTAIL w=4e-06 l=1.224e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 1370 0 0 {name=l101 lab=pulltail}
 C {lab_pin.sym} 1400 1430 0 0 {name=l102 lab=gnd}
-T {vcas near 1.7 V without iref} 1430 1380 0 0 0.2 0.2 {}
+T {pull current, sized with the pull Nx} 1430 1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1400 1650 0 0 {name=QSENSE model=npn13G2 spiceprefix=X Nx=5}
 C {lab_pin.sym} 1420 1620 0 0 {name=l103 lab=pullbias}
 C {lab_pin.sym} 1380 1650 0 0 {name=l104 lab=sensebase}
@@ -261,13 +261,54 @@ C {lab_pin.sym} -20 2400 0 0 {name=l134 lab=casbias}
 C {lab_pin.sym} 20 2430 0 0 {name=l135 lab=followpull}
 C {lab_pin.sym} 20 2400 0 0 {name=l136 lab=gnd}
 T {cascode, splits the off pull stack} 60 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 700 2400 0 0 {name=QFOLLOWPULL model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 700 2400 0 0 {name=QFOLLOWPULL model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 720 2370 0 0 {name=l137 lab=followpull}
 C {lab_pin.sym} 680 2400 0 0 {name=l138 lab=pullbias}
 C {lab_pin.sym} 720 2430 0 0 {name=l139 lab=pulltail}
 C {lab_pin.sym} 720 2400 0 0 {name=l140 lab=gnd}
-T {pulls followcol down without iref, Nx in ratio to RFOLLOW} 760 2380 0 0 0.2 0.2 {}
+T {pulls followcol down without iref, Nx keeps its share} 760 2380 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1400 2400 0 0 {name=RFOLLOWBLEED w=5e-07 l=8e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 2370 0 0 {name=l141 lab=followpull}
 C {lab_pin.sym} 1400 2430 0 0 {name=l142 lab=gnd}
 T {bleed, keeps the cascode on so followpull stays near 1.1 V} 1430 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 3500 400 0 0 {name=RSINKSIL1 w=5e-07 l=8.94e-05 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3500 370 0 0 {name=l206 lab=sinksil1}
+C {lab_pin.sym} 3500 430 0 0 {name=l207 lab=gnd}
+T {silicide half of the RSINK1 copy} 3530 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 3500 650 0 0 {name=RSINKSIL2 w=5e-07 l=4.26e-05 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3500 620 0 0 {name=l208 lab=sinksil2}
+C {lab_pin.sym} 3500 680 0 0 {name=l209 lab=gnd}
+T {silicide half of the RSINK2 copy} 3530 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 3500 900 0 0 {name=RSINKSIL3 w=5e-07 l=2.26e-05 model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3500 870 0 0 {name=l210 lab=sinksil3}
+C {lab_pin.sym} 3500 930 0 0 {name=l211 lab=gnd}
+T {silicide half of the RSINK3 copy} 3530 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1900 0 0 {name=RSINKBOTTOM w=5e-07 l=2.598e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1870 0 0 {name=l212 lab=vsink}
+C {lab_pin.sym} 0 1930 0 0 {name=l213 lab=gnd}
+T {vsink tap at 0.54 vcc} 30 1880 0 0 0.2 0.2 {}
+T {SUPPLY HOLD} -500 2570 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 2650 0 0 {name=RTAPTOP w=5e-07 l=4.04e-05 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 2620 0 0 {name=l214 lab=vcc}
+C {lab_pin.sym} 0 2680 0 0 {name=l215 lab=supplytap}
+T {supply tap at 0.45 vcc, 12 uA} 30 2630 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 2900 0 0 {name=RTAPBOTTOM w=5e-07 l=3.31e-05 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 2870 0 0 {name=l216 lab=supplytap}
+C {lab_pin.sym} 0 2930 0 0 {name=l217 lab=gnd}
+T {supply tap at 0.45 vcc, 12 uA} 30 2880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 2650 0 0 {name=MSUPPLYSENSE l=0.5e-06 w=10e-06 ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 2620 0 0 {name=l218 lab=hold}
+C {lab_pin.sym} 680 2650 0 0 {name=l219 lab=supplytap}
+C {lab_pin.sym} 720 2680 0 0 {name=l220 lab=gnd}
+C {lab_pin.sym} 720 2650 0 0 {name=l221 lab=gnd}
+T {releases the hold once vcc passes 1.6 to 2 V} 760 2630 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1400 2650 0 0 {name=RHOLD w=5e-07 l=1.84e-05 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 2620 0 0 {name=l222 lab=vcc}
+C {lab_pin.sym} 1400 2680 0 0 {name=l223 lab=hold}
+T {hold pull-up, 50 kohm} 1430 2630 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2100 2650 0 0 {name=QHOLD model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 2120 2620 0 0 {name=l224 lab=vb3}
+C {lab_pin.sym} 2080 2650 0 0 {name=l225 lab=hold}
+C {lab_pin.sym} 2120 2680 0 0 {name=l226 lab=gnd}
+C {lab_pin.sym} 2120 2650 0 0 {name=l227 lab=gnd}
+T {holds vb3 and the iref pin low while vcc ramps} 2160 2630 0 0 0.2 0.2 {}
