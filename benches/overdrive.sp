@@ -58,13 +58,13 @@ let vce_bias_reference = v(xdut.xbias.refcol) - v(xdut.xbias.refemit)
 let vce_bias_follower = v(xdut.xbias.followcol) - v(xdut.vb3)
 let vce_bias_vcas1_cascode = v(xdut.vcas1) - v(xdut.xbias.casemit1)
 let vce_bias_vcas1_sink = v(xdut.xbias.casemit1) - v(xdut.xbias.sinkemit1)
-let vce_bias_vcas1_pull = v(xdut.xbias.casemit1) - v(xdut.xbias.pulltail)
+let vce_bias_vcas1_pull = v(xdut.xbias.casemit1) - v(xdut.xbias.pulltail1)
 let vce_bias_vcas2_cascode = v(xdut.vcas2) - v(xdut.xbias.casemit2)
 let vce_bias_vcas2_sink = v(xdut.xbias.casemit2) - v(xdut.xbias.sinkemit2)
-let vce_bias_vcas2_pull = v(xdut.xbias.casemit2) - v(xdut.xbias.pulltail)
+let vce_bias_vcas2_pull = v(xdut.xbias.casemit2) - v(xdut.xbias.pulltail2)
 let vce_bias_vcas3_cascode = v(xdut.vcas3) - v(xdut.xbias.casemit3)
 let vce_bias_vcas3_sink = v(xdut.xbias.casemit3) - v(xdut.xbias.sinkemit3)
-let vce_bias_vcas3_pull = v(xdut.xbias.casemit3) - v(xdut.xbias.pulltail)
+let vce_bias_vcas3_pull = v(xdut.xbias.casemit3) - v(xdut.xbias.pulltail3)
 let vce_bias_diode = v(xdut.xbias.diode) - v(xdut.gndi)
 let vce_bias_sense = v(xdut.xbias.pullbias) - v(xdut.gndi)
 let vce_bias_sense_diode = v(iref) - v(xdut.xbias.sensetop)

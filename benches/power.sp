@@ -102,7 +102,7 @@ foreach temperature -20 85
     if vce > $worst
       set worst = $&vce
     end
-    let vce = vecmax(v(xdut.xbias.casemit1) - v(xdut.xbias.pulltail))
+    let vce = vecmax(v(xdut.xbias.casemit1) - v(xdut.xbias.pulltail1))
     if vce > $worst
       set worst = $&vce
     end
@@ -114,7 +114,7 @@ foreach temperature -20 85
     if vce > $worst
       set worst = $&vce
     end
-    let vce = vecmax(v(xdut.xbias.casemit2) - v(xdut.xbias.pulltail))
+    let vce = vecmax(v(xdut.xbias.casemit2) - v(xdut.xbias.pulltail2))
     if vce > $worst
       set worst = $&vce
     end
@@ -126,7 +126,7 @@ foreach temperature -20 85
     if vce > $worst
       set worst = $&vce
     end
-    let vce = vecmax(v(xdut.xbias.casemit3) - v(xdut.xbias.pulltail))
+    let vce = vecmax(v(xdut.xbias.casemit3) - v(xdut.xbias.pulltail3))
     if vce > $worst
       set worst = $&vce
     end

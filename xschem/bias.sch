@@ -104,9 +104,9 @@ T {RVCAS1 scaled by 2.41, so the drop is a ratio of like resistors} 30 1130 0 0 
 C {sg13g2_pr/npn13G2.sym} 2100 400 0 0 {name=QPULL1 model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 2120 370 0 0 {name=l47 lab=casemit1}
 C {lab_pin.sym} 2080 400 0 0 {name=l48 lab=pullbias}
-C {lab_pin.sym} 2120 430 0 0 {name=l49 lab=pulltail}
+C {lab_pin.sym} 2120 430 0 0 {name=l49 lab=pulltail1}
 C {lab_pin.sym} 2120 400 0 0 {name=l50 lab=gnd}
-T {pulls vcas1 down without iref, Nx for its drop on top of the sink} 2160 380 0 0 0.2 0.2 {}
+T {pulls vcas1 down without iref, with its own emitter resistor} 2160 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2800 400 0 0 {name=CVCAS1 model=cap_cmim w=2.582e-05 l=2.582e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 2800 370 0 0 {name=l51 lab=vcas1}
 C {lab_pin.sym} 2800 430 0 0 {name=l52 lab=gnd}
@@ -138,9 +138,9 @@ T {RVCAS2 scaled by 1.99, so the drop is a ratio of like resistors} 730 1130 0 0
 C {sg13g2_pr/npn13G2.sym} 2100 650 0 0 {name=QPULL2 model=npn13G2 spiceprefix=X Nx=6}
 C {lab_pin.sym} 2120 620 0 0 {name=l65 lab=casemit2}
 C {lab_pin.sym} 2080 650 0 0 {name=l66 lab=pullbias}
-C {lab_pin.sym} 2120 680 0 0 {name=l67 lab=pulltail}
+C {lab_pin.sym} 2120 680 0 0 {name=l67 lab=pulltail2}
 C {lab_pin.sym} 2120 650 0 0 {name=l68 lab=gnd}
-T {pulls vcas2 down without iref, Nx for its drop on top of the sink} 2160 630 0 0 0.2 0.2 {}
+T {pulls vcas2 down without iref, with its own emitter resistor} 2160 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2800 650 0 0 {name=CVCAS2 model=cap_cmim w=3.651e-05 l=3.651e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 2800 620 0 0 {name=l69 lab=vcas2}
 C {lab_pin.sym} 2800 680 0 0 {name=l70 lab=gnd}
@@ -172,9 +172,9 @@ T {RVCAS3 scaled by 1.79, so the drop is a ratio of like resistors} 1430 1130 0 
 C {sg13g2_pr/npn13G2.sym} 2100 900 0 0 {name=QPULL3 model=npn13G2 spiceprefix=X Nx=9}
 C {lab_pin.sym} 2120 870 0 0 {name=l83 lab=casemit3}
 C {lab_pin.sym} 2080 900 0 0 {name=l84 lab=pullbias}
-C {lab_pin.sym} 2120 930 0 0 {name=l85 lab=pulltail}
+C {lab_pin.sym} 2120 930 0 0 {name=l85 lab=pulltail3}
 C {lab_pin.sym} 2120 900 0 0 {name=l86 lab=gnd}
-T {pulls vcas3 down without iref, Nx for its drop on top of the sink} 2160 880 0 0 0.2 0.2 {}
+T {pulls vcas3 down without iref, with its own emitter resistor} 2160 880 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2800 900 0 0 {name=CVCAS3 model=cap_cmim w=4.472e-05 l=4.472e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 2800 870 0 0 {name=l87 lab=vcas3}
 C {lab_pin.sym} 2800 930 0 0 {name=l88 lab=gnd}
@@ -202,10 +202,10 @@ C {lab_pin.sym} 680 1900 0 0 {name=l98 lab=diode}
 C {lab_pin.sym} 720 1930 0 0 {name=l99 lab=gnd}
 C {lab_pin.sym} 720 1900 0 0 {name=l100 lab=gnd}
 T {cancels the pull-down Vbe} 760 1880 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 1400 0 0 {name=RTAIL w=4e-06 l=1.224e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 1400 0 0 {name=RTAIL w=4e-06 l=3.55e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 1370 0 0 {name=l101 lab=pulltail}
 C {lab_pin.sym} 1400 1430 0 0 {name=l102 lab=gnd}
-T {pull current, sized with the pull Nx} 1430 1380 0 0 0.2 0.2 {}
+T {follower pull current} 1430 1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1400 1650 0 0 {name=QSENSE model=npn13G2 spiceprefix=X Nx=5}
 C {lab_pin.sym} 1420 1620 0 0 {name=l103 lab=pullbias}
 C {lab_pin.sym} 1380 1650 0 0 {name=l104 lab=sensebase}
@@ -312,3 +312,15 @@ C {lab_pin.sym} 2080 2650 0 0 {name=l225 lab=hold}
 C {lab_pin.sym} 2120 2680 0 0 {name=l226 lab=gnd}
 C {lab_pin.sym} 2120 2650 0 0 {name=l227 lab=gnd}
 T {holds vb3 and the iref pin low while vcc ramps} 2160 2630 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3500 1400 0 0 {name=RPULLTAIL1 w=4e-06 l=1.11e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3500 1370 0 0 {name=l228 lab=pulltail1}
+C {lab_pin.sym} 3500 1430 0 0 {name=l229 lab=gnd}
+T {own emitter resistor, so an area mismatch barely moves the pulled level} 3530 1380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3500 1650 0 0 {name=RPULLTAIL2 w=4e-06 l=7.4e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3500 1620 0 0 {name=l230 lab=pulltail2}
+C {lab_pin.sym} 3500 1680 0 0 {name=l231 lab=gnd}
+T {own emitter resistor, so an area mismatch barely moves the pulled level} 3530 1630 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3500 1900 0 0 {name=RPULLTAIL3 w=4e-06 l=4.9e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3500 1870 0 0 {name=l232 lab=pulltail3}
+C {lab_pin.sym} 3500 1930 0 0 {name=l233 lab=gnd}
+T {own emitter resistor, so an area mismatch barely moves the pulled level} 3530 1880 0 0 0.2 0.2 {}
