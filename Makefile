@@ -28,6 +28,7 @@ MODEL_RECORD := build/signoff/hawtern.sim.model/spec/model/tt/bpsk.txt
 DATASHEET = python3 doc/datasheet.py --run "$(RUN)" \
   --sparams build/signoff/hawtern.sim.sparams --compression build/signoff/hawtern.sim.compression \
   --overdrive build/signoff/hawtern-datasheet.sim.overdrive --power build/signoff/hawtern.sim.power \
+  --reference-compression build/signoff/hawtern-datasheet.sim.compression \
   $(if $(filter 0,$(MODEL)),--no-model,--model $(MODEL_RECORD)) $(if $(filter 1,$(TRIAL)),--trial) \
   $(addprefix --results ,$(RESULTS))
 
@@ -125,6 +126,7 @@ coil:
 # and rows, and TRIAL=1 lists rows missing from RESULTS instead of failing; both are for trials only.
 # slow_cold and slow_hot share one process, so the overdrive runs take slow_cold alone.
 datasheet: netlists layout
+	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore numpy matplotlib
 	$(DATASHEET) --inputs-only
 	signoff sim -j $(JOBS) signoff/hawtern.toml sparams --corner $(DATASHEET_CORNERS) --samples 0
 	signoff sim -j $(JOBS) signoff/hawtern.toml compression --corner $(DATASHEET_CORNERS) --samples 0
@@ -132,6 +134,7 @@ datasheet: netlists layout
 	@{ echo 'include = "signoff/hawtern.toml"'; echo 'name = "hawtern-datasheet"'; cat benches/datasheet.toml; } > build/datasheet/hawtern.toml
 	signoff sim -j $(JOBS) build/datasheet/hawtern.toml overdrive --corner $(OVERDRIVE_CORNERS) --at vdd=2.625 --at temp=-20,85 --samples 0
 	signoff sim -j $(JOBS) build/datasheet/hawtern.toml operating_point --corner tt --samples 0
+	signoff sim -j $(JOBS) build/datasheet/hawtern.toml compression --corner $(DATASHEET_CORNERS) --at iref_dc=0.45m,0.5m,0.55m --samples 0
 	signoff sim -j $(JOBS) signoff/hawtern.toml power --corner tt --at iref_dc=0.45m,0.5m,0.55m --samples 0
 	$(DATASHEET) --document doc/datasheet.md
 

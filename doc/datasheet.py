@@ -17,7 +17,7 @@ from measure.wrdata import MeasureError  # noqa: E402
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold")
 COLOURS = {"tt": "black", "slow_cold": "tab:blue", "slow_hot": "tab:red", "fast_cold": "tab:green"}
 F0 = 60e9
-CYCLES = 16
+CYCLES = 8  # as the compression testbench's post step
 VCE_LIMIT_V = 1.6
 LOAD_OHMS = 100.0
 MODEL_FIGURES = "model."
@@ -239,17 +239,21 @@ REFERENCE_FIGURES = ("pdc_mw", "i_driver_ma", "i_interstage_ma", "i_output_ma", 
 REFERENCE_LINE = re.compile(r"^(\w+) = (\S+)$")
 
 
+def iref_of(text):
+    """'0.45m' -> 0.45 (mA)"""
+    if not text.endswith("m"):
+        raise DatasheetError(f"iref {text!r} is not in mA")
+    try:
+        return float(text[:-1])
+    except ValueError:
+        raise DatasheetError(f"iref {text!r} is not a number") from None
+
+
 def reference_runs(folder):
     """The power testbench at tt for every iref value, keyed by iref in mA."""
     runs = {}
     for run in sorted((Path(folder) / "spec" / "power").glob("tt_iref_dc_*")):
-        value = run.name[len("tt_iref_dc_"):]
-        if not value.endswith("m"):
-            raise DatasheetError(f"{run}: iref {value!r} is not in mA")
-        try:
-            runs[float(value[:-1])] = run
-        except ValueError:
-            raise DatasheetError(f"{run}: iref {value!r} is not a number") from None
+        runs[iref_of(run.name[len("tt_iref_dc_"):])] = run
     if len(runs) < 3:
         raise DatasheetError(f"{folder}/spec/power holds {len(runs)} tt_iref_dc_ runs, need iref low, nominal and high")
     return runs
@@ -271,15 +275,69 @@ def reference_figures(run):
     return figures
 
 
-def reference_table(runs):
+def reference_op1db(folder):
+    """Lowest OP1dB over the corners for every iref value, from make datasheet's compression runs."""
+    found = {}
+    for run in sorted((Path(folder) / "spec" / "compression").glob("*_iref_dc_*")):
+        corner, _, value = run.name.partition("_iref_dc_")
+        try:
+            text = (run / "post.log").read_text(errors="replace")
+        except OSError as error:
+            raise DatasheetError(f"{run}: {error}") from None
+        figures = dict(match.groups() for match in map(REFERENCE_LINE.match, text.splitlines()) if match)
+        if "op1db_dbm" not in figures:
+            raise DatasheetError(f"{run}/post.log: no op1db_dbm")
+        found.setdefault(iref_of(value), []).append((float(figures["op1db_dbm"]), corner))
+    for iref_ma, entries in found.items():
+        corners = sorted(corner for _, corner in entries)
+        if corners != sorted(CORNERS):
+            raise DatasheetError(f"{folder}: the compression runs at iref {iref_ma:g} mA cover {', '.join(corners)}")
+    if len(found) < 3:
+        raise DatasheetError(f"{folder}/spec/compression holds {len(found)} iref values, need iref low, nominal and high")
+    return {iref_ma: min(entries) for iref_ma, entries in found.items()}
+
+
+def reference_vce(values):
+    """Highest Vce at 2.625 V for every iref value, from the rows vce_peak (nominal) and vce_peak_iref."""
+    found = {}
+    for entry in values:
+        if entry["row"] == "vce_peak":
+            iref_ma = 0.5
+        elif entry["row"] == "vce_peak_iref":
+            match = re.search(r"iref_dc=(\S+)", entry["where"])
+            if not match:
+                raise DatasheetError(f"vce_peak_iref at {entry['where']!r} names no iref")
+            iref_ma = iref_of(match.group(1))
+        else:
+            continue
+        found.setdefault(iref_ma, []).append((entry["value"], entry["where"]))
+    if len(found) < 3:
+        raise DatasheetError("the results hold no rows vce_peak and vce_peak_iref at three iref values")
+    return {iref_ma: max(entries) for iref_ma, entries in found.items()}
+
+
+def where_text(where):
+    """'fast_cold iref_dc=0.55m temp=-20 vdd=2.625' -> 'fast process, -20 C'"""
+    words = where.split()
+    temp = next((word.split("=")[1] for word in words if word.startswith("temp=")), None)
+    process = process_of(words[0])
+    return f"{process}, {float(temp):g} C" if temp else words[0]
+
+
+def reference_table(runs, op1db, vce):
     lines = [
-        "| iref | Supply power | Driver | Interstage | Output | iref pin |",
-        "|---|---|---|---|---|---|",
+        "| iref | Supply power, tt | Driver | Interstage | Output | iref pin | Lowest OP1dB | Highest Vce, 2.625 V |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     for iref_ma, run in sorted(runs.items()):
         figures = reference_figures(run)
+        if iref_ma not in op1db or iref_ma not in vce:
+            raise DatasheetError(f"no OP1dB or peak Vce at iref {iref_ma:g} mA")
+        low, low_where = op1db[iref_ma]
+        high, high_where = vce[iref_ma]
         lines.append(f"| {iref_ma:g} mA | {figures['pdc_mw']:.1f} mW | {figures['i_driver_ma']:.2f} mA | "
-                     f"{figures['i_interstage_ma']:.2f} mA | {figures['i_output_ma']:.2f} mA | {figures['iref_pin_v']:.3f} V |")
+                     f"{figures['i_interstage_ma']:.2f} mA | {figures['i_output_ma']:.2f} mA | {figures['iref_pin_v']:.3f} V | "
+                     f"{low:.2f} dBm ({low_where}) | {high:.3f} V ({where_text(high_where)}) |")
     return "\n".join(lines)
 
 
@@ -518,6 +576,8 @@ def main(argv=None):
     parser.add_argument("--compression", type=Path, required=True, help="signoff sim folder of the compression testbench")
     parser.add_argument("--overdrive", type=Path, required=True, help="signoff sim folder of the overdrive testbench")
     parser.add_argument("--power", type=Path, required=True, help="signoff sim folder of the power testbench at tt, iref low and high")
+    parser.add_argument("--reference-compression", type=Path, required=True,
+                        help="signoff sim folder of the compression testbench at every corner, iref low, nominal and high")
     parser.add_argument("--model", type=Path, help="the model's BPSK envelope record")
     parser.add_argument("--no-model", action="store_true", help="trial datasheet without the model's plot and rows")
     parser.add_argument("--results", action="append", default=[], metavar="CONFIG=FOLDER",
@@ -550,7 +610,10 @@ def main(argv=None):
         compression_runs = corner_runs(arguments.compression, "compression", "compression.dat")
         overdrive = overdrive_results(overdrive_runs(arguments.overdrive))
         limits = overdrive_table(overdrive)
-        reference = reference_table(reference_runs(arguments.power))
+        hawtern_values = [entry for folder in results.get("hawtern", []) if (Path(folder) / "spec" / "values.csv").is_file()
+                          for entry in read_values(Path(folder) / "spec" / "values.csv")]
+        reference = reference_table(reference_runs(arguments.power), reference_op1db(arguments.reference_compression),
+                                    reference_vce(hawtern_values))
 
         arguments.out.mkdir(parents=True, exist_ok=True)
         plot_sparams(sparams_runs, arguments.out)

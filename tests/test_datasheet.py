@@ -162,32 +162,82 @@ def power_run(folder, name, pdc, output_ma, skip=None):
     return run
 
 
+def compression_run(folder, name, op1db_dbm=None):
+    run = folder / "spec" / "compression" / name
+    run.mkdir(parents=True)
+    figure = "" if op1db_dbm is None else f"op1db_dbm = {op1db_dbm}\n"
+    (run / "post.log").write_text("gain_ss_db = 30.0\n" + figure)
+    return run
+
+
+OP1DB = {"tt": 10.0, "slow_cold": 8.5, "slow_hot": 7.1, "fast_cold": 10.6}
+VCE_ROWS = [("vce_peak", "slow_cold temp=-20 vdd=2.625", 1.49), ("vce_peak", "fast_cold temp=85 vdd=2.625", 1.47),
+            ("vce_peak_iref", "fast_cold iref_dc=0.45m temp=85 vdd=2.625", 1.52),
+            ("vce_peak_iref", "slow_cold iref_dc=0.45m temp=-20 vdd=2.625", 1.45),
+            ("vce_peak_iref", "fast_cold iref_dc=0.55m temp=-20 vdd=2.625", 1.547),
+            ("vce_peak_iref", "slow_cold iref_dc=0.55m temp=85 vdd=2.625", 1.51),
+            ("op1db", "tt", 10.0)]
+
+
+def reference_inputs(folder, order=1):
+    for name, pdc, output_ma in [("tt_iref_dc_0.45m", 175.6, 36.0), ("tt_iref_dc_0.5m", 194.9, 40.0), ("tt_iref_dc_0.55m", 215.5, 44.0)][::order]:
+        power_run(folder, name, pdc, output_ma)
+    for iref, shift in (("0.45m", 0.3), ("0.5m", 0.0), ("0.55m", 0.5))[::order]:
+        for corner, value in list(OP1DB.items())[::order]:
+            compression_run(folder, f"{corner}_iref_dc_{iref}", value + shift)
+    return [{"row": row, "where": where, "value": value} for row, where, value in VCE_ROWS[::order]]
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_reference_table_lists_iref_in_order(tmp_path, order):
-    names = [("tt_iref_dc_0.45m", 175.6, 36.0), ("tt_iref_dc_0.5m", 194.9, 40.0), ("tt_iref_dc_0.55m", 215.5, 44.0)][::order]
-    for name, pdc, output_ma in names:
-        power_run(tmp_path, name, pdc, output_ma)
-    table = datasheet.reference_table(datasheet.reference_runs(tmp_path))
-    rows = table.splitlines()[2:]
-    assert [row.split("|")[1].strip() for row in rows] == ["0.45 mA", "0.5 mA", "0.55 mA"]
-    assert [row.split("|")[2].strip() for row in rows] == ["175.6 mW", "194.9 mW", "215.5 mW"]
-    assert rows[2].split("|")[5].strip() == "44.00 mA"
+    values = reference_inputs(tmp_path, order)
+    table = datasheet.reference_table(datasheet.reference_runs(tmp_path), datasheet.reference_op1db(tmp_path),
+                                      datasheet.reference_vce(values))
+    rows = [[cell.strip() for cell in row.split("|")[1:-1]] for row in table.splitlines()[2:]]
+    assert [row[0] for row in rows] == ["0.45 mA", "0.5 mA", "0.55 mA"]
+    assert [row[1] for row in rows] == ["175.6 mW", "194.9 mW", "215.5 mW"]
+    assert rows[2][4] == "44.00 mA"
+    assert [row[6] for row in rows] == ["7.40 dBm (slow_hot)", "7.10 dBm (slow_hot)", "7.60 dBm (slow_hot)"]
+    assert [row[7] for row in rows] == ["1.520 V (fast, 85 C)", "1.490 V (slow, -20 C)", "1.547 V (fast, -20 C)"]
+
+
+def test_reference_op1db_needs_every_corner(tmp_path):
+    reference_inputs(tmp_path)
+    for run in (tmp_path / "spec" / "compression").glob("fast_cold_iref_dc_0.55m"):
+        (run / "post.log").unlink()
+        run.rmdir()
+    with pytest.raises(datasheet.DatasheetError, match="0.55 mA cover slow_cold, slow_hot, tt"):
+        datasheet.reference_op1db(tmp_path)
+
+
+def test_reference_op1db_fails_without_the_figure(tmp_path):
+    reference_inputs(tmp_path)
+    compression_run(tmp_path, "tt_iref_dc_0.6m")
+    with pytest.raises(datasheet.DatasheetError, match="no op1db_dbm"):
+        datasheet.reference_op1db(tmp_path)
+
+
+def test_reference_vce_needs_both_rows(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="three iref values"):
+        datasheet.reference_vce([{"row": row, "where": where, "value": value} for row, where, value in VCE_ROWS if row == "vce_peak"])
+    with pytest.raises(datasheet.DatasheetError, match="names no iref"):
+        datasheet.reference_vce([{"row": "vce_peak_iref", "where": "fast_cold temp=85 vdd=2.625", "value": 1.5}])
 
 
 def test_reference_table_fails_without_a_figure(tmp_path):
-    power_run(tmp_path, "tt_iref_dc_0.45m", 175.6, 36.0, skip="i_output_ma")
-    power_run(tmp_path, "tt_iref_dc_0.5m", 194.9, 40.0)
-    power_run(tmp_path, "tt_iref_dc_0.55m", 215.5, 44.0)
-    with pytest.raises(datasheet.DatasheetError, match="no i_output_ma"):
-        datasheet.reference_table(datasheet.reference_runs(tmp_path))
+    values = reference_inputs(tmp_path)
+    (tmp_path / "spec" / "power" / "tt_iref_dc_0.45m" / "run.log").write_text("pdc_mw = 175.6\n")
+    with pytest.raises(datasheet.DatasheetError, match="no i_driver_ma"):
+        datasheet.reference_table(datasheet.reference_runs(tmp_path), datasheet.reference_op1db(tmp_path),
+                                  datasheet.reference_vce(values))
 
 
 def test_reference_table_fails_without_a_log(tmp_path):
-    for name in ("tt_iref_dc_0.45m", "tt_iref_dc_0.5m", "tt_iref_dc_0.55m"):
-        power_run(tmp_path, name, 200.0, 40.0)
+    values = reference_inputs(tmp_path)
     (tmp_path / "spec" / "power" / "tt_iref_dc_0.5m" / "run.log").unlink()
     with pytest.raises(datasheet.DatasheetError, match="run.log"):
-        datasheet.reference_table(datasheet.reference_runs(tmp_path))
+        datasheet.reference_table(datasheet.reference_runs(tmp_path), datasheet.reference_op1db(tmp_path),
+                                  datasheet.reference_vce(values))
 
 
 @pytest.mark.parametrize("names", [["tt_iref_dc_0.45m", "tt_iref_dc_0.55m"], ["tt_iref_dc_0.45m", "tt_iref_dc_0.5m", "tt_iref_dc_x.55m"],
