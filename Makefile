@@ -46,10 +46,12 @@ build/netlist/%.spice: xschem/%.sch
 # Each script makes its own kit devices with layout/pcell.py, one at a time, and draws every wire.
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
+# The kit's PCell library writes its modules under fixed names in the temp folder, so each
+# layout gets its own TMPDIR, which KLayout inherits from Magic.
 build/layout/%.gds: layout/%.tcl layout/pcell.py
-	@mkdir -p build/layout/$*
+	@mkdir -p build/layout/$*/tmp
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	TMPDIR=$(CURDIR)/build/layout/$*/tmp magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "layout: magic wrote no $@, see build/layout/$*.log"; exit 1; }
 
 # The two input devices of the output core must share one emitter centroid within 0.1 um.
