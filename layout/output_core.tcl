@@ -64,16 +64,22 @@ set halves {q1_half 0 q2_half 14.5 q2_half 29 q1_half 43.5}
 foreach {cell x} $halves {
     place $cell $x 0
     if {$cell eq "q1_half"} {
-        set emitter_bottom -13; set base_rail -16.5; set collector_rail 6.5
+        set emitter_bottom -13; set base_rail -16.5; set column_top 8
     } else {
-        set emitter_bottom -7; set base_rail -8.5; set collector_rail 4
+        set emitter_bottom -7; set base_rail -8.5; set column_top 5.6
     }
     plate {m3 m4} via3 [expr {$x - 0.925}] $emitter_bottom [expr {$x + 8.325}] 0.77
     rect via2 [expr {$x - 0.8}] -0.68 [expr {$x + 8.2}] 0.66
     rect m1 [expr {$x + 3.45}] $base_rail [expr {$x + 3.95}] -1.02
     rect via1 [expr {$x + 3.5}] [expr {$base_rail + 0.05}] [expr {$x + 3.9}] [expr {$base_rail + 0.45}]
-    rect m1 [expr {$x + 3.2}] 1.02 [expr {$x + 4.2}] $collector_rail
-    rect via1 [expr {$x + 3.3}] [expr {$collector_rail - 0.95}] [expr {$x + 4.1}] [expr {$collector_rail - 0.05}]
+
+    # Collector strap and column
+    # The Via1 rows sit above the collector strip, because Metal2 over the strip would lie 0.37 um
+    # from the emitter strip. The Metal1 between them is wider than the strip to carry the 10 mA.
+    rect m1 [expr {$x - 1.6}] 1.02 [expr {$x + 9}] 2.8
+    rect via1 [expr {$x - 1.5}] 2.05 [expr {$x + 8.9}] 2.75
+    rect m2 [expr {$x - 1.6}] 2.05 [expr {$x + 9}] 3.45
+    rect m2 [expr {$x + 1.1}] 3.45 [expr {$x + 6.3}] $column_top
 }
 
 # Rails of the inner halves are short, so they never cross the outer halves' stubs.
@@ -84,8 +90,24 @@ plate {m3 m4 m5} {via3 via4} -0.925 -13 51.825 -9.5
 plate {m3 m4 m5} {via3 via4} 13.575 -7 37.325 -3.5
 rect m2 -0.925 -16.5 51.825 -16
 rect m2 13.575 -8.5 37.325 -8
-rect m2 -0.925 5.5 51.825 6.5
-rect m2 13.575 3 37.325 4
+
+# COLLECTOR PATHS
+# Every element is within the kit's DC current rating at idle (see the layout note). Metal3 and
+# Metal4 stay about 3 um above the emitter stubs to keep collector to emitter capacitance low.
+# xp: the Q1 columns meet a Metal2 and Metal3 bus that runs into the cascode emitter band.
+plate {m2 m3} via2 6.5 8 49.8 10.6
+
+# xn: each Q2 column rises through a pad to a TopMetal1 bus, which passes over the Q1b column
+# and lands on the cascode emitter band.
+foreach x {14.5 29} {
+    rect {m3 m4 m5} [expr {$x + 1.1}] 3.7 [expr {$x + 6.3}] 5.6
+    rect {via2 via3 via4} [expr {$x + 1.2}] 3.8 [expr {$x + 6.2}] 5.5
+    rect via5 [expr {$x + 1.7}] 3.9 [expr {$x + 5.7}] 5.4
+}
+rect m6 15.2 3.5 54 5.8
+rect m6 52 3.5 54 8.9
+rect m6 52 6.4 59.2 8.9
+rect via5 52.35 6.8 58.85 8.5
 
 # BASE FEEDS
 place base_feed 22 -20
@@ -122,19 +144,18 @@ for {set x 7} {$x <= 42} {incr x 5} {
 place cascode -14 14
 place cascode 48.25 14
 
-# Cascode emitters on Metal3, routed as mirror images
+# Cascode emitters on Metal3
+# Each Metal3 strip spreads its 20 mA along the cascode, helped by a Metal2 and Metal3 band below
+# it where the strip alone is under its rating. The band has no Metal4 or Metal5, which would
+# couple to the collector stack above.
 rect via2 -14.8 13.3 3.45 14.68
 rect m3 -14.925 12 3.5 14.77
-rect m3 -0.6 8.5 3.5 12
-rect m3 -0.6 8.5 17.9 10
-rect m3 13.6 5.5 17.9 10
-rect via2 13.7 5.6 17.8 6.4
+rect m3 -10.5 8 6.5 12
+plate m2 via2 -10.5 8 6.5 11.4
 rect via2 47.45 13.3 65.7 14.68
 rect m3 47.4 12 65.825 14.77
-rect m3 47.4 8.5 51.5 12
-rect m3 33 8.5 51.5 10
-rect m3 33 3 37.3 10
-rect via2 33.1 3.1 37.2 3.9
+rect m3 52 6.6 60.7 12
+plate {m3 m4 m5} {via3 via4} 52 6.6 59.2 8.7
 
 # Collectors up to TopMetal1
 # The stack starts 1.3 um above the emitter strip, because a stack beside it put 9 fF from
@@ -260,8 +281,8 @@ pin gnd m2 25.45 -41
 pin vl m2 73.5 26
 pin dampp m1 -13.1 22.2
 pin dampn m1 64 22.2
-pin xp m2 40 6
-pin xn m2 25.45 3.5
+pin xp m2 47.2 6
+pin xn m2 32.7 3
 pin kbp m1 6 12.2
 pin kbn m1 44.9 12.2
 
