@@ -31,7 +31,7 @@ DATASHEET = python3 doc/datasheet.py --run "$(RUN)" \
   $(if $(filter 0,$(MODEL)),--no-model,--model $(MODEL_RECORD)) $(if $(filter 1,$(TRIAL)),--trial) \
   $(addprefix --results ,$(RESULTS))
 
-.PHONY: all netlists layout centroid png model test pytest signoff sim crossings r1 coil datasheet trade clean
+.PHONY: all netlists layout centroid ratings png model test pytest signoff sim crossings r1 coil datasheet trade clean
 
 all: netlists
 
@@ -58,6 +58,10 @@ build/layout/%.gds: layout/%.tcl layout/pcell.py
 centroid:
 	$(PYTHON_EXE) layout/centroid.py build/layout/output_core.gds
 
+# The output core's collector paths must meet the kit's DC current ratings.
+ratings:
+	$(PYTHON_EXE) layout/ratings.py build/layout/output_core.gds
+
 # Picture of the drawn output core for the layout note
 png: build/layout/output_core.gds
 	$(PYTHON_EXE) layout/png.py $< doc/output_core.png --layers $(KLAYOUT_PATH)/tech/sg13g2.lyp
@@ -75,7 +79,7 @@ build/model/hawtern_tb: $(MODEL_RTL) model/hawtern_tb.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
-test: netlists layout model pytest centroid signoff
+test: netlists layout model pytest centroid ratings signoff
 
 pytest:
 	python3 -m pytest -q -p no:cacheprovider tests
