@@ -9,10 +9,11 @@ The output cascode core (output_core) is drawn in Magic by ``layout/output_core.
 Floorplan
 ---------
 
-- The input pair sits on one row as four npn13G2 halves of Nx = 5, in the order Q1 Q2 Q2 Q1 on a 14.5 um pitch. Both devices have their emitter centroid at x = 25.45 um. The halves of Q1 are cell q1_half and those of Q2 are cell q2_half, so the centroid check can tell them apart.
-- The inner halves (Q2) have short rails for en, bn and xn that end before the outer halves, and the outer halves (Q1) have long rails for ep, bp and xp further out. No rail crosses a stub of the other device on the same metal.
+- The input pair sits on one row as four npn13G2 halves of Nx = 5, in the order Q1 Q2 Q2 Q1 (Q1a, Q2a, Q2b and Q1b from the left) on a 14.5 um pitch. Both devices have their emitter centroid at x = 25.45 um. The halves of Q1 are cell q1_half and those of Q2 are cell q2_half, so the centroid check can tell them apart.
+- The inner halves (Q2) have short rails for en and bn that end before the outer halves, and the outer halves (Q1) have long rails for ep and bp further out. No rail crosses a stub of the other device on the same metal.
 - The emitter rails are 3.5 um wide on Metal3, Metal4 and Metal5, close under the row, fed by 9.25 um wide Metal3 and Metal4 stubs. Each base rail (Metal2, 0.5 um) runs below its own device's emitter rail, so no base wire crosses the other device's emitter. The 500 ohm base feeds sit below the rails.
-- The collectors run on Metal2 rails up to the cascode emitters on Metal3. The cascode collector stacks start 1.3 um above the cascode emitter strip to keep collector to emitter capacitance low (see the design-failure note on the output Vce peak).
+- Each half's collector leaves its strip through two Via1 rows above it and rises in a Metal2 column. The Q1 columns meet the xp bus (Metal2 and Metal3), which runs left into a band under the left cascode's emitter strip. The Q2 columns rise through Metal3 to Metal5 pads to the xn bus on TopMetal1, which passes over the Q1b column and lands on a band under the right cascode's emitter strip. Metal3 and Metal4 stay about 3 um above the emitter stubs, and the bands have no Metal4 or Metal5 near the collector stacks.
+- The cascode collector stacks start 1.3 um above the cascode emitter strip to keep collector to emitter capacitance low (see the design-failure note on the output Vce peak).
 - The cascode pair (Nx = 10) sits above the row as mirror images. Its bases leave sideways on Metal1 to the cascode-base feed between the two devices, where C3 (kp to kn) and above it C4 (km to dgnd) are placed.
 - Each cascode collector goes straight up through a via stack to TopMetal1, which is also the top plate of its series MIM (C5, C6). op and on are the Metal5 bottom plates.
 - R_tail is a 40 um wide rppd below the pair, strapped along both contacts on Metal2 to Metal5. Only gnd taps the substrate, through eight ptap1 under the gnd plate. dgnd is the Metal5 bottom plate of C4 and taps nothing.
@@ -34,7 +35,7 @@ Floorplan
      - middle of the R_tail straps
    * - bp, bn, xp, xn
      - Metal2
-     - base and collector rails of the pair
+     - base rails and collector columns of the pair
    * - kbp, kbn
      - Metal1
      - cascode base leads
@@ -54,16 +55,176 @@ Floorplan
      - Metal1
      - pads below R12 and R13
 
-DRC (the kit's KLayout deck) and LVS (netgen) pass with ``signoff run signoff/output_core.toml``, which reports an area of 14738 um2 (output_core.area_um2). The core was 14169 um2 before the supply feed and the damping resistors were added.
+DRC (the kit's KLayout deck) and LVS (netgen) pass with ``signoff run signoff/output_core.toml``, which reports an area of 14738 um2 (output_core.area_um2) on the layout of commit d31d3ba. The redrawn collector paths lie inside the core's old outline, so the area is that of the core before them. The core was 14169 um2 before the supply feed and the damping resistors were added.
 
 Every length is drawn on the kit's 5 nm grid, within 0.3% of the schematic (R_tail 0.99 um for 0.992 um, R11 0.53 um for 0.529 um, R12 and R13 0.655 um for 0.654 um). LVS allows 1%.
 
 Current ratings
 ---------------
 
-The kit's technology LEF rates DC current at 1 mA per um of Metal1, 2 mA per um of Metal2 to Metal5, 15 mA per um of TopMetal1 and 0.4 mA per Via1 to Via4 cut. R11 and R_tail each carry the stage's 40 mA. Each of their contacts has two Via1 rows of 97 cuts (77.6 mA) under a Metal2 to Metal5 plate as wide as the resistor, and the Metal1 of the contact is widened outward from the PCell to hold the second row.
+The kit's technology LEF rates DC current at 1 mA per um of Metal1, 2 mA per um of Metal2 to Metal5, 15 mA per um of TopMetal1, 0.4 mA per Via1 to Via4 cut and 1.4 mA per TopVia1 cut. These are ratings for the average DC current, so every element is held to its idle current: 10 mA in each input-pair half, 20 mA in each side's xp or xn path and cascode, and 40 mA in R_tail and R11. Near the 1-dB point a half carries about twice its idle current at the signal peaks.
 
-The collector straps of the input pair (1 um of Metal1 with 10 mA per half) and the xp and xn wiring up to the cascode emitters are well beyond these ratings. They are kept narrow to hold the collector capacitance down (see the design-failure note on the output Vce peak), so widening them must be weighed against the Vce margin.
+R11 and R_tail each carry the stage's 40 mA. Each of their contacts has two Via1 rows of 97 cuts (77.6 mA) under a Metal2 to Metal5 plate as wide as the resistor, and the Metal1 of the contact is widened outward from the PCell to hold the second row.
+
+The collector paths are drawn as follows (the design-failure note on the output collector ratings describes the earlier drawing).
+
+- Each half's collector strip (the PCell's 0.44 um of Metal1) lies inside Metal1 10.6 um wide, which holds two Via1 rows of 25 cuts above the strip. The rows stay off the strip, because Metal2 over it would lie 0.37 um from the emitter strip. A Metal2 strap over the rows feeds a Metal2 column 5.2 um wide in the middle of the half.
+- The xp bus carries Q1b's 10 mA on Metal2 and Metal3, 2.6 um each, to the Q1a column. From there a Metal2 and Metal3 band 17 um long under the left cascode's emitter strip spreads the side's 20 mA along the strip.
+- Each Q2 column rises through a Metal3 to Metal5 pad (44 cuts a level, 10 TopVia1 cuts) to the xn bus, 2.3 um of TopMetal1. The bus passes over the Q1b column and rises 2.0 um wide to a landing of 16 TopVia1 cuts on a Metal3 to Metal5 pad, which joins a Metal3 band under the right cascode's emitter strip.
+- The cascode's emitter strip (2.77 um of Metal3 over the PCell's 1.55 um of Metal2) draws its current evenly from 45 Via2 columns, so where a band ends the strip carries only the share of the columns beyond it.
+
+``make ratings`` runs ``layout/ratings.py`` on ``build/layout/output_core.gds``. It holds a table of 63 path cross-sections, each with its idle current, the layers that carry it and a cut line across the path (or a box around its cuts). It sums the drawn width that crosses each cut line, or counts the cuts in each box, and fails when an element is under its rating, or when the file, the cell, a layer or the metal at a cut is missing. Via levels in series are separate elements, each rated for the whole current. The drawn core passes every element.
+
+.. list-table:: Drawn capacity against idle current (``make ratings`` on the layout of commit d31d3ba)
+   :header-rows: 1
+
+   * - Element
+     - Drawn
+     - Rated (mA)
+     - Idle (mA)
+   * - Metal1 over each collector strip
+     - 10.6 um
+     - 10.6
+     - 10
+   * - Via1 of each half
+     - 50 cuts
+     - 20.0
+     - 10
+   * - Metal2 strap beside each column
+     - 1.4 um
+     - 2.8
+     - 2.4 (12 of the 50 Via1 cuts)
+   * - Metal2 column of each half
+     - 5.2 um
+     - 10.4
+     - 10
+   * - Via2, Via3 and Via4 of each Q2 pad
+     - 44 cuts a level
+     - 17.6
+     - 10
+   * - TopVia1 of each Q2 pad
+     - 10 cuts
+     - 14.0
+     - 10
+   * - xn bus, TopMetal1
+     - 2.3 um
+     - 34.5
+     - 20
+   * - xn rise to the landing, TopMetal1
+     - 2.0 um
+     - 30.0
+     - 20
+   * - xn landing, TopVia1
+     - 16 cuts
+     - 22.4
+     - 20
+   * - xn landing, Via4 and Via3
+     - 56 cuts a level
+     - 22.4
+     - 20
+   * - Via2 from the Q1b column to the xp bus
+     - 55 cuts
+     - 22.0
+     - 10
+   * - xp bus, Metal2 and Metal3
+     - 2.6 um each
+     - 10.4
+     - 10
+   * - xp band at the Q1a column, Metal2 and Metal3
+     - 4.96 and 6.77 um
+     - 23.5
+     - 20
+   * - Cascode emitter Via2
+     - 135 cuts
+     - 54.0
+     - 20
+   * - Left emitter strip past its band, Metal2 and Metal3
+     - 1.55 and 2.77 um
+     - 8.7
+     - 4.9 (11 of 45 columns)
+   * - Right emitter strip left of the landing
+     - 1.55 and 2.77 um
+     - 8.7
+     - 5.3 (12 of 45 columns)
+   * - Right band past the landing, Metal2 and Metal3
+     - 1.55 and 8.17 um
+     - 19.4
+     - 7.1 (16 of 45 columns)
+   * - Cascode collector Via1 (cp, cn)
+     - 90 cuts
+     - 36.0
+     - 20
+   * - Cascode collector Via2 to Via4
+     - 190 cuts a level
+     - 76.0
+     - 20
+   * - Cascode collector TopVia1
+     - 42 cuts
+     - 58.8
+     - 20
+   * - ep and en rails, Metal3 to Metal5
+     - 3.5 um each
+     - 21.0
+     - 10
+   * - Emitter stub of each half, Metal3 and Metal4
+     - 9.25 um each
+     - 37.0
+     - 10
+   * - Emitter Via2 of each half
+     - 66 cuts
+     - 26.4
+     - 10
+
+The Metal1 above each collector strip, the columns and the xp bus keep 4 to 6% margin. The current rises through that Metal1 from the collector contacts, which span 9.05 um of the strip, to the Via1 rows. The metal inside the kit's PCells is not checked.
+
+Collector path capacitance
+--------------------------
+
+The collector paths added about 7 fF on each of xp and xn, most of it to ground, and left cp and cn where they were. We compared ``signoff extract signoff/output_core.toml output_core`` on the layouts of commits 9361376 and d31d3ba.
+
+.. list-table:: Extracted capacitance, before and after the redraw (fF)
+   :header-rows: 1
+
+   * - Net
+     - Before
+     - After
+     - Change
+     - Largest changes
+   * - xp
+     - 18.54
+     - 26.30
+     - +7.76
+     - gnd +5.21, ep +1.12, kbp +0.42, xn +0.33, kbn +0.27, cp +0.18
+   * - xn
+     - 15.84
+     - 23.03
+     - +7.19
+     - gnd +5.00, en +1.42, cn +0.36, xp +0.33, ep +0.17
+   * - cp
+     - 13.93
+     - 13.91
+     - -0.02
+     - xp +0.18, gnd -0.19
+   * - cn
+     - 13.90
+     - 13.85
+     - -0.05
+     - xn +0.36, gnd -0.44
+   * - ep
+     - 21.24
+     - 21.89
+     - +0.65
+     - xp +1.12, xn +0.17, gnd -0.63
+   * - en
+     - 11.24
+     - 11.90
+     - +0.67
+     - xn +1.42, gnd -0.73
+
+xp and xn are the cascode emitters, which have a low impedance, so their capacitance to ground costs little gain. In the compression testbench at fast_cold and tt the redraw moved the Vce peak by -0.6 to +3.6 mV and OP1dB by +0.03 to +0.04 dB (see the design-failure note on the output collector ratings). The earlier rise of the output lower device's Vce peak came from cp to xp coupling, from bp to en coupling and from the emitter rails' capacitance to ground (see the design-failure note on the output Vce peak). Trial layouts showed the trade.
+
+- Metal2 over the collector strip (the Via1 rows on the strip) added 2.6 fF from xp to ep, against 1.1 fF with the rows above the strip (``signoff extract`` of the trial).
+- With Metal4 and Metal5 in the bands under the cascode emitters, cp to xp rose by 0.44 fF instead of 0.18 fF, and a Metal2 to Metal5 xp bus 1.4 um wide put about 2 fF more on xp to ground than the Metal2 and Metal3 bus (a scratch Magic extraction of the trials, which leaves out part of the substrate capacitance).
 
 Drawn tail-path resistance
 --------------------------

@@ -118,7 +118,7 @@ While iref is missing a detector holds every vcas at 1.66 to 1.69 V at 85 C and 
 
 The output core and the bias are drawn in Magic, each by one short script in `layout/` that makes every kit device with `layout/pcell.py` (one KLayout PCell a call), reads it after `gds readonly true`, places it and draws every wire. Only gnd taps the substrate. Every port and every inner net that a testbench probes is labelled on metal in the top cell.
 
-The output input pair is four Nx = 5 halves in ABBA order on one row, so both devices share one emitter centroid. `make centroid` checks that the centroids coincide within 0.1 um (0.000 um as drawn), because signoff does not check matching. The cascode pair sits above the row, the cascode-base MIMs between the cascode bases, and the collectors rise to TopMetal1 into the series MIMs. The supply feed resistor R11 stands beside the decoupling MIM between the vcc and vl plates, and the low-band damping resistors sit outside the series MIMs, joined to vl by a TopMetal1 bus around the core. R11 and R_tail carry the stage's 40 mA, so each of their contacts has two Via1 rows. `doc/layout.rst` has the floorplan, the labels, the tail-path estimate and the picture.
+The output input pair is four Nx = 5 halves in ABBA order on one row, so both devices share one emitter centroid. `make centroid` checks that the centroids coincide within 0.1 um (0.000 um as drawn), because signoff does not check matching. The cascode pair sits above the row, the cascode-base MIMs between the cascode bases, and the collectors rise to TopMetal1 into the series MIMs. The supply feed resistor R11 stands beside the decoupling MIM between the vcc and vl plates, and the low-band damping resistors sit outside the series MIMs, joined to vl by a TopMetal1 bus around the core. R11 and R_tail carry the stage's 40 mA, so each of their contacts has two Via1 rows. Every element of the collector paths, the cascode collectors and the emitter rails is within the kit's DC current ratings at its idle current, which `make ratings` checks. `doc/layout.rst` has the floorplan, the labels, the current ratings, the tail-path estimate and the picture.
 
 The bias is one row of devices under a Metal3 track per net, with the MIMs above. Its precision resistors are drawn in one piece, because folding added head resistance that LVS does not see (`doc/failures/bias-folded-resistors.rst`).
 
@@ -129,11 +129,12 @@ The project needs ngspice 45, xschem, Magic, netgen, Icarus Verilog 13, KLayout 
 | Command | What it does |
 |---|---|
 | `make sim` | netlists and draws the cells, then runs every testbench at the typical corner, printing every figure |
-| `make test` | netlists, draws, runs the model's self-checking testbench, the pytest suite and the centroid check, then `signoff run` on every configuration in signoff/, printing each one's wall time |
+| `make test` | netlists, draws, runs the model's self-checking testbench, the pytest suite, the centroid check and the current-rating check, then `signoff run` on every configuration in signoff/, printing each one's wall time |
 | `make model` | builds the envelope model in Icarus and runs its self-checking testbench against the tables in `tests/cases/model/` |
 | `python3 model/bench.py` | the model bench, run by signoff with the corner's models and cells in its environment |
 | `make layout` | draws output_core and bias into `build/layout/` |
 | `make centroid` | fails unless the two input devices of the drawn output core share one emitter centroid within 0.1 um |
+| `make ratings` | fails unless every listed cross-section of the drawn output core's current paths meets the kit's DC current rating at its idle current |
 | `make png` | redraws `doc/output_core.png` from the drawn output core |
 | `make coil` | the coil model's DC resistance and Q at 20, 60 and 120 GHz at both ends of its brackets (`doc/coil.rst`) |
 | `make r1` | the output level with a port at its collectors, which must show 25 ohm per side within 10% at 60 GHz |
