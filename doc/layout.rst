@@ -3,6 +3,8 @@ Output core layout
 
 The output cascode core (output_core) is drawn in Magic by ``layout/output_core.tcl`` from kit PCells, each made by ``layout/pcell.py`` and read after ``gds readonly true``. ``make layout`` writes ``build/layout/output_core.gds``, and ``make png`` draws the picture below from it.
 
+``make layout`` gives each cell's script its own TMPDIR under ``build/layout/CELL/tmp``, which the KLayout runs inherit, because the kit's PCell library writes its modules under fixed names in the temp folder. Two ``make layout`` runs started together, one in this tree and one in a clone of commit d9bb3b4, both wrote output_core and bias in about 4 minutes.
+
 .. image:: output_core.png
    :width: 100%
 
