@@ -32,7 +32,7 @@ DATASHEET = python3 doc/datasheet.py --run "$(RUN)" \
   $(if $(filter 0,$(MODEL)),--no-model,--model $(MODEL_RECORD)) $(if $(filter 1,$(TRIAL)),--trial) \
   $(addprefix --results ,$(RESULTS))
 
-.PHONY: all netlists layout centroid png model test pytest signoff sim crossings r1 coil datasheet trade clean
+.PHONY: all netlists layout centroid ratings png model test pytest signoff sim crossings r1 coil datasheet trade clean
 
 all: netlists
 
@@ -47,15 +47,21 @@ build/netlist/%.spice: xschem/%.sch
 # Each script makes its own kit devices with layout/pcell.py, one at a time, and draws every wire.
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
+# The kit's PCell library writes its modules under fixed names in the temp folder, so each
+# layout gets its own TMPDIR, which KLayout inherits from Magic.
 build/layout/%.gds: layout/%.tcl layout/pcell.py
-	@mkdir -p build/layout/$*
+	@mkdir -p build/layout/$*/tmp
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	TMPDIR=$(CURDIR)/build/layout/$*/tmp magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "layout: magic wrote no $@, see build/layout/$*.log"; exit 1; }
 
 # The two input devices of the output core must share one emitter centroid within 0.1 um.
 centroid:
 	$(PYTHON_EXE) layout/centroid.py build/layout/output_core.gds
+
+# The output core's collector paths must meet the kit's DC current ratings.
+ratings:
+	$(PYTHON_EXE) layout/ratings.py build/layout/output_core.gds
 
 # Picture of the drawn output core for the layout note
 png: build/layout/output_core.gds
@@ -74,7 +80,7 @@ build/model/hawtern_tb: $(MODEL_RTL) model/hawtern_tb.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
-test: netlists layout model pytest centroid signoff
+test: netlists layout model pytest centroid ratings signoff
 
 pytest:
 	python3 -m pytest -q -p no:cacheprovider tests
