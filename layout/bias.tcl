@@ -29,9 +29,10 @@ proc cut {type x y} {
 
 # NET TRACKS
 # gnd and vcc are wide, every other net has a 0.5 um Metal3 track at 1 um pitch.
-set nets {gnd vcc iref vb1 vb2 vb3 vcas1 vcas2 vcas3 refcol refbase refemit refsil followcol followpull
-    vsil1 vsil2 vsil3 casbias casemit1 casemit2 casemit3 sinkemit1 sinkemit2 sinkemit3 pulltail pullbias
-    diode sensetop sensebase clampcol clampref clampdiode}
+# The nets of the lying silicide resistors come last, so their risers cross few tracks.
+set nets {gnd vcc iref vb1 vb2 vb3 refcol refbase refemit refsil followcol followpull casbias vsink
+    casemit1 casemit2 casemit3 sinkemit1 sinkemit2 sinkemit3 pulltail pullbias diode sensetop sensebase
+    clampcol clampref clampdiode supplytap hold sinksil1 sinksil2 sinksil3 vsil1 vsil2 vsil3 vcas1 vcas2 vcas3}
 set y 4.0
 foreach net $nets {
     set width [expr {$net in {gnd vcc} ? 1.5 : 0.5}]
@@ -80,7 +81,7 @@ proc res {left cell w l n a b} {
     return [expr {$x + ($n - 1) * $pitch + $w + 0.2}]
 }
 
-# Resistor too short to fold: the far end is brought up beside the body.
+# Resistor in one piece: the far end is brought up beside the body.
 proc res1 {left cell w l a b} {
     set x [expr {$left + 1.2}]
     set end [expr {$cell eq "rsil" ? 0.2 : 0.28}]
@@ -94,6 +95,42 @@ proc res1 {left cell w l a b} {
     return [expr {$x + $w + 0.2}]
 }
 
+# Thick-oxide nMOS of two fingers. The PCell contacts only source and drain, so both gates run up
+# into a poly bar with its contact beside the device, and both sources join on a Metal1 bar below.
+proc nmos {left w l d g s} {
+    set x [expr {$left + 1.2}]
+    set top -2.0
+    set bottom [expr {$top - $w / 2.0}]
+    set pitch [expr {$l + 0.38}]
+    set cell [make nmosHV w=${w}u,l=${l}u,ng=2]
+    box 0 0 0 0
+    getcell $cell child 0 0 parent ${x}um ${bottom}um
+
+    # gate bar and contact
+    set contact [expr {$x + 2 * $pitch + 0.7}]
+    for {set gate 0} {$gate < 2} {incr gate} {
+        set gate_left [expr {$x + 0.34 + $gate * $pitch}]
+        rect poly $gate_left [expr {$top + 0.1}] [expr {$gate_left + $l}] [expr {$top + 0.85}]
+    }
+    rect poly [expr {$x + 0.34}] [expr {$top + 0.45}] [expr {$contact + 0.22}] [expr {$top + 0.85}]
+    rect pc [expr {$contact - 0.08}] [expr {$top + 0.57}] [expr {$contact + 0.08}] [expr {$top + 0.73}]
+    rect metal1 [expr {$contact - 0.15}] [expr {$top + 0.45}] [expr {$contact + 0.15}] [expr {$top + 1.35}]
+    strap $g $contact [expr {$top + 1.1}]
+
+    # drain
+    set drain [expr {$x + 0.15 + $pitch}]
+    rect metal1 [expr {$drain - 0.15}] [expr {$top - 1.25}] [expr {$drain + 0.15}] [expr {$top - 0.75}]
+    strap $d $drain [expr {$top - 1.0}]
+
+    # sources
+    foreach source [list [expr {$x + 0.15}] [expr {$x + 0.15 + 2 * $pitch}]] {
+        rect metal1 [expr {$source - 0.08}] [expr {$bottom - 0.6}] [expr {$source + 0.08}] [expr {$bottom + 0.1}]
+    }
+    rect metal1 [expr {$x - 1.0}] [expr {$bottom - 0.6}] [expr {$x + 0.23 + 2 * $pitch}] [expr {$bottom - 0.3}]
+    strap $s [expr {$x - 0.8}] [expr {$bottom - 0.45}]
+    return [expr {$contact + 0.4}]
+}
+
 proc tap {x} {
     set cell [make ptap1 w=1u,l=1u]
     box 0 0 0 0
@@ -102,18 +139,12 @@ proc tap {x} {
     return [expr {$x + 1.0}]
 }
 
-# Reference and mirror devices sit together, alike and in one orientation.
+# reference and follower
 set x 0.0
 set x [expr {[tap $x] + 1.5}]
 set x [expr {[res1 $x rppd 2 6.19 refemit refsil] + 1.5}]
-set x [expr {[res1 $x rsil 0.5 5.57 refsil gnd] + 1.5}]
-set x [expr {[res1 $x rppd 0.5 5.135 sinkemit1 gnd] + 1.5}]
-set x [expr {[res1 $x rppd 0.5 2.285 sinkemit2 gnd] + 1.5}]
-set x [expr {[res1 $x rppd 0.5 1.15 sinkemit3 gnd] + 3.5}]
+set x [expr {[res1 $x rsil 0.5 5.57 refsil gnd] + 3.5}]
 set x [expr {[hbt $x 1 refcol refbase refemit] + 1.0}]
-set x [expr {[hbt $x 1 casemit1 vb3 sinkemit1] + 1.0}]
-set x [expr {[hbt $x 1 casemit2 vb3 sinkemit2] + 1.0}]
-set x [expr {[hbt $x 2 casemit3 vb3 sinkemit3] + 1.0}]
 set x [expr {[hbt $x 1 iref vcas3 refcol] + 1.0}]
 set x [expr {[hbt $x 2 followcol iref vb3] + 1.5}]
 set x [expr {[tap $x] + 1.5}]
@@ -125,30 +156,37 @@ set x [expr {[res1 $x rppd 2 1.5 vb3 vb1] + 1.5}]
 set x [expr {[res1 $x rsil 1 4.04 vb3 vb2] + 1.5}]
 set x [expr {[res1 $x rppd 2 7 vcc followcol] + 3.5}]
 set x [expr {[hbt $x 1 followcol casbias followpull] + 1.0}]
-set x [expr {[hbt $x 2 followpull pullbias pulltail] + 1.5}]
+set x [expr {[hbt $x 10 followpull pullbias pulltail] + 1.5}]
 set x [expr {[res $x rppd 0.5 39.86 2 followpull gnd] + 1.5}]
 
 # cascode base lines
-set x [expr {[res1 $x rppd 2 4.71 vcc vsil1] + 1.5}]
-set x [expr {[res1 $x rsil 0.5 45.68 vsil1 vcas1] + 1.5}]
-set x [expr {[res1 $x rppd 2 2.22 vcc vsil2] + 1.5}]
-set x [expr {[res1 $x rsil 0.5 22.18 vsil2 vcas2] + 1.5}]
-set x [expr {[res1 $x rppd 2 1.39 vcc vsil3] + 1.5}]
-set x [expr {[res1 $x rsil 0.5 14.35 vsil3 vcas3] + 3.5}]
+# Each rppd half of a vcas line stands beside the rppd half of its sink copy, alike and in one piece.
+set x [expr {[res1 $x rppd 2 3.84 vcc vsil1] + 1.5}]
+set x [expr {[res1 $x rppd 2 9.63 sinkemit1 sinksil1] + 1.5}]
+set x [expr {[res1 $x rppd 2 2.305 vcc vsil2] + 1.5}]
+set x [expr {[res1 $x rppd 2 4.59 sinkemit2 sinksil2] + 1.5}]
+set x [expr {[res1 $x rppd 2 1.355 vcc vsil3] + 1.5}]
+set x [expr {[res1 $x rppd 2 2.435 sinkemit3 sinksil3] + 3.5}]
 set x [expr {[hbt $x 1 vcas1 casbias casemit1] + 1.0}]
 set x [expr {[hbt $x 2 vcas2 casbias casemit2] + 1.0}]
 set x [expr {[hbt $x 3 vcas3 casbias casemit3] + 1.0}]
-set x [expr {[hbt $x 1 casemit1 pullbias pulltail] + 1.0}]
-set x [expr {[hbt $x 2 casemit2 pullbias pulltail] + 1.0}]
-set x [expr {[hbt $x 3 casemit3 pullbias pulltail] + 1.5}]
+set x [expr {[hbt $x 1 casemit1 vsink sinkemit1] + 1.0}]
+set x [expr {[hbt $x 2 casemit2 vsink sinkemit2] + 1.0}]
+set x [expr {[hbt $x 4 casemit3 vsink sinkemit3] + 1.0}]
+set x [expr {[hbt $x 4 casemit1 pullbias pulltail] + 1.0}]
+set x [expr {[hbt $x 6 casemit2 pullbias pulltail] + 1.0}]
+set x [expr {[hbt $x 9 casemit3 pullbias pulltail] + 1.5}]
 set x [expr {[tap $x] + 1.5}]
+
+# cascode base divider, one string of alike resistors
 set x [expr {[res1 $x rppd 0.5 13.35 vcc casbias] + 1.5}]
-set x [expr {[res $x rppd 0.5 17.24 2 casbias gnd] + 1.5}]
+set x [expr {[res1 $x rppd 0.5 8.78 casbias vsink] + 1.5}]
+set x [expr {[res1 $x rppd 0.5 25.98 vsink gnd] + 1.5}]
 
 # detector and clamp
 set x [expr {[res $x rppd 0.5 22.2 2 vcc pullbias] + 1.5}]
 set x [expr {[res1 $x rppd 0.5 17.63 pullbias diode] + 1.5}]
-set x [expr {[res1 $x rppd 4 0.8 pulltail gnd] + 1.5}]
+set x [expr {[res1 $x rppd 4 1.225 pulltail gnd] + 1.5}]
 set x [expr {[res $x rppd 0.5 21.13 2 sensetop sensebase] + 1.5}]
 set x [expr {[res $x rppd 0.5 26.49 4 vcc clampref] + 1.5}]
 set x [expr {[res $x rppd 0.5 24.05 2 clampref clampdiode] + 3.5}]
@@ -160,6 +198,14 @@ set x [expr {[hbt $x 1 clampcol clampref pullbias] + 1.0}]
 set x [expr {[hbt $x 1 vcc vcc clampcol] + 1.0}]
 set x [expr {[hbt $x 1 clampdiode clampdiode gnd] + 1.5}]
 set x [expr {[tap $x] + 1.5}]
+
+# supply hold
+set x [expr {[res1 $x rhigh 0.5 40.4 vcc supplytap] + 1.5}]
+set x [expr {[res1 $x rhigh 0.5 33.1 supplytap gnd] + 1.5}]
+set x [expr {[res1 $x rhigh 0.5 18.4 vcc hold] + 1.5}]
+set x [expr {[nmos $x 10 0.5 hold supplytap gnd] + 1.5}]
+set x [expr {[hbt $x 2 vb3 hold gnd] + 1.5}]
+set x [expr {[tap $x] + 1.5}]
 set row_right $x
 
 # MIMS
@@ -167,14 +213,16 @@ set row_right $x
 # Each plate reaches its track through a Metal4 strap: the bottom plate by a Metal5 tab,
 # the top plate by a TopMetal1 tab onto a Metal5 island beside the bottom plate.
 set cap_top -1.3
+set drops {}
 proc mim {x size top bottom} {
-    global cap_top track
+    global cap_top track drops
     set cell [make cmim w=${size}u,l=${size}u]
     box 0 0 0 0
     getcell $cell child 0 0 parent ${x}um [expr {$cap_top - $size}]um
     set y $cap_top
     rect metal5 [expr {$x + 1.0}] [expr {$y + 0.5}] [expr {$x + 3.0}] [expr {$y + 8.0}]
     set drop [expr {$x + 2.0}]
+    lappend drops $drop
     cut via4 $drop [expr {$y + 7.5}]
     rect metal4 [expr {$drop - 0.2}] [expr {min($track($bottom), $y + 7.5) - 0.2}] [expr {$drop + 0.2}] [expr {max($track($bottom), $y + 7.5) + 0.2}]
     cut via3 $drop $track($bottom)
@@ -182,6 +230,7 @@ proc mim {x size top bottom} {
     rect metal5 [expr {$right - 4.0}] [expr {$y + 1.6}] [expr {$right - 1.5}] [expr {$y + 8.0}]
     rect metal6 [expr {$right - 4.0}] [expr {$y - 0.5}] [expr {$right - 1.5}] [expr {$y + 6.0}]
     set drop [expr {$right - 2.75}]
+    lappend drops $drop
     rect via5 [expr {$drop - 0.31}] [expr {$y + 4.38}] [expr {$drop + 0.31}] [expr {$y + 5.0}]
     cut via4 $drop [expr {$y + 7.5}]
     rect metal4 [expr {$drop - 0.2}] [expr {min($track($top), $y + 7.5) - 0.2}] [expr {$drop + 0.2}] [expr {max($track($top), $y + 7.5) + 0.2}]
@@ -198,6 +247,58 @@ set x [expr {[mim $x 25.82 vcas1 gnd] + 3.0}]
 set x [expr {[mim $x 36.51 vcas2 gnd] + 3.0}]
 set x [expr {[mim $x 44.72 vcas3 gnd] + 3.0}]
 set right [expr {max($x, $row_right)}]
+
+# SILICIDE PAIRS
+# The silicide half of each vcas line and that of its sink copy are too long for the row, so
+# they lie on their sides above the tracks, the sink copy just over the vcas half, and each
+# end drops to its track on Metal4. No drop may pass within 1 um of a MIM strap.
+proc riser {net x y} {
+    global track
+    foreach {via layer} {via1 metal2 via2 metal3} {
+        cut $via $x $y
+        rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    }
+    cut via3 $x $y
+    rect metal4 [expr {$x - 0.2}] [expr {$track($net) - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    cut via3 $x $track($net)
+}
+
+proc lying {left y w l a b} {
+    set name [make rsil w=${w}u,l=${l}u]
+    box 0 0 0 0
+    getcell $name child 0 0 parent ${left}um [expr {$y + $w / 2.0}]um 90
+    riser $a [expr {$left - 0.2}] $y
+    riser $b [expr {$left + $l + 0.2}] $y
+}
+
+proc clear {ends} {
+    global drops
+    foreach end $ends {
+        foreach drop $drops {
+            if {abs($end - $drop) < 1.0} {return 0}
+        }
+    }
+    return 1
+}
+
+# Sink copy 2 um left of the vcas half, so its left drop passes outside the vcas half's end.
+proc pair {left vcas sink n} {
+    global channel_top
+    set lower [expr {$channel_top + 1.0}]
+    set upper [expr {$lower + 1.6}]
+    while {![clear [list [expr {$left - 2.2}] [expr {$left - 0.2}] [expr {$left + $vcas + 0.2}] [expr {$left - 1.8 + $sink}]]]} {
+        set left [expr {$left + 0.5}]
+    }
+    lying $left $lower 0.5 $vcas vsil$n vcas$n
+    lying [expr {$left - 2.0}] $upper 0.5 $sink sinksil$n gnd
+    return [expr {$left - 1.4 + $sink}]
+}
+
+set x 4.0
+set x [expr {[pair $x 35.65 89.4 1] + 4.0}]
+set x [expr {[pair $x 21.4 42.6 2] + 4.0}]
+set x [expr {[pair $x 12.58 22.6 3] + 4.0}]
+set right [expr {max($x, $right)}]
 
 # TRACKS AND LABELS
 # Ports first, in the schematic's order, then every inner net that a testbench probes.
