@@ -126,3 +126,94 @@ Centroid check
 --------------
 
 signoff does not check matching, so ``make centroid`` runs ``layout/centroid.py`` on ``build/layout/output_core.gds``. It takes the area centroid of the emitter windows (EmWind) of every q1_half and every q2_half placed in output_core, and fails unless the two coincide within 0.1 um. It also fails when the file, the cell or either device is missing. The drawn core gives 0.000 um. The planted fault ``tests/faults/output_pair_aabb.patch`` places the halves AABB, which moves the centroids 29 um apart, and ``signoff run signoff/output_core.toml --only faults`` shows it caught.
+
+Bias layout
+===========
+
+The bias (bias) is drawn in Magic by ``layout/bias.tcl`` in the same way as the output core, from kit PCells made one at a time by ``layout/pcell.py``. Its devices stand in one row under 39 Metal3 tracks, one for each net, and the seven MIMs lie over the row on Metal5 and TopMetal1. The silicide halves of the vcas lines and of their sink copies lie on their sides above the tracks.
+
+Floorplan
+---------
+
+The row runs from left to right in six groups, each closed by a ptap1 on gnd. Only gnd taps the substrate.
+
+- Reference and follower: RREF, RREFSIL, QREF, QREFCAS and QFOLLOW.
+- Base feeds and follower supply: RREFBASE, RPULLDOWN, RSTAGE1, RSTAGE2, RFOLLOW, QFOLLOWCAS, QFOLLOWPULL (Nx = 10) and RFOLLOWBLEED.
+- Cascode base lines: the rppd halves RVCAS1, RSINK1, RVCAS2, RSINK2, RVCAS3 and RSINK3 in pairs, then QVCAS1 to QVCAS3, QSINK1 to QSINK3 (Nx = 1, 2, 4) and QPULL1 to QPULL3 (Nx = 4, 6, 9).
+- Cascode base divider: RCASTOP, RSINKTOP and RSINKBOTTOM side by side as one string.
+- Detector and clamp: RPULLTOP, RPULLBOTTOM, RTAIL (4 um by 1.225 um), RSENSETOP, RCLAMPTOP, RCLAMPBOTTOM and their seven HBTs.
+- Supply hold: RTAPTOP and RTAPBOTTOM side by side, RHOLD, MSUPPLYSENSE and QHOLD.
+
+The nmosHV PCell contacts only the source and drain of MSUPPLYSENSE, so both gates run up into a poly bar with one contact beside the device, and both sources join on a Metal1 bar below it. Every device in the row reaches its tracks on Metal2 straps. The lying resistors reach theirs on Metal4 drops, which the script keeps at least 1 um from every MIM strap. Every net has a labelled track, including the new inner nets vsink, sinksil1 to sinksil3, supplytap and hold.
+
+Matched resistors
+-----------------
+
+Each vcas drop is set by the ratio of RVCASn and RVCASSILn to RSINKn and RSINKSILn, so each half stands or lies beside its partner, alike in width and orientation. No resistor of these pairs is folded.
+
+.. list-table:: Matched resistors
+   :header-rows: 1
+
+   * - Resistors
+     - Drawn
+     - Placement
+   * - RVCAS1 and RSINK1, RVCAS2 and RSINK2, RVCAS3 and RSINK3
+     - rppd, 2 um wide, 3.84 and 9.63 um, 2.305 and 4.59 um, 1.355 and 2.435 um
+     - standing side by side in the row
+   * - RVCASSIL1 and RSINKSIL1, RVCASSIL2 and RSINKSIL2, RVCASSIL3 and RSINKSIL3
+     - rsil, 0.5 um wide, 35.65 and 89.4 um, 21.4 and 42.6 um, 12.58 and 22.6 um
+     - lying above the tracks, the sink copy 1.6 um above the vcas half
+   * - RCASTOP, RSINKTOP and RSINKBOTTOM
+     - rppd, 0.5 um wide, 13.35, 8.78 and 25.98 um
+     - standing side by side in the row
+   * - RTAPTOP and RTAPBOTTOM
+     - rhigh, 0.5 um wide, 40.4 and 33.1 um
+     - standing side by side in the row
+
+The row is about 46 um deep, set by the 44.72 um MIMs, and RSINKSIL1 is 89.4 um long. It cannot be folded either. Each extra pair of heads adds what 1.337 um of rsil adds, and shortening the segments by that much would leave the summed length 1.5% short, past the 1% that LVS allows (see the design-failure note on folded resistors in the drawn bias). Without that correction the ratio of the pair would move by about 2%. The three silicide pairs therefore lie above the tracks, each resistor in one piece. The rppd halves are short enough to stand in the row.
+
+Every length lies on the kit's 5 nm grid and equals the schematic, except RVCAS3 (1.355 um for 1.357 um) and RTAIL (1.225 um for 1.224 um), both within 0.2%.
+
+Results
+-------
+
+``signoff run signoff/bias.toml -j 2`` at commit 6b8f03e ends in SIGNOFF PASS. DRC (the kit's KLayout deck) finds no violation, and LVS matches 62 devices and 9 ports. The cell is 383.2 um by 94.7 um, 36266 um2 (bias.area_um2), against 26664 um2 for the bias before the new schematic (``make signoff`` at commit 5c05996). The extraction holds 1941.5 fF of wiring capacitance (bias.wiring_fF).
+
+.. list-table:: Rows on the extracted bias (same run)
+   :header-rows: 1
+
+   * - Row
+     - Worst
+     - Where
+     - Range
+     - Limit
+   * - bias_startup
+     - 24.74 dB
+     - slow_cold, 85 C, 2.375 V
+     - 24.74 to 33.64 dB over 16 points
+     - at least 10 dB
+   * - bias_loop_pm
+     - 51.31 deg
+     - fast_cold
+     - 57.36 (tt), 60.61 (slow_cold), 64.99 (slow_hot) deg
+     - at least 45 deg
+
+The whole amplifier with the output core and this bias extracted, and the driver and interstage cores as schematics, gave the figures below at commit 6b8f03e. The load is the one-minute average from ``uptime`` just before each run, on 8 cores shared with two other jobs.
+
+.. list-table:: Chain runs on the extracted bias
+   :header-rows: 1
+
+   * - Command
+     - Figures
+     - cpu_s
+     - Load
+   * - ``signoff sim -j 2 signoff/hawtern.toml compression --corner fast_cold --samples 0 --at vdd=2.625 --at temp=-20 --at coil_rdc=-1 --at iref_dc=0.5m``
+     - OP1dB 10.58 dBm, vce_peak_v 1.470 V, stage currents 12.079, 24.126 and 40.385 mA
+     - 38.2 s
+     - 4.51
+   * - ``signoff sim -j 2 signoff/hawtern.toml power --corner tt --samples 0 --at coil_rdc=-1 --at iref_dc=0.5m``
+     - 196.0 mW, stage currents 12.013, 23.955 and 39.856 mA, vce_powerup_v 1.532 V
+     - 8.0 s
+     - 2.82
+
+The stepped transient stays under its 60 s. The same two commands with ``--schematic``, where every cell is a schematic, gave the same driver and interstage currents to the last printed digit, 195.8 mW, and 31.7 and 6.3 s of CPU time, so the drawn bias sets the stage currents as its schematic does.

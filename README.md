@@ -68,9 +68,9 @@ The same run gives stage currents of 11.74 to 12.09, 23.34 to 24.22 and 38.64 to
 | Drawn cell | Area (lvs figure) | DRC | LVS |
 |---|---|---|---|
 | output_core | 14738 um2 | 0 errors | match |
-| bias | 26664 um2 | 0 errors | match |
+| bias | 36266 um2 | 0 errors | match |
 
-Area is reported and never held to a limit.
+Area is reported and never held to a limit. The bias row is from `signoff run signoff/bias.toml` at commit 6b8f03e.
 
 | Planted fault | Declared against | Caught by |
 |---|---|---|
@@ -120,7 +120,7 @@ The output core and the bias are drawn in Magic, each by one short script in `la
 
 The output input pair is four Nx = 5 halves in ABBA order on one row, so both devices share one emitter centroid. `make centroid` checks that the centroids coincide within 0.1 um (0.000 um as drawn), because signoff does not check matching. The cascode pair sits above the row, the cascode-base MIMs between the cascode bases, and the collectors rise to TopMetal1 into the series MIMs. The supply feed resistor R11 stands beside the decoupling MIM between the vcc and vl plates, and the low-band damping resistors sit outside the series MIMs, joined to vl by a TopMetal1 bus around the core. R11 and R_tail carry the stage's 40 mA, so each of their contacts has two Via1 rows. `doc/layout.rst` has the floorplan, the labels, the tail-path estimate and the picture.
 
-The bias is one row of devices under a Metal3 track per net, with the MIMs above. Its precision resistors are drawn in one piece, because folding added head resistance that LVS does not see (`doc/failures/bias-folded-resistors.rst`).
+The bias is one row of devices under a Metal3 track per net, with the MIMs above. Its precision resistors are drawn in one piece, because folding added head resistance that LVS does not see (`doc/failures/bias-folded-resistors.rst`). The silicide halves of the vcas lines and of their sink copies are too long for the row, so each pair lies on its side above the tracks, and every rppd half stands in the row beside its partner (layout notes, Bias layout).
 
 ## Using it
 
