@@ -304,7 +304,7 @@ The row runs from left to right in six groups, each closed by a ptap1 on gnd. On
 - Base feeds and follower supply: RREFBASE, RPULLDOWN, RSTAGE1, RSTAGE2, RFOLLOW, QFOLLOWCAS, QFOLLOWPULL (Nx = 10) and RFOLLOWBLEED.
 - Cascode base lines: the rppd halves RVCAS1, RSINK1, RVCAS2, RSINK2, RVCAS3 and RSINK3 in pairs, then QVCAS1 to QVCAS3, QSINK1 to QSINK3 (Nx = 1, 2, 4) and QPULL1 to QPULL3 (Nx = 4, 6, 9).
 - Cascode base divider: RCASTOP, RSINKTOP and RSINKBOTTOM side by side as one string.
-- Detector and clamp: RPULLTOP, RPULLBOTTOM, RTAIL (4 um by 1.225 um), RSENSETOP, RCLAMPTOP, RCLAMPBOTTOM and their seven HBTs.
+- Detector and clamp: RPULLTOP, RPULLBOTTOM, the pull emitter resistors RTAIL, RPULLTAIL1, RPULLTAIL2 and RPULLTAIL3 (rppd 4 um wide, 3.55, 11.1, 7.4 and 4.9 um), RSENSETOP, RCLAMPTOP, RCLAMPBOTTOM and their seven HBTs.
 - Supply hold: RTAPTOP and RTAPBOTTOM side by side, RHOLD, MSUPPLYSENSE and QHOLD.
 
 The nmosHV PCell contacts only the source and drain of MSUPPLYSENSE, so both gates run up into a poly bar with one contact beside the device, and both sources join on a Metal1 bar below it. Every device in the row reaches its tracks on Metal2 straps. The lying resistors reach theirs on Metal4 drops, which the script keeps at least 1 um from every MIM strap. Every net has a labelled track, including the new inner nets vsink, sinksil1 to sinksil3, supplytap and hold.
@@ -335,12 +335,12 @@ Each vcas drop is set by the ratio of RVCASn and RVCASSILn to RSINKn and RSINKSI
 
 The row is about 46 um deep, set by the 44.72 um MIMs, and RSINKSIL1 is 89.4 um long. It cannot be folded either. Each extra pair of heads adds what 1.337 um of rsil adds, and shortening the segments by that much would leave the summed length 1.5% short, past the 1% that LVS allows (see the design-failure note on folded resistors in the drawn bias). Without that correction the ratio of the pair would move by about 2%. The three silicide pairs therefore lie above the tracks, each resistor in one piece. The rppd halves are short enough to stand in the row.
 
-Every length lies on the kit's 5 nm grid and equals the schematic, except RVCAS3 (1.355 um for 1.357 um) and RTAIL (1.225 um for 1.224 um), both within 0.2%.
+Every length lies on the kit's 5 nm grid and equals the schematic, except RVCAS3 (1.355 um for 1.357 um), within 0.2%.
 
 Results
 -------
 
-``signoff run signoff/bias.toml -j 2`` at commit 6b8f03e ends in SIGNOFF PASS. DRC (the kit's KLayout deck) finds no violation, and LVS matches 62 devices and 9 ports. The cell is 383.2 um by 94.7 um, 36266 um2 (bias.area_um2), against 26664 um2 for the bias before the new schematic (``make signoff`` at commit 5c05996). The extraction holds 1941.5 fF of wiring capacitance (bias.wiring_fF).
+``signoff run signoff/bias.toml -j 3`` on the tree that became the commit after 2beb237, with each vcas pull on its own emitter resistor, ends in SIGNOFF PASS. DRC (the kit's KLayout deck) finds no violation, and LVS matches every device and the 9 ports. The cell is 39437 um2 (bias.area_um2), against 36266 um2 with one shared pull resistor (``signoff run`` at commit 6b8f03e) and 26664 um2 for the bias before the new schematic (``make signoff`` at commit 5c05996). The extraction holds 2168 fF of wiring capacitance (bias.wiring_fF).
 
 .. list-table:: Rows on the extracted bias (same run)
    :header-rows: 1
@@ -356,12 +356,12 @@ Results
      - 24.74 to 33.64 dB over 16 points
      - at least 10 dB
    * - bias_loop_pm
-     - 51.31 deg
+     - 50.75 deg
      - fast_cold
-     - 57.36 (tt), 60.61 (slow_cold), 64.99 (slow_hot) deg
+     - 56.79 (tt), 60.06 (slow_cold), 64.43 (slow_hot) deg
      - at least 45 deg
 
-The whole amplifier with the output core and this bias extracted, and the driver and interstage cores as schematics, gave the figures below at commit 6b8f03e. The load is the one-minute average from ``uptime`` just before each run, on 8 cores shared with two other jobs.
+The whole amplifier with the output core and the bias of commit 6b8f03e extracted, and the driver and interstage cores as schematics, gave the figures below. The load is the one-minute average from ``uptime`` just before each run, on 8 cores shared with two other jobs.
 
 .. list-table:: Chain runs on the extracted bias
    :header-rows: 1

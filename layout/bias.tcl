@@ -31,7 +31,7 @@ proc cut {type x y} {
 # gnd and vcc are wide, every other net has a 0.5 um Metal3 track at 1 um pitch.
 # The nets of the lying silicide resistors come last, so their risers cross few tracks.
 set nets {gnd vcc iref vb1 vb2 vb3 refcol refbase refemit refsil followcol followpull casbias vsink
-    casemit1 casemit2 casemit3 sinkemit1 sinkemit2 sinkemit3 pulltail pullbias diode sensetop sensebase
+    casemit1 casemit2 casemit3 sinkemit1 sinkemit2 sinkemit3 pulltail pulltail1 pulltail2 pulltail3 pullbias diode sensetop sensebase
     clampcol clampref clampdiode supplytap hold sinksil1 sinksil2 sinksil3 vsil1 vsil2 vsil3 vcas1 vcas2 vcas3}
 set y 4.0
 foreach net $nets {
@@ -173,9 +173,9 @@ set x [expr {[hbt $x 3 vcas3 casbias casemit3] + 1.0}]
 set x [expr {[hbt $x 1 casemit1 vsink sinkemit1] + 1.0}]
 set x [expr {[hbt $x 2 casemit2 vsink sinkemit2] + 1.0}]
 set x [expr {[hbt $x 4 casemit3 vsink sinkemit3] + 1.0}]
-set x [expr {[hbt $x 4 casemit1 pullbias pulltail] + 1.0}]
-set x [expr {[hbt $x 6 casemit2 pullbias pulltail] + 1.0}]
-set x [expr {[hbt $x 9 casemit3 pullbias pulltail] + 1.5}]
+set x [expr {[hbt $x 4 casemit1 pullbias pulltail1] + 1.0}]
+set x [expr {[hbt $x 6 casemit2 pullbias pulltail2] + 1.0}]
+set x [expr {[hbt $x 9 casemit3 pullbias pulltail3] + 1.5}]
 set x [expr {[tap $x] + 1.5}]
 
 # cascode base divider, one string of alike resistors
@@ -186,7 +186,10 @@ set x [expr {[res1 $x rppd 0.5 25.98 vsink gnd] + 1.5}]
 # detector and clamp
 set x [expr {[res $x rppd 0.5 22.2 2 vcc pullbias] + 1.5}]
 set x [expr {[res1 $x rppd 0.5 17.63 pullbias diode] + 1.5}]
-set x [expr {[res1 $x rppd 4 1.225 pulltail gnd] + 1.5}]
+set x [expr {[res1 $x rppd 4 3.55 pulltail gnd] + 1.5}]
+set x [expr {[res1 $x rppd 4 11.1 pulltail1 gnd] + 1.5}]
+set x [expr {[res1 $x rppd 4 7.4 pulltail2 gnd] + 1.5}]
+set x [expr {[res1 $x rppd 4 4.9 pulltail3 gnd] + 1.5}]
 set x [expr {[res $x rppd 0.5 21.13 2 sensetop sensebase] + 1.5}]
 set x [expr {[res $x rppd 0.5 26.49 4 vcc clampref] + 1.5}]
 set x [expr {[res $x rppd 0.5 24.05 2 clampref clampdiode] + 3.5}]

@@ -110,9 +110,11 @@ The driver input is a high-pass match. A 72 fF series MIM feeds each base throug
 
 The iref current sets one reference HBT through a cascode and a 0.84 kohm emitter resistor, of which 96 ohm is silicide so that the stage currents hold up at 85 C. A beta-helper follower drives vb3 from the reference collector, and vb1 and vb2 hang off vb3 through small resistors that make up for their smaller base-current drops. Each stage follows through the ratio of the reference emitter resistor to its own tail resistor, so every tail takes 0.35 V. A 14.4 kohm base resistor in the reference path matches the RF base feeds, so the beta spread cancels. The reference, its cascode and the follower form a loop, compensated by the 2 pF CIREF at the iref node, and the bias_loop testbench shows its phase margin on the extracted bias.
 
-Each vcas is a resistor from vcc carrying a current mirrored from vb3. Half of that resistor is silicide, so the drop rises with temperature and the cascodes keep their DC level from -20 to 85 C. The output stage's sink carries a quarter more current than its share, which puts vcas3 50 mV lower and gives the output lower device its margin at fast process.
+Each vcas is a resistor from vcc, half rppd and half silicide, carrying the current of a sink whose base sits on vsink, a tap at 0.54 vcc of the same rppd string that gives the sink cascodes their base at 0.72 vcc. The sink's emitter resistor is a copy of its vcas resistor, scaled by one factor in both its rppd and its silicide part. Each vcas drop is therefore that ratio times the tap voltage less a Vbe, about 0.25, 0.31 and 0.35 V at 2.5 V, and it follows neither iref nor either sheet corner. iref moves only the stage currents and their tail drops. The drop rises by about 0.6 mV/K through the sink's Vbe, which keeps the cascode emitters near their level from -20 to 85 C, and it takes about a quarter of the supply's spread, so the lower devices take the rest. We chose this over fixed drops from iref because those made the output lower device gain 7.4 mV of Vce for each 1% that iref fell at fast process (design review R31 and R32).
 
-While iref is missing a detector holds every vcas at 1.66 to 1.69 V at 85 C and 1.75 to 1.78 V at -20 C, and pulls the follower collector down to about 1.3 V through its own cascoded pull stack, so no bias or RF HBT sees more than 1.6 V during power-up. Every vb and follower base has a resistive path to gnd. The detector releases only once the stages draw current. `doc/failures/bias-powerup.rst` explains why the follower is not cascoded from vcas3 and why vcas is held above the 1.55 V first planned.
+While vcc ramps, a supply tap at 0.45 vcc stays under the threshold of a thick-oxide NMOS, whose drain lets RHOLD turn on QHOLD. QHOLD holds vb3, and with it the iref pin, low until vcc passes about 1.6 to 2 V, so the pin cannot run ahead of the reference cascode while the cascode's base is still rising with vcc (R33). Once vcc is up the NMOS holds QHOLD off.
+
+While iref is missing a detector pulls every vcas down to 1.71 to 1.75 V at 85 C and 1.81 to 1.85 V at -20 C, through the vcas resistors, each pull with its own emitter resistor so that an area mismatch barely moves its level. It also pulls the follower collector down to about 1.3 V through its own cascoded pull stack, so no bias or RF HBT sees more than 1.6 V during power-up. Every vb and follower base has a resistive path to gnd. The detector releases only once the stages draw current. `doc/failures/bias-powerup.rst` explains why the follower is not cascoded from vcas3, and `doc/failures/vcas-pull-temperature.rst` and `doc/failures/vcas-pull-mismatch.rst` why the pulled levels are set this way.
 
 ## Layout
 
@@ -124,7 +126,7 @@ The bias is one row of devices under a Metal3 track per net, with the MIMs above
 
 ## Using it
 
-The project needs ngspice 45, xschem, Magic, netgen, Icarus Verilog 13, KLayout with its Python module (`$PYTHON_EXE`), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy (pytest and scikit-rf for the tests) and `signoff`, the project's sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
+The project needs ngspice 45, xschem, Magic, netgen, Icarus Verilog 13, KLayout with its Python module (`$PYTHON_EXE`), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy (pytest and scikit-rf for the tests, which `.ci/run` installs, and matplotlib for the datasheet, which `make datasheet` installs) and `signoff`, the project's sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
@@ -139,7 +141,7 @@ The project needs ngspice 45, xschem, Magic, netgen, Icarus Verilog 13, KLayout 
 | `make coil` | the coil model's DC resistance and Q at 20, 60 and 120 GHz at both ends of its brackets (`doc/coil.rst`) |
 | `make r1` | the output level with a port at its collectors, which must show 25 ohm per side within 10% at 60 GHz |
 | `make crossings` | every block's testbenches once at the crossed corners of `benches/crossings.toml`, outside CI (`doc/crossings.rst`) |
-| `make datasheet` | the sparams and compression testbenches at every corner, the overdrive and operating-point testbenches of `benches/datasheet.toml`, the power testbench with iref 10% low and high, then the plots in `doc/datasheet/` and the generated tables of `doc/datasheet.md` from the results of `make signoff` (JOBS, RUN, MODEL=0 and TRIAL=1 are described in the Makefile) |
+| `make datasheet` | installs numpy and matplotlib with pip, runs the sparams and compression testbenches at every corner, the overdrive and operating-point testbenches of `benches/datasheet.toml`, the power testbench at tt and the compression testbench at every corner with iref 10% low and high, then writes the plots in `doc/datasheet/` and the generated tables of `doc/datasheet.md` from the results of `make signoff` (JOBS, RUN, MODEL=0 and TRIAL=1 are described in the Makefile) |
 | `make trade` | the output stage alone at five currents with R_opt scaled to hold its current-limited power, printing OP1dB, peak Vce and supply power (`doc/datasheet.md`) |
 
 `.ci/run` checks the tools, installs the Python packages, prints `signoff/pending` and runs `make test`.
@@ -156,16 +158,16 @@ The project needs ngspice 45, xschem, Magic, netgen, Icarus Verilog 13, KLayout 
 |---|---|---|
 | `benches/sparams.sp` | .sp with four 50 ohm ports, 1 to 120 GHz | s21_db, flatness_db, s11_db, k_min, delta_max, k_cm_min, low_band_margin_db |
 | `benches/cascode_rin.sp` | .ac into every cascode base, differential and common mode | rin_min_ohm |
-| `benches/compression.sp` | 1 dB steps of 24 carrier cycles at 60 GHz from -32 dBm | op1db_dbm, vce_peak_v, pae_pct, ic_emitter_peak_ma, vce_min_v, stage currents |
+| `benches/compression.sp` | steps of 12 carrier cycles at 60 GHz, one at -32 dBm, then 1 dB steps from -23 to -14 dBm, trapezoidal integration | op1db_dbm, vce_peak_v, pae_pct, ic_emitter_peak_ma, vce_min_v, stage currents |
 | `benches/power.sp` | supply ramp, then iref on time, 1 us late and absent | pdc_mw, vce_powerup_v, iref_pin_v, stage currents |
 | `benches/function.sp` | power-up, then a -25 dBm tone at 60 GHz | gain_db |
 | `benches/output_stage.sp` | the output level alone through 470 fF kit MIMs, bias cell as schematic, 1 dB steps from -14 dBm | op1db_dbm |
 | `benches/startup.sp` | supply ramp with iref 1 us late, then a -25 dBm tone at 60 GHz | gain_db |
-| `benches/bias_loop.py` | the reference loop broken at the follower's emitter in a copy of the extracted bias, Tian's two .ac injections from 1 kHz to 100 GHz (`benches/bias_loop.sp`) | phase_margin_deg, unity_mhz, loop_gain_db |
-| `benches/overdrive.sp` | the compression steps continued to 0 dBm, datasheet only | pin_max_dbm, past_ip1db_db |
+| `benches/bias_loop.py` | the reference loop broken at the follower's emitter in a copy of the extracted bias, Tian's two .ac injections from 1 kHz to 100 GHz (`benches/bias_loop.sp`) | phase_margin_min_deg (the lowest over every unity-gain crossing), phase_margin_deg, unity_mhz, loop_gain_db |
+| `benches/overdrive.sp` | 1 dB steps of 12 carrier cycles from -32 to 0 dBm, datasheet only | pin_max_dbm, past_ip1db_db |
 | `benches/operating_point.sp` | port and bias DC levels after power-up, datasheet only | vcc_ma, iref_v and the bias levels |
 
-Every testbench drives the amplifier from 50 ohm per side, loads it with 100 ohm differential, and feeds iref from a 0.5 mA source with 1 Mohm and 0.2 pF across it. The deck parameters coil_rdc and coil_shape set the coil brackets, and iref_dc the reference current. The measurements in `measure/` (mixed-mode Rollett k, flatness, low-band margin, OP1dB by a DFT over whole carrier cycles, CPU time) are called by the testbenches' post step. Flatness is the highest differential S21 over the whole sweep less the lowest from 57 to 64 GHz, so a response that peaks outside the band is caught.
+Every testbench drives the amplifier from 50 ohm per side, loads it with 100 ohm differential, and feeds iref from a 0.5 mA source with 1 Mohm and 0.2 pF across it. The deck parameters coil_rdc and coil_shape set the coil brackets, and iref_dc sets the reference current in the compression, power and overdrive testbenches. The measurements in `measure/` (mixed-mode Rollett k, flatness, low-band margin, OP1dB by a DFT over whole carrier cycles, CPU time) are called by the testbenches' post step. Flatness is the highest differential S21 over the whole sweep less the lowest from 57 to 64 GHz, so a response that peaks outside the band is caught.
 
 ## Model
 
