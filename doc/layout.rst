@@ -340,7 +340,7 @@ Every length lies on the kit's 5 nm grid and equals the schematic, except RVCAS3
 Results
 -------
 
-``signoff run signoff/bias.toml -j 3`` on the tree that became the commit after 2beb237, with each vcas pull on its own emitter resistor, ends in SIGNOFF PASS. DRC (the kit's KLayout deck) finds no violation, and LVS matches every device and the 9 ports. The cell is 39437 um2 (bias.area_um2), against 36266 um2 with one shared pull resistor (``signoff run`` at commit 6b8f03e) and 26664 um2 for the bias before the new schematic (``make signoff`` at commit 5c05996). The extraction holds 2168 fF of wiring capacitance (bias.wiring_fF).
+``signoff run signoff/bias.toml -j 3`` on the layout script of commit 652086f, with each vcas pull on its own emitter resistor, ends in SIGNOFF PASS. DRC (the kit's KLayout deck) finds no violation, and LVS matches every device and the 9 ports. The cell is 39437 um2 (bias.area_um2), against 36266 um2 with one shared pull resistor (``signoff run`` at commit 6b8f03e) and 26664 um2 for the bias before the new schematic (``make signoff`` at commit 5c05996). The extraction holds 2168 fF of wiring capacitance (bias.wiring_fF).
 
 .. list-table:: Rows on the extracted bias (same run)
    :header-rows: 1
