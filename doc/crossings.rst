@@ -32,12 +32,12 @@ The locked corners move process, supply and temperature together: slow_cold and 
      - 2.5 V
      - 27 C
 
-The crossings are listed in ``benches/crossings.toml``. ``make crossings`` appends them to a copy of each configuration and runs ``signoff sim --samples 0`` on sparams, cascode_rin, power, function and compression of hawtern, output_stage of output_core and startup of bias, with all four crossings of a testbench in one call. Rows that carry their own supply and temperature ends, coil brackets or iref ran at those, at the crossing's process. The figures below come from one such run at commit cb9c049 (the cells of ``make signoff`` at commit 5c05996), with the output core and the bias extracted from their layouts and the driver and interstage cores as schematics. The bias_loop testbench is not in the run.
+The crossings are listed in ``benches/crossings.toml``. ``make crossings`` appends them to a copy of each configuration and runs ``signoff sim --samples 0`` on sparams, cascode_rin, power, function and compression of hawtern, output_stage of output_core and startup of bias, with all four crossings of a testbench in one call. Rows that carry their own supply and temperature ends, coil brackets or iref ran at those, at the crossing's process. The figures below come from one such run at commit bd9f86d, with the output core and the bias extracted from their layouts and the driver and interstage cores as schematics. The bias_loop testbench is not in the run, and the mismatch rows ran without samples.
 
 Results
 -------
 
-Every row was met at every crossing except two. vce_powerup reached 1.602 V at fast HBTs with slow passives, and supply_power_iref_high reached 231.6 mW there and 224.8 mW at slow_cold_high. The second row holds the specification's supply power at the typical corner only, so the crossings are outside its reach, but the figures show how much a 10% high reference costs off the typical corner.
+Every row was met at every crossing except supply_power_iref_high, which reached 231.8 mW at fast HBTs with slow passives and 225.2 mW at slow_cold_high. That row holds the specification's supply power at the typical corner only, so the crossings are outside its reach, but the figures show how much a 10% high reference costs off the typical corner. vce_powerup, which reached 1.602 V at fast HBTs with slow passives before the cascode bases were set from the supply (run at commit cb9c049), now stays at 1.546 V or less.
 
 .. list-table:: Worst figure of each row over the four crossings
    :header-rows: 1
@@ -48,11 +48,11 @@ Every row was met at every crossing except two. vce_powerup reached 1.602 V at f
      - Where
    * - S21 at 60 GHz
      - at least 10 dB
-     - 26.5 dB
+     - 26.6 dB
      - slow_hbt_fast_passives
    * - Flatness (skin effect, high-Q end)
      - at most 3 dB
-     - 1.71 dB, 1.52 dB
+     - 1.72 dB, 1.53 dB
      - fast_hot_low
    * - S11 at 60 GHz
      - at most -8 dB
@@ -60,7 +60,7 @@ Every row was met at every crossing except two. vce_powerup reached 1.602 V at f
      - fast_hot_low
    * - Rollett k, both modes (skin effect, high-Q end)
      - above 1
-     - 96.9, 104
+     - 85.1, 92.4
      - fast_hbt_slow_passives
    * - \|Delta\| (skin effect, high-Q end)
      - below 1
@@ -68,47 +68,51 @@ Every row was met at every crossing except two. vce_powerup reached 1.602 V at f
      - slow_hbt_fast_passives
    * - low_band_margin (skin effect, high-Q end)
      - at least 3 dB
-     - 5.91 dB, 5.26 dB
+     - 6.20 dB, 5.55 dB
      - slow process, 85 C, 2.375 V
    * - Cascode base resistance
      - at least 0 ohm
-     - 5.79 ohm
+     - 5.75 ohm
      - slow_hbt_fast_passives
-   * - OP1dB (with a quarter of the coil loss at DC)
+   * - OP1dB (with a quarter of the coil loss at DC, with iref 0.45 mA)
      - at least 5 dBm
-     - 9.06 dBm (8.85 dBm)
+     - 9.05 dBm (8.79 dBm, 8.35 dBm)
      - slow_hbt_fast_passives
    * - Peak Vce under OP1dB drive, 2.625 V (with no coil DC resistance)
      - at most 1.6 V
-     - 1.570 V (1.579 V)
-     - fast process, 85 C
+     - 1.503 V (1.530 V)
+     - slow HBTs with fast passives, -20 C
+   * - Peak Vce, 2.625 V, iref 0.45 and 0.55 mA
+     - at most 1.6 V
+     - 1.562 V
+     - slow HBTs with fast passives, -20 C, 0.55 mA
    * - PAE at OP1dB
      - at least 3% (stretch)
-     - 4.40%
+     - 4.38%
      - slow_hbt_fast_passives
    * - Supply power (with no coil DC resistance)
      - at most 220 mW
-     - 209.5 mW (212.5 mW)
+     - 209.8 mW (212.8 mW)
      - fast_hbt_slow_passives
    * - Supply power, iref 0.55 mA
      - at most 220 mW at tt
-     - 231.6 mW
+     - 231.8 mW
      - fast_hbt_slow_passives
-   * - vce_powerup
+   * - vce_powerup (iref 0.45 and 0.55 mA)
      - at most 1.6 V
-     - 1.602 V
-     - fast_hbt_slow_passives
+     - 1.543 V (1.546 V)
+     - slow_cold_high
    * - Gain after power-up
      - at least 10 dB
-     - 26.4 dB
+     - 26.5 dB
      - slow_hbt_fast_passives
    * - Output stage OP1dB
      - at least 5 dBm
-     - 9.33 dBm
+     - 9.29 dBm
      - slow_hbt_fast_passives
    * - bias_startup
      - at least 10 dB
-     - 24.2 dB
+     - 24.7 dB
      - slow process, 85 C, 2.375 V
 
 Stage currents
@@ -124,12 +128,12 @@ The stage current follows the ratio of the reference resistor to the tail resist
      - Interstage
      - Output
    * - slow_hbt_fast_passives
-     - 11.05 mA (-7.9%)
-     - 22.04 mA (-8.2%)
-     - 36.61 mA (-8.5%)
+     - 11.06 mA (-7.8%)
+     - 22.01 mA (-8.3%)
+     - 36.58 mA (-8.6%)
    * - fast_hbt_slow_passives
-     - 12.89 mA (+7.4%)
-     - 25.81 mA (+7.5%)
+     - 12.91 mA (+7.6%)
+     - 25.78 mA (+7.4%)
      - 42.98 mA (+7.5%)
 
-At the locked corners they stay within -3.4% and +1.4%. The 0.35 V tail holds the crossings to about 8%, where the 0.30 V tail of the earlier operating point, with part of its drop in coil resistance, let them reach about 11% (run at commit 4152ccc). Both crossings and the vce_powerup miss stand in signoff/pending.
+The reference loop that sets these currents was left alone by the margin work, and they lie within 0.2% of the run at commit cb9c049. The 0.35 V tail holds the crossings to about 8%, where the 0.30 V tail of the earlier operating point, with part of its drop in coil resistance, let them reach about 11% (run at commit 4152ccc). The currents and the supply power with iref high stand in signoff/pending.
