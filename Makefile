@@ -24,7 +24,7 @@ RUN ?= make signoff at commit $(shell git rev-parse --short HEAD)
 RESULTS ?= hawtern=build/signoff/hawtern output_core=build/signoff/output_core bias=build/signoff/bias
 DATASHEET_CORNERS := tt,slow_cold,slow_hot,fast_cold
 OVERDRIVE_CORNERS := tt,slow_cold,fast_cold
-MODEL_RECORD := build/signoff/hawtern.sim.model/spec/model/tt/bpsk.txt
+MODEL_RECORD := build/signoff/hawtern/spec/model/tt/bpsk.txt
 DATASHEET = python3 doc/datasheet.py --run "$(RUN)" \
   --sparams build/signoff/hawtern.sim.sparams --compression build/signoff/hawtern.sim.compression \
   --overdrive build/signoff/hawtern-datasheet.sim.overdrive --power build/signoff/hawtern.sim.power \

@@ -59,7 +59,7 @@ Floorplan
 
 DRC (the kit's KLayout deck) and LVS (netgen) pass with ``signoff run signoff/output_core.toml``, which reports an area of 14738 um2 (output_core.area_um2) on the layout of commit d31d3ba. The redrawn collector paths lie inside the core's old outline, so the area is that of the core before them. The core was 14169 um2 before the supply feed and the damping resistors were added.
 
-Every length is drawn on the kit's 5 nm grid, within 0.3% of the schematic (R_tail 0.99 um for 0.992 um, R11 0.53 um for 0.529 um, R12 and R13 0.655 um for 0.654 um). LVS allows 1%.
+Every length is drawn on the kit's 5 nm grid, within 0.3% of the schematic (R11 0.53 um for 0.529 um, R12 and R13 0.655 um for 0.654 um). R_tail is drawn at its schematic length of 1.005 um. LVS allows 1%.
 
 Current ratings
 ---------------
@@ -283,7 +283,7 @@ The supply side carries no estimate. The contacts of R11 add about 0.1 ohm to it
      - +2.4%
      - 10.60
 
-The testbench's post step stopped in that run, because ``measure compression`` requires ic_ columns that the output_stage testbench does not write, so the row itself gave no value. The figures above were read from the run's records by the same measure, on scratch copies with constant ic_ columns added.
+The testbench's post step stopped in that run, because ``measure compression`` requires ic_ columns that the output_stage testbench does not write, so the row itself gave no value. The figures above were read from the run's records by the same measure, on scratch copies with constant ic_ columns added. The testbench has written its own ic_ columns since, and the row gives its value.
 
 Centroid check
 --------------

@@ -17,71 +17,77 @@ Three cascode stages on npn13G2 are designed backwards from the output stage, ea
 
 ## Results
 
-Every figure below is the worst case over the corners of one run of `make signoff` on commit 5c05996 (2026-12-20), which ran `signoff run` on signoff/hawtern.toml, signoff/output_core.toml and signoff/bias.toml, and all three ended in SIGNOFF PASS. In that run the output core and the bias were simulated from their extracted layouts (capacitance only) and the driver and interstage cores from their schematics. signoff labels the chain rows "met on the schematic", and its run notes name driver_core and interstage_core as simulated from their SPICE netlists. The model rows come from the envelope model, whose tables that run made at each corner from the same netlists. Every testbench fed iref from 0.5 mA with 1 Mohm and 0.2 pF, and every coil had its drawn-metal DC resistance and skin-effect loss unless a row names another end of the coil brackets (`doc/coil.rst`).
+Every figure below is the worst case over the corners of one CI run (`.ci/run` on a clean clone at commit 1165484, 2026-12-21), which ran `signoff run` on signoff/hawtern.toml, signoff/output_core.toml and signoff/bias.toml, and all three ended in SIGNOFF PASS. In that run the output core and the bias were simulated from their extracted layouts (capacitance only) and the driver and interstage cores from their schematics. signoff labels the chain rows "met on the schematic", and its run notes name driver_core and interstage_core as simulated from their SPICE netlists. The model rows come from the envelope model, whose tables that run made at each corner from the same netlists. Every testbench fed iref from 0.5 mA with 1 Mohm and 0.2 pF, and every coil had its drawn-metal DC resistance and skin-effect loss unless a row names another end of the coil brackets (`doc/coil.rst`) or another iref.
 
 | Figure | Limit | Worst | Corner | View | Run |
 |---|---|---|---|---|---|
-| Differential S21 at 60 GHz | at least 10 dB | 24.0 dB | slow_hot | extracted output core and bias | hawtern, sparams |
-| S21 at 60 GHz, 10 mismatch samples | at least 10 dB | 29.7 dB | tt | extracted output core and bias | hawtern, sparams |
-| S21 flatness, 57 to 64 GHz | at most 3 dB | 2.33 dB | fast_cold | extracted output core and bias | hawtern, sparams |
+| Differential S21 at 60 GHz | at least 10 dB | 24.7 dB | slow_hot | extracted output core and bias | hawtern, sparams |
+| S21 at 60 GHz, 10 mismatch samples | at least 10 dB | 29.8 dB | tt | extracted output core and bias | hawtern, sparams |
+| S21 flatness, 57 to 64 GHz | at most 3 dB | 2.34 dB | fast_cold | extracted output core and bias | hawtern, sparams |
 | Differential S11 at 60 GHz | at most -8 dB | -11.9 dB | fast_cold | extracted output core and bias | hawtern, sparams |
-| Rollett k, 1 to 120 GHz, both modes | above 1 | 108 | fast_cold | extracted output core and bias | hawtern, sparams |
-| Rollett k, 10 mismatch samples | above 1 | 128 | tt | extracted output core and bias | hawtern, sparams |
-| \|Delta\|, 1 to 120 GHz, both modes | below 1 | 0.980 | fast_cold, 1 GHz | extracted output core and bias | hawtern, sparams |
-| Lowest cascode base input resistance | at least 0 ohm | 5.16 ohm | fast_cold | extracted output core and bias | hawtern, cascode_rin |
-| OP1dB at 60 GHz | at least 5 dBm | 6.33 dBm | slow_hot | extracted output core and bias | hawtern, compression |
-| OP1dB, 5 mismatch samples | at least 5 dBm | 9.63 dBm | tt | extracted output core and bias | hawtern, compression |
-| Peak Vce of every HBT under OP1dB drive, 2.625 V | at most 1.6 V | 1.571 V | fast process, 85 C | extracted output core and bias | hawtern, compression |
-| PAE at OP1dB (stretch) | at least 3% | 5.07% | tt | extracted output core and bias | hawtern, compression |
-| Supply power, vcc and iref | at most 220 mW | 195.5 mW | tt | extracted output core and bias | hawtern, power |
-| Gain after power-up, -25 dBm tone | at least 10 dB | 29.8 dB | tt | extracted output core and bias | hawtern, function |
-| Gain after power-up, every corner | at least 10 dB | 23.4 dB | slow_hot | extracted output core and bias | hawtern, function |
-| OP1dB of the model less the transistors | at most 1 dB | 0.49 dB | slow_hot | model, tables from the extracted output core and bias | hawtern, model |
-| OIP3 (stretch) | at least 13 dBm | 16.4 dBm | slow_hot | model | hawtern, model |
-| Spectral regrowth, 2 Gb/s BPSK at 6 dB output back-off (stretch) | printed | -40.3 dBc | slow_hot | model | hawtern, model |
-| OP1dB of the output stage alone | at least 5 dBm | 6.94 dBm | slow_hot | extracted output core | output_core, output_stage |
-| Gain after power-up with iref 1 us late, both supply and temperature ends | at least 10 dB | 24.2 dB | slow process, 85 C, 2.375 V | extracted bias | bias, startup |
-| Phase margin of the bias reference loop | at least 45 deg | 51.4 deg | fast_cold | extracted bias | bias, bias_loop |
+| Rollett k, 1 to 120 GHz, both modes | above 1 | 73.0 | fast_cold | extracted output core and bias | hawtern, sparams |
+| Rollett k, 10 mismatch samples | above 1 | 110 | tt | extracted output core and bias | hawtern, sparams |
+| \|Delta\|, 1 to 120 GHz, both modes | below 1 | 0.981 | fast_cold, 1 GHz | extracted output core and bias | hawtern, sparams |
+| Lowest cascode base input resistance | at least 0 ohm | 5.18 ohm | fast_cold | extracted output core and bias | hawtern, cascode_rin |
+| OP1dB at 60 GHz | at least 5 dBm | 7.17 dBm | slow_hot | extracted output core and bias | hawtern, compression |
+| OP1dB, 5 mismatch samples | at least 5 dBm | 9.59 dBm | tt | extracted output core and bias | hawtern, compression |
+| Peak Vce of every HBT under OP1dB drive, 2.625 V | at most 1.6 V | 1.490 V | slow process, -20 C | extracted output core and bias | hawtern, compression |
+| PAE at OP1dB (stretch) | at least 3% | 5.04% | tt | extracted output core and bias | hawtern, compression |
+| Supply power, vcc and iref | at most 220 mW | 196.0 mW | tt | extracted output core and bias | hawtern, power |
+| Gain after power-up, -25 dBm tone | at least 10 dB | 29.9 dB | tt | extracted output core and bias | hawtern, function |
+| Gain after power-up, every corner | at least 10 dB | 24.2 dB | slow_hot | extracted output core and bias | hawtern, function |
+| OP1dB of the model less the transistors | at most 1 dB | 0.11 dB | slow_hot | model, tables from the extracted output core and bias | hawtern, model |
+| OIP3 (stretch) | at least 13 dBm | 18.5 dBm | slow_hot | model | hawtern, model |
+| Spectral regrowth, 2 Gb/s BPSK at 6 dB output back-off (stretch) | printed | -42.5 dBc | slow_hot | model | hawtern, model |
+| OP1dB of the output stage alone | at least 5 dBm | 7.98 dBm | slow_hot | extracted output core | output_core, output_stage |
+| Gain after power-up with iref 1 us late, both supply and temperature ends | at least 10 dB | 24.7 dB | slow process, 85 C, 2.375 V | extracted bias | bias, startup |
+| Lowest phase margin of the bias reference loop over every crossing | at least 45 deg | 50.7 deg | fast_cold | extracted bias | bias, bias_loop |
 
 The project holds rows of its own beside the specification's, all met in the same run.
 
 | Own row | Limit | Worst | Corner | Why |
 |---|---|---|---|---|
-| supply_loop_k, common-mode k with the supply feeds | above 1 | 108 | fast_cold | the three L_C share one supply feed |
-| low_band_margin, lowest S21 from 57 to 64 GHz less the highest from 1 to 45 GHz | at least 3 dB | 5.91 dB | slow process, 85 C, 2.375 V | no gain hump below the band |
-| vce_peak_mismatch, five samples at tt and slow process, 2.625 V, both temperature ends | at most 1.6 V | 1.562 V | slow process, 85 C | the Vce row must hold over mismatch |
-| vce_powerup, iref on time, 1 us late and absent, 2.625 V, both temperature ends | at most 1.6 V | 1.589 V | fast_cold | no HBT breaks down during power-up |
-| model_op1db, the model's own OP1dB | at least 5 dBm | 10.02 dBm | tt | the output-current fault must move a figure of the model |
-| rollett_k_high_q, rollett_delta_high_q, cascode_base_rin_high_q | k above 1, \|Delta\| below 1, at least 0 ohm | 119, 0.982, 5.16 ohm | fast_cold | stability must not rest on the coils' loss below the band |
-| s21_flatness_high_q, low_band_margin_high_q | at most 3 dB, at least 3 dB | 2.12 dB, 5.26 dB | fast_cold, slow process at 85 C and 2.375 V | the low band must not rest on the coils' loss either |
-| vce_peak_coil_rdc_zero, 2.625 V, both temperature ends | at most 1.6 V | 1.579 V | fast process, 85 C | coils without DC resistance raise every stage current |
-| supply_power_coil_rdc_zero | at most 220 mW | 198.3 mW | tt | the same |
-| op1db_coil_rdc_quarter | at least 5 dBm | 6.30 dBm | slow_hot | a quarter of the coils' 60 GHz loss at DC lowers every stage current |
-| supply_power_iref_high, iref 0.55 mA | at most 220 mW | 216.1 mW | tt | a reference source 10% high must not break the power budget |
+| supply_loop_k, common-mode k with the supply feeds | above 1 | 73.0 | fast_cold | the three L_C share one supply feed |
+| low_band_margin, lowest S21 from 57 to 64 GHz less the highest from 1 to 45 GHz | at least 3 dB | 6.20 dB | slow process, 85 C, 2.375 V | no gain hump below the band |
+| vce_peak_mismatch, five samples at tt, slow and fast process, 2.625 V, both temperature ends | at most 1.6 V | 1.500 V | slow process, 85 C | the Vce row must hold over mismatch where each stage peaks |
+| vce_peak_iref, iref 0.45 and 0.55 mA, slow and fast process, 2.625 V, both temperature ends | at most 1.6 V | 1.543 V | fast process, -20 C, 0.55 mA | the reference may be 10% off |
+| op1db_iref_low, iref 0.45 mA | at least 5 dBm | 7.55 dBm | slow_hot | the same |
+| vce_powerup, iref on time, 1 us late and absent, 2.625 V, both temperature ends | at most 1.6 V | 1.543 V | slow process | no HBT breaks down during power-up |
+| vce_powerup_mismatch, five samples at fast_cold | at most 1.6 V | 1.534 V | fast_cold | the same, over mismatch |
+| vce_powerup_iref, iref 0.45 and 0.55 mA | at most 1.6 V | 1.546 V | slow process, 0.55 mA | the same, with the reference 10% off |
+| model_op1db, the model's own OP1dB | at least 5 dBm | 9.92 dBm | tt | the output-current fault must move a figure of the model |
+| rollett_k_high_q, rollett_delta_high_q, cascode_base_rin_high_q | k above 1, \|Delta\| below 1, at least 0 ohm | 82.4, 0.982, 5.18 ohm | fast_cold | stability must not rest on the coils' loss below the band |
+| s21_flatness_high_q, low_band_margin_high_q | at most 3 dB, at least 3 dB | 2.14 dB, 5.55 dB | fast_cold, slow process at 85 C and 2.375 V | the low band must not rest on the coils' loss either |
+| vce_peak_coil_rdc_zero, 2.625 V, both temperature ends | at most 1.6 V | 1.498 V | slow process, 85 C | coils without DC resistance raise every stage current |
+| supply_power_coil_rdc_zero | at most 220 mW | 198.8 mW | tt | the same |
+| op1db_coil_rdc_quarter | at least 5 dBm | 7.05 dBm | slow_hot | a quarter of the coils' 60 GHz loss at DC lowers every stage current |
+| supply_power_iref_high, iref 0.55 mA | at most 220 mW | 216.5 mW | tt | a reference source 10% high must not break the power budget |
+| vce_peak_stretch, 2.625 V, both temperature ends (printed) | at most 1.55 V | 1.490 V | slow process, -20 C | the margin that the bias modes will spend |
+| op1db_stretch (printed) | at least 7 dBm | 7.17 dBm | slow_hot | the same |
 
-Three more rows are printed and hold no limit. The iref pin sits at 2.091, 2.232, 2.102 and 2.091 V at tt, slow_cold, slow_hot and fast_cold (row iref_pin), because it is the follower's base, one Vbe over vb3, and a low-voltage reference input comes only with the bias modes. Through the 1-dB step the output devices reach 3.40 to 4.45 mA per emitter (row ic_emitter_peak), past the 3 mA to which the kit states its npn13G2 model, and the lowest Vce of any HBT is 0.32 to 0.50 V (row vce_min), under the stated 0.4 V on the bias's vcas1 sink at slow process. The datasheet states both.
+Three more rows are printed and hold no limit. The iref pin sits at 2.091, 2.231, 2.102 and 2.092 V at tt, slow_cold, slow_hot and fast_cold (row iref_pin), because it is the follower's base, one Vbe over vb3, and a low-voltage reference input comes only with the bias modes. Through the 1-dB step the output devices reach 3.59 to 4.43 mA per emitter (row ic_emitter_peak), past the 3 mA to which the kit states its npn13G2 model, and the lowest Vce of any HBT is 0.43 to 0.48 V (row vce_min), on the bias's vcas3 sink, above the stated 0.4 V. The datasheet states both.
 
-The model's OP1dB is 10.02, 8.30, 6.83 and 10.36 dBm at tt, slow_cold, slow_hot and fast_cold, against 10.01, 7.89, 6.33 and 10.42 dBm on the transistors. Its OIP3 runs from 16.4 to 21.8 dBm and its regrowth from -42.5 to -40.3 dBc.
+The model's OP1dB is 9.92, 8.57, 7.28 and 10.53 dBm at tt, slow_cold, slow_hot and fast_cold, against 10.00, 8.57, 7.17 and 10.61 dBm on the transistors. Its OIP3 runs from 18.5 to 23.5 dBm and its regrowth from -44.8 to -42.5 dBc.
 
-The same run gives stage currents of 11.74 to 12.09, 23.34 to 24.22 and 38.64 to 40.55 mA (both sides together, design 12, 24 and 40 mA), within -3.4% and +1.4% of design. With iref 10% low and high (0.45 and 0.55 mA) the power testbench at tt gives 174.8 and 216.1 mW of supply power and 35.66 and 44.08 mA in the output stage (10.72 and 13.27 mA in the driver, 21.43 and 26.52 mA in the interstage), from `signoff sim signoff/hawtern.toml power --corner tt --at iref_dc=0.45m,0.5m,0.55m --samples 0` in `make datasheet` at commit cb9c049 (`doc/datasheet.md`). The output L-match with its damping branches shows the collectors 23.2 ohm and -2.7 ohm per side at 60 GHz (`make r1` at commit 76e24be, tt, schematic), inside the 10% window around R_opt.
+The same run gives stage currents of 11.76 to 12.08, 23.35 to 24.13 and 38.69 to 40.38 mA (both sides together, design 12, 24 and 40 mA), within -3.3% and +1.0% of design. The datasheet's reference table gives supply power, stage currents, OP1dB and the peak Vce with iref 10% low and high (`doc/datasheet.md`). The output L-match with its damping branches shows the collectors 23.2 ohm and -2.7 ohm per side at 60 GHz (`make r1` at commit 76e24be, tt, schematic), inside the 10% window around R_opt.
 
 | Drawn cell | Area (lvs figure) | DRC | LVS |
 |---|---|---|---|
 | output_core | 14738 um2 | 0 errors | match |
-| bias | 36266 um2 | 0 errors | match |
+| bias | 39437 um2 | 0 errors | match |
 
-Area is reported and never held to a limit. The bias row is from `signoff run signoff/bias.toml` at commit 6b8f03e.
+Area is reported and never held to a limit. Both rows are from the same CI run.
 
 | Planted fault | Declared against | Caught by |
 |---|---|---|
-| The output core takes the driver's R_tail, schematic and layout script (`tests/faults/output_tail_from_driver.patch`) | op1db, and model_op1db | both rows, in the same run (op1db 1.52 to 1.69 dBm at the four corners, model_op1db 1.62 dBm at tt) |
-| The driver's trap MIMs C8 and C9 at the 36.5 um square of the decoupling MIM C7, which drops the input notch to about 7 GHz (`tests/faults/driver_trap_from_decoupling.patch`) | low_band_margin | the row at all sixteen of its corner, supply and temperature points, in the same run (-0.80 to 1.61 dB) |
+| The output core takes the driver's R_tail, schematic and layout script (`tests/faults/output_tail_from_driver.patch`) | op1db, and model_op1db | both rows, in the same run (op1db -0.88 to 1.31 dBm at the four corners, model_op1db 1.53 dBm at tt) |
+| The driver's trap MIMs C8 and C9 at the 36.5 um square of the decoupling MIM C7, which drops the input notch to about 7 GHz (`tests/faults/driver_trap_from_decoupling.patch`) | low_band_margin | the row at all sixteen of its corner, supply and temperature points, in the same run (-0.70 to 1.66 dB) |
 | The output input pair drawn AABB (`tests/faults/output_pair_aabb.patch`) | the own centroid check | `make centroid`, 29 um apart |
 | The driver's cascode-base common-mode return without its damping resistors (`tests/faults/driver_cascode_base_undamped.patch`) | not declared | no row, kept as a listed miss in `signoff/pending` |
 
-Some margins are thin. The Vce figure reads the peak through the first power step past the 1-dB point, so a few tenths of a dB of gain can move it by about 60 mV, and the row must be rerun after any change to the output core or its coils. The output lower device sets it at fast process, where every voltage of the stack, being iref times a resistor, shrinks with the sheet resistance, and OP1dB at slow_hot (6.33 dBm) pays for the margin there (`doc/failures/operating-point-retrim.rst`). Past OP1dB the peaks climb fast, which the datasheet gives as the absolute maximum input power. vce_powerup keeps 11 mV, supply power with iref 10% high 3.9 mW, and PAE at OP1dB is 2.4% at slow_hot against the stretch figure of 3% at tt. The crossed-corner runs are in `doc/crossings.rst`.
+The Vce rows now keep 46 mV or more under 1.6 V over mismatch and over the reference's 10% (1.500 V and 1.543 V at worst), and OP1dB keeps 2.2 dB over 5 dBm at slow_hot. The Vce figure reads the peak through the first power step past the 1-dB point, so a few tenths of a dB of gain can move it by tens of millivolts, and the rows must be rerun after any change to the output core or its coils. Past OP1dB the peaks climb fast, which the datasheet gives as the absolute maximum input power. Three margins stay thin: supply power with iref 10% high keeps 3.5 mW, the bias loop's phase margin 5.7 deg at fast_cold, and PAE at OP1dB is 2.9% at slow_hot against the stretch figure of 3% at tt. The crossed-corner runs are in `doc/crossings.rst`.
 
-In that run one stepped-power transient of the chain took 46 to 97 s of ngspice CPU time, and 27 of the 43 took more than the plan's cap of 60 s. The model's stage transients took 6.8 to 18.7 s and a whole model run 88 to 123 s, within the plan's 30 s and 3 minutes. The bias loop testbench took under 1 s a corner. The wall times were 693 s for hawtern, 92 s for output_core and 94 s for bias. The extracted bias couples nearly every pair of its nets, and the transient testbenches use the KLU solver because the default one took more than twice as long on that dense block (`doc/failures/extracted-bias-cputime.rst`). The chain's cap stands in `signoff/pending`.
+In that run the 69 stepped-power transients of the chain took 21 to 48 s of ngspice CPU time each, within the plan's cap of 60 s, because the drive now starts one dB under the earliest 1-dB point and each step lasts 12 carrier cycles (`doc/failures/chain-transient-cputime.rst`). The model's stage transients took 14 to 40 s, past the plan's 30 s for the interstage and output tables, which stands in `signoff/pending`, and a whole model run 94 to 138 s, within its 3 minutes. The bias loop testbench took under 6 s a corner. The wall times were 699 s for hawtern, 135 s for output_core and 236 s for bias, and the whole CI run 23 minutes on 8 cores. The extracted bias couples nearly every pair of its nets, and the transient testbenches use the KLU solver because the default one took more than twice as long on that dense block (`doc/failures/extracted-bias-cputime.rst`).
 
 ## Blocks
 
