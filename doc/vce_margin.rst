@@ -98,3 +98,40 @@ The tree keeps R_opt at 25 ohm (110 fF series MIMs, 130 pH shunt coils, ``make r
 These come from ``signoff sim signoff/hawtern.toml compression --corner slow_cold --samples 5 --at vdd=2.625 --at temp=85`` and its three siblings (tt, and -20 C), on the schematics. OP1dB without mismatch is 10.32, 8.72, 7.53 and 10.72 dBm at tt, slow_cold, slow_hot and fast_cold (``signoff sim signoff/hawtern.toml compression --corner tt,slow_cold,slow_hot,fast_cold --samples 0``).
 
 The same row on the drawn output core and bias (CI run of ``make test`` on commit ef937b8, the two drawn cells extracted) gives 1.442 to 1.566 V over all twenty samples, the highest at slow process and 85 C. The nominal Vce row there is 1.551 V on the driver cascode.
+
+Supply-referred cascode bases
+-----------------------------
+
+The supply split was first set by iref. Each vcas drop was a sink current mirrored from vb3 times a resistor, so it followed the reference and the sheet corner, and the lower devices took both (design review R31 and R32). The split is now a ratio of like resistors times a supply tap less a Vbe, and only the tail drops follow iref. The drops were then re-centred on the peaks: vcas1 and vcas3 sit about 10 and 15 mV higher than the first cut of the new bases, which moved Vce from the driver cascode and the output cascode to their lower devices.
+
+The CI run of ``.ci/run`` on a clean clone at commit 1165484 (output core and bias extracted) gives, at 2.625 V and both temperature ends:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst
+     - Where
+     - HBT that peaks
+   * - vce_peak
+     - 1.490 V
+     - slow process, -20 C
+     - driver cascode
+   * - vce_peak, fast process
+     - 1.468 V
+     - fast process, -20 C
+     - output cascode
+   * - vce_peak_mismatch, 30 samples
+     - 1.500 V
+     - slow process, 85 C
+     - driver cascode
+   * - vce_peak_iref, iref 0.55 mA
+     - 1.543 V
+     - fast process, -20 C
+     - output cascode
+   * - vce_peak_iref, iref 0.45 mA
+     - 1.506 V
+     - fast process, -20 C
+     - output lower device
+
+The HBT that peaks is the one that ``measure compression`` names in the post log of each run. OP1dB at slow_hot rose from 6.33 to 7.17 dBm at the same time, so both ends gained.
