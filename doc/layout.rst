@@ -304,7 +304,7 @@ The row runs from left to right in six groups, each closed by a ptap1 on gnd. On
 - Base feeds and follower supply: RREFBASE, RPULLDOWN, RSTAGE1, RSTAGE2, RFOLLOW, QFOLLOWCAS, QFOLLOWPULL (Nx = 10) and RFOLLOWBLEED.
 - Cascode base lines: the rppd halves RVCAS1, RSINK1, RVCAS2, RSINK2, RVCAS3 and RSINK3 in pairs, then QVCAS1 to QVCAS3, QSINK1 to QSINK3 (Nx = 1, 2, 4) and QPULL1 to QPULL3 (Nx = 4, 6, 9).
 - Cascode base divider: RCASTOP, RSINKTOP and RSINKBOTTOM side by side as one string.
-- Detector and clamp: RPULLTOP, RPULLBOTTOM, the pull emitter resistors RTAIL, RPULLTAIL1, RPULLTAIL2 and RPULLTAIL3 (rppd 4 um wide, 3.55, 11.1, 7.4 and 4.9 um), RSENSETOP, RCLAMPTOP, RCLAMPBOTTOM and their seven HBTs.
+- Detector and clamp: RPULLTOP, RPULLBOTTOM, the pull emitter resistors RTAIL, RPULLTAIL1, RPULLTAIL2 and RPULLTAIL3 (rppd 4 um wide, 2.26, 11.1, 7.4 and 4.34 um), RSENSETOP, RCLAMPTOP, RCLAMPBOTTOM and their seven HBTs.
 - Supply hold: RTAPTOP and RTAPBOTTOM side by side, RHOLD, MSUPPLYSENSE and QHOLD.
 
 The nmosHV PCell contacts only the source and drain of MSUPPLYSENSE, so both gates run up into a poly bar with one contact beside the device, and both sources join on a Metal1 bar below it. Every device in the row reaches its tracks on Metal2 straps. The lying resistors reach theirs on Metal4 drops, which the script keeps at least 1 um from every MIM strap. Every net has a labelled track, including the new inner nets vsink, sinksil1 to sinksil3, supplytap and hold.
@@ -321,10 +321,10 @@ Each vcas drop is set by the ratio of RVCASn and RVCASSILn to RSINKn and RSINKSI
      - Drawn
      - Placement
    * - RVCAS1 and RSINK1, RVCAS2 and RSINK2, RVCAS3 and RSINK3
-     - rppd, 2 um wide, 3.84 and 9.63 um, 2.305 and 4.59 um, 1.355 and 2.435 um
+     - rppd, 2 um wide, 3.84 and 9.63 um, 2.305 and 4.59 um, 1.2 and 2.435 um
      - standing side by side in the row
    * - RVCASSIL1 and RSINKSIL1, RVCASSIL2 and RSINKSIL2, RVCASSIL3 and RSINKSIL3
-     - rsil, 0.5 um wide, 35.65 and 89.4 um, 21.4 and 42.6 um, 12.58 and 22.6 um
+     - rsil, 0.5 um wide, 35.65 and 89.4 um, 21.4 and 42.6 um, 11.15 and 22.6 um
      - lying above the tracks, the sink copy 1.6 um above the vcas half
    * - RCASTOP, RSINKTOP and RSINKBOTTOM
      - rppd, 0.5 um wide, 13.35, 8.78 and 25.98 um
@@ -335,7 +335,7 @@ Each vcas drop is set by the ratio of RVCASn and RVCASSILn to RSINKn and RSINKSI
 
 The row is about 46 um deep, set by the 44.72 um MIMs, and RSINKSIL1 is 89.4 um long. It cannot be folded either. Each extra pair of heads adds what 1.337 um of rsil adds, and shortening the segments by that much would leave the summed length 1.5% short, past the 1% that LVS allows (see the design-failure note on folded resistors in the drawn bias). Without that correction the ratio of the pair would move by about 2%. The three silicide pairs therefore lie above the tracks, each resistor in one piece. The rppd halves are short enough to stand in the row.
 
-Every length lies on the kit's 5 nm grid and equals the schematic, except RVCAS3 (1.355 um for 1.357 um), within 0.2%.
+Every length lies on the kit's 5 nm grid and equals the schematic, except RVCAS3 (1.2 um for 1.202 um), within 0.2%.
 
 Results
 -------

@@ -34,10 +34,10 @@ C {sg13g2_pr/rsil.sym} 0 150 0 0 {name=RREFSIL w=5e-07 l=5.57e-06 model=rsil bod
 C {lab_pin.sym} 0 120 0 0 {name=l11 lab=refsil}
 C {lab_pin.sym} 0 180 0 0 {name=l12 lab=gnd}
 T {96 ohm silicide lifts the stage currents at 85 C} 30 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 -600 0 0 {name=RFOLLOW w=2e-06 l=7e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 -600 0 0 {name=RFOLLOW w=2e-06 l=4.5e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -630 0 0 {name=l13 lab=vcc}
 C {lab_pin.sym} 700 -570 0 0 {name=l14 lab=followcol}
-T {collector feed, the pull drops about 1.3 V across it without iref} 730 -620 0 0 0.2 0.2 {}
+T {collector feed, keeps the follower out of saturation under drive with iref high} 730 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 700 -350 0 0 {name=QFOLLOW model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 720 -380 0 0 {name=l15 lab=followcol}
 C {lab_pin.sym} 680 -350 0 0 {name=l16 lab=iref}
@@ -100,7 +100,7 @@ T {sink from vsink, 0.2 mA an emitter} 60 880 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 1150 0 0 {name=RSINK1 w=2e-06 l=9.63e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1120 0 0 {name=l45 lab=sinkemit1}
 C {lab_pin.sym} 0 1180 0 0 {name=l46 lab=sinksil1}
-T {RVCAS1 scaled by 2.41, so the drop is a ratio of like resistors} 30 1130 0 0 0.2 0.2 {}
+T {RVCAS1 scaled by 2.51, so the drop is a ratio of like resistors} 30 1130 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2100 400 0 0 {name=QPULL1 model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 2120 370 0 0 {name=l47 lab=casemit1}
 C {lab_pin.sym} 2080 400 0 0 {name=l48 lab=pullbias}
@@ -145,11 +145,11 @@ C {sg13g2_pr/cap_cmim.sym} 2800 650 0 0 {name=CVCAS2 model=cap_cmim w=3.651e-05 
 C {lab_pin.sym} 2800 620 0 0 {name=l69 lab=vcas2}
 C {lab_pin.sym} 2800 680 0 0 {name=l70 lab=gnd}
 T {decoupling, same RC on every vcas line} 2830 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 400 0 0 {name=RVCAS3 w=2e-06 l=1.357e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 400 0 0 {name=RVCAS3 w=2e-06 l=1.202e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 370 0 0 {name=l71 lab=vcc}
 C {lab_pin.sym} 1400 430 0 0 {name=l72 lab=vsil3}
-T {rppd half of 350 ohm, vcas3 0.35 V under vcc} 1430 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1750 400 0 0 {name=RVCASSIL3 w=5e-07 l=1.258e-05 model=rsil body=gnd spiceprefix=X b=0 m=1}
+T {rppd half of 310 ohm, vcas3 0.31 V under vcc} 1430 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1750 400 0 0 {name=RVCASSIL3 w=5e-07 l=1.115e-05 model=rsil body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1750 370 0 0 {name=l204 lab=vsil3}
 C {lab_pin.sym} 1750 430 0 0 {name=l205 lab=vcas3}
 T {silicide half, the pulled level falls with temperature} 1780 380 0 0 0.2 0.2 {}
@@ -168,7 +168,7 @@ T {sink from vsink, 0.2 mA an emitter} 1460 880 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1400 1150 0 0 {name=RSINK3 w=2e-06 l=2.435e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 1120 0 0 {name=l81 lab=sinkemit3}
 C {lab_pin.sym} 1400 1180 0 0 {name=l82 lab=sinksil3}
-T {RVCAS3 scaled by 1.79, so the drop is a ratio of like resistors} 1430 1130 0 0 0.2 0.2 {}
+T {RVCAS3 scaled by 2.03, so the drop is a ratio of like resistors} 1430 1130 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2100 900 0 0 {name=QPULL3 model=npn13G2 spiceprefix=X Nx=9}
 C {lab_pin.sym} 2120 870 0 0 {name=l83 lab=casemit3}
 C {lab_pin.sym} 2080 900 0 0 {name=l84 lab=pullbias}
@@ -202,10 +202,10 @@ C {lab_pin.sym} 680 1900 0 0 {name=l98 lab=diode}
 C {lab_pin.sym} 720 1930 0 0 {name=l99 lab=gnd}
 C {lab_pin.sym} 720 1900 0 0 {name=l100 lab=gnd}
 T {cancels the pull-down Vbe} 760 1880 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 1400 0 0 {name=RTAIL w=4e-06 l=3.55e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 1400 0 0 {name=RTAIL w=4e-06 l=2.26e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 1370 0 0 {name=l101 lab=pulltail}
 C {lab_pin.sym} 1400 1430 0 0 {name=l102 lab=gnd}
-T {follower pull current} 1430 1380 0 0 0.2 0.2 {}
+T {follower pull current, so that the pull drops about 1.3 V across RFOLLOW without iref} 1430 1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1400 1650 0 0 {name=QSENSE model=npn13G2 spiceprefix=X Nx=5}
 C {lab_pin.sym} 1420 1620 0 0 {name=l103 lab=pullbias}
 C {lab_pin.sym} 1380 1650 0 0 {name=l104 lab=sensebase}
@@ -320,7 +320,7 @@ C {sg13g2_pr/rppd.sym} 3500 1650 0 0 {name=RPULLTAIL2 w=4e-06 l=7.4e-06 model=rp
 C {lab_pin.sym} 3500 1620 0 0 {name=l230 lab=pulltail2}
 C {lab_pin.sym} 3500 1680 0 0 {name=l231 lab=gnd}
 T {own emitter resistor, so an area mismatch barely moves the pulled level} 3530 1630 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3500 1900 0 0 {name=RPULLTAIL3 w=4e-06 l=4.9e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3500 1900 0 0 {name=RPULLTAIL3 w=4e-06 l=4.34e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3500 1870 0 0 {name=l232 lab=pulltail3}
 C {lab_pin.sym} 3500 1930 0 0 {name=l233 lab=gnd}
 T {own emitter resistor, so an area mismatch barely moves the pulled level} 3530 1880 0 0 0.2 0.2 {}
