@@ -28,7 +28,7 @@ MODEL_RECORD := build/signoff/hawtern/spec/model/tt/bpsk.txt
 DATASHEET = python3 doc/datasheet.py --run "$(RUN)" \
   --sparams build/signoff/hawtern.sim.sparams --compression build/signoff/hawtern.sim.compression \
   --overdrive build/signoff/hawtern-datasheet.sim.overdrive --power build/signoff/hawtern.sim.power \
-  --reference-compression build/signoff/hawtern-datasheet.sim.compression \
+  --reference-compression build/signoff/hawtern-datasheet.sim.reference \
   $(if $(filter 0,$(MODEL)),--no-model,--model $(MODEL_RECORD)) $(if $(filter 1,$(TRIAL)),--trial) \
   $(addprefix --results ,$(RESULTS))
 
@@ -140,7 +140,7 @@ datasheet: netlists layout
 	@{ echo 'include = "signoff/hawtern.toml"'; echo 'name = "hawtern-datasheet"'; cat benches/datasheet.toml; } > build/datasheet/hawtern.toml
 	signoff sim -j $(JOBS) build/datasheet/hawtern.toml overdrive --corner $(OVERDRIVE_CORNERS) --at vdd=2.625 --at temp=-20,85 --samples 0
 	signoff sim -j $(JOBS) build/datasheet/hawtern.toml operating_point --corner tt --samples 0
-	signoff sim -j $(JOBS) build/datasheet/hawtern.toml compression --corner $(DATASHEET_CORNERS) --at iref_dc=0.45m,0.5m,0.55m --samples 0
+	signoff sim -j $(JOBS) build/datasheet/hawtern.toml reference --corner $(DATASHEET_CORNERS) --at iref_dc=0.45m,0.5m,0.55m --samples 0
 	signoff sim -j $(JOBS) signoff/hawtern.toml power --corner tt --at iref_dc=0.45m,0.5m,0.55m --samples 0
 	$(DATASHEET) --document doc/datasheet.md
 

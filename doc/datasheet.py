@@ -276,9 +276,9 @@ def reference_figures(run):
 
 
 def reference_op1db(folder):
-    """Lowest OP1dB over the corners for every iref value, from make datasheet's compression runs."""
+    """Lowest OP1dB over the corners for every iref value, from make datasheet's reference runs."""
     found = {}
-    for run in sorted((Path(folder) / "spec" / "compression").glob("*_iref_dc_*")):
+    for run in sorted((Path(folder) / "spec" / "reference").glob("*_iref_dc_*")):
         corner, _, value = run.name.partition("_iref_dc_")
         try:
             text = (run / "post.log").read_text(errors="replace")
@@ -293,7 +293,7 @@ def reference_op1db(folder):
         if corners != sorted(CORNERS):
             raise DatasheetError(f"{folder}: the compression runs at iref {iref_ma:g} mA cover {', '.join(corners)}")
     if len(found) < 3:
-        raise DatasheetError(f"{folder}/spec/compression holds {len(found)} iref values, need iref low, nominal and high")
+        raise DatasheetError(f"{folder}/spec/reference holds {len(found)} iref values, need iref low, nominal and high")
     return {iref_ma: min(entries) for iref_ma, entries in found.items()}
 
 
@@ -577,7 +577,7 @@ def main(argv=None):
     parser.add_argument("--overdrive", type=Path, required=True, help="signoff sim folder of the overdrive testbench")
     parser.add_argument("--power", type=Path, required=True, help="signoff sim folder of the power testbench at tt, iref low and high")
     parser.add_argument("--reference-compression", type=Path, required=True,
-                        help="signoff sim folder of the compression testbench at every corner, iref low, nominal and high")
+                        help="signoff sim folder of the reference testbench (the compression deck) at every corner, iref low, nominal and high")
     parser.add_argument("--model", type=Path, help="the model's BPSK envelope record")
     parser.add_argument("--no-model", action="store_true", help="trial datasheet without the model's plot and rows")
     parser.add_argument("--results", action="append", default=[], metavar="CONFIG=FOLDER",

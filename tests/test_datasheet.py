@@ -163,7 +163,7 @@ def power_run(folder, name, pdc, output_ma, skip=None):
 
 
 def compression_run(folder, name, op1db_dbm=None):
-    run = folder / "spec" / "compression" / name
+    run = folder / "spec" / "reference" / name
     run.mkdir(parents=True)
     figure = "" if op1db_dbm is None else f"op1db_dbm = {op1db_dbm}\n"
     (run / "post.log").write_text("gain_ss_db = 30.0\n" + figure)
@@ -203,7 +203,7 @@ def test_reference_table_lists_iref_in_order(tmp_path, order):
 
 def test_reference_op1db_needs_every_corner(tmp_path):
     reference_inputs(tmp_path)
-    for run in (tmp_path / "spec" / "compression").glob("fast_cold_iref_dc_0.55m"):
+    for run in (tmp_path / "spec" / "reference").glob("fast_cold_iref_dc_0.55m"):
         (run / "post.log").unlink()
         run.rmdir()
     with pytest.raises(datasheet.DatasheetError, match="0.55 mA cover slow_cold, slow_hot, tt"):
