@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand and reported nine faults (R1 to R9). A second reading of the plan and the specification added two cases (S1 and S2), which we checked by simulation once the first cut existed. The first cut was then read against the specification, with a few scratch runs at corner crossings, and a second review of the revised plan found seven more faults (R10 to R16). With every configuration signed off, the design was read again against the conditions that it will meet in an array, with scratch runs of the coil and reference cases and of load mismatch, and a reader of the revised plan found R17 to R30. The honest operating point was then read by one more reviewer, with scratch runs on the extracted cells of commit 9361376, who found R31 to R37.
 
-Each row gives the failing case, the fix or the reason for none, the test or run that covers it, and its status in this tree. Unless a row says otherwise, the figures of R1 to R16 come from ``make signoff`` on commit 83895f8, before the operating point was rebuilt, those of R17 to R30 from ``make signoff`` on commit 5c05996, and those of R31 to R37 from the CI run of ``.ci/run`` on a clean clone at commit 1165484. Both runs had the output core and the bias extracted from their layouts and the driver and interstage cores as schematics. The model rows come from the envelope model, with its tables made in the same run.
+Each row gives the failing case, the fix or the reason for none, the test or run that covers it, and its status in this tree. Unless a row says otherwise, the figures of R1 to R16 come from ``make signoff`` on commit 83895f8, before the operating point was rebuilt, those of R17 to R30 from ``make signoff`` on commit 5c05996, and those of R31 to R37 from the CI run of ``.ci/run`` on a clean clone at commit 8948ab8. Both runs had the output core and the bias extracted from their layouts and the driver and interstage cores as schematics. The model rows come from the envelope model, with its tables made in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -178,22 +178,22 @@ Each row gives the failing case, the fix or the reason for none, the test or run
      - The Vce row over mismatch skipped fast process, where the peak had moved. Its own five seeds at fast_cold, 2.625 V and 85 C reached 1.604 V on the output lower device.
      - high
      - The row runs at fast_cold as well, with its reason corrected, and the cascode bases were set from the supply (R32), which moved the nominal peak down.
-     - vce_peak_mismatch at tt, slow_cold and fast_cold, 2.625 V and both temperature ends. Fixed. The 30 samples reach 1.500 V at worst (slow process, 85 C), 1.498 V at fast process. The nominal vce_peak is 1.490 V (slow process, -20 C) against 1.571 V before.
+     - vce_peak_mismatch at tt, slow_cold and fast_cold, 2.625 V and both temperature ends. Fixed. The 30 samples reach 1.544 V at worst (fast process, 85 C, output lower device). The nominal vce_peak is 1.509 V (fast process, 85 C) against 1.571 V before.
    * - R32
      - Every vcas drop and tail drop was iref times a resistor, so a reference 4% low broke 1.6 V at fast process, and the compression testbench took no iref.
      - high
      - Each vcas drop is a ratio of like resistors times a supply tap at 0.54 vcc less a Vbe, so iref moves only the stage currents and their tail drops. Every chain testbench that judges Vce or power takes iref_dc. The IP is specified for iref 0.5 mA within 10%.
-     - The own rows vce_peak_iref (0.45 and 0.55 mA, slow and fast process, 2.625 V, both temperature ends) and op1db_iref_low (0.45 mA, every corner), and the datasheet's iref table. Fixed. vce_peak_iref is 1.543 V at worst (fast process, -20 C, 0.55 mA) and 1.506 V with iref 10% low. op1db_iref_low is 7.55 dBm at slow_hot, and OP1dB at 0.5 mA is 7.17 dBm there against 6.33 dBm before.
+     - The own rows vce_peak_iref (0.45 and 0.55 mA, slow and fast process, 2.625 V, both temperature ends) and op1db_iref_low (0.45 mA, every corner), and the datasheet's iref table. Fixed. vce_peak_iref is 1.537 V at worst (fast process, -20 C, 0.45 mA). op1db_iref_low is 7.70 dBm at slow_hot, the own row op1db_iref_high 6.11 dBm (``doc/failures/reference-high-headroom.rst``), and OP1dB at 0.5 mA is 7.53 dBm there against 6.33 dBm before.
    * - R33
      - Power-up overstressed the driver cascode under mismatch (1.632 V) and the reference cascode with iref 0.55 mA (1.609 V), whose collector, the iref pin, was up while vcas3 still rose with the supply.
      - high
      - The supply-referred cascode bases, pulls with their own emitter resistors so that mismatch barely moves the pulled vcas levels, and a supply hold (a thick-oxide NMOS on a 0.45 vcc tap and QHOLD) that keeps vb3 and the pin low until vcc passes about 1.6 to 2 V (``doc/failures/reference-pin-hold.rst``, ``doc/failures/vcas-pull-mismatch.rst``).
-     - The own rows vce_powerup_mismatch (five samples at fast_cold) and vce_powerup_iref (0.45 and 0.55 mA, every corner). Fixed. They give 1.534 and 1.546 V at worst, and vce_powerup 1.543 V. At the crossed corners vce_powerup is 1.546 V at worst (``make crossings`` at commit bd9f86d).
+     - The own rows vce_powerup_mismatch (five samples at fast_cold) and vce_powerup_iref (0.45 and 0.55 mA, every corner). Fixed. They give 1.531 and 1.539 V at worst, and vce_powerup 1.537 V. At the crossed corners vce_powerup was 1.546 V at worst (``make crossings`` at commit bd9f86d, before vcas3 was raised).
    * - R34
      - Five elements of the output core's collector paths were over the kit's DC current ratings, up to ten times.
      - medium
      - Every element of each collector path redrawn within its rating, on wide Metal1 with two Via1 rows, Metal2 columns, a Metal2 and Metal3 xp bus and a TopMetal1 xn bus (``doc/failures/output-collector-rating.rst``). The redraw added about 7 fF on xp and xn.
-     - ``make ratings``, which compares 63 drawn cross-sections and cut counts with the ratings, and the extracted rows. Fixed. Every element is within its rating, the thinnest by 4 to 6%. The output core passes DRC and LVS at 14738 um2, and output_stage_op1db is 7.98 dBm at slow_hot.
+     - ``make ratings``, which compares 63 drawn cross-sections and cut counts with the ratings, and the extracted rows. Fixed. Every element is within its rating, the thinnest by 4 to 6%. The output core passes DRC and LVS at 14738 um2, and output_stage_op1db is 8.28 dBm at slow_hot.
    * - R35
      - Two layout builds on one machine broke each other through the PCell library's fixed file names in the temp folder.
      - low
@@ -203,7 +203,7 @@ Each row gives the failing case, the fix or the reason for none, the test or run
      - The loop's phase margin was read at its first crossing only.
      - low
      - The row takes the lowest margin over every unity-gain crossing.
-     - bias_loop_pm, on the bias redrawn with the new cascode-base devices. Fixed. The lowest margin is 50.75 deg at fast_cold, with one crossing at every corner.
+     - bias_loop_pm, on the bias redrawn with the new cascode-base devices. Fixed. The lowest margin is 50.91 deg at fast_cold, with one crossing at every corner.
    * - R37
      - A limiter that lowers every stage current alike can't hold 1.6 V into a 2:1 load.
      - high

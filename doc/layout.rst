@@ -340,7 +340,7 @@ Every length lies on the kit's 5 nm grid and equals the schematic, except RVCAS3
 Results
 -------
 
-``signoff run signoff/bias.toml -j 3`` on the layout script of commit 652086f, with each vcas pull on its own emitter resistor, ends in SIGNOFF PASS. DRC (the kit's KLayout deck) finds no violation, and LVS matches every device and the 9 ports. The cell is 39437 um2 (bias.area_um2), against 36266 um2 with one shared pull resistor (``signoff run`` at commit 6b8f03e) and 26664 um2 for the bias before the new schematic (``make signoff`` at commit 5c05996). The extraction holds 2168 fF of wiring capacitance (bias.wiring_fF).
+The CI run of ``.ci/run`` on a clean clone at commit 8948ab8 ends in SIGNOFF PASS on signoff/bias.toml. DRC (the kit's KLayout deck) finds no violation, and LVS matches every device and the 9 ports. The cell is 39437 um2 (bias.area_um2), against 36266 um2 with one shared pull resistor (``signoff run signoff/bias.toml`` at commit 6b8f03e) and 26664 um2 for the bias before the new schematic (``make signoff`` at commit 5c05996). The extraction holds 2166 fF of wiring capacitance (bias.wiring_fF).
 
 .. list-table:: Rows on the extracted bias (same run)
    :header-rows: 1
@@ -351,14 +351,14 @@ Results
      - Range
      - Limit
    * - bias_startup
-     - 24.74 dB
+     - 24.86 dB
      - slow_cold, 85 C, 2.375 V
-     - 24.74 to 33.64 dB over 16 points
+     - 24.86 to 33.65 dB over 16 points
      - at least 10 dB
    * - bias_loop_pm
-     - 50.75 deg
+     - 50.91 deg
      - fast_cold
-     - 56.79 (tt), 60.06 (slow_cold), 64.43 (slow_hot) deg
+     - 56.99 (tt), 60.26 (slow_cold), 64.70 (slow_hot) deg
      - at least 45 deg
 
 The whole amplifier with the output core and the bias of commit 6b8f03e extracted, and the driver and interstage cores as schematics, gave the figures below. The load is the one-minute average from ``uptime`` just before each run, on 8 cores shared with two other jobs.

@@ -102,9 +102,9 @@ The same row on the drawn output core and bias (CI run of ``make test`` on commi
 Supply-referred cascode bases
 -----------------------------
 
-The supply split was first set by iref. Each vcas drop was a sink current mirrored from vb3 times a resistor, so it followed the reference and the sheet corner, and the lower devices took both (design review R31 and R32). The split is now a ratio of like resistors times a supply tap less a Vbe, and only the tail drops follow iref. The drops were then re-centred on the peaks: vcas1 and vcas3 sit about 10 and 15 mV higher than the first cut of the new bases, which moved Vce from the driver cascode and the output cascode to their lower devices.
+The supply split was first set by iref. Each vcas drop was a sink current mirrored from vb3 times a resistor, so it followed the reference and the sheet corner, and the lower devices took both (design review R31 and R32). The split is now a ratio of like resistors times a supply tap less a Vbe, and only the tail drops follow iref. The drops were then re-centred on the peaks: vcas1 sits about 10 mV and vcas3 about 55 mV higher than the first cut of the new bases, which moved Vce from the driver and output cascodes to their lower devices and gave the output lower device room at 2.375 V with iref high (``doc/failures/reference-high-headroom.rst``).
 
-The CI run of ``.ci/run`` on a clean clone at commit 1165484 (output core and bias extracted) gives, at 2.625 V and both temperature ends:
+The CI run of ``.ci/run`` on a clean clone at commit 8948ab8 (output core and bias extracted) gives, at 2.625 V and both temperature ends:
 
 .. list-table::
    :header-rows: 1
@@ -114,24 +114,20 @@ The CI run of ``.ci/run`` on a clean clone at commit 1165484 (output core and bi
      - Where
      - HBT that peaks
    * - vce_peak
-     - 1.490 V
+     - 1.509 V
+     - fast process, 85 C
+     - output lower device
+   * - vce_peak, slow process
+     - 1.492 V
      - slow process, -20 C
      - driver cascode
-   * - vce_peak, fast process
-     - 1.468 V
-     - fast process, -20 C
-     - output cascode
    * - vce_peak_mismatch, 30 samples
-     - 1.500 V
-     - slow process, 85 C
-     - driver cascode
-   * - vce_peak_iref, iref 0.55 mA
-     - 1.543 V
-     - fast process, -20 C
-     - output cascode
+     - 1.544 V
+     - fast process, 85 C
+     - output lower device
    * - vce_peak_iref, iref 0.45 mA
-     - 1.506 V
+     - 1.537 V
      - fast process, -20 C
      - output lower device
 
-The HBT that peaks is the one that ``measure compression`` names in the post log of each run. OP1dB at slow_hot rose from 6.33 to 7.17 dBm at the same time, so both ends gained.
+The HBT that peaks is the one that ``measure compression`` names in the post log of each run. OP1dB at slow_hot rose from 6.33 to 7.53 dBm at the same time, so both ends gained.

@@ -19,4 +19,4 @@ Fix
 * RFOLLOW went from 7 to 4.5 um and the follower pull's emitter resistor RTAIL from 3.55 to 2.26 um, so the follower stays out of saturation and the pull still drops about 1.3 V across RFOLLOW without iref.
 * An own row, op1db_iref_high, holds OP1dB at 5 dBm with iref 0.55 mA at every corner.
 
-In scratch runs on the schematic bias with the extracted output core, OP1dB with iref 0.55 mA rose to 6.10 dBm at slow_hot (7.61 dBm at slow_cold), OP1dB at 0.5 mA to 7.53 dBm, and the lowest Vce to 0.43 V. The highest Vce over the mismatch samples rose from 1.500 to 1.533 V, and with iref 10% off it went from 1.543 to 1.537 V. The CI run behind the README gives the figures on the extracted bias.
+In scratch runs on the schematic bias with the extracted output core, OP1dB with iref 0.55 mA rose to 6.10 dBm at slow_hot (7.61 dBm at slow_cold), OP1dB at 0.5 mA to 7.53 dBm, and the lowest Vce to 0.43 V. The highest Vce over the mismatch samples rose from 1.500 to 1.533 V, and with iref 10% off it went from 1.543 to 1.537 V. The CI run of ``.ci/run`` on a clean clone at commit 8948ab8, with the bias extracted, gives 6.11 dBm for op1db_iref_high, 7.53 dBm for OP1dB at slow_hot, and 1.544 and 1.537 V for the mismatch and iref Vce rows.

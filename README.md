@@ -17,59 +17,60 @@ Three cascode stages on npn13G2 are designed backwards from the output stage, ea
 
 ## Results
 
-Every figure below is the worst case over the corners of one CI run (`.ci/run` on a clean clone at commit 1165484, 2026-12-21), which ran `signoff run` on signoff/hawtern.toml, signoff/output_core.toml and signoff/bias.toml, and all three ended in SIGNOFF PASS. In that run the output core and the bias were simulated from their extracted layouts (capacitance only) and the driver and interstage cores from their schematics. signoff labels the chain rows "met on the schematic", and its run notes name driver_core and interstage_core as simulated from their SPICE netlists. The model rows come from the envelope model, whose tables that run made at each corner from the same netlists. Every testbench fed iref from 0.5 mA with 1 Mohm and 0.2 pF, and every coil had its drawn-metal DC resistance and skin-effect loss unless a row names another end of the coil brackets (`doc/coil.rst`) or another iref.
+Every figure below is the worst case over the corners of one CI run (`.ci/run` on a clean clone at commit 8948ab8, 2026-12-21), which ran `signoff run` on signoff/hawtern.toml, signoff/output_core.toml and signoff/bias.toml, and all three ended in SIGNOFF PASS. In that run the output core and the bias were simulated from their extracted layouts (capacitance only) and the driver and interstage cores from their schematics. signoff labels the chain rows "met on the schematic", and its run notes name driver_core and interstage_core as simulated from their SPICE netlists. The model rows come from the envelope model, whose tables that run made at each corner from the same netlists. Every testbench fed iref from 0.5 mA with 1 Mohm and 0.2 pF, and every coil had its drawn-metal DC resistance and skin-effect loss unless a row names another end of the coil brackets (`doc/coil.rst`) or another iref.
 
 | Figure | Limit | Worst | Corner | View | Run |
 |---|---|---|---|---|---|
-| Differential S21 at 60 GHz | at least 10 dB | 24.7 dB | slow_hot | extracted output core and bias | hawtern, sparams |
+| Differential S21 at 60 GHz | at least 10 dB | 24.8 dB | slow_hot | extracted output core and bias | hawtern, sparams |
 | S21 at 60 GHz, 10 mismatch samples | at least 10 dB | 29.8 dB | tt | extracted output core and bias | hawtern, sparams |
 | S21 flatness, 57 to 64 GHz | at most 3 dB | 2.34 dB | fast_cold | extracted output core and bias | hawtern, sparams |
 | Differential S11 at 60 GHz | at most -8 dB | -11.9 dB | fast_cold | extracted output core and bias | hawtern, sparams |
-| Rollett k, 1 to 120 GHz, both modes | above 1 | 73.0 | fast_cold | extracted output core and bias | hawtern, sparams |
-| Rollett k, 10 mismatch samples | above 1 | 110 | tt | extracted output core and bias | hawtern, sparams |
+| Rollett k, 1 to 120 GHz, both modes | above 1 | 74.5 | fast_cold | extracted output core and bias | hawtern, sparams |
+| Rollett k, 10 mismatch samples | above 1 | 111 | tt | extracted output core and bias | hawtern, sparams |
 | \|Delta\|, 1 to 120 GHz, both modes | below 1 | 0.981 | fast_cold, 1 GHz | extracted output core and bias | hawtern, sparams |
 | Lowest cascode base input resistance | at least 0 ohm | 5.18 ohm | fast_cold | extracted output core and bias | hawtern, cascode_rin |
-| OP1dB at 60 GHz | at least 5 dBm | 7.17 dBm | slow_hot | extracted output core and bias | hawtern, compression |
-| OP1dB, 5 mismatch samples | at least 5 dBm | 9.59 dBm | tt | extracted output core and bias | hawtern, compression |
-| Peak Vce of every HBT under OP1dB drive, 2.625 V | at most 1.6 V | 1.490 V | slow process, -20 C | extracted output core and bias | hawtern, compression |
-| PAE at OP1dB (stretch) | at least 3% | 5.04% | tt | extracted output core and bias | hawtern, compression |
-| Supply power, vcc and iref | at most 220 mW | 196.0 mW | tt | extracted output core and bias | hawtern, power |
+| OP1dB at 60 GHz | at least 5 dBm | 7.53 dBm | slow_hot | extracted output core and bias | hawtern, compression |
+| OP1dB, 5 mismatch samples | at least 5 dBm | 9.63 dBm | tt | extracted output core and bias | hawtern, compression |
+| Peak Vce of every HBT under OP1dB drive, 2.625 V | at most 1.6 V | 1.509 V | fast process, 85 C | extracted output core and bias | hawtern, compression |
+| PAE at OP1dB (stretch) | at least 3% | 5.02% | tt | extracted output core and bias | hawtern, compression |
+| Supply power, vcc and iref | at most 220 mW | 196.1 mW | tt | extracted output core and bias | hawtern, power |
 | Gain after power-up, -25 dBm tone | at least 10 dB | 29.9 dB | tt | extracted output core and bias | hawtern, function |
-| Gain after power-up, every corner | at least 10 dB | 24.2 dB | slow_hot | extracted output core and bias | hawtern, function |
-| OP1dB of the model less the transistors | at most 1 dB | 0.11 dB | slow_hot | model, tables from the extracted output core and bias | hawtern, model |
+| Gain after power-up, every corner | at least 10 dB | 24.5 dB | slow_hot | extracted output core and bias | hawtern, function |
+| OP1dB of the model less the transistors | at most 1 dB | 0.08 dB | tt | model, tables from the extracted output core and bias | hawtern, model |
 | OIP3 (stretch) | at least 13 dBm | 18.5 dBm | slow_hot | model | hawtern, model |
 | Spectral regrowth, 2 Gb/s BPSK at 6 dB output back-off (stretch) | printed | -42.5 dBc | slow_hot | model | hawtern, model |
-| OP1dB of the output stage alone | at least 5 dBm | 7.98 dBm | slow_hot | extracted output core | output_core, output_stage |
-| Gain after power-up with iref 1 us late, both supply and temperature ends | at least 10 dB | 24.7 dB | slow process, 85 C, 2.375 V | extracted bias | bias, startup |
-| Lowest phase margin of the bias reference loop over every crossing | at least 45 deg | 50.7 deg | fast_cold | extracted bias | bias, bias_loop |
+| OP1dB of the output stage alone | at least 5 dBm | 8.28 dBm | slow_hot | extracted output core | output_core, output_stage |
+| Gain after power-up with iref 1 us late, both supply and temperature ends | at least 10 dB | 24.9 dB | slow process, 85 C, 2.375 V | extracted bias | bias, startup |
+| Lowest phase margin of the bias reference loop over every crossing | at least 45 deg | 50.9 deg | fast_cold | extracted bias | bias, bias_loop |
 
 The project holds rows of its own beside the specification's, all met in the same run.
 
 | Own row | Limit | Worst | Corner | Why |
 |---|---|---|---|---|
-| supply_loop_k, common-mode k with the supply feeds | above 1 | 73.0 | fast_cold | the three L_C share one supply feed |
-| low_band_margin, lowest S21 from 57 to 64 GHz less the highest from 1 to 45 GHz | at least 3 dB | 6.20 dB | slow process, 85 C, 2.375 V | no gain hump below the band |
-| vce_peak_mismatch, five samples at tt, slow and fast process, 2.625 V, both temperature ends | at most 1.6 V | 1.500 V | slow process, 85 C | the Vce row must hold over mismatch where each stage peaks |
-| vce_peak_iref, iref 0.45 and 0.55 mA, slow and fast process, 2.625 V, both temperature ends | at most 1.6 V | 1.543 V | fast process, -20 C, 0.55 mA | the reference may be 10% off |
-| op1db_iref_low, iref 0.45 mA | at least 5 dBm | 7.55 dBm | slow_hot | the same |
-| vce_powerup, iref on time, 1 us late and absent, 2.625 V, both temperature ends | at most 1.6 V | 1.543 V | slow process | no HBT breaks down during power-up |
-| vce_powerup_mismatch, five samples at fast_cold | at most 1.6 V | 1.534 V | fast_cold | the same, over mismatch |
-| vce_powerup_iref, iref 0.45 and 0.55 mA | at most 1.6 V | 1.546 V | slow process, 0.55 mA | the same, with the reference 10% off |
-| model_op1db, the model's own OP1dB | at least 5 dBm | 9.92 dBm | tt | the output-current fault must move a figure of the model |
-| rollett_k_high_q, rollett_delta_high_q, cascode_base_rin_high_q | k above 1, \|Delta\| below 1, at least 0 ohm | 82.4, 0.982, 5.18 ohm | fast_cold | stability must not rest on the coils' loss below the band |
-| s21_flatness_high_q, low_band_margin_high_q | at most 3 dB, at least 3 dB | 2.14 dB, 5.55 dB | fast_cold, slow process at 85 C and 2.375 V | the low band must not rest on the coils' loss either |
-| vce_peak_coil_rdc_zero, 2.625 V, both temperature ends | at most 1.6 V | 1.498 V | slow process, 85 C | coils without DC resistance raise every stage current |
-| supply_power_coil_rdc_zero | at most 220 mW | 198.8 mW | tt | the same |
-| op1db_coil_rdc_quarter | at least 5 dBm | 7.05 dBm | slow_hot | a quarter of the coils' 60 GHz loss at DC lowers every stage current |
+| supply_loop_k, common-mode k with the supply feeds | above 1 | 74.5 | fast_cold | the three L_C share one supply feed |
+| low_band_margin, lowest S21 from 57 to 64 GHz less the highest from 1 to 45 GHz | at least 3 dB | 6.17 dB | slow process, 85 C, 2.375 V | no gain hump below the band |
+| vce_peak_mismatch, five samples at tt, slow and fast process, 2.625 V, both temperature ends | at most 1.6 V | 1.544 V | fast process, 85 C | the Vce row must hold over mismatch where each stage peaks |
+| vce_peak_iref, iref 0.45 and 0.55 mA, slow and fast process, 2.625 V, both temperature ends | at most 1.6 V | 1.537 V | fast process, -20 C, 0.45 mA | the reference may be 10% off |
+| op1db_iref_low, iref 0.45 mA | at least 5 dBm | 7.70 dBm | slow_hot | the same |
+| op1db_iref_high, iref 0.55 mA | at least 5 dBm | 6.11 dBm | slow_hot | a high reference leaves the output stage the least headroom at 2.375 V |
+| vce_powerup, iref on time, 1 us late and absent, 2.625 V, both temperature ends | at most 1.6 V | 1.537 V | slow process | no HBT breaks down during power-up |
+| vce_powerup_mismatch, five samples at fast_cold | at most 1.6 V | 1.531 V | fast_cold | the same, over mismatch |
+| vce_powerup_iref, iref 0.45 and 0.55 mA | at most 1.6 V | 1.539 V | slow process, 0.55 mA | the same, with the reference 10% off |
+| model_op1db, the model's own OP1dB | at least 5 dBm | 9.90 dBm | tt | the output-current fault must move a figure of the model |
+| rollett_k_high_q, rollett_delta_high_q, cascode_base_rin_high_q | k above 1, \|Delta\| below 1, at least 0 ohm | 84.0, 0.982, 5.18 ohm | fast_cold | stability must not rest on the coils' loss below the band |
+| s21_flatness_high_q, low_band_margin_high_q | at most 3 dB, at least 3 dB | 2.13 dB, 5.52 dB | fast_cold, slow process at 85 C and 2.375 V | the low band must not rest on the coils' loss either |
+| vce_peak_coil_rdc_zero, 2.625 V, both temperature ends | at most 1.6 V | 1.515 V | fast process, 85 C | coils without DC resistance raise every stage current |
+| supply_power_coil_rdc_zero | at most 220 mW | 198.9 mW | tt | the same |
+| op1db_coil_rdc_quarter | at least 5 dBm | 7.35 dBm | slow_hot | a quarter of the coils' 60 GHz loss at DC lowers every stage current |
 | supply_power_iref_high, iref 0.55 mA | at most 220 mW | 216.5 mW | tt | a reference source 10% high must not break the power budget |
-| vce_peak_stretch, 2.625 V, both temperature ends (printed) | at most 1.55 V | 1.490 V | slow process, -20 C | the margin that the bias modes will spend |
-| op1db_stretch (printed) | at least 7 dBm | 7.17 dBm | slow_hot | the same |
+| vce_peak_stretch, 2.625 V, both temperature ends (printed) | at most 1.55 V | 1.509 V | fast process, 85 C | the margin that the bias modes will spend |
+| op1db_stretch (printed) | at least 7 dBm | 7.53 dBm | slow_hot | the same |
 
-Three more rows are printed and hold no limit. The iref pin sits at 2.091, 2.231, 2.102 and 2.092 V at tt, slow_cold, slow_hot and fast_cold (row iref_pin), because it is the follower's base, one Vbe over vb3, and a low-voltage reference input comes only with the bias modes. Through the 1-dB step the output devices reach 3.59 to 4.43 mA per emitter (row ic_emitter_peak), past the 3 mA to which the kit states its npn13G2 model, and the lowest Vce of any HBT is 0.43 to 0.48 V (row vce_min), on the bias's vcas3 sink, above the stated 0.4 V. The datasheet states both.
+Three more rows are printed and hold no limit. The iref pin sits at 2.091, 2.231, 2.102 and 2.092 V at tt, slow_cold, slow_hot and fast_cold (row iref_pin), because it is the follower's base, one Vbe over vb3, and a low-voltage reference input comes only with the bias modes. Through the 1-dB step the output devices reach 3.64 to 4.44 mA per emitter (row ic_emitter_peak), past the 3 mA to which the kit states its npn13G2 model, and the lowest Vce of any HBT is 0.43 to 0.48 V (row vce_min), on the bias's vcas3 sink and at fast process on the reference cascode, above the stated 0.4 V. The datasheet states both.
 
-The model's OP1dB is 9.92, 8.57, 7.28 and 10.53 dBm at tt, slow_cold, slow_hot and fast_cold, against 10.00, 8.57, 7.17 and 10.61 dBm on the transistors. Its OIP3 runs from 18.5 to 23.5 dBm and its regrowth from -44.8 to -42.5 dBc.
+The model's OP1dB is 9.90, 8.81, 7.57 and 10.50 dBm at tt, slow_cold, slow_hot and fast_cold, against 9.98, 8.84, 7.53 and 10.56 dBm on the transistors. Its OIP3 runs from 18.4 to 23.5 dBm and its regrowth from -44.9 to -42.5 dBc.
 
-The same run gives stage currents of 11.76 to 12.08, 23.35 to 24.13 and 38.69 to 40.38 mA (both sides together, design 12, 24 and 40 mA), within -3.3% and +1.0% of design. The datasheet's reference table gives supply power, stage currents, OP1dB and the peak Vce with iref 10% low and high (`doc/datasheet.md`). The output L-match with its damping branches shows the collectors 23.2 ohm and -2.7 ohm per side at 60 GHz (`make r1` at commit 76e24be, tt, schematic), inside the 10% window around R_opt.
+The same run gives stage currents of 11.76 to 12.08, 23.34 to 24.12 and 38.71 to 40.43 mA (both sides together, design 12, 24 and 40 mA), within -3.3% and +1.1% of design. The datasheet's reference table gives supply power, stage currents, OP1dB and the peak Vce with iref 10% low and high (`doc/datasheet.md`). The output L-match with its damping branches shows the collectors 23.2 ohm and -2.7 ohm per side at 60 GHz (`make r1` at commit 76e24be, tt, schematic), inside the 10% window around R_opt.
 
 | Drawn cell | Area (lvs figure) | DRC | LVS |
 |---|---|---|---|
@@ -80,14 +81,14 @@ Area is reported and never held to a limit. Both rows are from the same CI run.
 
 | Planted fault | Declared against | Caught by |
 |---|---|---|
-| The output core takes the driver's R_tail, schematic and layout script (`tests/faults/output_tail_from_driver.patch`) | op1db, and model_op1db | both rows, in the same run (op1db -0.88 to 1.31 dBm at the four corners, model_op1db 1.53 dBm at tt) |
-| The driver's trap MIMs C8 and C9 at the 36.5 um square of the decoupling MIM C7, which drops the input notch to about 7 GHz (`tests/faults/driver_trap_from_decoupling.patch`) | low_band_margin | the row at all sixteen of its corner, supply and temperature points, in the same run (-0.70 to 1.66 dB) |
+| The output core takes the driver's R_tail, schematic and layout script (`tests/faults/output_tail_from_driver.patch`) | op1db, and model_op1db | both rows, in the same run (op1db -0.88 to 1.33 dBm at the four corners, model_op1db 1.53 dBm at tt) |
+| The driver's trap MIMs C8 and C9 at the 36.5 um square of the decoupling MIM C7, which drops the input notch to about 7 GHz (`tests/faults/driver_trap_from_decoupling.patch`) | low_band_margin | the row at all sixteen of its corner, supply and temperature points, in the same run (-0.74 to 1.66 dB) |
 | The output input pair drawn AABB (`tests/faults/output_pair_aabb.patch`) | the own centroid check | `make centroid`, 29 um apart |
 | The driver's cascode-base common-mode return without its damping resistors (`tests/faults/driver_cascode_base_undamped.patch`) | not declared | no row, kept as a listed miss in `signoff/pending` |
 
-The Vce rows now keep 46 mV or more under 1.6 V over mismatch and over the reference's 10% (1.500 V and 1.543 V at worst), and OP1dB keeps 2.2 dB over 5 dBm at slow_hot. The Vce figure reads the peak through the first power step past the 1-dB point, so a few tenths of a dB of gain can move it by tens of millivolts, and the rows must be rerun after any change to the output core or its coils. Past OP1dB the peaks climb fast, which the datasheet gives as the absolute maximum input power. Three margins stay thin: supply power with iref 10% high keeps 3.5 mW, the bias loop's phase margin 5.7 deg at fast_cold, and PAE at OP1dB is 2.9% at slow_hot against the stretch figure of 3% at tt. The crossed-corner runs are in `doc/crossings.rst`.
+The Vce rows now keep 56 mV or more under 1.6 V over mismatch and over the reference's 10% (1.544 V and 1.537 V at worst), and OP1dB keeps 2.5 dB over 5 dBm at slow_hot, 1.1 dB with iref 10% high. The Vce figure reads the peak through the first power step past the 1-dB point, so a few tenths of a dB of gain can move it by tens of millivolts, and the rows must be rerun after any change to the output core or its coils. Past OP1dB the peaks climb fast, which the datasheet gives as the absolute maximum input power. Three margins stay thin: supply power with iref 10% high keeps 3.5 mW, the bias loop's phase margin 5.9 deg at fast_cold, and PAE at OP1dB is 3.1% at slow_hot, just over the stretch figure of 3% at tt. The crossed-corner runs are in `doc/crossings.rst`.
 
-In that run the 69 stepped-power transients of the chain took 21 to 48 s of ngspice CPU time each, within the plan's cap of 60 s, because the drive now starts one dB under the earliest 1-dB point and each step lasts 12 carrier cycles (`doc/failures/chain-transient-cputime.rst`). The model's stage transients took 14 to 40 s, past the plan's 30 s for the interstage and output tables, which stands in `signoff/pending`, and a whole model run 94 to 138 s, within its 3 minutes. The bias loop testbench took under 6 s a corner. The wall times were 699 s for hawtern, 135 s for output_core and 236 s for bias, and the whole CI run 23 minutes on 8 cores. The extracted bias couples nearly every pair of its nets, and the transient testbenches use the KLU solver because the default one took more than twice as long on that dense block (`doc/failures/extracted-bias-cputime.rst`).
+In that run the 69 stepped-power transients of the chain took 18 to 46 s of ngspice CPU time each, within the plan's cap of 60 s, because the drive now starts one dB under the earliest 1-dB point and each step lasts 12 carrier cycles (`doc/failures/chain-transient-cputime.rst`). The model's stage transients took 14 to 39 s, past the plan's 30 s for the interstage table, which stands in `signoff/pending`, and a whole model run 88 to 130 s, within its 3 minutes. The bias loop testbench took under 6 s a corner. The wall times were 676 s for hawtern, 139 s for output_core and 247 s for bias, and the whole CI run 24 minutes on 8 cores. The extracted bias couples nearly every pair of its nets, and the transient testbenches use the KLU solver because the default one took more than twice as long on that dense block (`doc/failures/extracted-bias-cputime.rst`).
 
 ## Blocks
 
@@ -116,11 +117,11 @@ The driver input is a high-pass match. A 72 fF series MIM feeds each base throug
 
 The iref current sets one reference HBT through a cascode and a 0.84 kohm emitter resistor, of which 96 ohm is silicide so that the stage currents hold up at 85 C. A beta-helper follower drives vb3 from the reference collector, and vb1 and vb2 hang off vb3 through small resistors that make up for their smaller base-current drops. Each stage follows through the ratio of the reference emitter resistor to its own tail resistor, so every tail takes 0.35 V. A 14.4 kohm base resistor in the reference path matches the RF base feeds, so the beta spread cancels. The reference, its cascode and the follower form a loop, compensated by the 2 pF CIREF at the iref node, and the bias_loop testbench shows its phase margin on the extracted bias.
 
-Each vcas is a resistor from vcc, half rppd and half silicide, carrying the current of a sink whose base sits on vsink, a tap at 0.54 vcc of the same rppd string that gives the sink cascodes their base at 0.72 vcc. The sink's emitter resistor is a copy of its vcas resistor, scaled by one factor in both its rppd and its silicide part. Each vcas drop is therefore that ratio times the tap voltage less a Vbe, about 0.25, 0.31 and 0.35 V at 2.5 V, and it follows neither iref nor either sheet corner. iref moves only the stage currents and their tail drops. The drop rises by about 0.6 mV/K through the sink's Vbe, which keeps the cascode emitters near their level from -20 to 85 C, and it takes about a quarter of the supply's spread, so the lower devices take the rest. We chose this over fixed drops from iref because those made the output lower device gain 7.4 mV of Vce for each 1% that iref fell at fast process (design review R31 and R32).
+Each vcas is a resistor from vcc, half rppd and half silicide, carrying the current of a sink whose base sits on vsink, a tap at 0.54 vcc of the same rppd string that gives the sink cascodes their base at 0.72 vcc. The sink's emitter resistor is a copy of its vcas resistor, scaled by one factor in both its rppd and its silicide part. Each vcas drop is therefore that ratio times the tap voltage less a Vbe, about 0.25, 0.31 and 0.31 V at 2.5 V, and it follows neither iref nor either sheet corner. iref moves only the stage currents and their tail drops. The drop rises by about 0.6 mV/K through the sink's Vbe, which keeps the cascode emitters near their level from -20 to 85 C, and it takes about a quarter of the supply's spread, so the lower devices take the rest. We chose this over fixed drops from iref because those made the output lower device gain 7.4 mV of Vce for each 1% that iref fell at fast process (design review R31 and R32).
 
 While vcc ramps, a supply tap at 0.45 vcc stays under the threshold of a thick-oxide NMOS, whose drain lets RHOLD turn on QHOLD. QHOLD holds vb3, and with it the iref pin, low until vcc passes about 1.6 to 2 V, so the pin cannot run ahead of the reference cascode while the cascode's base is still rising with vcc (R33). Once vcc is up the NMOS holds QHOLD off.
 
-While iref is missing a detector pulls every vcas down to 1.71 to 1.75 V at 85 C and 1.81 to 1.85 V at -20 C, through the vcas resistors, each pull with its own emitter resistor so that an area mismatch barely moves its level. It also pulls the follower collector down to about 1.3 V through its own cascoded pull stack, so no bias or RF HBT sees more than 1.6 V during power-up. Every vb and follower base has a resistive path to gnd. The detector releases only once the stages draw current. `doc/failures/bias-powerup.rst` explains why the follower is not cascoded from vcas3, and `doc/failures/vcas-pull-temperature.rst` and `doc/failures/vcas-pull-mismatch.rst` why the pulled levels are set this way.
+While iref is missing a detector pulls every vcas down to about 1.71 to 1.75 V at 85 C and 1.81 to 1.85 V at -20 C (scratch power runs on the schematic bias, see the note on pulled levels under mismatch), through the vcas resistors, each pull with its own emitter resistor so that an area mismatch barely moves its level. It also pulls the follower collector down to about 1.3 V through its own cascoded pull stack, so no bias or RF HBT sees more than 1.6 V during power-up. Every vb and follower base has a resistive path to gnd. The detector releases only once the stages draw current. `doc/failures/bias-powerup.rst` explains why the follower is not cascoded from vcas3, and `doc/failures/vcas-pull-temperature.rst` and `doc/failures/vcas-pull-mismatch.rst` why the pulled levels are set this way.
 
 ## Layout
 
