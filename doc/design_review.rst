@@ -173,7 +173,7 @@ Each row gives the failing case, the fix or the reason for none, the test or run
      - Stability and the low band rested on the coils' loss below the band. With high-Q coils low_band_margin fell to -4.6 dB at slow_hot.
      - high
      - A bracket of the coil's loss shape, and damping branches of their own: a coil of the L_C value with a kit resistor (R12 and R13, 100 and 80 ohm) in parallel with each interstage and output L_C, and the input notch moved from 37 to 40 GHz (``doc/failures/low-band-high-q.rst``).
-     - The own rows rollett_k_high_q, rollett_delta_high_q, cascode_base_rin_high_q, s21_flatness_high_q and low_band_margin_high_q at every corner. Fixed. At the high-Q end low_band_margin is 5.26 dB at worst, flatness 2.12 dB, the lowest k 119 and |Delta| at most 0.982. With skin-effect loss the margin is 5.91 dB and the flatness 2.33 dB.
+     - The own rows rollett_k_high_q, rollett_delta_high_q, cascode_base_rin_high_q, s21_flatness_high_q and low_band_margin_high_q at every corner. Fixed. At the high-Q end low_band_margin is 5.26 dB at worst, flatness 2.12 dB, the lowest k 119 and \|Delta\| at most 0.982. With skin-effect loss the margin is 5.91 dB and the flatness 2.33 dB.
    * - R31
      - The Vce row over mismatch skipped fast process, where the peak had moved. Its own five seeds at fast_cold, 2.625 V and 85 C reached 1.604 V on the output lower device.
      - high
@@ -188,7 +188,7 @@ Each row gives the failing case, the fix or the reason for none, the test or run
      - Power-up overstressed the driver cascode under mismatch (1.632 V) and the reference cascode with iref 0.55 mA (1.609 V), whose collector, the iref pin, was up while vcas3 still rose with the supply.
      - high
      - The supply-referred cascode bases, pulls with their own emitter resistors so that mismatch barely moves the pulled vcas levels, and a supply hold (a thick-oxide NMOS on a 0.45 vcc tap and QHOLD) that keeps vb3 and the pin low until vcc passes about 1.6 to 2 V (``doc/failures/reference-pin-hold.rst``, ``doc/failures/vcas-pull-mismatch.rst``).
-     - The own rows vce_powerup_mismatch (five samples at fast_cold) and vce_powerup_iref (0.45 and 0.55 mA, every corner). Fixed. They give 1.531 and 1.539 V at worst, and vce_powerup 1.537 V. At the crossed corners vce_powerup was 1.546 V at worst (``make crossings`` at commit bd9f86d, before vcas3 was raised).
+     - The own rows vce_powerup_mismatch (five samples at fast_cold) and vce_powerup_iref (0.45 and 0.55 mA, every corner). Fixed. They give 1.531 and 1.539 V at worst, and vce_powerup 1.537 V. At the crossed corners vce_powerup is 1.539 V at worst (``make crossings`` at commit ee78e78).
    * - R34
      - Five elements of the output core's collector paths were over the kit's DC current ratings, up to ten times.
      - medium

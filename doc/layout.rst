@@ -283,7 +283,7 @@ The supply side carries no estimate. The contacts of R11 add about 0.1 ohm to it
      - +2.4%
      - 10.60
 
-The testbench's post step stopped in that run, because ``measure compression`` requires ic_ columns that the output_stage testbench does not write, so the row itself gave no value. The figures above were read from the run's records by the same measure, on scratch copies with constant ic_ columns added. The testbench has written its own ic_ columns since, and the row gives its value.
+The testbench's post step stopped in that run, because ``measure compression`` requires ``ic_`` columns that the output_stage testbench does not write, so the row itself gave no value. The figures above were read from the run's records by the same measure, on scratch copies with constant ``ic_`` columns added. The testbench has written its own ``ic_`` columns since, and the row gives its value.
 
 Centroid check
 --------------
