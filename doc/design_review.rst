@@ -187,8 +187,8 @@ Each row gives the failing case, the fix or the reason for none, the test or run
    * - R33
      - Power-up overstressed the driver cascode under mismatch (1.632 V) and the reference cascode with iref 0.55 mA (1.609 V), whose collector, the iref pin, was up while vcas3 still rose with the supply.
      - high
-     - The supply-referred cascode bases, pulls with their own emitter resistors so that mismatch barely moves the pulled vcas levels, and a supply hold (a thick-oxide NMOS on a 0.45 vcc tap and QHOLD) that keeps vb3 and the pin low until vcc passes about 1.6 to 2 V (``doc/failures/reference-pin-hold.rst``, ``doc/failures/vcas-pull-mismatch.rst``).
-     - The own rows vce_powerup_mismatch (five samples at fast_cold) and vce_powerup_iref (0.45 and 0.55 mA, every corner). Fixed. They give 1.531 and 1.539 V at worst, and vce_powerup 1.537 V. At the crossed corners vce_powerup is 1.539 V at worst (``make crossings`` at commit ee78e78).
+     - The supply-referred cascode bases, pulls with their own emitter resistors so that mismatch barely moves the pulled vcas levels, and a supply hold (a thick-oxide NMOS on a 0.45 vcc tap and QHOLD) that keeps vb3 and the pin low until vcc passes 1.79 to 2.26 V (``doc/failures/reference-pin-hold.rst``, ``doc/failures/vcas-pull-mismatch.rst``).
+     - The own rows vce_powerup_mismatch (five samples at fast_cold, and at slow_cold since, 1.540 V at worst there) and vce_powerup_iref (0.45 and 0.55 mA, every corner). Fixed. They give 1.531 and 1.539 V at worst, and vce_powerup 1.537 V. At the crossed corners vce_powerup is 1.539 V at worst (``make crossings`` at commit ee78e78).
    * - R34
      - Five elements of the output core's collector paths were over the kit's DC current ratings, up to ten times.
      - medium

@@ -195,7 +195,7 @@ T {pull-down bias, tracks vcc, 80 uA with iref} 730 1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 1650 0 0 {name=RPULLBOTTOM w=5e-07 l=1.763e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 1620 0 0 {name=l95 lab=pullbias}
 C {lab_pin.sym} 700 1680 0 0 {name=l96 lab=diode}
-T {pull-down current, ratio to RTAIL} 730 1630 0 0 0.2 0.2 {}
+T {sets pullbias and so the pull currents through their emitter resistors} 730 1630 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 700 1900 0 0 {name=QDIODE model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 720 1870 0 0 {name=l97 lab=diode}
 C {lab_pin.sym} 680 1900 0 0 {name=l98 lab=diode}
@@ -301,7 +301,7 @@ C {lab_pin.sym} 720 2620 0 0 {name=l218 lab=hold}
 C {lab_pin.sym} 680 2650 0 0 {name=l219 lab=supplytap}
 C {lab_pin.sym} 720 2680 0 0 {name=l220 lab=gnd}
 C {lab_pin.sym} 720 2650 0 0 {name=l221 lab=gnd}
-T {releases the hold once vcc passes 1.6 to 2 V} 760 2630 0 0 0.2 0.2 {}
+T {releases the hold once vcc passes 1.8 to 2.3 V} 760 2630 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1400 2650 0 0 {name=RHOLD w=5e-07 l=1.84e-05 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 2620 0 0 {name=l222 lab=vcc}
 C {lab_pin.sym} 1400 2680 0 0 {name=l223 lab=hold}

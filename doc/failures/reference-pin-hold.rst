@@ -19,4 +19,6 @@ Two fixes failed first:
 Fix
 ---
 
-QHOLD (Nx = 2) holds vb3, and with it the pin, low while a supply tap at 0.45 vcc is under the threshold of a thick-oxide NMOS, MSUPPLYSENSE. The hold is released once vcc passes about 1.6 to 2 V, depending on corner and temperature, when the vcas lines are close enough to vcc that the pin cannot run ahead. The NMOS has no saturation of its own, and in normal operation it holds the hold node near 0.1 V, where QHOLD is off. With iref on time the highest Vce of any bias HBT during power-up fell to 1.35 V at every corner and iref of 0.45 to 0.55 mA (same scratch runs), and the compression testbench converged again at every corner.
+QHOLD (Nx = 2) holds vb3, and with it the pin, low while a supply tap at 0.45 vcc is under the threshold of a thick-oxide NMOS, MSUPPLYSENSE. The hold is released once vcc passes 1.79 V (fast process, 85 C) to 2.26 V (slow process, -20 C), when the vcas lines are close enough to vcc that the pin cannot run ahead (hand-run copies of the power testbench's deck on the extracted cells of commit 8948ab8). The NMOS has no saturation of its own, and in normal operation it holds the hold node near 0.1 V, where QHOLD is off. With iref on time the highest Vce of any bias HBT during power-up fell to 1.35 V at every corner and iref of 0.45 to 0.55 mA (same scratch runs), and the compression testbench converged again at every corner.
+
+The release at slow process and -20 C lies 115 mV under the lowest supply. At 2.375 V the NMOS holds the hold node at 23 mV, so QHOLD is off at every corner, but the threshold margin is thin. A tap at 0.5 vcc instead of 0.45 would have released the hold earlier, but the power testbench then stopped with "Timestep too small" on QHOLD at slow_cold, 85 C, with iref on time (scratch run on the schematic bias, working tree after commit a71fdb8, not kept), so the tap stays at 0.45 vcc until the reference input is rebuilt for the bias modes.

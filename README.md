@@ -54,7 +54,7 @@ The project holds rows of its own beside the specification's, all met in the sam
 | op1db_iref_low, iref 0.45 mA | at least 5 dBm | 7.70 dBm | slow_hot | the same |
 | op1db_iref_high, iref 0.55 mA | at least 5 dBm | 6.11 dBm | slow_hot | a high reference leaves the output stage the least headroom at 2.375 V |
 | vce_powerup, iref on time, 1 us late and absent, 2.625 V, both temperature ends | at most 1.6 V | 1.537 V | slow process | no HBT breaks down during power-up |
-| vce_powerup_mismatch, five samples at fast_cold | at most 1.6 V | 1.531 V | fast_cold | the same, over mismatch |
+| vce_powerup_mismatch, five samples at slow_cold and fast_cold | at most 1.6 V | 1.540 V | slow process | the same, over mismatch (slow_cold added after the CI run, see below) |
 | vce_powerup_iref, iref 0.45 and 0.55 mA | at most 1.6 V | 1.539 V | slow process, 0.55 mA | the same, with the reference 10% off |
 | model_op1db, the model's own OP1dB | at least 5 dBm | 9.90 dBm | tt | the output-current fault must move a figure of the model |
 | rollett_k_high_q, rollett_delta_high_q, cascode_base_rin_high_q | k above 1, \|Delta\| below 1, at least 0 ohm | 84.0, 0.982, 5.18 ohm | fast_cold | stability must not rest on the coils' loss below the band |
@@ -65,6 +65,8 @@ The project holds rows of its own beside the specification's, all met in the sam
 | supply_power_iref_high, iref 0.55 mA | at most 220 mW | 216.5 mW | tt | a reference source 10% high must not break the power budget |
 | vce_peak_stretch, 2.625 V, both temperature ends (printed) | at most 1.55 V | 1.509 V | fast process, 85 C | the margin that the bias modes will spend |
 | op1db_stretch (printed) | at least 7 dBm | 7.53 dBm | slow_hot | the same |
+
+vce_powerup_mismatch ran at fast_cold alone in that CI run (1.531 V at worst) and gained slow_cold afterwards, where the nominal power-up peak now lies. Its five samples there reach 1.540 V (`signoff sim signoff/hawtern.toml power --corner slow_cold --samples 5` at commit a71fdb8, bias extracted).
 
 Three more rows are printed and hold no limit. The iref pin sits at 2.091, 2.231, 2.102 and 2.092 V at tt, slow_cold, slow_hot and fast_cold (row iref_pin), because it is the follower's base, one Vbe over vb3, and a low-voltage reference input comes only with the bias modes. Through the 1-dB step the output devices reach 3.64 to 4.44 mA per emitter (row ic_emitter_peak), past the 3 mA to which the kit states its npn13G2 model, and the lowest Vce of any HBT is 0.43 to 0.48 V (row vce_min), on the bias's vcas3 sink and at fast process on the reference cascode, above the stated 0.4 V. The datasheet states both.
 
@@ -117,9 +119,9 @@ The driver input is a high-pass match. A 72 fF series MIM feeds each base throug
 
 The iref current sets one reference HBT through a cascode and a 0.84 kohm emitter resistor, of which 96 ohm is silicide so that the stage currents hold up at 85 C. A beta-helper follower drives vb3 from the reference collector, and vb1 and vb2 hang off vb3 through small resistors that make up for their smaller base-current drops. Each stage follows through the ratio of the reference emitter resistor to its own tail resistor, so every tail takes 0.35 V. A 14.4 kohm base resistor in the reference path matches the RF base feeds, so the beta spread cancels. The reference, its cascode and the follower form a loop, compensated by the 2 pF CIREF at the iref node, and the bias_loop testbench shows its phase margin on the extracted bias.
 
-Each vcas is a resistor from vcc, half rppd and half silicide, carrying the current of a sink whose base sits on vsink, a tap at 0.54 vcc of the same rppd string that gives the sink cascodes their base at 0.72 vcc. The sink's emitter resistor is a copy of its vcas resistor, scaled by one factor in both its rppd and its silicide part. Each vcas drop is therefore that ratio times the tap voltage less a Vbe, about 0.25, 0.31 and 0.31 V at 2.5 V, and it follows neither iref nor either sheet corner. iref moves only the stage currents and their tail drops. The drop rises by about 0.6 mV/K through the sink's Vbe, which keeps the cascode emitters near their level from -20 to 85 C, and it takes about a quarter of the supply's spread, so the lower devices take the rest. We chose this over fixed drops from iref because those made the output lower device gain 7.4 mV of Vce for each 1% that iref fell at fast process (design review R31 and R32).
+Each vcas is a resistor from vcc, half rppd and half silicide, carrying the current of a sink whose base sits on vsink, a tap at 0.54 vcc of the same rppd string that gives the sink cascodes their base at 0.72 vcc. The sink's emitter resistor is a copy of its vcas resistor, scaled by one factor in both its rppd and its silicide part. Each vcas drop is therefore that ratio times the tap voltage less a Vbe, and it follows neither iref nor either sheet corner. iref moves only the stage currents and their tail drops. The operating_point testbench at tt (`signoff sim build/datasheet/hawtern.toml operating_point --corner tt --at vdd=2.375,2.625 --at temp=-20,27,85` at commit a71fdb8, bias extracted) puts the drops at 0.25, 0.31 and 0.31 V at 2.5 V and 27 C. They rise by 0.58 to 0.72 mV/K through the sink's Vbe, which keeps the cascode emitters near their level from -20 to 85 C, and they take 20 to 26% of the supply's spread, so the lower devices take the rest. We chose this over fixed drops from iref because those made the output lower device gain 7.4 mV of Vce for each 1% that iref fell at fast process (design review R31 and R32).
 
-While vcc ramps, a supply tap at 0.45 vcc stays under the threshold of a thick-oxide NMOS, whose drain lets RHOLD turn on QHOLD. QHOLD holds vb3, and with it the iref pin, low until vcc passes about 1.6 to 2 V, so the pin cannot run ahead of the reference cascode while the cascode's base is still rising with vcc (R33). Once vcc is up the NMOS holds QHOLD off.
+While vcc ramps, a supply tap at 0.45 vcc stays under the threshold of a thick-oxide NMOS, whose drain lets RHOLD turn on QHOLD. QHOLD holds vb3, and with it the iref pin, low until vcc passes 1.79 V (fast process, 85 C) to 2.26 V (slow process, -20 C), so the pin cannot run ahead of the reference cascode while the cascode's base is still rising with vcc (R33). Once vcc is up the NMOS holds the hold node near 20 mV and QHOLD off. The release at slow process and -20 C lies only 115 mV under the lowest supply, which is thin. These levels come from hand-run copies of the power testbench's deck on the extracted cells of commit 8948ab8.
 
 While iref is missing a detector pulls every vcas down to about 1.71 to 1.75 V at 85 C and 1.81 to 1.85 V at -20 C (scratch power runs on the schematic bias, see the note on pulled levels under mismatch), through the vcas resistors, each pull with its own emitter resistor so that an area mismatch barely moves its level. It also pulls the follower collector down to about 1.3 V through its own cascoded pull stack, so no bias or RF HBT sees more than 1.6 V during power-up. Every vb and follower base has a resistive path to gnd. The detector releases only once the stages draw current. `doc/failures/bias-powerup.rst` explains why the follower is not cascoded from vcas3, and `doc/failures/vcas-pull-temperature.rst` and `doc/failures/vcas-pull-mismatch.rst` why the pulled levels are set this way.
 
