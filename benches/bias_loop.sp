@@ -6,6 +6,7 @@
 .include $ROOT/spice/interstage.spice
 .include $ROOT/spice/output.spice
 .include $ROOT/spice/hawtern.spice
+.include $ROOT/spice/controls.spice
 .include $ROOT/build/netlist/driver_core.spice
 .include $ROOT/build/netlist/interstage_core.spice
 .include $ROOT/build/netlist/output_core.spice
@@ -20,7 +21,8 @@ cref iref 0 0.2p
 rsp inp 0 50
 rsn inn 0 50
 rload outp outn 100
-xdut inp inn outp outn iref vcc 0 hawtern
+xdut inp inn outp outn iref enable code0 code1 vcc 0 hawtern
+xcontrols enable code0 code1 controls
 
 * INJECTIONS AT THE BREAK
 * The series source drives the follower's emitter side from the vb3 side; the shunt source

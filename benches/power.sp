@@ -4,7 +4,7 @@
 .include $ROOT/spice/interstage.spice
 .include $ROOT/spice/output.spice
 .include $ROOT/spice/hawtern.spice
-.param late=0 on=1 iref_dc=0.5m
+.param late=0 on=1 iref_dc=0.5m enable_start=1.2 enable_end=1.2 enable_at=1n
 
 * SUPPLY AND REFERENCE
 * vcc ramps in 100 ns, and iref follows after 'late' seconds with a 100 ns edge, or never when on=0
@@ -14,12 +14,20 @@ rref irefs 0 1meg
 cref irefs 0 0.2p
 vrefmeter irefs iref 0
 
+* MODE INPUTS, 1.2 V THROUGH 1 KOHM
+* enable steps from enable_start to enable_end at enable_at with a 100 ps edge; the code is 3
+venable enablein 0 dc {enable_start} pwl(0 {enable_start} {enable_at} {enable_start} {enable_at+100p} {enable_end})
+renable enablein enable 1k
+vcode code 0 dc 1.2
+rcode0 code code0 1k
+rcode1 code code1 1k
+
 * PORTS, 50 OHM PER SIDE
 rsp inp 0 50
 rsn inn 0 50
 rlp outp 0 50
 rln outn 0 50
-xdut inp inn outp outn iref vcc 0 hawtern
+xdut inp inn outp outn iref enable code0 code1 vcc 0 hawtern
 
 * KLU factors the dense coupling block of the extracted bias several times faster than the default solver.
 .option klu
@@ -44,27 +52,35 @@ print i_driver_ma i_interstage_ma i_output_ma iref_pin_v
 set pdc = $&pdc_mw
 
 * POWER-UP STRESS AT 2.625 V, BOTH TEMPERATURE ENDS
+* Cases: 1 iref on time, 2 iref 1 us late, 3 iref absent, all with enable high; 4 enable low;
+* 5 enable rising 1 us after vcc, with iref on time.
 set vce_max = 0
-alterparam vdd=2.625
 set vce_rf_max = 0
 foreach temperature -20 85
-  foreach case 1 2 3
-    if $case = 1
-      alterparam late=0
-      alterparam on=1
-    end
+  foreach case 1 2 3 4 5
+    alterparam late=0
+    alterparam on=1
+    alterparam enable_start=1.2
+    alterparam enable_end=1.2
+    alterparam enable_at=1n
     if $case = 2
       alterparam late=1u
-      alterparam on=1
     end
     if $case = 3
-      alterparam late=0
       alterparam on=0
+    end
+    if $case = 4
+      alterparam enable_start=0
+      alterparam enable_end=0
+    end
+    if $case = 5
+      alterparam enable_start=0
+      alterparam enable_at=1.1u
     end
     rusage time
     reset
     option temp=$temperature
-    tran 2n 1.4u 0 2n uic
+    tran 2n 1.6u 0 2n uic
     set worst = 0
     foreach node driver interstage output
       let vce_lower_p = vecmax(v(xdut.x{$node}.xcore.xp) - v(xdut.x{$node}.ep))
@@ -82,7 +98,7 @@ foreach temperature -20 85
     end
 
     * bias devices
-    let vce = vecmax(v(iref) - v(xdut.xbias.refcol))
+    let vce = vecmax(v(xdut.xbias.reference) - v(xdut.xbias.refcol))
     if vce > $worst
       set worst = $&vce
     end
@@ -138,7 +154,7 @@ foreach temperature -20 85
     if vce > $worst
       set worst = $&vce
     end
-    let vce = vecmax(v(iref) - v(xdut.xbias.sensetop))
+    let vce = vecmax(v(xdut.xbias.reference) - v(xdut.xbias.sensetop))
     if vce > $worst
       set worst = $&vce
     end
@@ -170,7 +186,31 @@ foreach temperature -20 85
     if vce > $worst
       set worst = $&vce
     end
-    echo "power-up at $temperature C, case $case (1 on time, 2 late, 3 absent): largest Vce $worst_rf V on an RF HBT, $worst V on any HBT"
+    let vce = vecmax(v(iref) - v(xdut.xbias.inemit))
+    if vce > $worst
+      set worst = $&vce
+    end
+    let vce = vecmax(v(xdut.xbias.legsum) - v(xdut.xbias.leg0emit))
+    if vce > $worst
+      set worst = $&vce
+    end
+    let vce = vecmax(v(xdut.xbias.legsum) - v(xdut.xbias.leg1emit))
+    if vce > $worst
+      set worst = $&vce
+    end
+    let vce = vecmax(v(xdut.xbias.legsum) - v(xdut.xbias.leg2emit))
+    if vce > $worst
+      set worst = $&vce
+    end
+    let vce = vecmax(v(xdut.xbias.legsum) - v(xdut.xbias.leg3emit))
+    if vce > $worst
+      set worst = $&vce
+    end
+    let vce = vecmax(v(xdut.xbias.mirror) - v(xdut.xbias.legsum))
+    if vce > $worst
+      set worst = $&vce
+    end
+    echo "power-up at $temperature C, case $case (1 on time, 2 late, 3 absent, 4 enable low, 5 enable late): largest Vce $worst_rf V on an RF HBT, $worst V on any HBT"
     if $worst > $vce_max
       set vce_max = $worst
     end
