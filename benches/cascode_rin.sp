@@ -4,6 +4,7 @@
 .include $ROOT/spice/interstage.spice
 .include $ROOT/spice/output.spice
 .include $ROOT/spice/hawtern.spice
+.include $ROOT/spice/controls.spice
 
 * SUPPLY AND REFERENCE
 vvcc vcc 0 {vdd}
@@ -16,7 +17,8 @@ rsp inp 0 50
 rsn inn 0 50
 rlp outp 0 50
 rln outn 0 50
-xdut inp inn outp outn iref vcc 0 hawtern
+xdut inp inn outp outn iref enable code0 code1 vcc 0 hawtern
+xcontrols enable code0 code1 controls
 
 * PROBE CURRENTS, ONE STAGE AND MODE AT A TIME
 idp 0 xdut.xdriver.xcore.kbp dc 0 ac 0

@@ -4,6 +4,7 @@
 .include $ROOT/spice/interstage.spice
 .include $ROOT/spice/output.spice
 .include $ROOT/spice/hawtern.spice
+.include $ROOT/spice/controls.spice
 
 * SUPPLY AND REFERENCE
 vvcc vcc 0 dc 0 pwl(0 0 1n {vdd})
@@ -20,7 +21,8 @@ rsn sn inn 50
 
 * LOAD
 rload outp outn 100
-xdut inp inn outp outn iref vcc 0 hawtern
+xdut inp inn outp outn iref enable code0 code1 vcc 0 hawtern
+xcontrols enable code0 code1 controls
 
 * KLU factors the dense coupling block of the extracted bias several times faster than the default solver.
 .option klu

@@ -2,10 +2,13 @@
 .lib cornerHBT.lib hbt_typ
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
 .include ../netlist/output_core.spice
 .include ../netlist/bias.spice
 .include ../../spice/coil.spice
 .include ../../spice/output.spice
+.include ../../spice/controls.spice
 .param vdd=2.5
 
 * SUPPLY AND REFERENCE
@@ -13,7 +16,8 @@ vvcc vcc 0 {vdd}
 iref 0 iref dc 0.5m
 rref iref 0 1meg
 cref iref 0 0.2p
-xbias iref vb1 vb2 vb3 vcas1 vcas2 vcas3 vcc 0 bias
+xbias iref enable code0 code1 vb1 vb2 vb3 vcas1 vcas2 vcas3 vcc 0 bias
+xcontrols enable code0 code1 controls
 
 * INPUT AND LOAD, 50 OHM PER SIDE
 * the large capacitors stand for the interstage coupling MIMs and keep vb3 off the terminations

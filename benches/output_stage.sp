@@ -2,6 +2,7 @@
 .include $ROOT/spice/coil.spice
 .include $ROOT/spice/output.spice
 .include $ROOT/build/netlist/bias.spice
+.include $ROOT/spice/controls.spice
 
 * SUPPLY AND BIAS
 vvcc vcc 0 {vdd}
@@ -9,7 +10,8 @@ iref 0 irefs dc 0.5m
 rref irefs 0 1meg
 cref irefs 0 0.2p
 vrefmeter irefs iref 0
-xbias iref vb1 vb2 vb3 vcas1 vcas2 vcas3 vcc 0 bias
+xbias iref enable code0 code1 vb1 vb2 vb3 vcas1 vcas2 vcas3 vcc 0 bias
+xcontrols enable code0 code1 controls
 
 * STEPPED SOURCE, 50 OHM PER SIDE
 * 1 dB steps of 24 carrier cycles from -14 dBm, each starting on a zero crossing

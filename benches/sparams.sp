@@ -4,6 +4,7 @@
 .include $ROOT/spice/interstage.spice
 .include $ROOT/spice/output.spice
 .include $ROOT/spice/hawtern.spice
+.include $ROOT/spice/controls.spice
 
 * SUPPLY AND REFERENCE
 vvcc vcc 0 {vdd}
@@ -16,7 +17,8 @@ v1 p1 0 dc 0 ac 1 portnum 1 z0 50
 v2 p2 0 dc 0 ac 1 portnum 2 z0 50
 v3 p3 0 dc 0 ac 1 portnum 3 z0 50
 v4 p4 0 dc 0 ac 1 portnum 4 z0 50
-xdut p1 p2 p3 p4 iref vcc 0 hawtern
+xdut p1 p2 p3 p4 iref enable code0 code1 vcc 0 hawtern
+xcontrols enable code0 code1 controls
 
 .control
 set num_threads=1

@@ -4,6 +4,7 @@
 .include $ROOT/spice/interstage.spice
 .include $ROOT/spice/output.spice
 .include $ROOT/spice/hawtern.spice
+.include $ROOT/spice/controls.spice
 
 * SUPPLY, REFERENCE AND BIAS, AS IN THE CHAIN
 * Every stage sits on the chain's feeds and bias, so the shared feed drop and the bias loading
@@ -14,7 +15,8 @@ rref irefs 0 1meg
 cref irefs 0 0.2p
 vrefmeter irefs iref 0
 xfeeds vcc vcci 0 gndi feeds
-xbias iref vb1 vb2 vb3 vcas1 vcas2 vcas3 vcci gndi bias
+xbias iref enable code0 code1 vb1 vb2 vb3 vcas1 vcas2 vcas3 vcci gndi bias
+xcontrols enable code0 code1 controls
 
 * STEPPED SOURCE, 50 OHM PER SIDE
 * A first step of 24 carrier cycles settles the bias, then steps of 8, each starting on a zero crossing.
