@@ -10,6 +10,7 @@ POINTS_PER_CYCLE = 32
 MIN_SAMPLES_PER_CYCLE = 16  # coarser transient output distorts the fundamental
 LEVEL_TOLERANCE_DB = 1e-6
 EXPANSION_WARNING_DB = 0.5
+BACKOFF_POUT_DBM = 4.0
 
 
 @dataclass
@@ -93,6 +94,28 @@ def op1db(pin_dbm, pout_dbm, drop_db=1.0):
 
 def dbm(watts):
     return 10 * np.log10(watts / 1e-3)
+
+
+def pae(pout_dbm, pin_dbm, pdc_w):
+    """Power-added efficiency in percent."""
+    if pdc_w <= 0:
+        raise MeasureError(f"supply power is {pdc_w:g} W")
+    return 100 * (10 ** (pout_dbm / 10) - 10 ** (pin_dbm / 10)) * 1e-3 / pdc_w
+
+
+def pae_at(pin_dbm, pout_dbm, pdc_w, target_dbm):
+    """PAE where the output first reaches target_dbm, with input power in dB and supply power interpolated between steps."""
+    pin_dbm, pout_dbm, pdc_w = (np.asarray(values, float) for values in (pin_dbm, pout_dbm, pdc_w))
+    above = np.flatnonzero(pout_dbm >= target_dbm)
+    if not above.size:
+        raise MeasureError(f"output power stays below {target_dbm:g} dBm (highest {pout_dbm.max():.2f} dBm)")
+    step = int(above[0])
+    if step == 0:
+        raise MeasureError(f"output power is {pout_dbm[0]:.2f} dBm at the first step, at or above {target_dbm:g} dBm")
+    fraction = (target_dbm - pout_dbm[step - 1]) / (pout_dbm[step] - pout_dbm[step - 1])
+    pin = pin_dbm[step - 1] + fraction * (pin_dbm[step] - pin_dbm[step - 1])
+    pdc = pdc_w[step - 1] + fraction * (pdc_w[step] - pdc_w[step - 1])
+    return float(pae(target_dbm, pin, pdc))
 
 
 @dataclass
@@ -199,7 +222,16 @@ def figures(run_dir, f0=60e9, cycles=20):
     pdc_knee = supply[knee.step - 1] + knee.fraction * (supply[knee.step] - supply[knee.step - 1])
     if pdc_knee <= 0:
         raise MeasureError(f"{path}: supply power at OP1dB is {pdc_knee:g} W")
-    pae = 100 * (10 ** (knee.pout_dbm / 10) - 10 ** (knee.pin_dbm / 10)) * 1e-3 / pdc_knee
+    pae_knee = pae(knee.pout_dbm, knee.pin_dbm, pdc_knee)
+
+    # BACKED-OFF EFFICIENCY
+    # A record whose output never brackets the level leaves the figure out, so that only the rows
+    # that read it fail and the other figures of the run still stand.
+    try:
+        pae_backoff = pae_at(pin_dbm, pout_dbm, supply, BACKOFF_POUT_DBM)
+    except MeasureError as error:
+        pae_backoff = None
+        print(f"measure: warning: no pae_backoff_pct, {error}", file=sys.stderr)
 
     # COLLECTOR VOLTAGE UP TO THE KNEE STEP
     stop = found[knee.step].stop
@@ -221,11 +253,13 @@ def figures(run_dir, f0=60e9, cycles=20):
         ("op1db_dbm", knee.pout_dbm),
         ("ip1db_dbm", knee.pin_dbm),
         ("psat_dbm", float(pout_dbm.max())),
-        ("pae_pct", float(pae)),
+        ("pae_pct", float(pae_knee)),
         ("vce_peak_v", peaks[vce_name]),
         ("ic_emitter_peak_ma", 1e3 * highs[ic_name]),
         ("vce_min_v", lows[low_name]),
     ]
+    if pae_backoff is not None:
+        result.append(("pae_backoff_pct", pae_backoff))
     first = found[0]
     for name, values in record.stages.items():
         result.append((f"i_{name[len('istage_'):]}_ma", 1e3 * average(t, values, f0, t[first.last], cycles)))

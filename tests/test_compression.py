@@ -110,6 +110,19 @@ def test_op1db_interpolates_between_steps():
         compression.op1db([-20, -10, 0], [0, 10, 19.5])
 
 
+def test_pae_at_interpolates_between_steps():
+    pae = compression.pae_at([-20, -10, 0], [0, 6, 10], [0.1, 0.1, 0.2], 4)
+    assert pae == pytest.approx(100 * (10**0.4 - 10 ** (-40 / 3 / 10)) * 1e-3 / 0.1)
+    assert pae == pytest.approx(2.465, abs=1e-3)
+    assert compression.pae_at([-20, -10, 0], [0, 6, 10], [0.2, 0.2, 0.4], 4) == pytest.approx(pae / 2)
+
+
+@pytest.mark.parametrize("pout, says", [([0, 2, 3], "stays below 4 dBm"), ([5, 6, 10], "at the first step")])
+def test_pae_at_outside_the_record_fails(pout, says):
+    with pytest.raises(MeasureError, match=says):
+        compression.pae_at([-20, -10, 0], pout, [0.1, 0.1, 0.1], 4)
+
+
 def test_steps_skip_edge_samples(tmp_path):
     columns = read_wrdata(make_record(tmp_path / "compression.dat", pin_dbm=[-20, -15, -10, -5]))
     found = compression.steps(columns["time"], columns["pin_dbm"], F0, 20)
@@ -143,7 +156,13 @@ def test_command_line_compression(tmp_path, expansion):
     assert "vce minimum on vce_q2" in result.stderr
     assert got["i_driver_ma"] == pytest.approx(12.0, abs=1e-6)
     assert got["i_output_ma"] == pytest.approx(45.0, abs=1e-3)
-    assert len(got) == 10
+
+    # The tone is still linear within 0.05 dB at 4 dBm, so the input lies 20 dB under the output.
+    fine = np.linspace(PIN_DBM[0], PIN_DBM[-1], 20001)
+    pin_4dbm = np.interp(4, 10 * np.log10(rapp(fine) ** 2 / 200 / 1e-3), fine)
+    assert pin_4dbm == pytest.approx(-16, abs=0.05)
+    assert got["pae_backoff_pct"] == pytest.approx(100 * (10**0.4 - 10 ** (pin_4dbm / 10)) * 1e-3 / pdc_at(pin_4dbm), rel=1e-3)
+    assert len(got) == 11
 
 
 # MODEL RANGE
@@ -194,6 +213,24 @@ def test_model_range_without_currents_fails(tmp_path, change, says):
     result = run_measure("compression", tmp_path, "--cycles", "20")
     assert result.returncode != 0
     assert says in result.stderr
+    assert not figures(result.stdout)
+
+
+def test_backoff_out_of_reach_leaves_only_its_figure_out(tmp_path):
+    make_record(tmp_path / "compression.dat", vsat=0.5)
+    result = run_measure("compression", tmp_path, "--cycles", "20")
+    assert result.returncode == 0, result.stderr
+    assert "no pae_backoff_pct, output power stays below 4 dBm" in result.stderr
+    got = figures(result.stdout)
+    assert "pae_backoff_pct" not in got
+    assert "op1db_dbm" in got and "pae_pct" in got
+
+
+def test_record_without_supply_power_fails(tmp_path):
+    rewrite(make_record(tmp_path / "compression.dat"), drop("pdc"))
+    result = run_measure("compression", tmp_path, "--cycles", "20")
+    assert result.returncode != 0
+    assert "column pdc is missing" in result.stderr
     assert not figures(result.stdout)
 
 

@@ -50,10 +50,11 @@ The record is split into steps at the changes of `pin_dbm`. Runs shorter than on
 | `op1db_dbm`, `ip1db_dbm` | Output and input power where the gain first falls to G0 - 1 dB, interpolated in dB between steps |
 | `psat_dbm` | Highest output power of any step |
 | `pae_pct` | Power-added efficiency at OP1dB, with the mean `pdc` interpolated the same way |
+| `pae_backoff_pct` | Power-added efficiency where the output first reaches 4 dBm, with input power in dB and the mean `pdc` interpolated linearly between steps |
 | `vce_peak_v` | Highest `vce_*` sample from the start through the end of the step where the gain fell by 1 dB |
 | `i_NAME_ma` | Mean of `istage_NAME` over the first step's analysis cycles, in mA |
 
-The name of the HBT with the highest collector voltage is printed on stderr. Gain expansion of more than 0.5 dB before the compression point gives a warning on stderr but does not fail, since a class-A stage can expand. The command fails if the gain never falls by 1 dB.
+The name of the HBT with the highest collector voltage is printed on stderr. When the first step already gives 4 dBm or more, or no step reaches it, `pae_backoff_pct` is left out with a warning on stderr and the other figures are printed, so that only a row on that figure fails. Gain expansion of more than 0.5 dB before the compression point gives a warning on stderr but does not fail, since a class-A stage can expand. The command fails if the gain never falls by 1 dB.
 
 ## Two tones and regrowth
 
