@@ -16,9 +16,11 @@ vrefmeter irefs iref 0
 
 * STEPPED SOURCE, 50 OHM PER SIDE
 * Steps of 12 carrier cycles, each starting on a zero crossing. The first, at -32 dBm, gives the
-* small-signal gain and the idle stage currents. The drive then jumps to -23 dBm, a dB under the
-* earliest 1-dB point, and rises in 1 dB steps to -14 dBm, past the latest one.
-bpin pin 0 v = time < 12/60e9 ? -32 : -24 + floor(time*60e9/12)
+* small-signal gain and the idle stage currents. At code 3 the drive then jumps to -23 dBm, a dB under
+* the earliest 1-dB point, and rises in 1 dB steps to -14 dBm, past the latest one. The 1-dB point
+* comes earlier with fewer mirror legs on, so the jump and the last step lie 1 dB lower for each code
+* below 3 (-26 to -17 dBm at code 0).
+bpin pin 0 v = time < 12/60e9 ? -32 : {code - 27} + floor(time*60e9/12)
 bsp sp 0 v = sqrt(8*100*pow(10, (v(pin) - 30)/10))/2*sin(2*3.14159265358979*60e9*time)
 bsn sn 0 v = -sqrt(8*100*pow(10, (v(pin) - 30)/10))/2*sin(2*3.14159265358979*60e9*time)
 rsp sp inp 50
