@@ -1,12 +1,12 @@
 CELLS := driver_core interstage_core output_core bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-BENCHES := sparams cascode_rin compression power function
+BENCHES := sparams cascode_rin compression power function idle
 CONFIGS := hawtern output_core bias
 comma := ,
 space := $(subst ,, )
 CROSSINGS := slow_cold_high fast_hot_low slow_hbt_fast_passives fast_hbt_slow_passives
-CROSSING_RUNS := hawtern:sparams hawtern:cascode_rin hawtern:power hawtern:function hawtern:compression output_core:output_stage bias:startup
+CROSSING_RUNS := hawtern:sparams hawtern:cascode_rin hawtern:power hawtern:function hawtern:idle hawtern:compression output_core:output_stage bias:startup
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MODEL_RTL := model/hawtern_pkg.sv model/stage.sv model/hawtern_model.sv
 MODEL_CASES := tests/cases/model
