@@ -429,7 +429,7 @@ def view_of(folder):
 
 
 # Rows that only print a figure need stretch = true, though they are no stretch goal.
-PRINTED_FIGURES = (*MODEL_RANGE, "power.iref_pin_v")
+PRINTED_FIGURES = tuple(MODEL_RANGE)
 
 
 def limit_text(row):
