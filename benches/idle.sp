@@ -1,4 +1,4 @@
-* Hawtern idle stage currents, supply power and reference pin at the set code
+* Hawtern idle stage currents, supply power and reference pin at the set code, against code 3
 .include $ROOT/spice/coil.spice
 .include $ROOT/spice/driver.spice
 .include $ROOT/spice/interstage.spice
@@ -83,18 +83,58 @@ if share = 0
   quit 1
 end
 
-* FIGURES
+* FIGURES AT THE SET CODE
 let pdc_mw = 1e3*supply_w
 let i_driver_ma = 1e3*driver_a
 let i_interstage_ma = 1e3*interstage_a
 let i_output_ma = 1e3*output_a
-let error_driver_pct = 100*abs(i_driver_ma/(share*12) - 1)
-let error_interstage_pct = 100*abs(i_interstage_ma/(share*24) - 1)
-let error_output_pct = 100*abs(i_output_ma/(share*40) - 1)
-compose errors values error_driver_pct error_interstage_pct error_output_pct
-let stage_current_error_pct = vecmax(errors)
-print code_value pdc_mw i_driver_ma i_interstage_ma i_output_ma
-print error_driver_pct error_interstage_pct error_output_pct stage_current_error_pct
+let design_driver_pct = 100*abs(i_driver_ma/(share*12) - 1)
+let design_interstage_pct = 100*abs(i_interstage_ma/(share*24) - 1)
+let design_output_pct = 100*abs(i_output_ma/(share*40) - 1)
+compose design_errors values design_driver_pct design_interstage_pct design_output_pct
+let stage_current_design_error_pct = vecmax(design_errors)
+print code_value design_driver_pct design_interstage_pct design_output_pct
+
+* SHARE OF THE FULL CODE
+* The code's own error is its current against its share of the code-3 current at the same corner,
+* so the same settling runs again at code 3.
+set pdc_code = $&pdc_mw
+set driver_code = $&i_driver_ma
+set interstage_code = $&i_interstage_ma
+set output_code = $&i_output_ma
+set share_code = $&share
+set design_code = $&stage_current_design_error_pct
+rusage time
+reset
+alterparam code=3
+reset
+tran 1n 600n 0 2n uic
+let full_driver_a = 1e99
+let full_interstage_a = 1e99
+let full_output_a = 1e99
+meas tran full_driver_a avg l.xdut.xdriver.xlfeed.l1#branch from=500n to=600n
+meas tran full_interstage_a avg l.xdut.xinterstage.xlfeed.l1#branch from=500n to=600n
+meas tran full_output_a avg l.xdut.xoutput.xlfeed.l1#branch from=500n to=600n
+let stop_time = time[length(time) - 1]
+if stop_time < 599.999n
+  echo "idle: error: the code-3 transient stopped at $&stop_time s, before 600 ns"
+  quit 1
+end
+if full_driver_a = 1e99 | full_interstage_a = 1e99 | full_output_a = 1e99
+  echo "idle: error: a code-3 measure found no value"
+  quit 1
+end
+let code_driver_pct = 100*abs($driver_code/($share_code*1e3*full_driver_a) - 1)
+let code_interstage_pct = 100*abs($interstage_code/($share_code*1e3*full_interstage_a) - 1)
+let code_output_pct = 100*abs($output_code/($share_code*1e3*full_output_a) - 1)
+compose code_errors values code_driver_pct code_interstage_pct code_output_pct
+let stage_current_error_pct = vecmax(code_errors)
+print code_driver_pct code_interstage_pct code_output_pct stage_current_error_pct
+echo "pdc_mw = $pdc_code"
+echo "i_driver_ma = $driver_code"
+echo "i_interstage_ma = $interstage_code"
+echo "i_output_ma = $output_code"
+echo "stage_current_design_error_pct = $design_code"
 rusage time
 .endc
 .end

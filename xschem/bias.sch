@@ -5,17 +5,20 @@ V {}
 S {}
 E {}
 C {iopin.sym} -500 -600 0 0 {name=p1 lab=iref}
-C {iopin.sym} -500 -560 0 0 {name=p2 lab=vb1}
-C {iopin.sym} -500 -520 0 0 {name=p3 lab=vb2}
-C {iopin.sym} -500 -480 0 0 {name=p4 lab=vb3}
-C {iopin.sym} -500 -440 0 0 {name=p5 lab=vcas1}
-C {iopin.sym} -500 -400 0 0 {name=p6 lab=vcas2}
-C {iopin.sym} -500 -360 0 0 {name=p7 lab=vcas3}
-C {iopin.sym} -500 -320 0 0 {name=p8 lab=vcc}
-C {iopin.sym} -500 -280 0 0 {name=p9 lab=gnd}
+C {iopin.sym} -500 -560 0 0 {name=p2 lab=enable}
+C {iopin.sym} -500 -520 0 0 {name=p3 lab=code0}
+C {iopin.sym} -500 -480 0 0 {name=p4 lab=code1}
+C {iopin.sym} -500 -440 0 0 {name=p5 lab=vb1}
+C {iopin.sym} -500 -400 0 0 {name=p6 lab=vb2}
+C {iopin.sym} -500 -360 0 0 {name=p7 lab=vb3}
+C {iopin.sym} -500 -320 0 0 {name=p8 lab=vcas1}
+C {iopin.sym} -500 -280 0 0 {name=p9 lab=vcas2}
+C {iopin.sym} -500 -240 0 0 {name=p10 lab=vcas3}
+C {iopin.sym} -500 -200 0 0 {name=p11 lab=vcc}
+C {iopin.sym} -500 -160 0 0 {name=p12 lab=gnd}
 T {REFERENCE LOOP} -500 -720 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 -600 0 0 {name=QREFCAS model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 -630 0 0 {name=l1 lab=iref}
+C {lab_pin.sym} 20 -630 0 0 {name=l1 lab=reference}
 C {lab_pin.sym} -20 -600 0 0 {name=l2 lab=vcas3}
 C {lab_pin.sym} 20 -570 0 0 {name=l3 lab=refcol}
 C {lab_pin.sym} 20 -600 0 0 {name=l4 lab=gnd}
@@ -38,12 +41,12 @@ C {sg13g2_pr/rppd.sym} 700 -600 0 0 {name=RFOLLOW w=2e-06 l=4.5e-06 model=rppd b
 C {lab_pin.sym} 700 -630 0 0 {name=l13 lab=vcc}
 C {lab_pin.sym} 700 -570 0 0 {name=l14 lab=followcol}
 T {collector feed, keeps the follower out of saturation under drive with iref high} 730 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 700 -350 0 0 {name=QFOLLOW model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 700 -350 0 0 {name=QFOLLOW model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 720 -380 0 0 {name=l15 lab=followcol}
-C {lab_pin.sym} 680 -350 0 0 {name=l16 lab=iref}
+C {lab_pin.sym} 680 -350 0 0 {name=l16 lab=reference}
 C {lab_pin.sym} 720 -320 0 0 {name=l17 lab=vb3}
 C {lab_pin.sym} 720 -350 0 0 {name=l18 lab=gnd}
-T {beta helper, drives all base feeds} 760 -370 0 0 0.2 0.2 {}
+T {beta helper, drives all base feeds, Nx = 8 keeps its Vbe low for the mirror headroom} 760 -370 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 -100 0 0 {name=RREFBASE w=5e-07 l=2.78e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -130 0 0 {name=l19 lab=vb3}
 C {lab_pin.sym} 700 -70 0 0 {name=l20 lab=refbase}
@@ -61,9 +64,9 @@ C {lab_pin.sym} 1400 -380 0 0 {name=l25 lab=vb3}
 C {lab_pin.sym} 1400 -320 0 0 {name=l26 lab=vb2}
 T {interstage has a smaller Ib rb product} 1430 -370 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 -100 0 0 {name=CIREF model=cap_cmim w=3.651e-05 l=3.651e-05 m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 -130 0 0 {name=l27 lab=iref}
+C {lab_pin.sym} 1400 -130 0 0 {name=l27 lab=reference}
 C {lab_pin.sym} 1400 -70 0 0 {name=l28 lab=gnd}
-T {2 pF dominant pole, and slows the iref node in a supply ramp} 1430 -120 0 0 0.2 0.2 {}
+T {2 pF dominant pole, and slows the reference node in a supply ramp} 1430 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 150 0 0 {name=CVB1 model=cap_cmim w=4.472e-05 l=4.472e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 120 0 0 {name=l29 lab=vb1}
 C {lab_pin.sym} 1400 180 0 0 {name=l30 lab=gnd}
@@ -106,7 +109,7 @@ C {lab_pin.sym} 2120 370 0 0 {name=l47 lab=casemit1}
 C {lab_pin.sym} 2080 400 0 0 {name=l48 lab=pullbias}
 C {lab_pin.sym} 2120 430 0 0 {name=l49 lab=pulltail1}
 C {lab_pin.sym} 2120 400 0 0 {name=l50 lab=gnd}
-T {pulls vcas1 down without iref, with its own emitter resistor} 2160 380 0 0 0.2 0.2 {}
+T {pulls vcas1 down without reference current, with its own emitter resistor} 2160 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2800 400 0 0 {name=CVCAS1 model=cap_cmim w=2.582e-05 l=2.582e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 2800 370 0 0 {name=l51 lab=vcas1}
 C {lab_pin.sym} 2800 430 0 0 {name=l52 lab=gnd}
@@ -140,7 +143,7 @@ C {lab_pin.sym} 2120 620 0 0 {name=l65 lab=casemit2}
 C {lab_pin.sym} 2080 650 0 0 {name=l66 lab=pullbias}
 C {lab_pin.sym} 2120 680 0 0 {name=l67 lab=pulltail2}
 C {lab_pin.sym} 2120 650 0 0 {name=l68 lab=gnd}
-T {pulls vcas2 down without iref, with its own emitter resistor} 2160 630 0 0 0.2 0.2 {}
+T {pulls vcas2 down without reference current, with its own emitter resistor} 2160 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2800 650 0 0 {name=CVCAS2 model=cap_cmim w=3.651e-05 l=3.651e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 2800 620 0 0 {name=l69 lab=vcas2}
 C {lab_pin.sym} 2800 680 0 0 {name=l70 lab=gnd}
@@ -174,7 +177,7 @@ C {lab_pin.sym} 2120 870 0 0 {name=l83 lab=casemit3}
 C {lab_pin.sym} 2080 900 0 0 {name=l84 lab=pullbias}
 C {lab_pin.sym} 2120 930 0 0 {name=l85 lab=pulltail3}
 C {lab_pin.sym} 2120 900 0 0 {name=l86 lab=gnd}
-T {pulls vcas3 down without iref, with its own emitter resistor} 2160 880 0 0 0.2 0.2 {}
+T {pulls vcas3 down without reference current, with its own emitter resistor} 2160 880 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2800 900 0 0 {name=CVCAS3 model=cap_cmim w=4.472e-05 l=4.472e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 2800 870 0 0 {name=l87 lab=vcas3}
 C {lab_pin.sym} 2800 930 0 0 {name=l88 lab=gnd}
@@ -191,7 +194,7 @@ T {vsink tap at 0.54 vcc} 30 1630 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 1400 0 0 {name=RPULLTOP w=5e-07 l=4.468e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 1370 0 0 {name=l93 lab=vcc}
 C {lab_pin.sym} 700 1430 0 0 {name=l94 lab=pullbias}
-T {pull-down bias, tracks vcc, 80 uA with iref} 730 1380 0 0 0.2 0.2 {}
+T {pull-down bias, tracks vcc, 80 uA with the reference on} 730 1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 1650 0 0 {name=RPULLBOTTOM w=5e-07 l=1.763e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 1620 0 0 {name=l95 lab=pullbias}
 C {lab_pin.sym} 700 1680 0 0 {name=l96 lab=diode}
@@ -205,7 +208,7 @@ T {cancels the pull-down Vbe} 760 1880 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1400 1400 0 0 {name=RTAIL w=4e-06 l=2.26e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 1370 0 0 {name=l101 lab=pulltail}
 C {lab_pin.sym} 1400 1430 0 0 {name=l102 lab=gnd}
-T {follower pull current, so that the pull drops about 1.3 V across RFOLLOW without iref} 1430 1380 0 0 0.2 0.2 {}
+T {follower pull current, so that the pull drops about 1.3 V across RFOLLOW without reference current} 1430 1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1400 1650 0 0 {name=QSENSE model=npn13G2 spiceprefix=X Nx=5}
 C {lab_pin.sym} 1420 1620 0 0 {name=l103 lab=pullbias}
 C {lab_pin.sym} 1380 1650 0 0 {name=l104 lab=sensebase}
@@ -213,8 +216,8 @@ C {lab_pin.sym} 1420 1680 0 0 {name=l105 lab=gnd}
 C {lab_pin.sym} 1420 1650 0 0 {name=l106 lab=gnd}
 T {Nx=5, releases the pull only once the stages draw current} 1460 1630 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2100 2150 0 0 {name=QSENSEDIODE model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2120 2120 0 0 {name=l107 lab=iref}
-C {lab_pin.sym} 2080 2150 0 0 {name=l108 lab=iref}
+C {lab_pin.sym} 2120 2120 0 0 {name=l107 lab=reference}
+C {lab_pin.sym} 2080 2150 0 0 {name=l108 lab=reference}
 C {lab_pin.sym} 2120 2180 0 0 {name=l109 lab=sensetop}
 C {lab_pin.sym} 2120 2150 0 0 {name=l110 lab=gnd}
 T {sets the threshold at two Vbe on iref} 2160 2130 0 0 0.2 0.2 {}
@@ -266,7 +269,7 @@ C {lab_pin.sym} 720 2370 0 0 {name=l137 lab=followpull}
 C {lab_pin.sym} 680 2400 0 0 {name=l138 lab=pullbias}
 C {lab_pin.sym} 720 2430 0 0 {name=l139 lab=pulltail}
 C {lab_pin.sym} 720 2400 0 0 {name=l140 lab=gnd}
-T {pulls followcol down without iref, Nx keeps its share} 760 2380 0 0 0.2 0.2 {}
+T {pulls followcol down without reference current, Nx keeps its share} 760 2380 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1400 2400 0 0 {name=RFOLLOWBLEED w=5e-07 l=8e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 2370 0 0 {name=l141 lab=followpull}
 C {lab_pin.sym} 1400 2430 0 0 {name=l142 lab=gnd}
@@ -324,3 +327,151 @@ C {sg13g2_pr/rppd.sym} 3500 1900 0 0 {name=RPULLTAIL3 w=4e-06 l=4.34e-06 model=r
 C {lab_pin.sym} 3500 1870 0 0 {name=l232 lab=pulltail3}
 C {lab_pin.sym} 3500 1930 0 0 {name=l233 lab=gnd}
 T {own emitter resistor, so an area mismatch barely moves the pulled level} 3530 1880 0 0 0.2 0.2 {}
+T {REFERENCE INPUT AND CODE LEGS} 3200 -760 0 0 0.4 0.4 {}
+C {sg13g2_pr/npn13G2.sym} 3200 -600 0 0 {name=QIN model=npn13G2 spiceprefix=X Nx=4}
+C {lab_pin.sym} 3220 -630 0 0 {name=l234 lab=iref}
+C {lab_pin.sym} 3180 -600 0 0 {name=l235 lab=iref}
+C {lab_pin.sym} 3220 -570 0 0 {name=l236 lab=inemit}
+C {lab_pin.sym} 3220 -600 0 0 {name=l237 lab=gnd}
+T {input diode, pin near 1.1 V} 3260 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3200 -450 0 0 {name=RIN w=1e-06 l=2.04e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3200 -480 0 0 {name=l238 lab=inemit}
+C {lab_pin.sym} 3200 -420 0 0 {name=l239 lab=inswitch}
+T {0.3 V of degeneration sets the leg ratios} 3230 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -300 0 0 {name=MIN l=0.13e-06 w=40e-06 ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 -330 0 0 {name=l240 lab=inswitch}
+C {lab_pin.sym} 3180 -300 0 0 {name=l241 lab=iref}
+C {lab_pin.sym} 3220 -270 0 0 {name=l242 lab=gnd}
+C {lab_pin.sym} 3220 -300 0 0 {name=l243 lab=gnd}
+T {matches the leg switches, gate on the pin} 3260 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 3900 -600 0 0 {name=QLEG0 model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 3920 -630 0 0 {name=l244 lab=legsum}
+C {lab_pin.sym} 3880 -600 0 0 {name=l245 lab=iref}
+C {lab_pin.sym} 3920 -570 0 0 {name=l246 lab=leg0emit}
+C {lab_pin.sym} 3920 -600 0 0 {name=l247 lab=gnd}
+T {half the reference current} 3960 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3900 -450 0 0 {name=RLEG0 w=1e-06 l=4.274e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3900 -480 0 0 {name=l248 lab=leg0emit}
+C {lab_pin.sym} 3900 -420 0 0 {name=l249 lab=leg0switch}
+T {same width as RIN} 3930 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 4600 -600 0 0 {name=QLEG1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 4620 -630 0 0 {name=l250 lab=legsum}
+C {lab_pin.sym} 4580 -600 0 0 {name=l251 lab=iref}
+C {lab_pin.sym} 4620 -570 0 0 {name=l252 lab=leg1emit}
+C {lab_pin.sym} 4620 -600 0 0 {name=l253 lab=gnd}
+T {13 %, on at codes 1 to 3} 4660 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4600 -450 0 0 {name=RLEG1 w=1e-06 l=20.31e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4600 -480 0 0 {name=l254 lab=leg1emit}
+C {lab_pin.sym} 4600 -420 0 0 {name=l255 lab=leg1switch}
+T {same width as RIN} 4630 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 5300 -600 0 0 {name=QLEG2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 5320 -630 0 0 {name=l256 lab=legsum}
+C {lab_pin.sym} 5280 -600 0 0 {name=l257 lab=iref}
+C {lab_pin.sym} 5320 -570 0 0 {name=l258 lab=leg2emit}
+C {lab_pin.sym} 5320 -600 0 0 {name=l259 lab=gnd}
+T {17 %, on at codes 2 and 3} 5360 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5300 -450 0 0 {name=RLEG2 w=1e-06 l=14.87e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5300 -480 0 0 {name=l260 lab=leg2emit}
+C {lab_pin.sym} 5300 -420 0 0 {name=l261 lab=leg2switch}
+T {same width as RIN} 5330 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 6000 -600 0 0 {name=QLEG3 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 6020 -630 0 0 {name=l262 lab=legsum}
+C {lab_pin.sym} 5980 -600 0 0 {name=l263 lab=iref}
+C {lab_pin.sym} 6020 -570 0 0 {name=l264 lab=leg3emit}
+C {lab_pin.sym} 6020 -600 0 0 {name=l265 lab=gnd}
+T {20 %, on at code 3} 6060 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 6000 -450 0 0 {name=RLEG3 w=1e-06 l=11.81e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6000 -480 0 0 {name=l266 lab=leg3emit}
+C {lab_pin.sym} 6000 -420 0 0 {name=l267 lab=leg3switch}
+T {same width as RIN} 6030 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 -300 0 0 {name=MLEG0 l=0.13e-06 w=20e-06 ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3920 -330 0 0 {name=l268 lab=leg0switch}
+C {lab_pin.sym} 3880 -300 0 0 {name=l269 lab=enable}
+C {lab_pin.sym} 3920 -270 0 0 {name=l270 lab=gnd}
+C {lab_pin.sym} 3920 -300 0 0 {name=l271 lab=gnd}
+T {width scales with the leg current} 3960 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 -300 0 0 {name=MLEG1A l=0.13e-06 w=5e-06 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4620 -330 0 0 {name=l272 lab=leg1switch}
+C {lab_pin.sym} 4580 -300 0 0 {name=l273 lab=code0}
+C {lab_pin.sym} 4620 -270 0 0 {name=l274 lab=gnd}
+C {lab_pin.sym} 4620 -300 0 0 {name=l275 lab=gnd}
+T {code0 or code1} 4660 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 -150 0 0 {name=MLEG1B l=0.13e-06 w=5e-06 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4620 -180 0 0 {name=l276 lab=leg1switch}
+C {lab_pin.sym} 4580 -150 0 0 {name=l277 lab=code1}
+C {lab_pin.sym} 4620 -120 0 0 {name=l278 lab=gnd}
+C {lab_pin.sym} 4620 -150 0 0 {name=l279 lab=gnd}
+T {code0 or code1} 4660 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5300 -300 0 0 {name=MLEG2 l=0.13e-06 w=7e-06 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5320 -330 0 0 {name=l280 lab=leg2switch}
+C {lab_pin.sym} 5280 -300 0 0 {name=l281 lab=code1}
+C {lab_pin.sym} 5320 -270 0 0 {name=l282 lab=gnd}
+C {lab_pin.sym} 5320 -300 0 0 {name=l283 lab=gnd}
+T {code1} 5360 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6000 -300 0 0 {name=MLEG3A l=0.13e-06 w=16e-06 ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6020 -330 0 0 {name=l284 lab=leg3switch}
+C {lab_pin.sym} 5980 -300 0 0 {name=l285 lab=code0}
+C {lab_pin.sym} 6020 -270 0 0 {name=l286 lab=leg3series}
+C {lab_pin.sym} 6020 -300 0 0 {name=l287 lab=gnd}
+T {code0 and code1, twice as wide} 6060 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6000 -150 0 0 {name=MLEG3B l=0.13e-06 w=16e-06 ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6020 -180 0 0 {name=l288 lab=leg3series}
+C {lab_pin.sym} 5980 -150 0 0 {name=l289 lab=code1}
+C {lab_pin.sym} 6020 -120 0 0 {name=l290 lab=gnd}
+C {lab_pin.sym} 6020 -150 0 0 {name=l291 lab=gnd}
+T {in series} 6060 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 3900 -900 0 0 {name=QLEGCAS model=npn13G2 spiceprefix=X Nx=4}
+C {lab_pin.sym} 3920 -930 0 0 {name=l292 lab=mirror}
+C {lab_pin.sym} 3880 -900 0 0 {name=l293 lab=casbias}
+C {lab_pin.sym} 3920 -870 0 0 {name=l294 lab=legsum}
+C {lab_pin.sym} 3920 -900 0 0 {name=l295 lab=gnd}
+T {keeps the legs under 1.6 V} 3960 -920 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 4600 -900 0 0 {name=RLEGBLEED w=5e-07 l=2e-05 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4600 -930 0 0 {name=l296 lab=legsum}
+C {lab_pin.sym} 4600 -870 0 0 {name=l297 lab=gnd}
+T {off-state bleed, about 20 uA through the mirror} 4630 -920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5300 -1050 0 0 {name=MMIRROR l=0.5e-06 w=1600e-06 ng=160 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5320 -1020 0 0 {name=l298 lab=mirror}
+C {lab_pin.sym} 5280 -1050 0 0 {name=l299 lab=mirror}
+C {lab_pin.sym} 5320 -1080 0 0 {name=l300 lab=vcc}
+C {lab_pin.sym} 5320 -1050 0 0 {name=l301 lab=vcc}
+T {mirror input} 5360 -1070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6000 -1050 0 0 {name=MREFERENCE l=0.5e-06 w=1600e-06 ng=160 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 6020 -1020 0 0 {name=l302 lab=reference}
+C {lab_pin.sym} 5980 -1050 0 0 {name=l303 lab=mirror}
+C {lab_pin.sym} 6020 -1080 0 0 {name=l304 lab=vcc}
+C {lab_pin.sym} 6020 -1050 0 0 {name=l305 lab=vcc}
+T {wide, so it keeps 0.2 V of headroom at 2.375 V} 6060 -1070 0 0 0.2 0.2 {}
+T {ENABLE AND INPUT PULL-DOWNS} 3200 40 0 0 0.4 0.4 {}
+C {sg13g2_pr/rhigh.sym} 3200 200 0 0 {name=RENABLEDOWN w=5e-07 l=7.35e-05 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3200 170 0 0 {name=l306 lab=enable}
+C {lab_pin.sym} 3200 230 0 0 {name=l307 lab=gnd}
+T {floating enable means off} 3230 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 3900 200 0 0 {name=RCODE0DOWN w=5e-07 l=7.35e-05 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3900 170 0 0 {name=l308 lab=code0}
+C {lab_pin.sym} 3900 230 0 0 {name=l309 lab=gnd}
+T {floating code means code 0} 3930 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 4600 200 0 0 {name=RCODE1DOWN w=5e-07 l=7.35e-05 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4600 170 0 0 {name=l310 lab=code1}
+C {lab_pin.sym} 4600 230 0 0 {name=l311 lab=gnd}
+T {floating code means code 0} 4630 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 500 0 0 {name=MINVERT l=0.5e-06 w=1e-06 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 470 0 0 {name=l312 lab=disable}
+C {lab_pin.sym} 3180 500 0 0 {name=l313 lab=enable}
+C {lab_pin.sym} 3220 530 0 0 {name=l314 lab=gnd}
+C {lab_pin.sym} 3220 500 0 0 {name=l315 lab=gnd}
+T {thick oxide, its drain swings to vcc} 3260 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 3900 500 0 0 {name=RDISABLE w=5e-07 l=7.35e-05 model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3900 470 0 0 {name=l316 lab=vcc}
+C {lab_pin.sym} 3900 530 0 0 {name=l317 lab=disable}
+T {pull-up, 12 uA} 3930 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4600 500 0 0 {name=CDISABLE model=cap_cmim w=1e-05 l=1e-05 m=1 spiceprefix=X}
+C {lab_pin.sym} 4600 470 0 0 {name=l318 lab=vcc}
+C {lab_pin.sym} 4600 530 0 0 {name=l319 lab=disable}
+T {disable follows a supply ramp} 4630 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5300 500 0 0 {name=MSHUNT l=0.5e-06 w=10e-06 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5320 470 0 0 {name=l320 lab=iref}
+C {lab_pin.sym} 5280 500 0 0 {name=l321 lab=disable}
+C {lab_pin.sym} 5320 530 0 0 {name=l322 lab=gnd}
+C {lab_pin.sym} 5320 500 0 0 {name=l323 lab=gnd}
+T {takes iref while enable is low} 5360 480 0 0 0.2 0.2 {}
