@@ -103,10 +103,16 @@ def db(values):
         return 20 * np.log10(np.abs(values))
 
 
+def phase_deg(value):
+    """Angle of a complex value in degrees, from -180 to 180."""
+    return float(np.degrees(np.angle(value)))
+
+
 def figures(run_dir):
     freq, s4 = load(run_dir / "sparams.dat")
     sdd, scc = mixed_mode(s4)
     s21_db = db(sdd[:, 1, 0])
+    s21_center = at_frequency(freq, sdd[:, 1, 0], CENTER_HZ)
 
     # STABILITY, BOTH MODES
     k_dd, delta_dd = rollett(sdd)
@@ -126,7 +132,8 @@ def figures(run_dir):
         print("measure: common mode is isolated at every point, no k_cm_min", file=sys.stderr)
 
     return [
-        ("s21_db", float(db(at_frequency(freq, sdd[:, 1, 0], CENTER_HZ)))),
+        ("s21_db", float(db(s21_center))),
+        ("s21_phase_deg", phase_deg(s21_center)),
         ("s11_db", float(db(at_frequency(freq, sdd[:, 0, 0], CENTER_HZ)))),
         ("flatness_db", flatness_db(freq, s21_db)),
         ("low_band_margin_db", low_band_margin_db(freq, s21_db)),

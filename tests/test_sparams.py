@@ -159,6 +159,7 @@ def test_command_line_sparams(tmp_path, reverse):
     delta = np.abs(sdd[:, 0, 0] * sdd[:, 1, 1] - sdd[:, 0, 1] * sdd[:, 1, 0])
     assert delta.max() > 0.25 * abs(0.1 + 0.1j)  # common mode has no worse point
     assert got["s21_db"] == pytest.approx(gain_db(60e9), abs=1e-5)
+    assert got["s21_phase_deg"] == pytest.approx(np.degrees(2 * np.pi - 6), abs=1e-4)
     assert got["s11_db"] == pytest.approx(20 * np.log10(0.15), abs=1e-5)
     assert got["flatness_db"] == pytest.approx(gain_db(50e9) - gain_db(64e9), abs=1e-5)
     assert got["low_band_margin_db"] == pytest.approx(gain_db(64e9) - gain_db(45e9), abs=1e-5)
@@ -167,7 +168,32 @@ def test_command_line_sparams(tmp_path, reverse):
     assert got["k_min_ghz"] == pytest.approx(FREQ[np.argmin(k)] / 1e9)
     assert got["delta_max"] == pytest.approx(delta.max(), rel=1e-5)
     assert got["delta_max_ghz"] == pytest.approx(FREQ[np.argmax(delta)] / 1e9)
-    assert len(got) == 9
+    assert len(got) == 10
+
+
+# INSERTION PHASE
+def phase_figures(folder, gain, reverse):
+    s4 = differential_amplifier(gain, reverse, 0.1, 0.0, 0.1, 0.0)
+    columns = [(f"S_{row + 1}_{col + 1}", s4[:, row, col]) for row in range(4) for col in range(4)]
+    write_wrdata(folder / "sparams.dat", [("frequency", FREQ)] + columns)
+    return dict(sparams.figures(folder))
+
+
+# 120 degrees tells the angle from its negative, from radians and from twice the angle (-120 after wrapping).
+@pytest.mark.parametrize("degrees", [120.0, -35.0])
+def test_insertion_phase_known_answer(tmp_path, degrees):
+    gain = 8 * np.exp(1j * np.radians(degrees)) * np.ones(len(FREQ))
+    got = phase_figures(tmp_path, gain, reverse=0.05j)
+    assert got["s21_phase_deg"] == pytest.approx(degrees, abs=1e-5)
+
+
+def test_insertion_phase_wraps_a_delay():
+    delay = 200 / 360 / 60e9
+    gain = 8 * np.exp(-2j * np.pi * FREQ * delay)
+    s4 = differential_amplifier(gain, 0.01, 0.1, 0.0, 0.1, 0.0)
+    sdd, _ = sparams.mixed_mode(s4)
+    assert sparams.phase_deg(sparams.at_frequency(FREQ, sdd[:, 1, 0], 60e9)) == pytest.approx(160, abs=1e-9)
+    assert sparams.phase_deg(-1 - 1e-3j) == pytest.approx(-179.9427, abs=1e-4)
 
 
 # LOW-BAND MARGIN

@@ -165,7 +165,7 @@ The project needs ngspice 45, xschem, Magic, netgen, Icarus Verilog 13, KLayout 
 
 | Testbench | Analysis | Figures |
 |---|---|---|
-| `benches/sparams.sp` | .sp with four 50 ohm ports, 1 to 120 GHz | s21_db, flatness_db, s11_db, k_min, delta_max, k_cm_min, low_band_margin_db |
+| `benches/sparams.sp` | .sp with four 50 ohm ports, 1 to 120 GHz | s21_db, s21_phase_deg, flatness_db, s11_db, k_min, delta_max, k_cm_min, low_band_margin_db |
 | `benches/cascode_rin.sp` | .ac into every cascode base, differential and common mode | rin_min_ohm |
 | `benches/compression.sp` | steps of 12 carrier cycles at 60 GHz, one at -32 dBm, then 1 dB steps from -23 to -14 dBm at code 3 and 1 dB lower for each code below, trapezoidal integration | op1db_dbm, vce_peak_v, pae_pct, pae_backoff_pct, ic_emitter_peak_ma, vce_min_v, stage currents |
 | `benches/power.sp` | supply ramp, then iref on time, 1 us late and absent | pdc_mw, vce_powerup_v, iref_pin_v, stage currents |

@@ -19,6 +19,7 @@ The command must run with the repository root on the Python path. Each figure is
 | Figure | Meaning |
 | --- | --- |
 | `s21_db` | \|Sdd21\| at 60 GHz, interpolated linearly on the complex value |
+| `s21_phase_deg` | Angle of Sdd21 at 60 GHz in degrees, from -180 to 180, from the same interpolated value |
 | `s11_db` | \|Sdd11\| at 60 GHz |
 | `flatness_db` | Peak \|Sdd21\| over the whole sweep less the lowest \|Sdd21\| from 57 to 64 GHz |
 | `low_band_margin_db` | Lowest \|Sdd21\| from 57 to 64 GHz less the highest \|Sdd21\| from 1 to 45 GHz |
