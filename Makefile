@@ -24,6 +24,9 @@ RUN ?= make signoff at commit $(shell git rev-parse --short HEAD)
 RESULTS ?= hawtern=build/signoff/hawtern output_core=build/signoff/output_core bias=build/signoff/bias
 DATASHEET_CORNERS := tt,slow_cold,slow_hot,fast_cold
 OVERDRIVE_CORNERS := tt,slow_cold,fast_cold
+MODE_CORNERS := tt,slow_hot
+CODES := 0,1,2,3
+MODES := build/signoff/hawtern-datasheet.sim.modes
 MODEL_RECORD := build/signoff/hawtern/spec/model/tt/bpsk.txt
 DATASHEET = python3 doc/datasheet.py --run "$(RUN)" \
   --sparams build/signoff/hawtern.sim.sparams --compression build/signoff/hawtern.sim.compression \
@@ -130,7 +133,8 @@ coil:
 # Plots and tables of doc/datasheet.md. The table reads the results of `make signoff` (RESULTS),
 # so run that first on the same commit and name it in RUN. MODEL=0 leaves out the model's plot
 # and rows, and TRIAL=1 lists rows missing from RESULTS instead of failing; both are for trials only.
-# slow_cold and slow_hot share one process, so the overdrive runs take slow_cold alone.
+# slow_cold and slow_hot share one process, so the overdrive runs take slow_cold alone. The mode
+# table takes OP1dB and gain at slow_hot as well as tt, because both are lowest there.
 datasheet: netlists layout
 	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore numpy matplotlib
 	$(DATASHEET) --inputs-only
@@ -142,6 +146,10 @@ datasheet: netlists layout
 	signoff sim -j $(JOBS) build/datasheet/hawtern.toml operating_point --corner tt --samples 0
 	signoff sim -j $(JOBS) build/datasheet/hawtern.toml reference --corner $(DATASHEET_CORNERS) --at iref_dc=0.45m,0.5m,0.55m --samples 0
 	signoff sim -j $(JOBS) signoff/hawtern.toml power --corner tt --at iref_dc=0.45m,0.5m,0.55m --samples 0
+	signoff sim -j $(JOBS) build/datasheet/hawtern.toml modes --corner $(MODE_CORNERS) --at code=$(CODES) --samples 0
+	signoff sim -j $(JOBS) build/datasheet/hawtern.toml modes_sparams --corner $(MODE_CORNERS) --at code=$(CODES) --samples 0
+	signoff sim -j $(JOBS) build/datasheet/hawtern.toml modes_idle --corner $(MODE_CORNERS) --at code=$(CODES) --samples 0
+	signoff sim -j $(JOBS) build/datasheet/hawtern.toml modes_overdrive --corner $(OVERDRIVE_CORNERS) --at vdd=2.625 --at temp=-20,85 --at code=$(CODES) --samples 0
 	$(DATASHEET) --document doc/datasheet.md
 
 # Output stage current against swing at about constant current-limited power, on the schematic
