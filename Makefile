@@ -32,6 +32,7 @@ DATASHEET = python3 doc/datasheet.py --run "$(RUN)" \
   --sparams build/signoff/hawtern.sim.sparams --compression build/signoff/hawtern.sim.compression \
   --overdrive build/signoff/hawtern-datasheet.sim.overdrive --power build/signoff/hawtern.sim.power \
   --reference-compression build/signoff/hawtern-datasheet.sim.reference \
+  --modes $(MODES) --modes-sparams $(MODES)_sparams --modes-idle $(MODES)_idle --modes-overdrive $(MODES)_overdrive \
   $(if $(filter 0,$(MODEL)),--no-model,--model $(MODEL_RECORD)) $(if $(filter 1,$(TRIAL)),--trial) \
   $(addprefix --results ,$(RESULTS))
 

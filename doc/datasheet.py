@@ -49,11 +49,11 @@ def corner_runs(folder, bench, name):
     return runs
 
 
-def overdrive_runs(folder):
+def overdrive_runs(folder, bench="overdrive"):
     """Every corner and temperature of the overdrive run, which must all be there."""
-    runs = sorted((Path(folder) / "spec" / "overdrive").glob("*/compression.dat"))
+    runs = sorted((Path(folder) / "spec" / bench).glob("*/compression.dat"))
     if not runs:
-        raise DatasheetError(f"no overdrive runs under {folder}/spec/overdrive")
+        raise DatasheetError(f"no overdrive runs under {folder}/spec/{bench}")
     return {run.parent.name: run.parent for run in runs}
 
 
@@ -259,20 +259,34 @@ def reference_runs(folder):
     return runs
 
 
-def reference_figures(run):
-    figures = {}
+def logged_figures(run, log, names):
+    """The figures named of one run, from its name = value lines; the last line of a name counts."""
+    path = Path(run) / log
     try:
-        text = (Path(run) / "run.log").read_text(errors="replace")
+        text = path.read_text(errors="replace")
     except OSError as error:
         raise DatasheetError(f"{run}: {error}") from None
+    found = {}
     for line in text.splitlines():
         match = REFERENCE_LINE.match(line.strip())
-        if match and match.group(1) in REFERENCE_FIGURES:
-            figures[match.group(1)] = float(match.group(2))
-    missing = [name for name in REFERENCE_FIGURES if name not in figures]
+        if match and match.group(1) in names:
+            found[match.group(1)] = match.group(2)
+    missing = [name for name in names if name not in found]
     if missing:
-        raise DatasheetError(f"{run}/run.log: no {', '.join(missing)}")
+        raise DatasheetError(f"{path}: no {', '.join(missing)}")
+    figures = {}
+    for name, text in found.items():
+        try:
+            figures[name] = float(text)
+        except ValueError:
+            raise DatasheetError(f"{path}: {name} is {text!r}, not a number") from None
+        if not np.isfinite(figures[name]):
+            raise DatasheetError(f"{path}: {name} is {text}")
     return figures
+
+
+def reference_figures(run):
+    return logged_figures(run, "run.log", REFERENCE_FIGURES)
 
 
 def reference_op1db(folder):
@@ -338,6 +352,92 @@ def reference_table(runs, op1db, vce):
         lines.append(f"| {iref_ma:g} mA | {figures['pdc_mw']:.1f} mW | {figures['i_driver_ma']:.2f} mA | "
                      f"{figures['i_interstage_ma']:.2f} mA | {figures['i_output_ma']:.2f} mA | {figures['iref_pin_v']:.3f} V | "
                      f"{low:.2f} dBm ({low_where}) | {high:.3f} V ({where_text(high_where)}) |")
+    return "\n".join(lines)
+
+
+# BIAS MODES
+CODES = (3, 2, 1, 0)
+MODE_CORNERS = ("tt", "slow_hot")
+MODE_OVERDRIVE = tuple((corner, temp, "2.625") for corner in ("tt", "slow_cold", "fast_cold") for temp in ("-20", "85"))
+IDLE_FIGURES = ("code_value", "pdc_mw", "i_driver_ma", "i_interstage_ma", "i_output_ma")
+SPARAMS_FIGURES = ("s21_db", "s21_phase_deg")
+COMPRESSION_FIGURES = ("op1db_dbm", "pae_pct", "pae_backoff_pct")
+CODE_PART = re.compile(r"_code_([^_]+)")
+
+
+def code_of(name):
+    """tt_code_2.0 -> (2, "tt"), fast_cold_code_0_temp_85.0_vdd_2.625 -> (0, "fast_cold_temp_85.0_vdd_2.625")"""
+    found = CODE_PART.findall(name)
+    if len(found) != 1:
+        raise DatasheetError(f"run {name} names {'no code' if not found else 'more than one code'}")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise DatasheetError(f"run {name}: code {found[0]!r} is not a number") from None
+    if value not in CODES:
+        raise DatasheetError(f"run {name}: code {found[0]} is none of {', '.join(map(str, sorted(CODES)))}")
+    return int(value), CODE_PART.sub("", name, count=1)
+
+
+def mode_runs(folder, bench, corners=MODE_CORNERS):
+    """Run folders of one mode testbench keyed by (code, corner), every code at every corner given."""
+    root = Path(folder) / "spec" / bench
+    runs = {}
+    for run in sorted(path for path in root.glob("*") if path.is_dir()):
+        key = code_of(run.name)
+        if key in runs:
+            raise DatasheetError(f"{root}: {runs[key].name} and {run.name} are both code {key[0]} at {key[1]}")
+        runs[key] = run
+    missing = [f"code {code} at {corner}" for code in CODES for corner in corners if (code, corner) not in runs]
+    if missing:
+        raise DatasheetError(f"{root} holds no run of {', '.join(missing)}; run make datasheet's simulations first")
+    return runs
+
+
+def mode_overdrive(folder):
+    """Lowest absolute maximum input power of each code, (pin_max_dbm, where), over the overdrive conditions."""
+    runs = {}
+    for name, run in overdrive_runs(folder, "modes_overdrive").items():
+        code, where = code_of(name)
+        runs.setdefault(code, {})[where] = run
+    lowest = {}
+    for code in CODES:
+        found = {conditions(where): where for where in runs.get(code, {})}
+        missing = [f"{corner}, {temp} C, {vdd} V" for corner, temp, vdd in MODE_OVERDRIVE if (corner, temp, vdd) not in found]
+        if missing:
+            raise DatasheetError(f"{folder}/spec/modes_overdrive holds no run of code {code} at {'; '.join(missing)}")
+        chosen = {found[entry]: runs[code][found[entry]] for entry in MODE_OVERDRIVE}
+        worst = min(overdrive_results(chosen), key=lambda result: result[1])
+        lowest[code] = (worst[1], worst[0])
+    return lowest
+
+
+def mode_table(compression_folder, sparams_folder, idle_folder, overdrive_folder, run):
+    """One row per code: stage currents, supply power, gain and phase at tt, OP1dB, PAE and the input power rating."""
+    idle = mode_runs(idle_folder, "modes_idle", ("tt",))
+    small = mode_runs(sparams_folder, "modes_sparams", ("tt",))
+    large = mode_runs(compression_folder, "modes")
+    rating = mode_overdrive(overdrive_folder)
+    lines = [
+        "| Code | Driver | Interstage | Output | Supply power | Gain | Insertion phase | OP1dB, tt | OP1dB, slow_hot "
+        "| PAE at OP1dB | PAE at 4 dBm | Absolute maximum input power | Run |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for code in CODES:
+        currents = logged_figures(idle[(code, "tt")], "run.log", IDLE_FIGURES)
+        if currents["code_value"] != code:
+            raise DatasheetError(f"{idle[(code, 'tt')]}: the deck ran code {currents['code_value']:g}, not {code}")
+        gain = logged_figures(small[(code, "tt")], "post.log", SPARAMS_FIGURES)
+        typical = logged_figures(large[(code, "tt")], "post.log", COMPRESSION_FIGURES)
+        hot = logged_figures(large[(code, "slow_hot")], "post.log", ("op1db_dbm",))
+        pin_max, where = rating[code]
+        found = conditions(where)
+        lines.append(
+            f"| {code} | {currents['i_driver_ma']:.2f} mA | {currents['i_interstage_ma']:.2f} mA | {currents['i_output_ma']:.2f} mA | "
+            f"{currents['pdc_mw']:.1f} mW | {gain['s21_db']:.2f} dB | {gain['s21_phase_deg']:.1f} deg | {typical['op1db_dbm']:.2f} dBm | "
+            f"{hot['op1db_dbm']:.2f} dBm | {typical['pae_pct']:.2f} % | {typical['pae_backoff_pct']:.2f} % | "
+            f"{pin_max:.1f} dBm ({process_of(where)}, {found[1]} C) | {cell_text(run)} |"
+        )
     return "\n".join(lines)
 
 
@@ -578,6 +678,11 @@ def main(argv=None):
     parser.add_argument("--power", type=Path, required=True, help="signoff sim folder of the power testbench at tt, iref low and high")
     parser.add_argument("--reference-compression", type=Path, required=True,
                         help="signoff sim folder of the reference testbench (the compression deck) at every corner, iref low, nominal and high")
+    parser.add_argument("--modes", type=Path, required=True, help="signoff sim folder of the modes testbench (the compression deck) at tt and slow_hot, every code")
+    parser.add_argument("--modes-sparams", type=Path, required=True, help="signoff sim folder of the modes_sparams testbench at tt, every code")
+    parser.add_argument("--modes-idle", type=Path, required=True, help="signoff sim folder of the modes_idle testbench at tt, every code")
+    parser.add_argument("--modes-overdrive", type=Path, required=True,
+                        help="signoff sim folder of the modes_overdrive testbench at tt, slow_cold and fast_cold, 2.625 V, -20 and 85 C, every code")
     parser.add_argument("--model", type=Path, help="the model's BPSK envelope record")
     parser.add_argument("--no-model", action="store_true", help="trial datasheet without the model's plot and rows")
     parser.add_argument("--results", action="append", default=[], metavar="CONFIG=FOLDER",
@@ -614,6 +719,7 @@ def main(argv=None):
                           for entry in read_values(Path(folder) / "spec" / "values.csv")]
         reference = reference_table(reference_runs(arguments.power), reference_op1db(arguments.reference_compression),
                                     reference_vce(hawtern_values))
+        modes = mode_table(arguments.modes, arguments.modes_sparams, arguments.modes_idle, arguments.modes_overdrive, arguments.run)
 
         arguments.out.mkdir(parents=True, exist_ok=True)
         plot_sparams(sparams_runs, arguments.out)
@@ -628,7 +734,8 @@ def main(argv=None):
         (tables / "overdrive.md").write_text(limits + "\n")
         (tables / "area.md").write_text(areas + "\n")
         (tables / "reference.md").write_text(reference + "\n")
-        for text in (table, limits, areas, reference):
+        (tables / "modes.md").write_text(modes + "\n")
+        for text in (table, limits, areas, reference, modes):
             print(text)
             print()
         if arguments.document:
@@ -636,6 +743,7 @@ def main(argv=None):
             splice(arguments.document, "overdrive", limits)
             splice(arguments.document, "area", areas)
             splice(arguments.document, "reference", reference)
+            splice(arguments.document, "modes", modes)
     except DatasheetError as error:
         print(f"datasheet: error: {error}", file=sys.stderr)
         return 1

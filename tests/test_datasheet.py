@@ -1,4 +1,6 @@
 import json
+import re
+import shutil
 import sys
 from pathlib import Path
 
@@ -7,6 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "doc"))
 import datasheet  # noqa: E402
+from helpers import write_wrdata  # noqa: E402
 
 ROWS = [("tt", 10.5), ("slow_cold", 9.7), ("slow_hot", 8.9), ("fast_cold", 11.2)]
 
@@ -247,3 +250,136 @@ def test_reference_runs_fail_on_missing_or_garbled_folders(tmp_path, names):
         power_run(tmp_path, name, 200.0, 40.0)
     with pytest.raises(datasheet.DatasheetError):
         datasheet.reference_runs(tmp_path)
+
+
+# BIAS MODES
+SHARE = {3: 1.0, 2: 0.8, 1: 0.63, 0: 0.5}
+OVERDRIVE_OFFSET = {("tt", "-20"): 0.01, ("tt", "85"): 0.0, ("slow_cold", "-20"): -0.01, ("slow_cold", "85"): -0.02,
+                    ("fast_cold", "-20"): 0.03, ("fast_cold", "85"): 0.02}
+
+
+def write_log(run, name, figures):
+    run.mkdir(parents=True, exist_ok=True)
+    (run / name).write_text("noise = line\n" + "".join(f"{key} = {value}\n" for key, value in figures.items()))
+
+
+def overdrive_dat(path, offset):
+    """1 dB steps from -10 to 0 dBm; gain falls 1 dB at -4 dBm, and the peak Vce reaches 1.6 V at -4 - 20 offset dBm."""
+    points, cycles = 32, 10
+    pin = np.arange(-10.0, 0.5, 1.0)
+    step = np.arange(len(pin) * cycles * points) // (cycles * points)
+    t = np.arange(len(step)) / (points * 60e9)
+    carrier = np.sin(2 * np.pi * 60e9 * t)
+    pout = pin + 20 - 0.5 * np.clip(pin + 6, 0, None)
+    amplitude = np.sqrt(2 * 100 * 1e-3 * 10 ** (pout / 10))
+    write_wrdata(path, [
+        ("time", t), ("pin_dbm", pin[step]), ("vout", amplitude[step] * carrier), ("pdc", np.full(len(t), 0.2)),
+        ("vce_output_lower_n", 1.2 + 0.05 * (pin[step] + 10) + offset + 0.1 * carrier),
+        ("vce_driver_cascode_p", 1.0 + 0.02 * (pin[step] + 10) + 0.1 * carrier),
+    ])
+
+
+@pytest.fixture(scope="module")
+def mode_template(tmp_path_factory):
+    return write_mode_inputs(tmp_path_factory.mktemp("modes"))
+
+
+@pytest.fixture
+def mode_folder(tmp_path, mode_template):
+    shutil.copytree(mode_template, tmp_path / "run")
+    return tmp_path / "run"
+
+
+def write_mode_inputs(folder):
+    for code, share in SHARE.items():
+        write_log(folder / "spec" / "modes_idle" / f"tt_code_{code}.0", "run.log",
+                  {"code_value": f"{code:.10e}", "pdc_mw": 20 + 180 * share, "i_driver_ma": 12 * share,
+                   "i_interstage_ma": 24 * share, "i_output_ma": 40 * share})
+        write_log(folder / "spec" / "modes_sparams" / f"tt_code_{code}.0", "post.log",
+                  {"s21_db": 20 + 3 * code, "s21_phase_deg": -100 - 10 * code, "k_min": 50})
+        for corner, shift in (("tt", 0.0), ("slow_hot", -2.5)):
+            write_log(folder / "spec" / "modes" / f"{corner}_code_{code}.0", "post.log",
+                      {"op1db_dbm": 4 + 2 * code + shift, "pae_pct": 3 + code, "pae_backoff_pct": 1.5 + 0.5 * code})
+        for (corner, temp), offset in OVERDRIVE_OFFSET.items():
+            run = folder / "spec" / "modes_overdrive" / f"{corner}_code_{code}.0_temp_{temp}.0_vdd_2.625"
+            run.mkdir(parents=True)
+            overdrive_dat(run / "compression.dat", offset + 0.01 * code)
+    return folder
+
+
+def mode_table(folder):
+    return datasheet.mode_table(folder, folder, folder, folder, "trial run")
+
+
+def test_mode_table_known_answer(mode_folder):
+    table = mode_table(mode_folder)
+    rows = [[cell.strip() for cell in row.split("|")[1:-1]] for row in table.splitlines()[2:]]
+    assert [row[0] for row in rows] == ["3", "2", "1", "0"]
+    assert rows[0] == ["3", "12.00 mA", "24.00 mA", "40.00 mA", "200.0 mW", "29.00 dB", "-130.0 deg", "10.00 dBm",
+                       "7.50 dBm", "6.00 %", "3.00 %", "-5.2 dBm (fast, -20 C)", "trial run"]
+    assert rows[3][1:5] == ["6.00 mA", "12.00 mA", "20.00 mA", "110.0 mW"]
+    assert [row[11] for row in rows] == ["-5.2 dBm (fast, -20 C)", "-5.0 dBm (fast, -20 C)", "-4.8 dBm (fast, -20 C)", "-4.6 dBm (fast, -20 C)"]
+
+
+def test_mode_table_takes_the_lowest_overdrive_run(mode_folder):
+    overdrive_dat(mode_folder / "spec" / "modes_overdrive" / "slow_cold_code_1.0_temp_85.0_vdd_2.625" / "compression.dat", 0.05)
+    rows = mode_table(mode_folder).splitlines()[2:]
+    assert "| -5.0 dBm (slow, 85 C) |" in rows[2]
+    assert "| -4.6 dBm (fast, -20 C) |" in rows[3]
+
+
+@pytest.mark.parametrize("bench, run, says", [
+    ("modes_sparams", "tt_code_1.0", "no run of code 1 at tt"),
+    ("modes", "slow_hot_code_0.0", "no run of code 0 at slow_hot"),
+    ("modes_idle", "tt_code_3.0", "no run of code 3 at tt"),
+    ("modes_overdrive", "fast_cold_code_2.0_temp_-20.0_vdd_2.625", "no run of code 2 at fast_cold, -20 C, 2.625 V"),
+])
+def test_mode_table_fails_on_a_missing_code(mode_folder, bench, run, says):
+    shutil.rmtree(mode_folder / "spec" / bench / run)
+    with pytest.raises(datasheet.DatasheetError, match=re.escape(says)):
+        mode_table(mode_folder)
+
+
+@pytest.mark.parametrize("bench, run, log, name, value, says", [
+    ("modes_sparams", "tt_code_2.0", "post.log", "s21_phase_deg", "-12o.5", "s21_phase_deg is '-12o.5', not a number"),
+    ("modes", "tt_code_1.0", "post.log", "pae_backoff_pct", "nan", "pae_backoff_pct is nan"),
+    ("modes", "slow_hot_code_3.0", "post.log", "op1db_dbm", None, "no op1db_dbm"),
+    ("modes_idle", "tt_code_0.0", "run.log", "i_output_ma", None, "no i_output_ma"),
+])
+def test_mode_table_fails_on_a_garbled_figure(mode_folder, bench, run, log, name, value, says):
+    path = mode_folder / "spec" / bench / run / log
+    lines = [line for line in path.read_text().splitlines() if not line.startswith(f"{name} =")]
+    path.write_text("\n".join(lines + ([f"{name} = {value}"] if value is not None else [])) + "\n")
+    with pytest.raises(datasheet.DatasheetError, match=re.escape(says)):
+        mode_table(mode_folder)
+
+
+def test_mode_table_fails_on_a_run_of_another_code(mode_folder):
+    log = mode_folder / "spec" / "modes_idle" / "tt_code_2.0" / "run.log"
+    log.write_text(log.read_text().replace("code_value = 2.", "code_value = 3."))
+    with pytest.raises(datasheet.DatasheetError, match="ran code 3, not 2"):
+        mode_table(mode_folder)
+
+
+def test_mode_table_fails_on_a_garbled_overdrive_record(mode_folder):
+    (mode_folder / "spec" / "modes_overdrive" / "tt_code_0.0_temp_85.0_vdd_2.625" / "compression.dat").write_text("time pin_dbm\n0 x\n")
+    with pytest.raises(datasheet.DatasheetError, match="cannot read 'x'"):
+        mode_table(mode_folder)
+
+
+@pytest.mark.parametrize("name, says", [("tt", "names no code"), ("tt_code_x", "not a number"), ("tt_code_5", "none of 0, 1, 2, 3"),
+                                        ("tt_code_1.5", "none of"), ("tt_code_1_code_2", "more than one code")])
+def test_code_of_garbled_run_names(name, says):
+    with pytest.raises(datasheet.DatasheetError, match=says):
+        datasheet.code_of(name)
+
+
+def test_code_of_either_spelling():
+    assert datasheet.code_of("tt_code_2") == datasheet.code_of("tt_code_2.0") == (2, "tt")
+    assert datasheet.code_of("fast_cold_code_0.0_temp_-20.0_vdd_2.625") == (0, "fast_cold_temp_-20.0_vdd_2.625")
+
+
+def test_mode_runs_refuse_two_runs_of_one_code(mode_folder):
+    write_log(mode_folder / "spec" / "modes_sparams" / "tt_code_1", "post.log", {"s21_db": 20, "s21_phase_deg": 0})
+    with pytest.raises(datasheet.DatasheetError, match="both code 1 at tt"):
+        mode_table(mode_folder)
