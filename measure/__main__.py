@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import compression, cputime, figures, loopgain, sparams, spectrum
+from . import compression, cputime, figures, loopgain, sparams, spectrum, turnon
 from .wrdata import MeasureError
 
 
@@ -22,6 +22,8 @@ def main(argv=None):
     drive.add_argument("--limit", type=float, default=1.6, help="collector-emitter limit in V (default 1.6)")
     loop = kinds.add_parser("loopgain", help="Tian's two injection runs in RUN_DIR/voltage.dat and RUN_DIR/current.dat")
     loop.add_argument("run_dir", type=Path)
+    settle = kinds.add_parser("turnon", help="enable's rising edge in RUN_DIR/enable_on.dat against RUN_DIR/enable_final.dat")
+    settle.add_argument("run_dir", type=Path)
     clock = kinds.add_parser("cputime", help="ngspice analysis time in RUN_DIR/run.log")
     clock.add_argument("run_dir", type=Path)
     tones = kinds.add_parser("twotone", help="two-tone record of the model testbench")
@@ -39,6 +41,8 @@ def main(argv=None):
             result = compression.overdrive(args.run_dir, args.f0, args.cycles, args.limit)
         elif args.kind == "loopgain":
             result = loopgain.figures(args.run_dir)
+        elif args.kind == "turnon":
+            result = turnon.figures(args.run_dir)
         elif args.kind == "cputime":
             result = cputime.figures(args.run_dir)
         elif args.kind == "twotone":

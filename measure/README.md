@@ -8,6 +8,7 @@ python3 -m measure compression RUN_DIR [--f0 60e9] [--cycles 20]
 python3 -m measure twotone FILE
 python3 -m measure regrowth FILE [--main-edge 1.25e9] [--adjacent-edge 3.75e9]
 python3 -m measure loopgain RUN_DIR
+python3 -m measure turnon RUN_DIR
 ```
 
 The command must run with the repository root on the Python path. Each figure is printed on its own line as `name = number`. Any problem with the data (a missing file or column, an unreadable or NaN field, too few points or cycles, a sweep that misses the band) is reported on stderr with a non-zero exit, and no figure is printed. Column names are matched without regard to case, and a name that appears twice in the header is read as the real and imaginary parts of a complex vector.
@@ -105,6 +106,26 @@ With T_v = -vp/vq and T_i = ip/(1 - ip), the return ratio is T = (T_v T_i - 1)/(
 | `phase_margin_min_deg` | The lowest margin over all crossings from above |
 
 The command fails when the two files hold different frequencies, when the frequencies do not rise, when T is not finite or is zero, when its low-frequency phase is more than 90 degrees from zero (positive feedback), and when |T| never falls through 1 within the sweep.
+
+## Turn-on
+
+`turnon` reads the enable testbench's turn-on transient from the settled off state.
+
+| File | Content |
+| --- | --- |
+| `RUN_DIR/enable_on.dat` | `time`, the enable pin `v(enable)` with one rising edge, and one `istage_*` column for each stage current |
+| `RUN_DIR/enable_final.dat` | The operating point with enable high, one row holding the same `istage_*` columns |
+
+The edge is where enable crosses half its swing from the first to the last sample. A stage has settled once its current stays within 5% of its value at the operating point, and the crossing into that band is interpolated linearly.
+
+| Figure | Meaning |
+| --- | --- |
+| `turn_on_ns` | The latest settling of any stage, from the edge |
+| `turn_on_NAME_ns` | The settling of `istage_NAME`, from the edge |
+| `enable_edge_ns` | Time of the edge in the record |
+| `end_offset_pct` | The largest difference between a stage current at the end of the record and at the operating point |
+
+The operating point is the final value only if the transient reaches it, so the command fails when a current ends more than 1% away from it. It also fails when enable does not rise exactly once, when a current never leaves the band or is outside it at the end, when a current at the operating point is not positive, and when the record after settling is shorter than three times the turn-on time.
 
 ## Overdrive
 
