@@ -37,6 +37,14 @@ def figures(run_dir, band=BAND, agreement=AGREEMENT):
         if target <= 0:
             raise MeasureError(f"{final_path}: {name} is {target:g} A, a stage that is on draws current")
         current = column(record, name, record_path)
+        before = current[time < edge]
+        if len(before) < 2:
+            raise MeasureError(f"{record_path}: {len(before)} samples before enable rises, too few to show the off state")
+        if np.ptp(before) > agreement * target:
+            raise MeasureError(
+                f"{record_path}: {name} moves by {1e3*np.ptp(before):.3g} mA before enable rises, "
+                "so the record does not start in a settled off state"
+            )
         offset = abs(current[-1] - target) / target
         if offset > agreement:
             raise MeasureError(

@@ -81,6 +81,12 @@ def test_current_that_enable_does_not_switch_fails(tmp_path):
     check_failure(run_measure("turnon", tmp_path), "never leaves")
 
 
+def test_record_that_starts_unsettled_fails(tmp_path):
+    drifting = lambda time, final: exponential(time, final) + 0.02 * final * np.exp(-time / 3e-9)
+    write_run(tmp_path, shapes={"istage_driver": drifting})
+    check_failure(run_measure("turnon", tmp_path), "settled off state")
+
+
 def test_missing_final_file_fails(tmp_path):
     write_run(tmp_path)
     (tmp_path / "enable_final.dat").unlink()

@@ -125,7 +125,7 @@ The edge is where enable crosses half its swing from the first to the last sampl
 | `enable_edge_ns` | Time of the edge in the record |
 | `end_offset_pct` | The largest difference between a stage current at the end of the record and at the operating point |
 
-The operating point is the final value only if the transient reaches it, so the command fails when a current ends more than 1% away from it. It also fails when enable does not rise exactly once, when a current never leaves the band or is outside it at the end, when a current at the operating point is not positive, and when the record after settling is shorter than three times the turn-on time.
+The operating point is the final value only if the transient reaches it, so the command fails when a current ends more than 1% away from it. A current that moves by more than 1% of its final value before the edge shows that the record does not start in a settled state, and fails too. It also fails when enable does not rise exactly once, when a current never leaves the band or is outside it at the end, when a current at the operating point is not positive, and when the record after settling is shorter than three times the turn-on time.
 
 ## Overdrive
 
