@@ -69,7 +69,7 @@ if edge_stress = 0
 else
   alterparam enabled=1
   reset
-  set runs = ( 0 1 )
+  set runs = ( 0 1 2 )
 end
 
 * FINAL STAGE CURRENTS
@@ -81,16 +81,26 @@ wrdata enable_final.dat istage_driver istage_interstage istage_output
 rusage time
 
 set vce_enable = 0
-foreach falling $runs
-  if $falling = 0
+foreach run $runs
+  if $run = 0
     set direction = rising
     set figure = vce_rise_v
     alterparam enabled=0
     alterparam carrier=0
     alterparam edge=10n
-  else
+  end
+  if $run = 1
     set direction = falling
     set figure = vce_fall_v
+    set peak_figure = vce_fall_peak_ns
+    alterparam enabled=1
+    alterparam carrier=0
+    alterparam edge=10n
+  end
+  if $run = 2
+    set direction = driven
+    set figure = vce_fall_drive_v
+    set peak_figure = vce_fall_drive_peak_ns
     alterparam enabled=1
     alterparam carrier=1
     alterparam edge=1n
@@ -111,24 +121,30 @@ foreach falling $runs
   save v(xdut.xoutput.cn) v(xdut.xoutput.cp) v(xdut.xoutput.en) v(xdut.xoutput.ep)
   save v(xdut.xoutput.xcore.xn) v(xdut.xoutput.xcore.xp)
 
-  * TURN-ON FROM THE SETTLED OFF STATE, OR 1 NS OF CARRIER AND 30 NS AFTER ENABLE FALLS
+  * TRANSIENTS
   * The turn-on starts from the operating point with enable low and runs five times the 200 ns
-  * allowed, and its measurement fails unless the end meets the operating point above. The falling
-  * edge keeps the 1 ps step of the compression testbench.
-  if $falling = 0
+  * allowed, and its measurement fails unless the end meets the operating point above. Without
+  * the carrier the bias takes about 1 us to settle after enable falls, and the run must end in the
+  * settled off state. Under drive the step is the compression testbench's 1 ps, which costs about
+  * 15 CPU s per ns, so that run stops 30 ns after the edge.
+  if $run = 0
     tran 0.1n 1u 0 0.5n
     let istage_driver = l.xdut.xdriver.xlfeed.l1#branch
     let istage_interstage = l.xdut.xinterstage.xlfeed.l1#branch
     let istage_output = l.xdut.xoutput.xlfeed.l1#branch
     wrdata enable_on.dat v(enable) istage_driver istage_interstage istage_output
-  else
+  end
+  if $run = 1
+    tran 0.1n 2u 0 0.5n
+  end
+  if $run = 2
     tran 0.5p 31n 0 1p
   end
 
   * ENABLE EDGE
   * A failed meas keeps the value it had, so each result starts below zero.
   let enable_edge_s = -1
-  if $falling = 0
+  if $run = 0
     meas tran enable_edge_s when v(enable)=0.6 rise=1
   else
     meas tran enable_edge_s when v(enable)=0.6 fall=1
@@ -186,10 +202,49 @@ foreach falling $runs
     set vce_enable = $worst
   end
 
+  * SETTLED OFF STATE
+  * The rising run starts in it, and the run without carrier must end in it.
+  if $run < 2
+    if $run = 0
+      let settled = time lt 1e-9
+    else
+      let settled = time gt 1.9e-6
+    end
+    set off_worst = 0
+    foreach name $hbts
+      let peak = vecmax(vce_{$name}*settled - 10*(1 - settled))
+      if peak > $off_worst
+        set off_worst = $&peak
+      end
+    end
+    if $run = 0
+      set vce_off = $off_worst
+      echo "vce_off_v = $vce_off"
+    else
+      let unsettled = abs($off_worst - $vce_off)
+      if unsettled > 5e-3
+        echo "enable: error: the largest Vce ends at $off_worst V after enable falls, not at the $vce_off V of the off state"
+        quit 1
+      end
+    end
+  end
+
+  * TIME OF THE PEAK AFTER ENABLE FALLS
+  if $run > 0
+    let peak_time_s = -1
+    meas tran peak_time_s max_at vce_{$worst_name} from=$&enable_edge_s
+    if peak_time_s < 0
+      echo "enable: error: no peak found after enable falls in the $direction run"
+      quit 1
+    end
+    let vce_peak_ns = 1e9*(peak_time_s - enable_edge_s)
+    echo "$peak_figure = $&vce_peak_ns"
+  end
+
   * DRIVE AND DECAY UNDER THE CARRIER
-  * The output swing before enable falls shows the carrier, the largest Vce there what the drive
-  * alone gives, and the time of the peak after the edge whether the window caught it.
-  if $falling = 1
+  * The output swing before enable falls shows the carrier and the largest Vce there what the drive
+  * alone gives.
+  if $run = 2
     let vout = v(outp) - v(outn)
     let output_swing_v = -1
     meas tran output_swing_v pp vout from=0.5n to=1n
@@ -197,18 +252,14 @@ foreach falling $runs
     meas tran output_on_a avg l.xdut.xoutput.xlfeed.l1#branch from=0.5n to=1n
     let output_end_a = -1
     meas tran output_end_a avg l.xdut.xoutput.xlfeed.l1#branch from=30n to=31n
-    let peak_time_s = -1
-    meas tran peak_time_s max_at vce_{$worst_name} from=1n to=31n
-    if output_swing_v < 0 | output_on_a < 0 | output_end_a < 0 | peak_time_s < 0
-      echo "enable: error: a measurement of the falling run found no value"
+    if output_swing_v < 0 | output_on_a < 0 | output_end_a < 0
+      echo "enable: error: a measurement of the driven run found no value"
       quit 1
     end
     let drive_out_dbm = 10*log10((output_swing_v/2)^2/200/1e-3)
     let output_current_end_pct = 100*output_end_a/output_on_a
-    let vce_fall_peak_ns = 1e9*(peak_time_s - enable_edge_s)
     echo "drive_out_dbm = $&drive_out_dbm"
     echo "output_current_end_pct = $&output_current_end_pct"
-    echo "vce_fall_peak_ns = $&vce_fall_peak_ns"
 
     let carrier_only = time lt 1e-9
     set drive_worst = 0

@@ -170,13 +170,14 @@ The project needs ngspice 45, xschem, Magic, netgen, Icarus Verilog 13, KLayout 
 | `benches/compression.sp` | steps of 12 carrier cycles at 60 GHz, one at -32 dBm, then 1 dB steps from -23 to -14 dBm, trapezoidal integration | op1db_dbm, vce_peak_v, pae_pct, ic_emitter_peak_ma, vce_min_v, stage currents |
 | `benches/power.sp` | supply ramp, then iref on time, 1 us late and absent | pdc_mw, vce_powerup_v, iref_pin_v, stage currents |
 | `benches/function.sp` | power-up, then a -25 dBm tone at 60 GHz | gain_db |
+| `benches/enable.sp` | at each corner, S21 at 60 GHz with enable low and high and the turn-on from the settled off state; at 2.625 V and both temperature ends, enable rising, enable falling until the bias settles, and 30 ns of carrier at -15.5 dBm after enable falls | turn_on_ns, off_s21_db, on_s21_db, vce_enable_v |
 | `benches/output_stage.sp` | the output level alone through 470 fF kit MIMs, bias cell as schematic, 1 dB steps from -14 dBm | op1db_dbm |
 | `benches/startup.sp` | supply ramp with iref 1 us late, then a -25 dBm tone at 60 GHz | gain_db |
 | `benches/bias_loop.py` | the reference loop broken at the follower's emitter in a copy of the extracted bias, Tian's two .ac injections from 1 kHz to 100 GHz (`benches/bias_loop.sp`) | phase_margin_min_deg (the lowest over every unity-gain crossing), phase_margin_deg, unity_mhz, loop_gain_db |
 | `benches/overdrive.sp` | 1 dB steps of 12 carrier cycles from -32 to 0 dBm, datasheet only | pin_max_dbm, past_ip1db_db |
 | `benches/operating_point.sp` | port and bias DC levels after power-up, datasheet only | vcc_ma, iref_v and the bias levels |
 
-Every testbench drives the amplifier from 50 ohm per side, loads it with 100 ohm differential, and feeds iref from a 0.5 mA source with 1 Mohm and 0.2 pF across it. The deck parameters coil_rdc and coil_shape set the coil brackets, and iref_dc sets the reference current in the compression, power and overdrive testbenches. The measurements in `measure/` (mixed-mode Rollett k, flatness, low-band margin, OP1dB by a DFT over whole carrier cycles, CPU time) are called by the testbenches' post step. Flatness is the highest differential S21 over the whole sweep less the lowest from 57 to 64 GHz, so a response that peaks outside the band is caught.
+Every testbench drives the amplifier from 50 ohm per side, loads it with 100 ohm differential, and feeds iref from a 0.5 mA source with 1 Mohm and 0.2 pF across it. The deck parameters coil_rdc and coil_shape set the coil brackets, and iref_dc sets the reference current in the compression, power and overdrive testbenches. The measurements in `measure/` (mixed-mode Rollett k, flatness, low-band margin, OP1dB by a DFT over whole carrier cycles, turn-on time, CPU time) are called by the testbenches' post step. Flatness is the highest differential S21 over the whole sweep less the lowest from 57 to 64 GHz, so a response that peaks outside the band is caught.
 
 ## Model
 
