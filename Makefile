@@ -1,7 +1,7 @@
 CELLS := driver_core interstage_core output_core bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-BENCHES := sparams cascode_rin compression power function idle
+BENCHES := sparams cascode_rin compression power function idle off enable
 CONFIGS := hawtern output_core bias
 comma := ,
 space := $(subst ,, )

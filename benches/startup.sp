@@ -4,6 +4,7 @@
 .include $ROOT/spice/interstage.spice
 .include $ROOT/spice/output.spice
 .include $ROOT/spice/hawtern.spice
+.include $ROOT/spice/controls.spice
 .include $ROOT/build/netlist/driver_core.spice
 .include $ROOT/build/netlist/interstage_core.spice
 .include $ROOT/build/netlist/output_core.spice
@@ -28,7 +29,8 @@ rmark mark 0 1k
 
 * LOAD
 rload outp outn 100
-xdut inp inn outp outn iref vcc 0 hawtern
+xdut inp inn outp outn iref enable code0 code1 vcc 0 hawtern
+xcontrols enable code0 code1 controls
 
 * KLU factors the dense coupling block of the extracted bias several times faster than the default solver.
 .option klu

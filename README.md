@@ -175,7 +175,8 @@ The project needs ngspice 45, xschem, Magic, netgen, Icarus Verilog 13, KLayout 
 | `benches/sparams.sp` | .sp with four 50 ohm ports, 1 to 120 GHz | s21_db, s21_phase_deg, flatness_db, s11_db, k_min, delta_max, k_cm_min, low_band_margin_db |
 | `benches/cascode_rin.sp` | .ac into every cascode base, differential and common mode | rin_min_ohm |
 | `benches/compression.sp` | steps of 12 carrier cycles at 60 GHz, one at -32 dBm, then 1 dB steps from -23 to -14 dBm at code 3 and 1 dB lower for each code below, trapezoidal integration | op1db_dbm, vce_peak_v, pae_pct, pae_backoff_pct, ic_emitter_peak_ma, vce_min_v, stage currents |
-| `benches/power.sp` | supply ramp, then iref on time, 1 us late and absent | pdc_mw, vce_powerup_v, iref_pin_v, stage currents |
+| `benches/power.sp` | supply ramp, then iref on time, 1 us late and absent with enable high, enable low, and enable rising 1 us after vcc | pdc_mw, vce_powerup_v, stage currents |
+| `benches/off.sp` | operating point with enable low and with iref absent at 2.625 V and both temperature ends, each confirmed by 10 us of transient from it | pdc_off_mw, vce_off_v, vce_off_drift_v |
 | `benches/function.sp` | power-up, then a -25 dBm tone at 60 GHz | gain_db |
 | `benches/idle.sp` | supply ramp with iref, averaged from 500 to 600 ns | stage currents, pdc_mw, iref_pin_v, stage_current_error_pct |
 | `benches/enable.sp` | at each corner, S21 at 60 GHz with enable low and high and the turn-on from the settled off state; at 2.625 V and both temperature ends, enable rising, enable falling until the bias settles, and 30 ns of carrier at -15.5 dBm after enable falls | turn_on_ns, off_s21_db, on_s21_db, vce_enable_v |
