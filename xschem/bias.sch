@@ -430,18 +430,18 @@ C {sg13g2_pr/rhigh.sym} 4600 -900 0 0 {name=RLEGBLEED w=5e-07 l=2e-05 model=rhig
 C {lab_pin.sym} 4600 -930 0 0 {name=l296 lab=legsum}
 C {lab_pin.sym} 4600 -870 0 0 {name=l297 lab=gnd}
 T {off-state bleed, about 20 uA through the mirror} 4630 -920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5300 -1050 0 0 {name=MMIRROR l=0.5e-06 w=1600e-06 ng=160 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5300 -1050 0 0 {name=MMIRROR l=0.5e-06 w=600e-06 ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5320 -1020 0 0 {name=l298 lab=mirror}
 C {lab_pin.sym} 5280 -1050 0 0 {name=l299 lab=mirror}
 C {lab_pin.sym} 5320 -1080 0 0 {name=l300 lab=vcc}
 C {lab_pin.sym} 5320 -1050 0 0 {name=l301 lab=vcc}
 T {mirror input} 5360 -1070 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 6000 -1050 0 0 {name=MREFERENCE l=0.5e-06 w=1600e-06 ng=160 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6000 -1050 0 0 {name=MREFERENCE l=0.5e-06 w=600e-06 ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 6020 -1020 0 0 {name=l302 lab=reference}
 C {lab_pin.sym} 5980 -1050 0 0 {name=l303 lab=mirror}
 C {lab_pin.sym} 6020 -1080 0 0 {name=l304 lab=vcc}
 C {lab_pin.sym} 6020 -1050 0 0 {name=l305 lab=vcc}
-T {wide, so it keeps 0.2 V of headroom at 2.375 V} 6060 -1070 0 0 0.2 0.2 {}
+T {wide for its 0.2 V of headroom at 2.375 V, six long fingers} 6060 -1070 0 0 0.2 0.2 {}
 T {ENABLE AND INPUT PULL-DOWNS} 3200 40 0 0 0.4 0.4 {}
 C {sg13g2_pr/rhigh.sym} 3200 200 0 0 {name=RENABLEDOWN w=5e-07 l=7.35e-05 model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3200 170 0 0 {name=l306 lab=enable}

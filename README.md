@@ -122,7 +122,7 @@ The driver input is a high-pass match. A 72 fF series MIM feeds each base throug
 
 The iref current sets one reference HBT through a cascode and a 0.84 kohm emitter resistor, of which 96 ohm is silicide so that the stage currents hold up at 85 C. A beta-helper follower drives vb3 from the reference collector, and vb1 and vb2 hang off vb3 through small resistors that make up for their smaller base-current drops. Each stage follows through the ratio of the reference emitter resistor to its own tail resistor, so every tail takes 0.35 V. A 14.4 kohm base resistor in the reference path matches the RF base feeds, so the beta spread cancels. The reference, its cascode and the follower form a loop, compensated by the 2 pF CIREF at the reference node, and the bias_loop testbench shows its phase margin on the extracted bias.
 
-The reference current enters a diode-connected input HBT (Nx = 4) over a 0.3 V emitter resistor, so the pin sits near 1.1 V. Four mirror legs share its base. One carries half the current and is switched by enable, and the others carry 13, 17 and 20% and are switched by the code through thin-oxide NMOS in their emitters (code0 or code1, code1 alone, code0 and code1 in series), which see under 0.5 V. Each leg's resistor and switch scale with its current, so the code's ratios rest on resistor ratios. A cascode on the legs' common collector feeds a 1600 um thick-oxide PMOS mirror on vcc, whose output drives the reference node, the former iref pin. The reference resistor and the base resistor that cancels beta stay as they were, so the code moves every stage current and its tail drop and nothing else (R25). The reference node sits one follower Vbe over vb3, so the PMOS output has only about 0.2 V at 2.375 V and slow process. The follower is Nx = 8 to keep that Vbe low.
+The reference current enters a diode-connected input HBT (Nx = 4) over a 0.3 V emitter resistor, so the pin sits near 1.1 V. Four mirror legs share its base. One carries half the current and is switched by enable, and the others carry 13, 17 and 20% and are switched by the code through thin-oxide NMOS in their emitters (code0 or code1, code1 alone, code0 and code1 in series), which see under 0.5 V. Each leg's resistor and switch scale with its current, so the code's ratios rest on resistor ratios. A cascode on the legs' common collector feeds a 600 um thick-oxide PMOS mirror on vcc, whose output drives the reference node, the former iref pin. The reference resistor and the base resistor that cancels beta stay as they were, so the code moves every stage current and its tail drop and nothing else (R25). The reference node sits one follower Vbe over vb3, so the PMOS output has only about 0.2 V at 2.375 V and slow process. The follower is Nx = 8 to keep that Vbe low.
 
 Enable low turns on a thick-oxide NMOS across the input pin. It is driven by an NMOS inverter with a 200 kohm pull-up and a MIM to vcc, so that it also holds the input during a supply ramp. The legs' common node has a 55 kohm bleed to gnd, and the mirror passes its 20 uA on to the reference node. With enable low or iref absent every stage therefore runs on about 1% of its current and no node is left between two off HBTs (R19). The detector described below then pulls the vcas lines down, as it does without iref. The off state holds every HBT under 1.6 V at its operating point and after a transient from it, but it draws 16 mW against 5 mW, which stays a listed miss (`doc/failures/off-state-power.rst`).
 
