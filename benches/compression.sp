@@ -70,10 +70,10 @@ save all
 + @q.xdut.xbias.xqpull3.qnpn13g2[ic]
 + @q.xdut.xbias.xqdiode.qnpn13g2[ic]
 + @q.xdut.xbias.xqsense.qnpn13g2[ic]
-+ @q.xdut.xbias.xqsensediode.qnpn13g2[ic]
 + @q.xdut.xbias.xqsenseref.qnpn13g2[ic]
 + @q.xdut.xbias.xqclamp.qnpn13g2[ic]
 + @q.xdut.xbias.xqclamptop.qnpn13g2[ic]
++ @q.xdut.xbias.xqclamptop2.qnpn13g2[ic]
 + @q.xdut.xbias.xqclampdiode.qnpn13g2[ic]
 + @q.xdut.xbias.xqfollowcas.qnpn13g2[ic]
 + @q.xdut.xbias.xqfollowpull.qnpn13g2[ic]
@@ -121,10 +121,10 @@ let vce_bias_vcas3_sink = v(xdut.xbias.casemit3) - v(xdut.xbias.sinkemit3)
 let vce_bias_vcas3_pull = v(xdut.xbias.casemit3) - v(xdut.xbias.pulltail3)
 let vce_bias_diode = v(xdut.xbias.diode) - v(xdut.gndi)
 let vce_bias_sense = v(xdut.xbias.pullbias) - v(xdut.gndi)
-let vce_bias_sense_diode = v(xdut.xbias.reference) - v(xdut.xbias.sensetop)
 let vce_bias_sense_reference = v(xdut.xbias.sensebase) - v(xdut.gndi)
 let vce_bias_clamp = v(xdut.xbias.clampcol) - v(xdut.xbias.pullbias)
-let vce_bias_clamp_top = v(xdut.vcci) - v(xdut.xbias.clampcol)
+let vce_bias_clamp_top = v(xdut.vcci) - v(xdut.xbias.clamptop)
+let vce_bias_clamp_top2 = v(xdut.xbias.clamptop) - v(xdut.xbias.clampcol)
 let vce_bias_clamp_diode = v(xdut.xbias.clampdiode) - v(xdut.gndi)
 let vce_bias_follower_cascode = v(xdut.xbias.followcol) - v(xdut.xbias.followpull)
 let vce_bias_follower_pull = v(xdut.xbias.followpull) - v(xdut.xbias.pulltail)
@@ -164,10 +164,10 @@ let ic_bias_vcas3_sink = @q.xdut.xbias.xqsink3.qnpn13g2[ic]/4
 let ic_bias_vcas3_pull = @q.xdut.xbias.xqpull3.qnpn13g2[ic]/9
 let ic_bias_diode = @q.xdut.xbias.xqdiode.qnpn13g2[ic]/1
 let ic_bias_sense = @q.xdut.xbias.xqsense.qnpn13g2[ic]/5
-let ic_bias_sense_diode = @q.xdut.xbias.xqsensediode.qnpn13g2[ic]/1
 let ic_bias_sense_reference = @q.xdut.xbias.xqsenseref.qnpn13g2[ic]/1
 let ic_bias_clamp = @q.xdut.xbias.xqclamp.qnpn13g2[ic]/1
 let ic_bias_clamp_top = @q.xdut.xbias.xqclamptop.qnpn13g2[ic]/1
+let ic_bias_clamp_top2 = @q.xdut.xbias.xqclamptop2.qnpn13g2[ic]/1
 let ic_bias_clamp_diode = @q.xdut.xbias.xqclampdiode.qnpn13g2[ic]/1
 let ic_bias_follower_cascode = @q.xdut.xbias.xqfollowcas.qnpn13g2[ic]/1
 let ic_bias_follower_pull = @q.xdut.xbias.xqfollowpull.qnpn13g2[ic]/10
@@ -181,7 +181,7 @@ let ic_bias_leg_cascode = @q.xdut.xbias.xqlegcas.qnpn13g2[ic]/4
 
 set wr_singlescale
 set wr_vecnames
-wrdata compression.dat pin_dbm vout pdc istage_driver istage_interstage istage_output vce_driver_lower_p vce_driver_lower_n vce_driver_cascode_p vce_driver_cascode_n vce_interstage_lower_p vce_interstage_lower_n vce_interstage_cascode_p vce_interstage_cascode_n vce_output_lower_p vce_output_lower_n vce_output_cascode_p vce_output_cascode_n vce_bias_reference_cascode vce_bias_reference vce_bias_follower vce_bias_vcas1_cascode vce_bias_vcas1_sink vce_bias_vcas1_pull vce_bias_vcas2_cascode vce_bias_vcas2_sink vce_bias_vcas2_pull vce_bias_vcas3_cascode vce_bias_vcas3_sink vce_bias_vcas3_pull vce_bias_diode vce_bias_sense vce_bias_sense_diode vce_bias_sense_reference vce_bias_clamp vce_bias_clamp_top vce_bias_clamp_diode vce_bias_follower_cascode vce_bias_follower_pull vce_bias_hold vce_bias_input vce_bias_leg0 vce_bias_leg1 vce_bias_leg2 vce_bias_leg3 vce_bias_leg_cascode ic_driver_lower_p ic_driver_lower_n ic_driver_cascode_p ic_driver_cascode_n ic_interstage_lower_p ic_interstage_lower_n ic_interstage_cascode_p ic_interstage_cascode_n ic_output_lower_p ic_output_lower_n ic_output_cascode_p ic_output_cascode_n ic_bias_reference_cascode ic_bias_reference ic_bias_follower ic_bias_vcas1_cascode ic_bias_vcas1_sink ic_bias_vcas1_pull ic_bias_vcas2_cascode ic_bias_vcas2_sink ic_bias_vcas2_pull ic_bias_vcas3_cascode ic_bias_vcas3_sink ic_bias_vcas3_pull ic_bias_diode ic_bias_sense ic_bias_sense_diode ic_bias_sense_reference ic_bias_clamp ic_bias_clamp_top ic_bias_clamp_diode ic_bias_follower_cascode ic_bias_follower_pull ic_bias_hold ic_bias_input ic_bias_leg0 ic_bias_leg1 ic_bias_leg2 ic_bias_leg3 ic_bias_leg_cascode
+wrdata compression.dat pin_dbm vout pdc istage_driver istage_interstage istage_output vce_driver_lower_p vce_driver_lower_n vce_driver_cascode_p vce_driver_cascode_n vce_interstage_lower_p vce_interstage_lower_n vce_interstage_cascode_p vce_interstage_cascode_n vce_output_lower_p vce_output_lower_n vce_output_cascode_p vce_output_cascode_n vce_bias_reference_cascode vce_bias_reference vce_bias_follower vce_bias_vcas1_cascode vce_bias_vcas1_sink vce_bias_vcas1_pull vce_bias_vcas2_cascode vce_bias_vcas2_sink vce_bias_vcas2_pull vce_bias_vcas3_cascode vce_bias_vcas3_sink vce_bias_vcas3_pull vce_bias_diode vce_bias_sense vce_bias_sense_reference vce_bias_clamp vce_bias_clamp_top vce_bias_clamp_top2 vce_bias_clamp_diode vce_bias_follower_cascode vce_bias_follower_pull vce_bias_hold vce_bias_input vce_bias_leg0 vce_bias_leg1 vce_bias_leg2 vce_bias_leg3 vce_bias_leg_cascode ic_driver_lower_p ic_driver_lower_n ic_driver_cascode_p ic_driver_cascode_n ic_interstage_lower_p ic_interstage_lower_n ic_interstage_cascode_p ic_interstage_cascode_n ic_output_lower_p ic_output_lower_n ic_output_cascode_p ic_output_cascode_n ic_bias_reference_cascode ic_bias_reference ic_bias_follower ic_bias_vcas1_cascode ic_bias_vcas1_sink ic_bias_vcas1_pull ic_bias_vcas2_cascode ic_bias_vcas2_sink ic_bias_vcas2_pull ic_bias_vcas3_cascode ic_bias_vcas3_sink ic_bias_vcas3_pull ic_bias_diode ic_bias_sense ic_bias_sense_reference ic_bias_clamp ic_bias_clamp_top ic_bias_clamp_top2 ic_bias_clamp_diode ic_bias_follower_cascode ic_bias_follower_pull ic_bias_hold ic_bias_input ic_bias_leg0 ic_bias_leg1 ic_bias_leg2 ic_bias_leg3 ic_bias_leg_cascode
 rusage time
 .endc
 .end

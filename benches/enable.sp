@@ -9,12 +9,11 @@
 .param edge_stress=0 iref_dc=0.5m
 .csparam edge_stress={edge_stress}
 
-* One drive serves every corner. At -15.5 dBm it is at or above the input 1-dB point of every
-* corner at its own supply and at 2.625 V at both temperature ends, the highest being -15.7 dBm at
-* slow process, 2.625 V and 85 C, so no corner is driven below its 1-dB point when enable falls.
+* The drive is each row's own: the input 1-dB point at its corner, supply and temperature.
 .param drive_dbm=-15.5
 .param carrier=0 enabled=0 edge=10n
-.param emf={sqrt(8*100*pow(10, (drive_dbm - 30)/10))}
+.param drive={drive_dbm}
+.param emf={sqrt(8*100*pow(10, (drive - 30)/10))}
 
 * SUPPLY AND REFERENCE
 vvcc vcc 0 {vdd}
@@ -51,7 +50,7 @@ set num_threads=1
 option method=trap
 set wr_singlescale
 set wr_vecnames
-set hbts = ( driver_lower_p driver_lower_n driver_cascode_p driver_cascode_n interstage_lower_p interstage_lower_n interstage_cascode_p interstage_cascode_n output_lower_p output_lower_n output_cascode_p output_cascode_n bias_reference_cascode bias_reference bias_follower bias_vcas1_cascode bias_vcas1_sink bias_vcas1_pull bias_vcas2_cascode bias_vcas2_sink bias_vcas2_pull bias_vcas3_cascode bias_vcas3_sink bias_vcas3_pull bias_diode bias_sense bias_sense_diode bias_sense_reference bias_clamp bias_clamp_top bias_clamp_diode bias_follower_cascode bias_follower_pull bias_hold bias_input bias_leg0 bias_leg1 bias_leg2 bias_leg3 bias_leg_cascode )
+set hbts = ( driver_lower_p driver_lower_n driver_cascode_p driver_cascode_n interstage_lower_p interstage_lower_n interstage_cascode_p interstage_cascode_n output_lower_p output_lower_n output_cascode_p output_cascode_n bias_reference_cascode bias_reference bias_follower bias_vcas1_cascode bias_vcas1_sink bias_vcas1_pull bias_vcas2_cascode bias_vcas2_sink bias_vcas2_pull bias_vcas3_cascode bias_vcas3_sink bias_vcas3_pull bias_diode bias_sense bias_sense_reference bias_clamp bias_clamp_top bias_clamp_top2 bias_clamp_diode bias_follower_cascode bias_follower_pull bias_hold bias_input bias_leg0 bias_leg1 bias_leg2 bias_leg3 bias_leg_cascode )
 
 * OFF AND ON S21
 * With 100 ohm at both ports, S21 is twice the output voltage over the 1 V source EMF.
@@ -120,6 +119,7 @@ foreach run $runs
   save v(xdut.xinterstage.xcore.xn) v(xdut.xinterstage.xcore.xp)
   save v(xdut.xoutput.cn) v(xdut.xoutput.cp) v(xdut.xoutput.en) v(xdut.xoutput.ep)
   save v(xdut.xoutput.xcore.xn) v(xdut.xoutput.xcore.xp)
+  save v(xdut.xbias.clamptop)
   save v(xdut.xbias.refcol) v(xdut.xbias.diode) v(xdut.xbias.sensetop) v(xdut.xbias.sensebase) v(xdut.xbias.clampcol) v(xdut.vcci) v(xdut.xbias.clampdiode) v(xdut.xbias.followpull) v(xdut.xbias.pulltail)
 
   * TRANSIENTS
@@ -182,10 +182,10 @@ foreach run $runs
   let vce_bias_vcas3_pull = v(xdut.xbias.casemit3) - v(xdut.xbias.pulltail3)
   let vce_bias_diode = v(xdut.xbias.diode) - v(xdut.gndi)
   let vce_bias_sense = v(xdut.xbias.pullbias) - v(xdut.gndi)
-  let vce_bias_sense_diode = v(xdut.xbias.reference) - v(xdut.xbias.sensetop)
   let vce_bias_sense_reference = v(xdut.xbias.sensebase) - v(xdut.gndi)
   let vce_bias_clamp = v(xdut.xbias.clampcol) - v(xdut.xbias.pullbias)
-  let vce_bias_clamp_top = v(xdut.vcci) - v(xdut.xbias.clampcol)
+  let vce_bias_clamp_top = v(xdut.vcci) - v(xdut.xbias.clamptop)
+  let vce_bias_clamp_top2 = v(xdut.xbias.clamptop) - v(xdut.xbias.clampcol)
   let vce_bias_clamp_diode = v(xdut.xbias.clampdiode) - v(xdut.gndi)
   let vce_bias_follower_cascode = v(xdut.xbias.followcol) - v(xdut.xbias.followpull)
   let vce_bias_follower_pull = v(xdut.xbias.followpull) - v(xdut.xbias.pulltail)

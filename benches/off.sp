@@ -132,10 +132,6 @@ foreach temperature -20 85
     if vce > $worst
       set worst = $&vce
     end
-    let vce = vecmax(v(xdut.xbias.reference) - v(xdut.xbias.sensetop))
-    if vce > $worst
-      set worst = $&vce
-    end
     let vce = vecmax(v(xdut.xbias.sensebase) - v(xdut.gndi))
     if vce > $worst
       set worst = $&vce
@@ -144,7 +140,11 @@ foreach temperature -20 85
     if vce > $worst
       set worst = $&vce
     end
-    let vce = vecmax(v(xdut.vcci) - v(xdut.xbias.clampcol))
+    let vce = vecmax(v(xdut.vcci) - v(xdut.xbias.clamptop))
+    if vce > $worst
+      set worst = $&vce
+    end
+    let vce = vecmax(v(xdut.xbias.clamptop) - v(xdut.xbias.clampcol))
     if vce > $worst
       set worst = $&vce
     end
@@ -257,10 +257,6 @@ foreach temperature -20 85
     if vce > $worst
       set worst = $&vce
     end
-    let vce = vecmax(v(xdut.xbias.reference) - v(xdut.xbias.sensetop))
-    if vce > $worst
-      set worst = $&vce
-    end
     let vce = vecmax(v(xdut.xbias.sensebase) - v(xdut.gndi))
     if vce > $worst
       set worst = $&vce
@@ -269,7 +265,11 @@ foreach temperature -20 85
     if vce > $worst
       set worst = $&vce
     end
-    let vce = vecmax(v(xdut.vcci) - v(xdut.xbias.clampcol))
+    let vce = vecmax(v(xdut.vcci) - v(xdut.xbias.clamptop))
+    if vce > $worst
+      set worst = $&vce
+    end
+    let vce = vecmax(v(xdut.xbias.clamptop) - v(xdut.xbias.clampcol))
     if vce > $worst
       set worst = $&vce
     end

@@ -69,10 +69,10 @@ let vce_bias_vcas3_sink = v(xdut.xbias.casemit3) - v(xdut.xbias.sinkemit3)
 let vce_bias_vcas3_pull = v(xdut.xbias.casemit3) - v(xdut.xbias.pulltail3)
 let vce_bias_diode = v(xdut.xbias.diode) - v(xdut.gndi)
 let vce_bias_sense = v(xdut.xbias.pullbias) - v(xdut.gndi)
-let vce_bias_sense_diode = v(xdut.xbias.reference) - v(xdut.xbias.sensetop)
 let vce_bias_sense_reference = v(xdut.xbias.sensebase) - v(xdut.gndi)
 let vce_bias_clamp = v(xdut.xbias.clampcol) - v(xdut.xbias.pullbias)
-let vce_bias_clamp_top = v(xdut.vcci) - v(xdut.xbias.clampcol)
+let vce_bias_clamp_top = v(xdut.vcci) - v(xdut.xbias.clamptop)
+let vce_bias_clamp_top2 = v(xdut.xbias.clamptop) - v(xdut.xbias.clampcol)
 let vce_bias_clamp_diode = v(xdut.xbias.clampdiode) - v(xdut.gndi)
 let vce_bias_follower_cascode = v(xdut.xbias.followcol) - v(xdut.xbias.followpull)
 let vce_bias_follower_pull = v(xdut.xbias.followpull) - v(xdut.xbias.pulltail)
@@ -86,7 +86,7 @@ let vce_bias_leg_cascode = v(xdut.xbias.mirror) - v(xdut.xbias.legsum)
 
 set wr_singlescale
 set wr_vecnames
-wrdata compression.dat pin_dbm vout pdc istage_driver istage_interstage istage_output vce_driver_lower_p vce_driver_lower_n vce_driver_cascode_p vce_driver_cascode_n vce_interstage_lower_p vce_interstage_lower_n vce_interstage_cascode_p vce_interstage_cascode_n vce_output_lower_p vce_output_lower_n vce_output_cascode_p vce_output_cascode_n vce_bias_reference_cascode vce_bias_reference vce_bias_follower vce_bias_vcas1_cascode vce_bias_vcas1_sink vce_bias_vcas1_pull vce_bias_vcas2_cascode vce_bias_vcas2_sink vce_bias_vcas2_pull vce_bias_vcas3_cascode vce_bias_vcas3_sink vce_bias_vcas3_pull vce_bias_diode vce_bias_sense vce_bias_sense_diode vce_bias_sense_reference vce_bias_clamp vce_bias_clamp_top vce_bias_clamp_diode vce_bias_follower_cascode vce_bias_follower_pull vce_bias_hold vce_bias_input vce_bias_leg0 vce_bias_leg1 vce_bias_leg2 vce_bias_leg3 vce_bias_leg_cascode
+wrdata compression.dat pin_dbm vout pdc istage_driver istage_interstage istage_output vce_driver_lower_p vce_driver_lower_n vce_driver_cascode_p vce_driver_cascode_n vce_interstage_lower_p vce_interstage_lower_n vce_interstage_cascode_p vce_interstage_cascode_n vce_output_lower_p vce_output_lower_n vce_output_cascode_p vce_output_cascode_n vce_bias_reference_cascode vce_bias_reference vce_bias_follower vce_bias_vcas1_cascode vce_bias_vcas1_sink vce_bias_vcas1_pull vce_bias_vcas2_cascode vce_bias_vcas2_sink vce_bias_vcas2_pull vce_bias_vcas3_cascode vce_bias_vcas3_sink vce_bias_vcas3_pull vce_bias_diode vce_bias_sense vce_bias_sense_reference vce_bias_clamp vce_bias_clamp_top vce_bias_clamp_top2 vce_bias_clamp_diode vce_bias_follower_cascode vce_bias_follower_pull vce_bias_hold vce_bias_input vce_bias_leg0 vce_bias_leg1 vce_bias_leg2 vce_bias_leg3 vce_bias_leg_cascode
 rusage time
 .endc
 .end

@@ -63,10 +63,10 @@ C {sg13g2_pr/rsil.sym} 1400 -350 0 0 {name=RSTAGE2 w=1e-06 l=4.04e-06 model=rsil
 C {lab_pin.sym} 1400 -380 0 0 {name=l25 lab=vb3}
 C {lab_pin.sym} 1400 -320 0 0 {name=l26 lab=vb2}
 T {interstage has a smaller Ib rb product} 1430 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 -100 0 0 {name=CIREF model=cap_cmim w=3.651e-05 l=3.651e-05 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 -100 0 0 {name=CIREF model=cap_cmim w=6e-05 l=6e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -130 0 0 {name=l27 lab=reference}
 C {lab_pin.sym} 1400 -70 0 0 {name=l28 lab=gnd}
-T {2 pF dominant pole, and slows the reference node in a supply ramp} 1430 -120 0 0 0.2 0.2 {}
+T {5.4 pF dominant pole, also slows the reference node through enable edges} 1430 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 150 0 0 {name=CVB1 model=cap_cmim w=4.472e-05 l=4.472e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 120 0 0 {name=l29 lab=vb1}
 C {lab_pin.sym} 1400 180 0 0 {name=l30 lab=gnd}
@@ -215,16 +215,10 @@ C {lab_pin.sym} 1380 1650 0 0 {name=l104 lab=sensebase}
 C {lab_pin.sym} 1420 1680 0 0 {name=l105 lab=gnd}
 C {lab_pin.sym} 1420 1650 0 0 {name=l106 lab=gnd}
 T {Nx=5, releases the pull only once the stages draw current} 1460 1630 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 2100 2150 0 0 {name=QSENSEDIODE model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2120 2120 0 0 {name=l107 lab=reference}
-C {lab_pin.sym} 2080 2150 0 0 {name=l108 lab=reference}
-C {lab_pin.sym} 2120 2180 0 0 {name=l109 lab=sensetop}
-C {lab_pin.sym} 2120 2150 0 0 {name=l110 lab=gnd}
-T {sets the threshold at two Vbe on iref} 2160 2130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2100 1400 0 0 {name=RSENSETOP w=5e-07 l=4.254e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2100 1370 0 0 {name=l111 lab=sensetop}
+C {lab_pin.sym} 2100 1370 0 0 {name=l111 lab=vb3}
 C {lab_pin.sym} 2100 1430 0 0 {name=l112 lab=sensebase}
-T {QSENSE near 0.25 mA, 25 uA from iref} 2130 1380 0 0 0.2 0.2 {}
+T {senses vb3, so the pulls follow the stage currents} 2130 1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2100 1650 0 0 {name=QSENSEREF model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 2120 1620 0 0 {name=l113 lab=sensebase}
 C {lab_pin.sym} 2080 1650 0 0 {name=l114 lab=sensebase}
@@ -240,7 +234,7 @@ T {holds pullbias near 0.5 V, QSENSE out of saturation} 1460 1880 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2100 1900 0 0 {name=QCLAMPTOP model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 2120 1870 0 0 {name=l121 lab=vcc}
 C {lab_pin.sym} 2080 1900 0 0 {name=l122 lab=vcc}
-C {lab_pin.sym} 2120 1930 0 0 {name=l123 lab=clampcol}
+C {lab_pin.sym} 2120 1930 0 0 {name=l123 lab=clamptop}
 C {lab_pin.sym} 2120 1900 0 0 {name=l124 lab=gnd}
 T {drops a Vbe, QCLAMP Vce below 1.3 V} 2160 1880 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2800 1400 0 0 {name=RCLAMPTOP w=5e-07 l=0.0001068 model=rppd body=gnd spiceprefix=X b=0 m=1}
@@ -350,7 +344,7 @@ C {lab_pin.sym} 3880 -600 0 0 {name=l245 lab=iref}
 C {lab_pin.sym} 3920 -570 0 0 {name=l246 lab=leg0emit}
 C {lab_pin.sym} 3920 -600 0 0 {name=l247 lab=gnd}
 T {half the reference current} 3960 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3900 -450 0 0 {name=RLEG0 w=1e-06 l=4.274e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3900 -450 0 0 {name=RLEG0 w=1e-06 l=4.706e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3900 -480 0 0 {name=l248 lab=leg0emit}
 C {lab_pin.sym} 3900 -420 0 0 {name=l249 lab=leg0switch}
 T {same width as RIN} 3930 -470 0 0 0.2 0.2 {}
@@ -360,7 +354,7 @@ C {lab_pin.sym} 4580 -600 0 0 {name=l251 lab=iref}
 C {lab_pin.sym} 4620 -570 0 0 {name=l252 lab=leg1emit}
 C {lab_pin.sym} 4620 -600 0 0 {name=l253 lab=gnd}
 T {13 %, on at codes 1 to 3} 4660 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4600 -450 0 0 {name=RLEG1 w=1e-06 l=20.31e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 4600 -450 0 0 {name=RLEG1 w=1e-06 l=2.079e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4600 -480 0 0 {name=l254 lab=leg1emit}
 C {lab_pin.sym} 4600 -420 0 0 {name=l255 lab=leg1switch}
 T {same width as RIN} 4630 -470 0 0 0.2 0.2 {}
@@ -370,7 +364,7 @@ C {lab_pin.sym} 5280 -600 0 0 {name=l257 lab=iref}
 C {lab_pin.sym} 5320 -570 0 0 {name=l258 lab=leg2emit}
 C {lab_pin.sym} 5320 -600 0 0 {name=l259 lab=gnd}
 T {17 %, on at codes 2 and 3} 5360 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 5300 -450 0 0 {name=RLEG2 w=1e-06 l=14.87e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 5300 -450 0 0 {name=RLEG2 w=1e-06 l=1.525e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5300 -480 0 0 {name=l260 lab=leg2emit}
 C {lab_pin.sym} 5300 -420 0 0 {name=l261 lab=leg2switch}
 T {same width as RIN} 5330 -470 0 0 0.2 0.2 {}
@@ -380,7 +374,7 @@ C {lab_pin.sym} 5980 -600 0 0 {name=l263 lab=iref}
 C {lab_pin.sym} 6020 -570 0 0 {name=l264 lab=leg3emit}
 C {lab_pin.sym} 6020 -600 0 0 {name=l265 lab=gnd}
 T {20 %, on at code 3} 6060 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 6000 -450 0 0 {name=RLEG3 w=1e-06 l=11.81e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 6000 -450 0 0 {name=RLEG3 w=1e-06 l=1.216e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 6000 -480 0 0 {name=l266 lab=leg3emit}
 C {lab_pin.sym} 6000 -420 0 0 {name=l267 lab=leg3switch}
 T {same width as RIN} 6030 -470 0 0 0.2 0.2 {}
@@ -475,3 +469,9 @@ C {lab_pin.sym} 5280 500 0 0 {name=l321 lab=disable}
 C {lab_pin.sym} 5320 530 0 0 {name=l322 lab=gnd}
 C {lab_pin.sym} 5320 500 0 0 {name=l323 lab=gnd}
 T {takes iref while enable is low} 5360 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2800 2150 0 0 {name=QCLAMPTOP2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2820 2120 0 0 {name=l324 lab=clamptop}
+C {lab_pin.sym} 2780 2150 0 0 {name=l325 lab=clamptop}
+C {lab_pin.sym} 2820 2180 0 0 {name=l326 lab=clampcol}
+C {lab_pin.sym} 2820 2150 0 0 {name=l327 lab=gnd}
+T {second diode, keeps QCLAMP under 1.6 V when QSENSE pulls hard} 2860 2130 0 0 0.2 0.2 {}
