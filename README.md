@@ -179,7 +179,7 @@ The project needs ngspice 45, xschem, Magic, netgen, Icarus Verilog 13, KLayout 
 | `benches/off.sp` | operating point with enable low and with iref absent at 2.625 V and both temperature ends, each confirmed by 10 us of transient from it | pdc_off_mw, vce_off_v, vce_off_drift_v |
 | `benches/function.sp` | power-up, then a -25 dBm tone at 60 GHz | gain_db |
 | `benches/idle.sp` | supply ramp with iref, averaged from 500 to 600 ns | stage currents, pdc_mw, iref_pin_v, stage_current_error_pct |
-| `benches/enable.sp` | at each corner, S21 at 60 GHz with enable low and high and the turn-on from the settled off state; at 2.625 V and both temperature ends, enable rising, enable falling until the bias settles, and 30 ns of carrier at -15.5 dBm after enable falls | turn_on_ns, off_s21_db, on_s21_db, vce_enable_v |
+| `benches/enable.sp` | at each corner, S21 at 60 GHz with enable low and high and the turn-on from the settled off state; at 2.625 V, enable rising, enable falling until the bias settles, and 30 ns of carrier at the row's input 1-dB point after enable falls | turn_on_ns, off_s21_db, on_s21_db, vce_enable_v |
 | `benches/output_stage.sp` | the output level alone through 470 fF kit MIMs, bias cell as schematic, 1 dB steps from -14 dBm | op1db_dbm |
 | `benches/startup.sp` | supply ramp with iref 1 us late, then a -25 dBm tone at 60 GHz | gain_db |
 | `benches/bias_loop.py` | the reference loop broken at the follower's emitter in a copy of the extracted bias, Tian's two .ac injections from 1 kHz to 100 GHz (`benches/bias_loop.sp`) | phase_margin_min_deg (the lowest over every unity-gain crossing), phase_margin_deg, unity_mhz, loop_gain_db |
