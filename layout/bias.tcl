@@ -16,53 +16,73 @@ proc make {cell params} {
     return $name
 }
 
+proc place {cell x y {orientation ""}} {
+    box 0 0 0 0
+    getcell $cell child 0 0 parent ${x}um ${y}um {*}$orientation
+}
+
 load bias
 proc rect {layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
 }
 
-# one cut of a contact type, centred at x y
+# n cuts of a contact type in a row along x, centred at x y
+proc cuts {type x y {n 1}} {
+    set half [expr {0.205 * $n - 0.105}]
+    rect $type [expr {$x - $half}] [expr {$y - 0.1}] [expr {$x + $half}] [expr {$y + 0.1}]
+}
+
 proc cut {type x y} {
-    rect $type [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    cuts $type $x $y 1
+}
+
+# half the width of metal that holds n cuts in a row
+proc half {n} {
+    return [expr {0.205 * $n - 0.055}]
 }
 
 # NET TRACKS
-# gnd and vcc are wide, every other net has a 0.5 um Metal3 track at 1 um pitch.
-# The nets of the lying silicide resistors come last, so their risers cross few tracks.
-set nets {gnd vcc iref vb1 vb2 vb3 refcol refbase refemit refsil followcol followpull casbias vsink
-    casemit1 casemit2 casemit3 sinkemit1 sinkemit2 sinkemit3 pulltail pulltail1 pulltail2 pulltail3 pullbias diode sensetop sensebase
-    clampcol clampref clampdiode supplytap hold sinksil1 sinksil2 sinksil3 vsil1 vsil2 vsil3 vcas1 vcas2 vcas3}
+# Every net has a Metal3 track, 0.5 um apart. gnd, vcc and the vcas3 path are wider for their DC
+# current. The nets of the lying resistors come last, so their risers cross few tracks.
+set nets {gnd vcc iref enable code0 code1 vb1 vb2 vb3 reference refcol refbase refemit refsil followcol followpull
+    casbias vsink casemit1 casemit2 casemit3 sinkemit1 sinkemit2 sinkemit3 pulltail pulltail1 pulltail2 pulltail3
+    pullbias diode sensetop sensebase clampcol clampref clampdiode supplytap hold inemit leg0emit leg1emit leg2emit
+    leg3emit legsum mirror disable sinksil1 sinksil2 sinksil3 vsil1 vsil2 vsil3 vcas1 vcas2 vcas3}
+set wide {gnd 3.0 vcc 3.0 casemit3 1.0 sinkemit3 1.0 sinksil3 1.0 vsil3 1.0 vcas3 1.0}
 set y 4.0
 foreach net $nets {
-    set width [expr {$net in {gnd vcc} ? 1.5 : 0.5}]
+    set width [expr {[dict exists $wide $net] ? [dict get $wide $net] : 0.5}]
     set track($net) [expr {$y + $width / 2}]
     set half($net) [expr {$width / 2}]
+    set reach($net) {}
     set y [expr {$y + $width + 0.5}]
 }
 set channel_top $y
 
-# Metal2 strap from a contact at x y up to the track of net, with a via at each end.
-proc strap {net x y {via1 1}} {
-    global track
-    if {$via1} {cut via1 $x $y}
-    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$track($net) + 0.15}]
-    cut via2 $x $track($net)
+# Metal2 strap from a contact at x y up to the track of net, with n cuts at each end.
+proc strap {net x y {n 1} {via1 1} {width 0}} {
+    global track reach
+    set w [expr {$width > 0 ? $width / 2 : [half $n]}]
+    if {$via1} {cuts via1 $x $y $n}
+    rect metal2 [expr {$x - $w}] [expr {$y - 0.15}] [expr {$x + $w}] [expr {$track($net) + 0.15}]
+    cuts via2 $x $track($net) $n
+    lappend reach($net) [expr {$x - $w}] [expr {$x + $w}]
 }
 
 # DEVICE ROW
 # Every device proc takes the left edge of the device and returns its right edge.
 # HBT origin at its first emitter: collector strip above, base strip below, emitter on Metal2.
-proc hbt {left nx c b e} {
+# The collector strap sits at the right end of the collector strip and the emitter strap at the
+# left end of the emitter plate, so that both can hold two cuts on one emitter.
+proc hbt {left nx c b e {ncol 1} {nemit 1}} {
     set x [expr {$left + 3.35}]
-    set cell [make npn13G2 Nx=$nx]
-    box 0 0 0 0
-    getcell $cell child 0 0 parent ${x}um -2um
+    place [make npn13G2 Nx=$nx] $x -2
     set last [expr {$x + ($nx - 1) * 1.85}]
-    strap $c [expr {$last + 0.6}] [expr {$nx == 1 ? -0.87 : -0.76}]
+    strap $c [expr {$last + 0.925 - [half $ncol]}] [expr {$nx == 1 ? -0.87 : -0.76}] $ncol
     rect metal1 [expr {$x - 1.85}] -3.26 [expr {$x - 0.9}] -3.02
     strap $b [expr {$x - 1.6}] -3.14
-    strap $e $x -1.5 0
+    strap $e [expr {$x - 0.925 + [half $nemit]}] -1.5 $nemit 0
     return [expr {$last + 3.35}]
 }
 
@@ -73,88 +93,261 @@ proc res {left cell w l n a b} {
     set x [expr {$left + 0.2}]
     set end [expr {$cell eq "rsil" ? 0.2 : 0.28}]
     set pitch [expr {$w + 1.0}]
-    set name [make $cell w=${w}u,l=${l}u,NumberOfSegments=$n,SegmentSpacing=${pitch}u]
-    box 0 0 0 0
-    getcell $name child 0 0 parent ${x}um 0um v
+    place [make $cell w=${w}u,l=${l}u,NumberOfSegments=$n,SegmentSpacing=${pitch}u] $x 0 v
     strap $a [expr {$x + $w / 2.0}] $end
     strap $b [expr {$x + ($n - 1) * $pitch + $w / 2.0}] $end
     return [expr {$x + ($n - 1) * $pitch + $w + 0.2}]
 }
 
-# Resistor in one piece: the far end is brought up beside the body.
-proc res1 {left cell w l a b} {
-    set x [expr {$left + 1.2}]
+# Upper end of a standing resistor whose body top is at y = 0: n cuts on the head, or on a pad
+# above it where the head is too narrow for them.
+proc head {net x cell w n} {
     set end [expr {$cell eq "rsil" ? 0.2 : 0.28}]
-    set name [make $cell w=${w}u,l=${l}u]
-    box 0 0 0 0
-    getcell $name child 0 0 parent ${x}um -${l}um
-    strap $a [expr {$x + $w / 2.0}] $end
+    set centre [expr {$x + $w / 2.0}]
+    set h [half $n]
+    if {2 * $h > $w} {
+        rect metal1 [expr {$centre - $h}] [expr {$end - 0.13}] [expr {$centre + $h}] [expr {$end + 0.55}]
+        strap $net $centre [expr {$end + 0.3}] $n
+    } else {
+        strap $net $centre $end $n
+    }
+    return [expr {max($x + $w, $centre + $h)}]
+}
+
+# Resistor in one piece: the far end is brought up beside the body on a Metal1 jog, which is as
+# tall as the cuts need for their current.
+proc res1 {left cell w l a b {n 1}} {
+    set h [half $n]
+    set x [expr {$left + 0.65 + 2 * $h}]
+    set end [expr {$cell eq "rsil" ? 0.2 : 0.28}]
+    place [make $cell w=${w}u,l=${l}u] $x -$l
+    set right [head $a $x $cell $w $n]
     set bottom [expr {-$l - $end}]
-    rect metal1 [expr {$x - 1.0}] [expr {$bottom - 0.15}] [expr {$x + 0.1}] [expr {$bottom + 0.15}]
-    strap $b [expr {$x - 0.8}] $bottom
-    return [expr {$x + $w + 0.2}]
+    set jog [expr {$n == 1 ? 0.3 : 0.45 * $n}]
+    set far [expr {$x - 0.35 - $h}]
+    rect metal1 [expr {$far - $h}] [expr {$bottom + 0.13 - $jog}] [expr {$x + $w - 0.02}] [expr {$bottom + 0.13}]
+    strap $b $far [expr {$bottom + 0.13 - $jog / 2}] $n
+    return [expr {$right + 0.2}]
 }
 
-# Thick-oxide nMOS of two fingers. The PCell contacts only source and drain, so both gates run up
-# into a poly bar with its contact beside the device, and both sources join on a Metal1 bar below.
-proc nmos {left w l d g s} {
-    set x [expr {$left + 1.2}]
-    set top -2.0
-    set bottom [expr {$top - $w / 2.0}]
-    set pitch [expr {$l + 0.38}]
-    set cell [make nmosHV w=${w}u,l=${l}u,ng=2]
-    box 0 0 0 0
-    getcell $cell child 0 0 parent ${x}um ${bottom}um
-
-    # gate bar and contact
-    set contact [expr {$x + 2 * $pitch + 0.7}]
-    for {set gate 0} {$gate < 2} {incr gate} {
-        set gate_left [expr {$x + 0.34 + $gate * $pitch}]
-        rect poly $gate_left [expr {$top + 0.1}] [expr {$gate_left + $l}] [expr {$top + 0.85}]
-    }
-    rect poly [expr {$x + 0.34}] [expr {$top + 0.45}] [expr {$contact + 0.22}] [expr {$top + 0.85}]
-    rect pc [expr {$contact - 0.08}] [expr {$top + 0.57}] [expr {$contact + 0.08}] [expr {$top + 0.73}]
-    rect metal1 [expr {$contact - 0.15}] [expr {$top + 0.45}] [expr {$contact + 0.15}] [expr {$top + 1.35}]
-    strap $g $contact [expr {$top + 1.1}]
-
-    # drain
-    set drain [expr {$x + 0.15 + $pitch}]
-    rect metal1 [expr {$drain - 0.15}] [expr {$top - 1.25}] [expr {$drain + 0.15}] [expr {$top - 0.75}]
-    strap $d $drain [expr {$top - 1.0}]
-
-    # sources
-    foreach source [list [expr {$x + 0.15}] [expr {$x + 0.15 + 2 * $pitch}]] {
-        rect metal1 [expr {$source - 0.08}] [expr {$bottom - 0.6}] [expr {$source + 0.08}] [expr {$bottom + 0.1}]
-    }
-    rect metal1 [expr {$x - 1.0}] [expr {$bottom - 0.6}] [expr {$x + 0.23 + 2 * $pitch}] [expr {$bottom - 0.3}]
-    strap $s [expr {$x - 0.8}] [expr {$bottom - 0.45}]
-    return [expr {$contact + 0.4}]
-}
-
-proc tap {x} {
-    set cell [make ptap1 w=1u,l=1u]
-    box 0 0 0 0
-    getcell $cell child 0 0 parent ${x}um -1um
+proc tap {x {length 1}} {
+    place [make ptap1 w=1u,l=${length}u] $x -$length
     strap gnd [expr {$x + 0.5}] -0.5
     return [expr {$x + 1.0}]
+}
+
+# KIT MOS
+# The PCells contact only sources and drains. Every gate runs up into a poly bar above the
+# device, contacted beside it on the given side, and every source and drain strip is widened
+# under one cut.
+proc strip {x l k} {
+    return [expr {$x + 0.15 + $k * ($l + 0.38)}]
+}
+
+proc gates {x l ng top g side {offset 0.6}} {
+    set pitch [expr {$l + 0.38}]
+    set bar [expr {$top + 0.5}]
+    if {$side eq "right"} {
+        set contact [expr {[strip $x $l $ng] + $offset}]
+        set from [expr {$x + 0.34}]
+        set to [expr {$contact + 0.15}]
+    } else {
+        set contact [expr {[strip $x $l 0] - $offset}]
+        set from [expr {$contact - 0.15}]
+        set to [expr {$x + 0.34 + ($ng - 1) * $pitch + $l}]
+    }
+    for {set k 0} {$k < $ng} {incr k} {
+        set gate [expr {$x + 0.34 + $k * $pitch}]
+        rect poly $gate [expr {$top + 0.1}] [expr {$gate + $l}] [expr {$bar + 0.15}]
+    }
+    rect poly $from [expr {$bar - 0.15}] $to [expr {$bar + 0.15}]
+    rect pc [expr {$contact - 0.08}] [expr {$bar - 0.08}] [expr {$contact + 0.08}] [expr {$bar + 0.08}]
+    rect metal1 [expr {$contact - 0.15}] [expr {$bar - 0.15}] [expr {$contact + 0.15}] [expr {$bar + 0.6}]
+    strap $g $contact [expr {$bar + 0.4}]
+    return $contact
+}
+
+# MOS whose every strip rises on its own strap; nets names the strips from the left.
+proc mos {left cell w l ng g nets {top -2.0}} {
+    set x [expr {$left + 0.5}]
+    set finger [expr {double($w) / $ng}]
+    place [make $cell w=${w}u,l=${l}u,ng=$ng] $x [expr {$top - $finger}]
+    set width [expr {$l < 0.3 ? 0.26 : 0.3}]
+    for {set k 0} {$k <= $ng} {incr k} {
+        set centre [strip $x $l $k]
+        rect metal1 [expr {$centre - 0.11}] [expr {$top - 0.45}] [expr {$centre + 0.11}] [expr {$top - 0.05}]
+        strap [lindex $nets $k] $centre [expr {$top - 0.25}] 1 1 $width
+    }
+    return [expr {[gates $x $l $ng $top $g right] + 0.65}]
+}
+
+# Thick-oxide PMOS on its side, strips along x. Drain strips and source strips alternate from the
+# top, drains naming each drain strip in turn. The n-well tie lies under the device, its active
+# 0.9 um under the device's and so just outside the thick oxide, and one well rectangle covers
+# both. Every strip rises on its own Metal2 strap near the middle of the device, and the gates
+# join in a poly bar beyond its right end.
+proc lying_pmos {left w l ng gate source drains bulk} {
+    set x [expr {$left + 1.9}]
+    set top -2.0
+    set finger [expr {double($w) / $ng}]
+    set pitch [expr {$l + 0.38}]
+    set active [expr {$ng * $pitch + 0.3}]
+    place [make pmosHV w=${w}u,l=${l}u,ng=$ng] $x $top 90
+
+    # well tie
+    set tie [expr {$top - $active - 0.9}]
+    place [make ntap1 w=1u,l=[expr {$finger + 1.4}]u] [expr {$x - 1.4}] $tie 90
+    rect nwell [expr {$x - 1.64}] [expr {$tie - 1.24}] [expr {$x + $finger + 0.62}] [expr {$top + 0.62}]
+    strap $bulk [expr {$x - 1.0}] [expr {$tie - 0.5}]
+
+    # strips
+    set middle [expr {$x + $finger / 2.0 - $ng / 2.0}]
+    for {set k 0} {$k <= $ng} {incr k} {
+        set y [expr {$top - 0.15 - $k * $pitch}]
+        set at [expr {$middle + $k}]
+        set net [expr {$k % 2 ? $source : [lindex $drains [expr {$k / 2}]]}]
+        rect metal1 [expr {$at - 0.25}] [expr {$y - 0.15}] [expr {$at + 0.25}] [expr {$y + 0.15}]
+        strap $net $at $y
+    }
+
+    # gates
+    set bar [expr {$x + $finger + 0.5}]
+    set first [expr {$top - 0.34 - $l / 2.0}]
+    for {set k 0} {$k < $ng} {incr k} {
+        set centre [expr {$first - $k * $pitch}]
+        rect poly [expr {$x + $finger + 0.1}] [expr {$centre - $l / 2.0}] [expr {$bar + 0.15}] [expr {$centre + $l / 2.0}]
+    }
+    rect poly [expr {$bar - 0.15}] [expr {$first - ($ng - 1) * $pitch - $l / 2.0}] [expr {$bar + 0.15}] [expr {$first + $l / 2.0}]
+    rect pc [expr {$bar - 0.08}] [expr {$first - 0.08}] [expr {$bar + 0.08}] [expr {$first + 0.08}]
+    rect metal1 [expr {$bar - 0.15}] [expr {$first - 0.15}] [expr {$bar + 0.15}] [expr {$first + 0.6}]
+    strap $gate $bar [expr {$first + 0.4}]
+    return [expr {$bar + 0.55}]
+}
+
+# LEG SWITCHES
+# Each thin-oxide switch stands under its leg resistor. Its drain strips run straight up to a
+# Metal1 bar under the resistor's lower head, its source strips run down to a Metal1 bar that
+# rises to gnd on the left, and its gate is contacted beside it.
+proc extend {x l k y1 y2} {
+    set centre [strip $x $l $k]
+    rect metal1 [expr {$centre - 0.17}] $y1 [expr {$centre + 0.17}] $y2
+}
+
+# Leg resistor, rppd 1 um wide and standing, top end on its emitter net. Returns its x.
+proc leg {x l net n} {
+    place [make rppd w=1u,l=${l}u] $x -$l
+    head $net $x rppd 1 $n
+    return $x
+}
+
+# Drain bar under the lower head of a leg resistor of length l, from x1 to x2, labelled
+proc drains {net l x1 x2 {height 0.5}} {
+    rect metal1 $x1 [expr {-$l - 0.43 - $height}] $x2 [expr {-$l - 0.13}]
+    box ${x1}um [expr {-$l - 0.43 - $height}]um ${x2}um [expr {-$l - 0.43}]um
+    label $net c metal1
+    return [expr {-$l - 0.43 - $height}]
+}
+
+# Source bar under a switch, rising to gnd on the left at x
+proc sources {x bottom x2 n} {
+    set h [half $n]
+    rect metal1 [expr {$x - $h}] [expr {$bottom - 0.9}] [expr {$x2 + 0.17}] [expr {$bottom - 0.3}]
+    strap gnd $x [expr {$bottom - 0.6}] $n
+}
+
+# One switch of ng thin-oxide fingers under a leg resistor of length l
+proc switched {left l net n w ng g switch {ncut 1}} {
+    set x [expr {$left + 1.2 + [half $ncut]}]
+    set active [expr {$ng * 0.51 + 0.3}]
+    set finger [expr {double($w) / $ng}]
+    set rx [expr {$x + ($active - 1.0) / 2.0}]
+    leg $rx $l $net $n
+    set last [expr {$ng % 2 ? $ng : $ng - 1}]
+    set bar [drains $switch $l [expr {min($rx + 0.02, [strip $x 0.13 1] - 0.17)}] [expr {max($rx + 0.98, [strip $x 0.13 $last] + 0.17)}] [expr {0.3 + 0.25 * $ncut}]]
+    set top [expr {$bar - 0.8}]
+    set bottom [expr {$top - $finger}]
+    place [make nmos w=${w}u,l=0.13u,ng=$ng] $x $bottom
+    for {set k 0} {$k <= $ng} {incr k} {
+        if {$k % 2} {
+            extend $x 0.13 $k $top $bar
+        } else {
+            extend $x 0.13 $k [expr {$bottom - 0.6}] $bottom
+        }
+    }
+    set far [expr {$x - 0.5 - [half $ncut]}]
+    sources $far $bottom [strip $x 0.13 [expr {$ng - ($ng % 2)}]] $ncut
+    set contact [gates $x 0.13 $ng $top $g right]
+    return [expr {max($contact + 0.35, $rx + 1.2)}]
+}
+
+# Two switches side by side under one leg resistor, in parallel
+proc parallel {left l net w gleft gright} {
+    set x [expr {$left + 2.2}]
+    set other [expr {$x + 0.81 + 0.6}]
+    set finger [expr {double($w)}]
+    set rx [expr {($x + $other + 0.81) / 2.0 - 0.5}]
+    leg $rx $l $net 1
+    set bar [drains leg1switch $l [expr {[strip $x 0.13 1] - 0.17}] [expr {[strip $other 0.13 1] + 0.17}]]
+    set top [expr {$bar - 0.8}]
+    set bottom [expr {$top - $finger}]
+    foreach device [list $x $other] {
+        place [make nmos w=${w}u,l=0.13u,ng=1] $device $bottom
+        extend $device 0.13 1 $top $bar
+        extend $device 0.13 0 [expr {$bottom - 0.6}] $bottom
+    }
+    sources [expr {$x - 1.2}] $bottom [strip $other 0.13 0] 1
+    gates $x 0.13 1 $top $gleft left 0.45
+    set contact [gates $other 0.13 1 $top $gright right]
+    return [expr {$contact + 0.35}]
+}
+
+# Two switches stacked under one leg resistor, in series through a Metal1 bar between them
+proc series {left l net w ng gupper glower} {
+    set x [expr {$left + 1.55}]
+    set active [expr {$ng * 0.51 + 0.3}]
+    set finger [expr {double($w) / $ng}]
+    set rx [expr {$x + ($active - 1.0) / 2.0}]
+    leg $rx $l $net 1
+    set bar [drains leg3switch $l [expr {min($rx + 0.02, [strip $x 0.13 1] - 0.17)}] [expr {max($rx + 0.98, [strip $x 0.13 1] + 0.17)}]]
+    set top [expr {$bar - 0.8}]
+    set bottom [expr {$top - $finger}]
+    place [make nmos w=${w}u,l=0.13u,ng=$ng] $x $bottom
+    set lower [expr {$bottom - 1.9}]
+    set base [expr {$lower - $finger}]
+    place [make nmos w=${w}u,l=0.13u,ng=$ng] $x $base
+    rect metal1 [expr {[strip $x 0.13 0] - 0.17}] [expr {$bottom - 0.9}] [expr {[strip $x 0.13 $ng] + 0.17}] [expr {$bottom - 0.3}]
+    label leg3series c metal1
+    for {set k 0} {$k <= $ng} {incr k} {
+        if {$k % 2} {
+            extend $x 0.13 $k $top $bar
+            extend $x 0.13 $k $lower [expr {$bottom - 0.6}]
+        } else {
+            extend $x 0.13 $k [expr {$bottom - 0.6}] $bottom
+            extend $x 0.13 $k [expr {$base - 0.6}] $base
+        }
+    }
+    sources [expr {$x - 0.8}] $base [strip $x 0.13 $ng] 1
+    gates $x 0.13 $ng $top $gupper right 0.45
+    set contact [gates $x 0.13 $ng $lower $glower right 1.05]
+    return [expr {$contact + 0.35}]
 }
 
 # reference and follower
 set x 0.0
 set x [expr {[tap $x] + 1.5}]
-set x [expr {[res1 $x rppd 2 6.19 refemit refsil] + 1.5}]
-set x [expr {[res1 $x rsil 0.5 5.57 refsil gnd] + 3.5}]
-set x [expr {[hbt $x 1 refcol refbase refemit] + 1.0}]
-set x [expr {[hbt $x 1 iref vcas3 refcol] + 1.0}]
-set x [expr {[hbt $x 2 followcol iref vb3] + 1.5}]
+set x [expr {[res1 $x rppd 2 6.19 refemit refsil 2] + 1.5}]
+set x [expr {[res1 $x rsil 0.5 5.57 refsil gnd 2] + 3.5}]
+set x [expr {[hbt $x 1 refcol refbase refemit 2 2] + 1.0}]
+set x [expr {[hbt $x 1 reference vcas3 refcol 2 2] + 1.0}]
+set x [expr {[hbt $x 8 followcol reference vb3 2 2] + 1.5}]
 set x [expr {[tap $x] + 1.5}]
 
 # base feeds and follower supply
 set x [expr {[res1 $x rppd 0.5 27.8 vb3 refbase] + 1.5}]
 set x [expr {[res $x rppd 1 19.07 2 vb3 gnd] + 1.5}]
-set x [expr {[res1 $x rppd 2 1.5 vb3 vb1] + 1.5}]
+set x [expr {[res1 $x rppd 2 1.505 vb3 vb1] + 1.5}]
 set x [expr {[res1 $x rsil 1 4.04 vb3 vb2] + 1.5}]
-set x [expr {[res1 $x rppd 2 4.5 vcc followcol] + 3.5}]
+set x [expr {[res1 $x rppd 2 4.5 vcc followcol 2] + 3.5}]
 set x [expr {[hbt $x 1 followcol casbias followpull] + 1.0}]
 set x [expr {[hbt $x 10 followpull pullbias pulltail] + 1.5}]
 set x [expr {[res $x rppd 0.5 39.86 2 followpull gnd] + 1.5}]
@@ -163,16 +356,16 @@ set x [expr {[res $x rppd 0.5 39.86 2 followpull gnd] + 1.5}]
 # Each rppd half of a vcas line stands beside the rppd half of its sink copy, alike and in one piece.
 set x [expr {[res1 $x rppd 2 3.84 vcc vsil1] + 1.5}]
 set x [expr {[res1 $x rppd 2 9.63 sinkemit1 sinksil1] + 1.5}]
-set x [expr {[res1 $x rppd 2 2.305 vcc vsil2] + 1.5}]
-set x [expr {[res1 $x rppd 2 4.59 sinkemit2 sinksil2] + 1.5}]
-set x [expr {[res1 $x rppd 2 1.2 vcc vsil3] + 1.5}]
-set x [expr {[res1 $x rppd 2 2.435 sinkemit3 sinksil3] + 3.5}]
+set x [expr {[res1 $x rppd 2 2.305 vcc vsil2 2] + 1.5}]
+set x [expr {[res1 $x rppd 2 4.59 sinkemit2 sinksil2 2] + 1.5}]
+set x [expr {[res1 $x rppd 2 1.2 vcc vsil3 3] + 1.5}]
+set x [expr {[res1 $x rppd 2 2.435 sinkemit3 sinksil3 3] + 3.5}]
 set x [expr {[hbt $x 1 vcas1 casbias casemit1] + 1.0}]
-set x [expr {[hbt $x 2 vcas2 casbias casemit2] + 1.0}]
-set x [expr {[hbt $x 3 vcas3 casbias casemit3] + 1.0}]
+set x [expr {[hbt $x 2 vcas2 casbias casemit2 2 2] + 1.0}]
+set x [expr {[hbt $x 3 vcas3 casbias casemit3 3 3] + 1.0}]
 set x [expr {[hbt $x 1 casemit1 vsink sinkemit1] + 1.0}]
-set x [expr {[hbt $x 2 casemit2 vsink sinkemit2] + 1.0}]
-set x [expr {[hbt $x 4 casemit3 vsink sinkemit3] + 1.0}]
+set x [expr {[hbt $x 2 casemit2 vsink sinkemit2 2 2] + 1.0}]
+set x [expr {[hbt $x 4 casemit3 vsink sinkemit3 3 3] + 1.0}]
 set x [expr {[hbt $x 4 casemit1 pullbias pulltail1] + 1.0}]
 set x [expr {[hbt $x 6 casemit2 pullbias pulltail2] + 1.0}]
 set x [expr {[hbt $x 9 casemit3 pullbias pulltail3] + 1.5}]
@@ -195,7 +388,7 @@ set x [expr {[res $x rppd 0.5 26.49 4 vcc clampref] + 1.5}]
 set x [expr {[res $x rppd 0.5 24.05 2 clampref clampdiode] + 3.5}]
 set x [expr {[hbt $x 1 diode diode gnd] + 1.0}]
 set x [expr {[hbt $x 5 pullbias sensebase gnd] + 1.0}]
-set x [expr {[hbt $x 1 iref iref sensetop] + 1.0}]
+set x [expr {[hbt $x 1 reference reference sensetop] + 1.0}]
 set x [expr {[hbt $x 1 sensebase sensebase gnd] + 1.0}]
 set x [expr {[hbt $x 1 clampcol clampref pullbias] + 1.0}]
 set x [expr {[hbt $x 1 vcc vcc clampcol] + 1.0}]
@@ -206,8 +399,38 @@ set x [expr {[tap $x] + 1.5}]
 set x [expr {[res1 $x rhigh 0.5 40.4 vcc supplytap] + 1.5}]
 set x [expr {[res1 $x rhigh 0.5 33.1 supplytap gnd] + 1.5}]
 set x [expr {[res1 $x rhigh 0.5 18.4 vcc hold] + 1.5}]
-set x [expr {[nmos $x 10 0.5 hold supplytap gnd] + 1.5}]
+set x [expr {[mos $x nmosHV 10 0.5 2 supplytap {gnd hold gnd}] + 1.5}]
 set x [expr {[hbt $x 2 vb3 hold gnd] + 1.5}]
+set x [expr {[tap $x] + 1.5}]
+
+# reference input and code legs
+# The input HBT and the four legs stand side by side, and so do their emitter resistors, each
+# with its switch under it.
+set x [expr {[hbt $x 4 iref iref inemit 2 2] + 1.0}]
+set x [expr {[hbt $x 2 legsum iref leg0emit] + 1.0}]
+set x [expr {[hbt $x 1 legsum iref leg1emit] + 1.0}]
+set x [expr {[hbt $x 1 legsum iref leg2emit] + 1.0}]
+set x [expr {[hbt $x 1 legsum iref leg3emit] + 1.0}]
+set x [expr {[hbt $x 4 mirror casbias legsum 2 2] + 1.5}]
+set x [expr {[tap $x 36] + 0.5}]
+set x [expr {[switched $x 2.04 inemit 2 40 4 iref inswitch 2] + 0.5}]
+set x [expr {[switched $x 4.275 leg0emit 1 20 2 enable leg0switch] + 0.5}]
+set x [expr {[parallel $x 20.31 leg1emit 5 code0 code1] + 0.5}]
+set x [expr {[switched $x 14.87 leg2emit 1 7 1 code1 leg2switch] + 0.5}]
+set x [expr {[series $x 11.81 leg3emit 16 2 code0 code1] + 1.5}]
+set x [expr {[tap $x 36] + 1.5}]
+set x [expr {[res1 $x rhigh 0.5 20 legsum gnd] + 3.0}]
+
+# reference mirror
+# MMIRROR and MREFERENCE share one PCell of 12 fingers, 100 um wide. Drain strips alternate
+# between them, so that the fingers run A B B A A B B A A B B A and both centroids fall on the
+# middle finger line.
+set x [expr {[lying_pmos $x 1200 0.5 12 mirror vcc {mirror reference mirror reference mirror reference mirror} vcc] + 3.0}]
+
+# enable
+set x [expr {[tap $x] + 1.0}]
+set x [expr {[mos $x nmosHV 1 0.5 1 enable {gnd disable}] + 1.5}]
+set x [expr {[mos $x nmosHV 10 0.5 1 disable {gnd iref}] + 1.5}]
 set x [expr {[tap $x] + 1.5}]
 set row_right $x
 
@@ -218,14 +441,13 @@ set row_right $x
 set cap_top -1.3
 set drops {}
 proc mim {x size top bottom} {
-    global cap_top track drops
-    set cell [make cmim w=${size}u,l=${size}u]
-    box 0 0 0 0
-    getcell $cell child 0 0 parent ${x}um [expr {$cap_top - $size}]um
+    global cap_top track drops reach
+    place [make cmim w=${size}u,l=${size}u] $x [expr {$cap_top - $size}]
     set y $cap_top
     rect metal5 [expr {$x + 1.0}] [expr {$y + 0.5}] [expr {$x + 3.0}] [expr {$y + 8.0}]
     set drop [expr {$x + 2.0}]
     lappend drops $drop
+    lappend reach($bottom) $drop
     cut via4 $drop [expr {$y + 7.5}]
     rect metal4 [expr {$drop - 0.2}] [expr {min($track($bottom), $y + 7.5) - 0.2}] [expr {$drop + 0.2}] [expr {max($track($bottom), $y + 7.5) + 0.2}]
     cut via3 $drop $track($bottom)
@@ -234,6 +456,7 @@ proc mim {x size top bottom} {
     rect metal6 [expr {$right - 4.0}] [expr {$y - 0.5}] [expr {$right - 1.5}] [expr {$y + 6.0}]
     set drop [expr {$right - 2.75}]
     lappend drops $drop
+    lappend reach($top) $drop
     rect via5 [expr {$drop - 0.31}] [expr {$y + 4.38}] [expr {$drop + 0.31}] [expr {$y + 5.0}]
     cut via4 $drop [expr {$y + 7.5}]
     rect metal4 [expr {$drop - 0.2}] [expr {min($track($top), $y + 7.5) - 0.2}] [expr {$drop + 0.2}] [expr {max($track($top), $y + 7.5) + 0.2}]
@@ -242,75 +465,114 @@ proc mim {x size top bottom} {
 }
 
 set x 0.0
-set x [expr {[mim $x 36.51 iref gnd] + 3.0}]
+set x [expr {[mim $x 36.51 reference gnd] + 3.0}]
 set x [expr {[mim $x 44.72 vb1 gnd] + 3.0}]
 set x [expr {[mim $x 44.72 vb2 gnd] + 3.0}]
 set x [expr {[mim $x 44.72 vb3 gnd] + 3.0}]
 set x [expr {[mim $x 25.82 vcas1 gnd] + 3.0}]
 set x [expr {[mim $x 36.51 vcas2 gnd] + 3.0}]
 set x [expr {[mim $x 44.72 vcas3 gnd] + 3.0}]
+set x [expr {[mim $x 10 vcc disable] + 3.0}]
 set right [expr {max($x, $row_right)}]
 
-# SILICIDE PAIRS
+# LYING RESISTORS
 # The silicide half of each vcas line and that of its sink copy are too long for the row, so
 # they lie on their sides above the tracks, the sink copy just over the vcas half, and each
-# end drops to its track on Metal4. No drop may pass within 1 um of a MIM strap.
-proc riser {net x y} {
-    global track
+# end drops to its track on Metal4. The four long rhigh resistors lie beside them. No drop may
+# pass within 1.6 um of a MIM strap or of another drop.
+set risers {}
+proc riser {net x y {n 1}} {
+    global track reach risers
+    lappend risers $x
+    set h [expr {max(0.2, [half $n])}]
     foreach {via layer} {via1 metal2 via2 metal3} {
-        cut $via $x $y
-        rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        cuts $via $x $y $n
+        rect $layer [expr {$x - $h}] [expr {$y - 0.2}] [expr {$x + $h}] [expr {$y + 0.2}]
     }
-    cut via3 $x $y
-    rect metal4 [expr {$x - 0.2}] [expr {$track($net) - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    cut via3 $x $track($net)
+    cuts via3 $x $y $n
+    rect metal4 [expr {$x - $h}] [expr {$track($net) - 0.2}] [expr {$x + $h}] [expr {$y + 0.2}]
+    cuts via3 $x $track($net) $n
+    lappend reach($net) [expr {$x - $h}] [expr {$x + $h}]
 }
 
-proc lying {left y w l a b} {
-    set name [make rsil w=${w}u,l=${l}u]
-    box 0 0 0 0
-    getcell $name child 0 0 parent ${left}um [expr {$y + $w / 2.0}]um 90
-    riser $a [expr {$left - 0.2}] $y
-    riser $b [expr {$left + $l + 0.2}] $y
+# Resistor on its side from x = left, body centred on y. Where its current needs more cuts than
+# its head holds, a Metal1 pad reaches outward from each head to hold them.
+proc lying {cell left y w l a b {n 1}} {
+    set end [expr {$cell eq "rsil" ? 0.2 : 0.28}]
+    place [make $cell w=${w}u,l=${l}u] $left [expr {$y + $w / 2.0}] 90
+    set reach [expr {2 * [half $n] - 0.3}]
+    set tall [expr {0.2 * $n + 0.05}]
+    if {$n > 1} {
+        rect metal1 [expr {$left - $end - 0.13 - $reach}] [expr {$y - $tall}] [expr {$left - $end + 0.13}] [expr {$y + $tall}]
+        rect metal1 [expr {$left + $l + $end - 0.13}] [expr {$y - $tall}] [expr {$left + $l + $end + 0.13 + $reach}] [expr {$y + $tall}]
+    }
+    set outward [expr {$n > 1 ? $reach / 2.0 : 0}]
+    riser $a [expr {$left - $end - $outward}] $y $n
+    riser $b [expr {$left + $l + $end + $outward}] $y $n
+    return [list [expr {$left - $end - 2 * $outward - 0.2}] [expr {$left + $l + $end + 2 * $outward + 0.2}]]
 }
 
 proc clear {ends} {
-    global drops
+    global drops risers
     foreach end $ends {
-        foreach drop $drops {
-            if {abs($end - $drop) < 1.0} {return 0}
+        foreach drop [concat $drops $risers] {
+            if {abs($end - $drop) < 1.6} {return 0}
         }
     }
     return 1
 }
 
-# Sink copy 2 um left of the vcas half, so its left drop passes outside the vcas half's end.
-proc pair {left vcas sink n} {
+# Sink copy 3 um left of the vcas half, so its left drop passes outside the vcas half's end.
+proc pair {left vcas sink index n} {
     global channel_top
     set lower [expr {$channel_top + 1.0}]
     set upper [expr {$lower + 1.6}]
-    while {![clear [list [expr {$left - 2.2}] [expr {$left - 0.2}] [expr {$left + $vcas + 0.2}] [expr {$left - 1.8 + $sink}]]]} {
+    set out [expr {0.2 + ($n > 1 ? [half $n] - 0.15 : 0)}]
+    while {![clear [list [expr {$left - 3.0 - $out}] [expr {$left - $out}] [expr {$left + $vcas + $out}] [expr {$left - 3.0 + $sink + $out}]]]} {
         set left [expr {$left + 0.5}]
     }
-    lying $left $lower 0.5 $vcas vsil$n vcas$n
-    lying [expr {$left - 2.0}] $upper 0.5 $sink sinksil$n gnd
-    return [expr {$left - 1.4 + $sink}]
+    lying rsil $left $lower 0.5 $vcas vsil$index vcas$index $n
+    set ends [lying rsil [expr {$left - 3.0}] $upper 0.5 $sink sinksil$index gnd $n]
+    return [lindex $ends 1]
 }
 
-set x 4.0
-set x [expr {[pair $x 35.65 89.4 1] + 4.0}]
-set x [expr {[pair $x 21.4 42.6 2] + 4.0}]
-set x [expr {[pair $x 11.15 22.6 3] + 4.0}]
-set right [expr {max($x, $right)}]
+# Pull resistor on one of the two levels. An upper drop passes the lower level, so no drop may
+# come near another.
+proc pull {left level l a b} {
+    global channel_top
+    set y [expr {$channel_top + 1.0 + 1.6 * $level}]
+    while {![clear [list [expr {$left - 0.3}] [expr {$left + $l + 0.3}]]]} {
+        set left [expr {$left + 0.5}]
+    }
+    return [lindex [lying rhigh $left $y 0.5 $l $a $b] 1]
+}
+
+set x 5.0
+set x [expr {[pair $x 35.65 89.4 1 1] + 4.0}]
+set x [expr {[pair $x 21.4 42.6 2 2] + 4.0}]
+set x [expr {[pair $x 11.15 22.6 3 3] + 4.0}]
+set lower $x
+set upper [expr {$x + 38.0}]
+set lower [expr {[pull $lower 0 73.5 enable gnd] + 3.0}]
+set upper [expr {[pull $upper 1 73.5 code0 gnd] + 3.0}]
+set lower [expr {[pull $lower 0 73.5 code1 gnd] + 3.0}]
+set upper [expr {[pull $upper 1 73.5 vcc disable] + 3.0}]
+set right [expr {max($lower, $upper, $right)}]
 
 # TRACKS AND LABELS
-# Ports first, in the schematic's order, then every inner net that a testbench probes.
-set ports {iref vb1 vb2 vb3 vcas1 vcas2 vcas3 vcc gnd}
+# Ports run the whole width from the left edge, in the schematic's order. Every other track spans
+# only its own straps and drops, and its label sits at its left end.
+set ports {iref enable code0 code1 vb1 vb2 vb3 vcas1 vcas2 vcas3 vcc gnd}
 foreach net $nets {
-    rect metal3 -2.0 [expr {$track($net) - $half($net)}] $right [expr {$track($net) + $half($net)}]
-}
-foreach net $nets {
-    box -2.0um [expr {$track($net) - 0.25}]um -1.0um [expr {$track($net) + 0.25}]um
+    if {$net in $ports} {
+        set from -2.0
+        set to $right
+    } else {
+        set from [expr {[tcl::mathfunc::min {*}$reach($net)] - 1.5}]
+        set to [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.5}]
+    }
+    rect metal3 $from [expr {$track($net) - $half($net)}] $to [expr {$track($net) + $half($net)}]
+    box ${from}um [expr {$track($net) - 0.25}]um [expr {$from + 1.0}]um [expr {$track($net) + 0.25}]um
     label $net c metal3
     if {$net in $ports} {
         port make [expr {[lsearch $ports $net] + 1}]
