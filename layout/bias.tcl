@@ -17,14 +17,25 @@ proc make {cell params} {
 }
 
 proc place {cell x y {orientation ""}} {
+    global drawing
+    if {!$drawing} return
     box 0 0 0 0
     getcell $cell child 0 0 parent ${x}um ${y}um {*}$orientation
 }
 
 load bias
 proc rect {layer x1 y1 x2 y2} {
+    global drawing
+    if {!$drawing} return
     box ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
+}
+
+proc tag {net layer x1 y1 x2 y2} {
+    global drawing
+    if {!$drawing} return
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $net c $layer
 }
 
 # n cuts of a contact type in a row along x, centred at x y
@@ -43,22 +54,21 @@ proc half {n} {
 }
 
 # NET TRACKS
-# Every net has a Metal3 track, 0.5 um apart. gnd, vcc and the vcas3 path are wider for their DC
-# current. The nets of the lying resistors come last, so their risers cross few tracks.
-set nets {gnd vcc iref enable code0 code1 vb1 vb2 vb3 reference refcol refbase refemit refsil followcol followpull
-    casbias vsink casemit1 casemit2 casemit3 sinkemit1 sinkemit2 sinkemit3 pulltail pulltail1 pulltail2 pulltail3
-    pullbias diode sensetop sensebase clampcol clampref clampdiode supplytap hold inemit leg0emit leg1emit leg2emit
-    leg3emit legsum mirror disable sinksil1 sinksil2 sinksil3 vsil1 vsil2 vsil3 vcas1 vcas2 vcas3}
+# Every net has a Metal3 track. The ports run the whole width, each in its own row, and every
+# other track spans only its own straps and drops, so that tracks which lie apart share a row.
+# The floorplan is laid out twice: the first pass draws nothing and only finds each net's span.
+# gnd, vcc and the vcas3 path are wider for their DC current.
+set ports {iref enable code0 code1 vb1 vb2 vb3 vcas1 vcas2 vcas3 vcc gnd}
+set nets {gnd vcc iref enable code0 code1 vb1 vb2 vb3 vcas1 vcas2 vcas3 reference refcol refbase refemit refsil
+    followcol followpull casbias vsink casemit1 casemit2 casemit3 sinkemit1 sinkemit2 sinkemit3 pulltail pulltail1
+    pulltail2 pulltail3 pullbias diode sensetop sensebase clampcol clampref clampdiode supplytap hold inemit
+    leg0emit leg1emit leg2emit leg3emit legsum mirror disable sinksil1 sinksil2 sinksil3 vsil1 vsil2 vsil3}
 set wide {gnd 3.0 vcc 3.0 casemit3 1.0 sinkemit3 1.0 sinksil3 1.0 vsil3 1.0 vcas3 1.0}
-set y 4.0
 foreach net $nets {
-    set width [expr {[dict exists $wide $net] ? [dict get $wide $net] : 0.5}]
-    set track($net) [expr {$y + $width / 2}]
-    set half($net) [expr {$width / 2}]
-    set reach($net) {}
-    set y [expr {$y + $width + 0.5}]
+    set half($net) [expr {[dict exists $wide $net] ? [dict get $wide $net] / 2 : 0.25}]
+    set track($net) 0.0
 }
-set channel_top $y
+set channel_top 0.0
 
 # Metal2 strap from a contact at x y up to the track of net, with n cuts at each end.
 proc strap {net x y {n 1} {via1 1} {width 0}} {
@@ -181,14 +191,13 @@ proc mos {left cell w l ng g nets {top -2.0}} {
     return [expr {[gates $x $l $ng $top $g right] + 0.65}]
 }
 
-# Thick-oxide PMOS on its side, strips along x. Drain strips and source strips alternate from the
-# top, drains naming each drain strip in turn. The n-well tie lies under the device, its active
-# 0.9 um under the device's and so just outside the thick oxide, and one well rectangle covers
-# both. Every strip rises on its own Metal2 strap near the middle of the device, and the gates
-# join in a poly bar beyond its right end.
-proc lying_pmos {left w l ng gate source drains bulk} {
+# Thick-oxide PMOS on its side with its top at y = top, strips along x. Drain strips and source
+# strips alternate from the top, drains naming each drain strip in turn. The n-well tie lies under
+# the device, its active 0.9 um under the device's and so just outside the thick oxide, and one
+# well rectangle covers both. The device lies under other devices of the row, so every strip,
+# the tie and the gate bar beyond the right end rise to their tracks on Metal4.
+proc lying_pmos {left top w l ng gate source drains bulk} {
     set x [expr {$left + 1.9}]
-    set top -2.0
     set finger [expr {double($w) / $ng}]
     set pitch [expr {$l + 0.38}]
     set active [expr {$ng * $pitch + 0.3}]
@@ -198,7 +207,7 @@ proc lying_pmos {left w l ng gate source drains bulk} {
     set tie [expr {$top - $active - 0.9}]
     place [make ntap1 w=1u,l=[expr {$finger + 1.4}]u] [expr {$x - 1.4}] $tie 90
     rect nwell [expr {$x - 1.64}] [expr {$tie - 1.24}] [expr {$x + $finger + 0.62}] [expr {$top + 0.62}]
-    strap $bulk [expr {$x - 1.0}] [expr {$tie - 0.5}]
+    riser $bulk [expr {$x - 1.0}] [expr {$tie - 0.5}]
 
     # strips
     set middle [expr {$x + $finger / 2.0 - $ng / 2.0}]
@@ -207,7 +216,7 @@ proc lying_pmos {left w l ng gate source drains bulk} {
         set at [expr {$middle + $k}]
         set net [expr {$k % 2 ? $source : [lindex $drains [expr {$k / 2}]]}]
         rect metal1 [expr {$at - 0.25}] [expr {$y - 0.15}] [expr {$at + 0.25}] [expr {$y + 0.15}]
-        strap $net $at $y
+        riser $net $at $y
     }
 
     # gates
@@ -220,7 +229,7 @@ proc lying_pmos {left w l ng gate source drains bulk} {
     rect poly [expr {$bar - 0.15}] [expr {$first - ($ng - 1) * $pitch - $l / 2.0}] [expr {$bar + 0.15}] [expr {$first + $l / 2.0}]
     rect pc [expr {$bar - 0.08}] [expr {$first - 0.08}] [expr {$bar + 0.08}] [expr {$first + 0.08}]
     rect metal1 [expr {$bar - 0.15}] [expr {$first - 0.15}] [expr {$bar + 0.15}] [expr {$first + 0.6}]
-    strap $gate $bar [expr {$first + 0.4}]
+    riser $gate $bar [expr {$first + 0.4}]
     return [expr {$bar + 0.55}]
 }
 
@@ -243,8 +252,7 @@ proc leg {x l net n} {
 # Drain bar under the lower head of a leg resistor of length l, from x1 to x2, labelled
 proc drains {net l x1 x2 {height 0.5}} {
     rect metal1 $x1 [expr {-$l - 0.43 - $height}] $x2 [expr {-$l - 0.13}]
-    box ${x1}um [expr {-$l - 0.43 - $height}]um ${x2}um [expr {-$l - 0.43}]um
-    label $net c metal1
+    tag $net metal1 $x1 [expr {-$l - 0.43 - $height}] $x2 [expr {-$l - 0.43}]
     return [expr {-$l - 0.43 - $height}]
 }
 
@@ -316,7 +324,7 @@ proc series {left l net w ng gupper glower} {
     set base [expr {$lower - $finger}]
     place [make nmos w=${w}u,l=0.13u,ng=$ng] $x $base
     rect metal1 [expr {[strip $x 0.13 0] - 0.17}] [expr {$bottom - 0.9}] [expr {[strip $x 0.13 $ng] + 0.17}] [expr {$bottom - 0.3}]
-    label leg3series c metal1
+    tag leg3series metal1 [expr {[strip $x 0.13 0] - 0.17}] [expr {$bottom - 0.9}] [expr {[strip $x 0.13 $ng] + 0.17}] [expr {$bottom - 0.3}]
     for {set k 0} {$k <= $ng} {incr k} {
         if {$k % 2} {
             extend $x 0.13 $k $top $bar
@@ -332,114 +340,11 @@ proc series {left l net w ng gupper glower} {
     return [expr {$contact + 0.35}]
 }
 
-# reference and follower
-set x 0.0
-set x [expr {[tap $x] + 1.5}]
-set x [expr {[res1 $x rppd 2 6.19 refemit refsil 2] + 1.5}]
-set x [expr {[res1 $x rsil 0.5 5.57 refsil gnd 2] + 3.5}]
-set x [expr {[hbt $x 1 refcol refbase refemit 2 2] + 1.0}]
-set x [expr {[hbt $x 1 reference vcas3 refcol 2 2] + 1.0}]
-set x [expr {[hbt $x 8 followcol reference vb3 2 2] + 1.5}]
-set x [expr {[tap $x] + 1.5}]
-
-# base feeds and follower supply
-set x [expr {[res1 $x rppd 0.5 27.8 vb3 refbase] + 1.5}]
-set x [expr {[res $x rppd 1 19.07 2 vb3 gnd] + 1.5}]
-set x [expr {[res1 $x rppd 2 1.505 vb3 vb1] + 1.5}]
-set x [expr {[res1 $x rsil 1 4.04 vb3 vb2] + 1.5}]
-set x [expr {[res1 $x rppd 2 4.5 vcc followcol 2] + 3.5}]
-set x [expr {[hbt $x 1 followcol casbias followpull] + 1.0}]
-set x [expr {[hbt $x 10 followpull pullbias pulltail] + 1.5}]
-set x [expr {[res $x rppd 0.5 39.86 2 followpull gnd] + 1.5}]
-
-# cascode base lines
-# Each rppd half of a vcas line stands beside the rppd half of its sink copy, alike and in one piece.
-set x [expr {[res1 $x rppd 2 3.84 vcc vsil1] + 1.5}]
-set x [expr {[res1 $x rppd 2 9.63 sinkemit1 sinksil1] + 1.5}]
-set x [expr {[res1 $x rppd 2 2.305 vcc vsil2 2] + 1.5}]
-set x [expr {[res1 $x rppd 2 4.59 sinkemit2 sinksil2 2] + 1.5}]
-set x [expr {[res1 $x rppd 2 1.2 vcc vsil3 3] + 1.5}]
-set x [expr {[res1 $x rppd 2 2.435 sinkemit3 sinksil3 3] + 3.5}]
-set x [expr {[hbt $x 1 vcas1 casbias casemit1] + 1.0}]
-set x [expr {[hbt $x 2 vcas2 casbias casemit2 2 2] + 1.0}]
-set x [expr {[hbt $x 3 vcas3 casbias casemit3 3 3] + 1.0}]
-set x [expr {[hbt $x 1 casemit1 vsink sinkemit1] + 1.0}]
-set x [expr {[hbt $x 2 casemit2 vsink sinkemit2 2 2] + 1.0}]
-set x [expr {[hbt $x 4 casemit3 vsink sinkemit3 3 3] + 1.0}]
-set x [expr {[hbt $x 4 casemit1 pullbias pulltail1] + 1.0}]
-set x [expr {[hbt $x 6 casemit2 pullbias pulltail2] + 1.0}]
-set x [expr {[hbt $x 9 casemit3 pullbias pulltail3] + 1.5}]
-set x [expr {[tap $x] + 1.5}]
-
-# cascode base divider, one string of alike resistors
-set x [expr {[res1 $x rppd 0.5 13.35 vcc casbias] + 1.5}]
-set x [expr {[res1 $x rppd 0.5 8.78 casbias vsink] + 1.5}]
-set x [expr {[res1 $x rppd 0.5 25.98 vsink gnd] + 1.5}]
-
-# detector and clamp
-set x [expr {[res $x rppd 0.5 22.2 2 vcc pullbias] + 1.5}]
-set x [expr {[res1 $x rppd 0.5 17.63 pullbias diode] + 1.5}]
-set x [expr {[res1 $x rppd 4 2.26 pulltail gnd] + 1.5}]
-set x [expr {[res1 $x rppd 4 11.1 pulltail1 gnd] + 1.5}]
-set x [expr {[res1 $x rppd 4 7.4 pulltail2 gnd] + 1.5}]
-set x [expr {[res1 $x rppd 4 4.34 pulltail3 gnd] + 1.5}]
-set x [expr {[res $x rppd 0.5 21.13 2 sensetop sensebase] + 1.5}]
-set x [expr {[res $x rppd 0.5 26.49 4 vcc clampref] + 1.5}]
-set x [expr {[res $x rppd 0.5 24.05 2 clampref clampdiode] + 3.5}]
-set x [expr {[hbt $x 1 diode diode gnd] + 1.0}]
-set x [expr {[hbt $x 5 pullbias sensebase gnd] + 1.0}]
-set x [expr {[hbt $x 1 reference reference sensetop] + 1.0}]
-set x [expr {[hbt $x 1 sensebase sensebase gnd] + 1.0}]
-set x [expr {[hbt $x 1 clampcol clampref pullbias] + 1.0}]
-set x [expr {[hbt $x 1 vcc vcc clampcol] + 1.0}]
-set x [expr {[hbt $x 1 clampdiode clampdiode gnd] + 1.5}]
-set x [expr {[tap $x] + 1.5}]
-
-# supply hold
-set x [expr {[res1 $x rhigh 0.5 40.4 vcc supplytap] + 1.5}]
-set x [expr {[res1 $x rhigh 0.5 33.1 supplytap gnd] + 1.5}]
-set x [expr {[res1 $x rhigh 0.5 18.4 vcc hold] + 1.5}]
-set x [expr {[mos $x nmosHV 10 0.5 2 supplytap {gnd hold gnd}] + 1.5}]
-set x [expr {[hbt $x 2 vb3 hold gnd] + 1.5}]
-set x [expr {[tap $x] + 1.5}]
-
-# reference input and code legs
-# The input HBT and the four legs stand side by side, and so do their emitter resistors, each
-# with its switch under it.
-set x [expr {[hbt $x 4 iref iref inemit 2 2] + 1.0}]
-set x [expr {[hbt $x 2 legsum iref leg0emit] + 1.0}]
-set x [expr {[hbt $x 1 legsum iref leg1emit] + 1.0}]
-set x [expr {[hbt $x 1 legsum iref leg2emit] + 1.0}]
-set x [expr {[hbt $x 1 legsum iref leg3emit] + 1.0}]
-set x [expr {[hbt $x 4 mirror casbias legsum 2 2] + 1.5}]
-set x [expr {[tap $x 36] + 0.5}]
-set x [expr {[switched $x 2.04 inemit 2 40 4 iref inswitch 2] + 0.5}]
-set x [expr {[switched $x 4.275 leg0emit 1 20 2 enable leg0switch] + 0.5}]
-set x [expr {[parallel $x 20.31 leg1emit 5 code0 code1] + 0.5}]
-set x [expr {[switched $x 14.87 leg2emit 1 7 1 code1 leg2switch] + 0.5}]
-set x [expr {[series $x 11.81 leg3emit 16 2 code0 code1] + 1.5}]
-set x [expr {[tap $x 36] + 1.5}]
-set x [expr {[res1 $x rhigh 0.5 20 legsum gnd] + 3.0}]
-
-# reference mirror
-# MMIRROR and MREFERENCE share one PCell of 12 fingers, 100 um wide. Drain strips alternate
-# between them, so that the fingers run A B B A A B B A A B B A and both centroids fall on the
-# middle finger line.
-set x [expr {[lying_pmos $x 1200 0.5 12 mirror vcc {mirror reference mirror reference mirror reference mirror} vcc] + 3.0}]
-
-# enable
-set x [expr {[tap $x] + 1.0}]
-set x [expr {[mos $x nmosHV 1 0.5 1 enable {gnd disable}] + 1.5}]
-set x [expr {[mos $x nmosHV 10 0.5 1 disable {gnd iref}] + 1.5}]
-set x [expr {[tap $x] + 1.5}]
-set row_right $x
-
 # MIMS
 # The MIMs lie over the device row with their top edges in one line under the tracks.
 # Each plate reaches its track through a Metal4 strap: the bottom plate by a Metal5 tab,
 # the top plate by a TopMetal1 tab onto a Metal5 island beside the bottom plate.
 set cap_top -1.3
-set drops {}
 proc mim {x size top bottom} {
     global cap_top track drops reach
     place [make cmim w=${size}u,l=${size}u] $x [expr {$cap_top - $size}]
@@ -464,23 +369,13 @@ proc mim {x size top bottom} {
     return [expr {$right + 0.6}]
 }
 
-set x 0.0
-set x [expr {[mim $x 36.51 reference gnd] + 3.0}]
-set x [expr {[mim $x 44.72 vb1 gnd] + 3.0}]
-set x [expr {[mim $x 44.72 vb2 gnd] + 3.0}]
-set x [expr {[mim $x 44.72 vb3 gnd] + 3.0}]
-set x [expr {[mim $x 25.82 vcas1 gnd] + 3.0}]
-set x [expr {[mim $x 36.51 vcas2 gnd] + 3.0}]
-set x [expr {[mim $x 44.72 vcas3 gnd] + 3.0}]
-set x [expr {[mim $x 10 vcc disable] + 3.0}]
-set right [expr {max($x, $row_right)}]
-
 # LYING RESISTORS
 # The silicide half of each vcas line and that of its sink copy are too long for the row, so
 # they lie on their sides above the tracks, the sink copy just over the vcas half, and each
 # end drops to its track on Metal4. The four long rhigh resistors lie beside them. No drop may
 # pass within 1.6 um of a MIM strap or of another drop.
-set risers {}
+
+# Stack of n cuts from Metal1 at x y up to Metal4, which runs to the track of net
 proc riser {net x y {n 1}} {
     global track reach risers
     lappend risers $x
@@ -490,7 +385,7 @@ proc riser {net x y {n 1}} {
         rect $layer [expr {$x - $h}] [expr {$y - 0.2}] [expr {$x + $h}] [expr {$y + 0.2}]
     }
     cuts via3 $x $y $n
-    rect metal4 [expr {$x - $h}] [expr {$track($net) - 0.2}] [expr {$x + $h}] [expr {$y + 0.2}]
+    rect metal4 [expr {$x - $h}] [expr {min($y, $track($net)) - 0.2}] [expr {$x + $h}] [expr {max($y, $track($net)) + 0.2}]
     cuts via3 $x $track($net) $n
     lappend reach($net) [expr {$x - $h}] [expr {$x + $h}]
 }
@@ -547,33 +442,215 @@ proc pull {left level l a b} {
     return [lindex [lying rhigh $left $y 0.5 $l $a $b] 1]
 }
 
-set x 5.0
-set x [expr {[pair $x 35.65 89.4 1 1] + 4.0}]
-set x [expr {[pair $x 21.4 42.6 2 2] + 4.0}]
-set x [expr {[pair $x 11.15 22.6 3 3] + 4.0}]
-set lower $x
-set upper [expr {$x + 38.0}]
-set lower [expr {[pull $lower 0 73.5 enable gnd] + 3.0}]
-set upper [expr {[pull $upper 1 73.5 code0 gnd] + 3.0}]
-set lower [expr {[pull $lower 0 73.5 code1 gnd] + 3.0}]
-set upper [expr {[pull $upper 1 73.5 vcc disable] + 3.0}]
-set right [expr {max($lower, $upper, $right)}]
+# FLOORPLAN
+# Returns the right edge of the cell.
+proc floorplan {} {
+    # reference and follower
+    set x 0.0
+    set x [expr {[tap $x] + 1.5}]
+    set x [expr {[res1 $x rppd 2 6.19 refemit refsil 2] + 1.5}]
+    set x [expr {[res1 $x rsil 0.5 5.57 refsil gnd 2] + 3.5}]
+    set x [expr {[hbt $x 1 refcol refbase refemit 2 2] + 1.0}]
+    set x [expr {[hbt $x 1 reference vcas3 refcol 2 2] + 1.0}]
+    set x [expr {[hbt $x 8 followcol reference vb3 2 2] + 1.5}]
+    set x [expr {[tap $x] + 1.5}]
 
-# TRACKS AND LABELS
-# Ports run the whole width from the left edge, in the schematic's order. Every other track spans
-# only its own straps and drops, and its label sits at its left end.
-set ports {iref enable code0 code1 vb1 vb2 vb3 vcas1 vcas2 vcas3 vcc gnd}
+    # base feeds and follower supply
+    set x [expr {[res1 $x rppd 0.5 27.8 vb3 refbase] + 1.5}]
+    set x [expr {[res $x rppd 1 19.07 2 vb3 gnd] + 1.5}]
+    set x [expr {[res1 $x rppd 2 1.505 vb3 vb1] + 1.5}]
+    set x [expr {[res1 $x rsil 1 4.04 vb3 vb2] + 1.5}]
+    set x [expr {[res1 $x rppd 2 4.5 vcc followcol 2] + 3.5}]
+    set x [expr {[hbt $x 1 followcol casbias followpull] + 1.0}]
+    set x [expr {[hbt $x 10 followpull pullbias pulltail] + 1.5}]
+    set x [expr {[res $x rppd 0.5 39.86 2 followpull gnd] + 1.5}]
+
+    # cascode base lines
+    # Each rppd half of a vcas line stands beside the rppd half of its sink copy, alike and in
+    # one piece.
+    set x [expr {[res1 $x rppd 2 3.84 vcc vsil1] + 1.5}]
+    set x [expr {[res1 $x rppd 2 9.63 sinkemit1 sinksil1] + 1.5}]
+    set x [expr {[res1 $x rppd 2 2.305 vcc vsil2 2] + 1.5}]
+    set x [expr {[res1 $x rppd 2 4.59 sinkemit2 sinksil2 2] + 1.5}]
+    set x [expr {[res1 $x rppd 2 1.2 vcc vsil3 3] + 1.5}]
+    set x [expr {[res1 $x rppd 2 2.435 sinkemit3 sinksil3 3] + 3.5}]
+    set x [expr {[hbt $x 1 vcas1 casbias casemit1] + 1.0}]
+    set x [expr {[hbt $x 2 vcas2 casbias casemit2 2 2] + 1.0}]
+    set x [expr {[hbt $x 3 vcas3 casbias casemit3 3 3] + 1.0}]
+    set x [expr {[hbt $x 1 casemit1 vsink sinkemit1] + 1.0}]
+    set x [expr {[hbt $x 2 casemit2 vsink sinkemit2 2 2] + 1.0}]
+    set x [expr {[hbt $x 4 casemit3 vsink sinkemit3 3 3] + 1.0}]
+    set x [expr {[hbt $x 4 casemit1 pullbias pulltail1] + 1.0}]
+    set x [expr {[hbt $x 6 casemit2 pullbias pulltail2] + 1.0}]
+    set x [expr {[hbt $x 9 casemit3 pullbias pulltail3] + 1.5}]
+    set x [expr {[tap $x] + 1.5}]
+
+    # cascode base divider, one string of alike resistors
+    set x [expr {[res1 $x rppd 0.5 13.35 vcc casbias] + 1.5}]
+    set x [expr {[res1 $x rppd 0.5 8.78 casbias vsink] + 1.5}]
+    set x [expr {[res1 $x rppd 0.5 25.98 vsink gnd] + 1.5}]
+
+    # detector and clamp
+    set x [expr {[res $x rppd 0.5 22.2 2 vcc pullbias] + 1.5}]
+    set x [expr {[res1 $x rppd 0.5 17.63 pullbias diode] + 1.5}]
+    set x [expr {[res1 $x rppd 4 2.26 pulltail gnd] + 1.5}]
+    set x [expr {[res1 $x rppd 4 11.1 pulltail1 gnd] + 1.5}]
+    set x [expr {[res1 $x rppd 4 7.4 pulltail2 gnd] + 1.5}]
+    set x [expr {[res1 $x rppd 4 4.34 pulltail3 gnd] + 1.5}]
+    set x [expr {[res $x rppd 0.5 21.13 2 sensetop sensebase] + 1.5}]
+    set x [expr {[res $x rppd 0.5 26.49 4 vcc clampref] + 1.5}]
+    set x [expr {[res $x rppd 0.5 24.05 2 clampref clampdiode] + 3.5}]
+    set x [expr {[hbt $x 1 diode diode gnd] + 1.0}]
+    set x [expr {[hbt $x 5 pullbias sensebase gnd] + 1.0}]
+    set x [expr {[hbt $x 1 reference reference sensetop] + 1.0}]
+    set x [expr {[hbt $x 1 sensebase sensebase gnd] + 1.0}]
+    set x [expr {[hbt $x 1 clampcol clampref pullbias] + 1.0}]
+    set x [expr {[hbt $x 1 vcc vcc clampcol] + 1.0}]
+    set x [expr {[hbt $x 1 clampdiode clampdiode gnd] + 1.5}]
+    set x [expr {[tap $x] + 1.5}]
+
+    # supply hold
+    set x [expr {[res1 $x rhigh 0.5 40.4 vcc supplytap] + 1.5}]
+    set x [expr {[res1 $x rhigh 0.5 33.1 supplytap gnd] + 1.5}]
+    set x [expr {[res1 $x rhigh 0.5 18.4 vcc hold] + 1.5}]
+    set shallow $x
+    set x [expr {[mos $x nmosHV 10 0.5 2 supplytap {gnd hold gnd}] + 1.5}]
+    set x [expr {[hbt $x 2 vb3 hold gnd] + 1.5}]
+    set x [expr {[tap $x] + 1.5}]
+
+    # reference input and code legs
+    # The input HBT and the four legs stand side by side, and so do their emitter resistors further
+    # on, each with its switch under it.
+    set x [expr {[hbt $x 4 iref iref inemit 2 2] + 1.0}]
+    set x [expr {[hbt $x 2 legsum iref leg0emit] + 1.0}]
+    set x [expr {[hbt $x 1 legsum iref leg1emit] + 1.0}]
+    set x [expr {[hbt $x 1 legsum iref leg2emit] + 1.0}]
+    set x [expr {[hbt $x 1 legsum iref leg3emit] + 1.0}]
+    set x [expr {[hbt $x 4 mirror casbias legsum 2 2] + 1.5}]
+
+    # enable
+    set x [expr {[tap $x] + 1.0}]
+    set x [expr {[mos $x nmosHV 1 0.5 1 enable {gnd disable}] + 1.5}]
+    set x [expr {[mos $x nmosHV 10 0.5 1 disable {gnd iref}] + 1.5}]
+    set x [expr {[tap $x] + 1.5}]
+
+    # reference mirror
+    # MMIRROR and MREFERENCE share one PCell of 12 fingers, 100 um wide, which lies 3 um under
+    # the deepest of the devices from MSUPPLYSENSE to here. Drain strips alternate between the
+    # two, so that the fingers run A B B A A B B A A B B A and both centroids fall on the middle
+    # finger line.
+    set drains {mirror reference mirror reference mirror reference mirror}
+    set end [lying_pmos [expr {$shallow + 2.0}] -16.5 1200 0.5 12 mirror vcc $drains vcc]
+    set x [expr {max($x, $end + 3.0)}]
+
+    # code leg switches
+    set x [expr {[tap $x 36] + 0.5}]
+    set x [expr {[switched $x 2.04 inemit 2 40 4 iref inswitch 2] + 0.5}]
+    set x [expr {[switched $x 4.275 leg0emit 1 20 2 enable leg0switch] + 0.5}]
+    set x [expr {[parallel $x 20.31 leg1emit 5 code0 code1] + 0.5}]
+    set x [expr {[switched $x 14.87 leg2emit 1 7 1 code1 leg2switch] + 0.5}]
+    set x [expr {[series $x 11.81 leg3emit 16 2 code0 code1] + 1.5}]
+    set x [expr {[tap $x 36] + 1.5}]
+    set x [expr {[res1 $x rhigh 0.5 20 legsum gnd] + 1.5}]
+    set row_right $x
+
+    # MIMs
+    set x 0.0
+    set x [expr {[mim $x 36.51 reference gnd] + 3.0}]
+    set x [expr {[mim $x 44.72 vb1 gnd] + 3.0}]
+    set x [expr {[mim $x 44.72 vb2 gnd] + 3.0}]
+    set x [expr {[mim $x 44.72 vb3 gnd] + 3.0}]
+    set x [expr {[mim $x 25.82 vcas1 gnd] + 3.0}]
+    set x [expr {[mim $x 36.51 vcas2 gnd] + 3.0}]
+    set x [expr {[mim $x 44.72 vcas3 gnd] + 3.0}]
+    set x [expr {[mim $x 10 vcc disable] + 3.0}]
+    set right [expr {max($x, $row_right)}]
+
+    # lying resistors
+    set x 5.0
+    set x [expr {[pair $x 35.65 89.4 1 1] + 4.0}]
+    set x [expr {[pair $x 21.4 42.6 2 2] + 4.0}]
+    set x [expr {[pair $x 11.15 22.6 3 3] + 4.0}]
+    set lower $x
+    set upper [expr {$x + 38.0}]
+    set lower [expr {[pull $lower 0 73.5 enable gnd] + 3.0}]
+    set upper [expr {[pull $upper 1 73.5 code0 gnd] + 3.0}]
+    set lower [expr {[pull $lower 0 73.5 code1 gnd] + 3.0}]
+    set upper [expr {[pull $upper 1 73.5 vcc disable] + 3.0}]
+    set right [expr {max($lower, $upper, $right)}]
+    return $right
+}
+
+# SPANS
+proc pass {} {
+    global nets reach drops risers
+    foreach net $nets {
+        set reach($net) {}
+    }
+    set drops {}
+    set risers {}
+    return [floorplan]
+}
+
+set drawing 0
+set right [pass]
 foreach net $nets {
     if {$net in $ports} {
-        set from -2.0
-        set to $right
+        set from($net) -2.0
+        set to($net) $right
     } else {
-        set from [expr {[tcl::mathfunc::min {*}$reach($net)] - 1.5}]
-        set to [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.5}]
+        set from($net) [expr {[tcl::mathfunc::min {*}$reach($net)] - 1.5}]
+        set to($net) [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.5}]
     }
-    rect metal3 $from [expr {$track($net) - $half($net)}] $to [expr {$track($net) + $half($net)}]
-    box ${from}um [expr {$track($net) - 0.25}]um [expr {$from + 1.0}]um [expr {$track($net) + 0.25}]um
-    label $net c metal3
+}
+
+# ROWS
+# gnd and vcc lie nearest the devices, then the other ports in the schematic's order, then the
+# other tracks packed from the left: each row takes the leftmost track that starts at least
+# 0.5 um past its last one.
+set rows {}
+foreach net {gnd vcc iref enable code0 code1 vb1 vb2 vb3 vcas1 vcas2 vcas3} {
+    lappend rows [list $net]
+}
+set left {}
+foreach net $nets {
+    if {$net ni $ports} {
+        lappend left [list $net $from($net)]
+    }
+}
+set left [lmap item [lsort -real -index 1 $left] {lindex $item 0}]
+while {[llength $left] > 0} {
+    set row {}
+    set end -1e9
+    set rest {}
+    foreach net $left {
+        if {$from($net) >= $end + 0.5} {
+            lappend row $net
+            set end $to($net)
+        } else {
+            lappend rest $net
+        }
+    }
+    lappend rows $row
+    set left $rest
+}
+
+set y 4.0
+foreach row $rows {
+    set width [expr {2 * [tcl::mathfunc::max {*}[lmap net $row {set half($net)}]]}]
+    foreach net $row {
+        set track($net) [expr {$y + $width / 2}]
+    }
+    set y [expr {$y + $width + 0.5}]
+}
+set channel_top $y
+
+# DRAWING
+set drawing 1
+pass
+foreach net $nets {
+    rect metal3 $from($net) [expr {$track($net) - $half($net)}] $to($net) [expr {$track($net) + $half($net)}]
+    tag $net metal3 $from($net) [expr {$track($net) - 0.25}] [expr {$from($net) + 1.0}] [expr {$track($net) + 0.25}]
     if {$net in $ports} {
         port make [expr {[lsearch $ports $net] + 1}]
     }
