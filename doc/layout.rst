@@ -293,33 +293,52 @@ signoff does not check matching, so ``make centroid`` runs ``layout/centroid.py`
 Bias layout
 ===========
 
-The bias (bias) is drawn in Magic by ``layout/bias.tcl`` in the same way as the output core, from kit PCells made one at a time by ``layout/pcell.py``. Its devices stand in one row under 39 Metal3 tracks, one for each net, and the seven MIMs lie over the row on Metal5 and TopMetal1. The silicide halves of the vcas lines and of their sink copies lie on their sides above the tracks.
+The bias (bias) is drawn in Magic by ``layout/bias.tcl`` in the same way as the output core, from kit PCells made one at a time by ``layout/pcell.py``, its MOS devices included (nmos, nmosHV and pmosHV). Its devices stand in one row under the Metal3 tracks, and the eight MIMs lie over the left part of the row on Metal5 and TopMetal1. The reference mirror lies on its side under the right part of the row. The silicide halves of the vcas lines and of their sink copies, and the four long rhigh resistors, lie on their sides above the tracks.
 
 Floorplan
 ---------
 
-The row runs from left to right in six groups, each closed by a ptap1 on gnd. Only gnd taps the substrate.
+The row runs from left to right in the groups below, most of them closed by a ptap1 on gnd. Only gnd taps the substrate, and the mirror's n-well is tied to vcc.
 
-- Reference and follower: RREF, RREFSIL, QREF, QREFCAS and QFOLLOW.
+- Reference and follower: RREF, RREFSIL, QREF, QREFCAS and QFOLLOW (Nx = 8).
 - Base feeds and follower supply: RREFBASE, RPULLDOWN, RSTAGE1, RSTAGE2, RFOLLOW, QFOLLOWCAS, QFOLLOWPULL (Nx = 10) and RFOLLOWBLEED.
 - Cascode base lines: the rppd halves RVCAS1, RSINK1, RVCAS2, RSINK2, RVCAS3 and RSINK3 in pairs, then QVCAS1 to QVCAS3, QSINK1 to QSINK3 (Nx = 1, 2, 4) and QPULL1 to QPULL3 (Nx = 4, 6, 9).
 - Cascode base divider: RCASTOP, RSINKTOP and RSINKBOTTOM side by side as one string.
-- Detector and clamp: RPULLTOP, RPULLBOTTOM, the pull emitter resistors RTAIL, RPULLTAIL1, RPULLTAIL2 and RPULLTAIL3 (rppd 4 um wide, 2.26, 11.1, 7.4 and 4.34 um), RSENSETOP, RCLAMPTOP, RCLAMPBOTTOM and their seven HBTs.
+- Detector and clamp: RPULLTOP, RPULLBOTTOM, the pull emitter resistors RTAIL and RPULLTAIL1 to RPULLTAIL3, RSENSETOP, RCLAMPTOP, RCLAMPBOTTOM and their seven HBTs.
 - Supply hold: RTAPTOP and RTAPBOTTOM side by side, RHOLD, MSUPPLYSENSE and QHOLD.
+- Reference input: QIN, QLEG0 to QLEG3 and QLEGCAS side by side.
+- Enable: MINVERT and MSHUNT between two ptap1.
+- Code legs: RIN and RLEG0 to RLEG3 standing side by side, each with its switch under it, between two ptap1 36 um long, so that every switch lies within 20 um of a tie (LU.b). MLEG1A and MLEG1B stand side by side under RLEG1, and MLEG3A stands over MLEG3B under RLEG3. RLEGBLEED closes the row.
 
-The nmosHV PCell contacts only the source and drain of MSUPPLYSENSE, so both gates run up into a poly bar with one contact beside the device, and both sources join on a Metal1 bar below it. Every device in the row reaches its tracks on Metal2 straps. The lying resistors reach theirs on Metal4 drops, which the script keeps at least 1 um from every MIM strap. Every net has a labelled track, including the new inner nets vsink, sinksil1 to sinksil3, supplytap and hold.
+MMIRROR and MREFERENCE are one pmosHV of 12 fingers, 100 um by 0.5 um each. Standing, it would make the cell about 55 um deeper, so it lies on its side under the devices from MSUPPLYSENSE to MSHUNT, its n-well 3.4 um under MSHUNT, the deepest of them. An ntap1 lies under it along its whole length, its active 0.9 um under the device's and so just outside the thick oxide (TGO.b), with one n-well over both, so every p+ active lies within 20 um of the tie (LU.a). Every source and drain strip, the tie and the gate bar beyond the right end rise to their tracks on stacks of one cut at each level and Metal4 above, which passes over the devices of the row. The strips rise near the middle of the device.
 
-Matched resistors
------------------
+The MIMs are CIREF, CVB1 to CVB3, CVCAS1 to CVCAS3 and CDISABLE (10 um, vcc on its top plate) from left to right. The lying resistors are RVCASSIL1 to RVCASSIL3 and RSINKSIL1 to RSINKSIL3 in pairs, and RENABLEDOWN, RCODE0DOWN, RCODE1DOWN and RDISABLE (rhigh, 0.5 um wide, 73.5 um long) on the same two levels to their right. Each end drops to its track on Metal4, and the script keeps every drop at least 1.6 um from every MIM strap and from every other drop, because a drop from the upper level passes the lower one.
 
-Each vcas drop is set by the ratio of RVCASn and RVCASSILn to RSINKn and RSINKSILn, so each half stands or lies beside its partner, alike in width and orientation. No resistor of these pairs is folded.
+The MOS PCells contact only sources and drains. Every gate of a standing device runs up into a poly bar above it, contacted beside it, and every source and drain strip rises on its own Metal2 strap. The leg switches are wired in place instead. Their drain strips run straight up on Metal1 to a bar under the lower head of their resistor, their source strips run down to a Metal1 bar that rises to gnd beside the column, and the local nets (inswitch, leg0switch to leg3switch and leg3series) are labelled on those bars.
 
-.. list-table:: Matched resistors
+Tracks
+------
+
+Every net has a labelled Metal3 track, so a testbench reaches every inner net of the extracted bias. The 12 ports run the whole width, each in its own row, with gnd and vcc nearest the devices. Every other track spans only its own straps and drops, and the script packs these tracks from the left into shared rows, 0.5 um apart within a row. For this it lays the floorplan out twice: the first pass draws nothing and only records where each net is reached. The 42 inner tracks fill 11 rows, so the track band is 30.5 um tall, against 61.5 um with a row for each net (the layout of commit d2dce6c).
+
+Matched devices
+---------------
+
+.. list-table:: Matched devices
    :header-rows: 1
 
-   * - Resistors
+   * - Devices
      - Drawn
      - Placement
+   * - QIN and QLEG0 to QLEG3
+     - npn13G2, Nx = 4, 2, 1, 1 and 1
+     - side by side in one row
+   * - RIN and RLEG0 to RLEG3
+     - rppd, 1 um wide, 2.04, 4.275, 20.31, 14.87 and 11.81 um
+     - standing side by side, tops in one line, each switch under its resistor
+   * - MMIRROR and MREFERENCE
+     - one pmosHV, 12 fingers of 100 um by 0.5 um
+     - drain strips alternate, so the fingers run A B B A A B B A A B B A and both devices have their centroid at the middle of the device
    * - RVCAS1 and RSINK1, RVCAS2 and RSINK2, RVCAS3 and RSINK3
      - rppd, 2 um wide, 3.84 and 9.63 um, 2.305 and 4.59 um, 1.2 and 2.435 um
      - standing side by side in the row
@@ -333,14 +352,59 @@ Each vcas drop is set by the ratio of RVCASn and RVCASSILn to RSINKn and RSINKSI
      - rhigh, 0.5 um wide, 40.4 and 33.1 um
      - standing side by side in the row
 
-The row is about 46 um deep, set by the 44.72 um MIMs, and RSINKSIL1 is 89.4 um long. It cannot be folded either. Each extra pair of heads adds what 1.337 um of rsil adds, and shortening the segments by that much would leave the summed length 1.5% short, past the 1% that LVS allows (see the design-failure note on folded resistors in the drawn bias). Without that correction the ratio of the pair would move by about 2%. The three silicide pairs therefore lie above the tracks, each resistor in one piece. The rppd halves are short enough to stand in the row.
+Each vcas drop is set by the ratio of RVCASn and RVCASSILn to RSINKn and RSINKSILn, so each half stands or lies beside its partner, alike in width and orientation. No resistor of these pairs is folded. The row is about 46 um deep, set by the 44.72 um MIMs, and RSINKSIL1 is 89.4 um long. Each extra pair of heads adds what 1.337 um of rsil adds, and shortening the segments by that much would leave the summed length 1.5% short, past the 1% that LVS allows (see the design-failure note on folded resistors in the drawn bias). Without that correction the ratio of the pair would move by about 2%. The three silicide pairs therefore lie above the tracks, each resistor in one piece.
 
-Every length lies on the kit's 5 nm grid and equals the schematic, except RVCAS3 (1.2 um for 1.202 um), within 0.2%.
+Every length lies on the kit's 5 nm grid and equals the schematic, except RLEG0 (4.275 um for 4.274 um), RSTAGE1 (1.505 um for 1.504 um) and RVCAS3 (1.2 um for 1.202 um), all within 0.2%.
+
+Current ratings
+---------------
+
+The kit's DC ratings (1 mA per um of Metal1, 2 mA per um of Metal2 to Metal5, 0.4 mA per Via1 to Via3 cut) hold on every path of the bias at its current at each of the four corners. A strap or a riser of several cuts holds them in one row across it, with the same count at each via level. The currents below were read at the end of a 600 ns power-up transient of the whole amplifier with the schematic bias, from a copy of the operating_point testbench that saves device currents, run with ``signoff sim --schematic`` at each corner on the schematic of commit 219c5e9.
+
+.. list-table:: Paths above 0.4 mA
+   :header-rows: 1
+
+   * - Path
+     - Current at tt (mA)
+     - Highest (mA)
+     - Drawn
+   * - RVCAS3, RVCASSIL3, QVCAS3, QSINK3, RSINK3 and RSINKSIL3
+     - 0.75 to 0.84
+     - 1.00 (fast_cold)
+     - three cuts at each strap and riser, Metal1 jogs and pads at least 1.3 um tall, Metal4 drops 1.12 um wide, tracks 1 um of Metal3
+   * - RVCAS2, RVCASSIL2, QVCAS2, QSINK2, RSINK2 and RSINKSIL2
+     - 0.41 to 0.46
+     - 0.56 (fast_cold)
+     - two cuts at each strap and riser
+   * - RFOLLOW and QFOLLOW
+     - 0.29 to 0.32
+     - 0.52 (slow_hot)
+     - two cuts at each strap
+   * - QIN, RIN and MIN
+     - 0.50
+     - 0.50
+     - two cuts at each strap, a Metal1 drain bar 0.8 um tall, drain extensions 0.34 um wide (0.25 mA each), a source bar 0.6 um tall
+   * - QREF, QREFCAS, RREF and RREFSIL
+     - 0.47
+     - 0.49 (fast_cold)
+     - two cuts at each strap, a Metal1 pad over the narrow RREFSIL head
+   * - QLEGCAS and MMIRROR, MREFERENCE
+     - 0.51 and 0.50
+     - 0.52 (fast_cold)
+     - two cuts at each QLEGCAS strap, one riser for each PMOS strip, which carries at most 0.17 mA (0.09 mA on each side of its riser)
+   * - vcc and gnd
+     - about 3 and 3.5
+     -
+     - tracks 3 um of Metal3
+
+The metal inside the kit's PCells is not checked, nor does any script count the bias's cuts as ``make ratings`` does for the output core.
 
 Results
 -------
 
-The CI run of ``.ci/run`` on a clean clone at commit 8948ab8 ends in SIGNOFF PASS on signoff/bias.toml. DRC (the kit's KLayout deck) finds no violation, and LVS matches every device and the 9 ports. The cell is 39437 um2 (bias.area_um2), against 36266 um2 with one shared pull resistor (``signoff run signoff/bias.toml`` at commit 6b8f03e) and 26664 um2 for the bias before the new schematic (``make signoff`` at commit 5c05996). The extraction holds 2166 fF of wiring capacitance (bias.wiring_fF).
+``signoff run signoff/bias.toml`` after ``make netlists layout`` at commit 219c5e9 ends in SIGNOFF PASS. DRC (the kit's KLayout deck) finds no violation, and LVS matches every device and the 12 ports. The cell is 45050 um2 (bias.area_um2, 534 by 84 um), against 71977 um2 with a track row for each net and the mirror in the row (``signoff run signoff/bias.toml --only drc,lvs`` at commit d2dce6c) and 39437 um2 before the reference input, the code legs and enable (CI run at commit 8948ab8). The extraction holds 1929 fF of wiring capacitance (bias.wiring_fF).
+
+The extracted netlist holds 118 devices against the schematic's 93, because it lists every MOS finger (12 in the mirror, 2 in MSUPPLYSENSE, 13 in the thin-oxide switches) and every segment of a folded resistor (14 for 6 resistors) as its own device.
 
 .. list-table:: Rows on the extracted bias (same run)
    :header-rows: 1
@@ -351,32 +415,14 @@ The CI run of ``.ci/run`` on a clean clone at commit 8948ab8 ends in SIGNOFF PAS
      - Range
      - Limit
    * - bias_startup
-     - 24.86 dB
-     - slow_cold, 85 C, 2.375 V
-     - 24.86 to 33.65 dB over 16 points
+     - 24.98 dB
+     - slow process, 85 C, 2.375 V
+     - 24.98 to 33.72 dB over 16 points
      - at least 10 dB
    * - bias_loop_pm
-     - 50.91 deg
+     - 67.03 deg
      - fast_cold
-     - 56.99 (tt), 60.26 (slow_cold), 64.70 (slow_hot) deg
+     - 73.45 (tt), 88.14 (slow_cold), 83.66 (slow_hot) deg
      - at least 45 deg
 
-The whole amplifier with the output core and the bias of commit 6b8f03e extracted, and the driver and interstage cores as schematics, gave the figures below. The load is the one-minute average from ``uptime`` just before each run, on 8 cores shared with two other jobs.
-
-.. list-table:: Chain runs on the extracted bias
-   :header-rows: 1
-
-   * - Command
-     - Figures
-     - cpu_s
-     - Load
-   * - ``signoff sim -j 2 signoff/hawtern.toml compression --corner fast_cold --samples 0 --at vdd=2.625 --at temp=-20 --at coil_rdc=-1 --at iref_dc=0.5m``
-     - OP1dB 10.58 dBm, vce_peak_v 1.470 V, stage currents 12.079, 24.126 and 40.385 mA
-     - 38.2 s
-     - 4.51
-   * - ``signoff sim -j 2 signoff/hawtern.toml power --corner tt --samples 0 --at coil_rdc=-1 --at iref_dc=0.5m``
-     - 196.0 mW, stage currents 12.013, 23.955 and 39.856 mA, vce_powerup_v 1.532 V
-     - 8.0 s
-     - 2.82
-
-The stepped transient stays under its 60 s. The same two commands with ``--schematic``, where every cell is a schematic, gave the same driver and interstage currents to the last printed digit, 195.8 mW, and 31.7 and 6.3 s of CPU time, so the drawn bias sets the stage currents as its schematic does.
+Each startup run took 199 to 235 s of ngspice CPU time on the extracted bias in that run. At tt, 85 C and 2.375 V it took 231 s, against 85 s with the schematic bias (``signoff sim signoff/bias.toml startup --corner tt --schematic --at temp=85 --at vdd=2.375`` at commit 219c5e9), and both gave 28.77 dB.
