@@ -61,7 +61,7 @@ proc half {n} {
 set ports {iref enable code0 code1 vb1 vb2 vb3 vcas1 vcas2 vcas3 vcc gnd}
 set nets {gnd vcc iref enable code0 code1 vb1 vb2 vb3 vcas1 vcas2 vcas3 reference refcol refbase refemit refsil
     followcol followpull casbias vsink casemit1 casemit2 casemit3 sinkemit1 sinkemit2 sinkemit3 pulltail pulltail1
-    pulltail2 pulltail3 pullbias diode sensetop sensebase clampcol clampref clampdiode supplytap hold inemit
+    pulltail2 pulltail3 pullbias diode sensebase clampcol clamptop clampref clampdiode supplytap hold inemit
     leg0emit leg1emit leg2emit leg3emit legsum mirror disable sinksil1 sinksil2 sinksil3 vsil1 vsil2 vsil3}
 set wide {gnd 3.0 vcc 3.0 casemit3 1.0 sinkemit3 1.0 sinksil3 1.0 vsil3 1.0 vcas3 1.0}
 foreach net $nets {
@@ -344,11 +344,13 @@ proc series {left l net w ng gupper glower} {
 # The MIMs lie over the device row with their top edges in one line under the tracks.
 # Each plate reaches its track through a Metal4 strap: the bottom plate by a Metal5 tab,
 # the top plate by a TopMetal1 tab onto a Metal5 island beside the bottom plate.
+# CIREF is deeper than the row, so it rises over the lower tracks instead of deepening the
+# cell. Its bottom plate is gnd and shields the tracks from the reference node above it.
 set cap_top -1.3
-proc mim {x size top bottom} {
+proc mim {x size top bottom {rise 0}} {
     global cap_top track drops reach
-    place [make cmim w=${size}u,l=${size}u] $x [expr {$cap_top - $size}]
-    set y $cap_top
+    set y [expr {$cap_top + $rise}]
+    place [make cmim w=${size}u,l=${size}u] $x [expr {$y - $size}]
     rect metal5 [expr {$x + 1.0}] [expr {$y + 0.5}] [expr {$x + 3.0}] [expr {$y + 8.0}]
     set drop [expr {$x + 2.0}]
     lappend drops $drop
@@ -497,15 +499,15 @@ proc floorplan {} {
     set x [expr {[res1 $x rppd 4 11.1 pulltail1 gnd] + 1.5}]
     set x [expr {[res1 $x rppd 4 7.4 pulltail2 gnd] + 1.5}]
     set x [expr {[res1 $x rppd 4 4.34 pulltail3 gnd] + 1.5}]
-    set x [expr {[res $x rppd 0.5 21.13 2 sensetop sensebase] + 1.5}]
+    set x [expr {[res $x rppd 0.5 21.13 2 vb3 sensebase] + 1.5}]
     set x [expr {[res $x rppd 0.5 26.49 4 vcc clampref] + 1.5}]
     set x [expr {[res $x rppd 0.5 24.05 2 clampref clampdiode] + 3.5}]
     set x [expr {[hbt $x 1 diode diode gnd] + 1.0}]
     set x [expr {[hbt $x 5 pullbias sensebase gnd] + 1.0}]
-    set x [expr {[hbt $x 1 reference reference sensetop] + 1.0}]
     set x [expr {[hbt $x 1 sensebase sensebase gnd] + 1.0}]
     set x [expr {[hbt $x 1 clampcol clampref pullbias] + 1.0}]
-    set x [expr {[hbt $x 1 vcc vcc clampcol] + 1.0}]
+    set x [expr {[hbt $x 1 vcc vcc clamptop] + 1.0}]
+    set x [expr {[hbt $x 1 clamptop clamptop clampcol] + 1.0}]
     set x [expr {[hbt $x 1 clampdiode clampdiode gnd] + 1.5}]
     set x [expr {[tap $x] + 1.5}]
 
@@ -546,17 +548,17 @@ proc floorplan {} {
     # code leg switches
     set x [expr {[tap $x 36] + 0.5}]
     set x [expr {[switched $x 2.04 inemit 2 40 4 iref inswitch 2] + 0.5}]
-    set x [expr {[switched $x 4.275 leg0emit 1 20 2 enable leg0switch] + 0.5}]
-    set x [expr {[parallel $x 20.31 leg1emit 5 code0 code1] + 0.5}]
-    set x [expr {[switched $x 14.87 leg2emit 1 7 1 code1 leg2switch] + 0.5}]
-    set x [expr {[series $x 11.81 leg3emit 16 2 code0 code1] + 1.5}]
+    set x [expr {[switched $x 4.705 leg0emit 1 20 2 enable leg0switch] + 0.5}]
+    set x [expr {[parallel $x 20.79 leg1emit 5 code0 code1] + 0.5}]
+    set x [expr {[switched $x 15.25 leg2emit 1 7 1 code1 leg2switch] + 0.5}]
+    set x [expr {[series $x 12.16 leg3emit 16 2 code0 code1] + 1.5}]
     set x [expr {[tap $x 36] + 1.5}]
     set x [expr {[res1 $x rhigh 0.5 20 legsum gnd] + 1.5}]
     set row_right $x
 
     # MIMs
     set x 0.0
-    set x [expr {[mim $x 36.51 reference gnd] + 3.0}]
+    set x [expr {[mim $x 60 reference gnd 15.28] + 3.0}]
     set x [expr {[mim $x 44.72 vb1 gnd] + 3.0}]
     set x [expr {[mim $x 44.72 vb2 gnd] + 3.0}]
     set x [expr {[mim $x 44.72 vb3 gnd] + 3.0}]
