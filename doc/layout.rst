@@ -293,7 +293,7 @@ signoff does not check matching, so ``make centroid`` runs ``layout/centroid.py`
 Bias layout
 ===========
 
-The bias (bias) is drawn in Magic by ``layout/bias.tcl`` in the same way as the output core, from kit PCells made one at a time by ``layout/pcell.py``, its MOS devices included (nmos, nmosHV and pmosHV). Its devices stand in one row under the Metal3 tracks, and the eight MIMs lie over the left part of the row on Metal5 and TopMetal1. The reference mirror lies on its side under the right part of the row. The silicide halves of the vcas lines and of their sink copies, and the four long rhigh resistors, lie on their sides above the tracks.
+The bias (bias) is drawn in Magic by ``layout/bias.tcl`` in the same way as the output core, from kit PCells made one at a time by ``layout/pcell.py``, its MOS devices included (nmos, nmosHV and pmosHV). Its devices stand in one row under the Metal3 tracks, and the eight MIMs lie over the left part of the row on Metal5 and TopMetal1, the largest of them (CIREF) reaching up over the lowest tracks. The reference mirror lies on its side under the right part of the row. The silicide halves of the vcas lines and of their sink copies, and the four long rhigh resistors, lie on their sides above the tracks.
 
 Floorplan
 ---------
@@ -304,7 +304,7 @@ The row runs from left to right in the groups below, most of them closed by a pt
 - Base feeds and follower supply: RREFBASE, RPULLDOWN, RSTAGE1, RSTAGE2, RFOLLOW, QFOLLOWCAS, QFOLLOWPULL (Nx = 10) and RFOLLOWBLEED.
 - Cascode base lines: the rppd halves RVCAS1, RSINK1, RVCAS2, RSINK2, RVCAS3 and RSINK3 in pairs, then QVCAS1 to QVCAS3, QSINK1 to QSINK3 (Nx = 1, 2, 4) and QPULL1 to QPULL3 (Nx = 4, 6, 9).
 - Cascode base divider: RCASTOP, RSINKTOP and RSINKBOTTOM side by side as one string.
-- Detector and clamp: RPULLTOP, RPULLBOTTOM, the pull emitter resistors RTAIL and RPULLTAIL1 to RPULLTAIL3, RSENSETOP, RCLAMPTOP, RCLAMPBOTTOM and their seven HBTs.
+- Detector and clamp: RPULLTOP, RPULLBOTTOM, the pull emitter resistors RTAIL and RPULLTAIL1 to RPULLTAIL3, RSENSETOP, RCLAMPTOP, RCLAMPBOTTOM and their seven HBTs, among them the clamp's two stacked diodes QCLAMPTOP and QCLAMPTOP2.
 - Supply hold: RTAPTOP and RTAPBOTTOM side by side, RHOLD, MSUPPLYSENSE and QHOLD.
 - Reference input: QIN, QLEG0 to QLEG3 and QLEGCAS side by side.
 - Enable: MINVERT and MSHUNT between two ptap1.
@@ -312,7 +312,7 @@ The row runs from left to right in the groups below, most of them closed by a pt
 
 MMIRROR and MREFERENCE are one pmosHV of 12 fingers, 100 um by 0.5 um each. Standing, it would make the cell about 55 um deeper, so it lies on its side under the devices from MSUPPLYSENSE to MSHUNT, its n-well 3.4 um under MSHUNT, the deepest of them. An ntap1 lies under it along its whole length, its active 0.9 um under the device's and so just outside the thick oxide (TGO.b), with one n-well over both, so every p+ active lies within 20 um of the tie (LU.a). Every source and drain strip, the tie and the gate bar beyond the right end rise to their tracks on stacks of one cut at each level and Metal4 above, which passes over the devices of the row. The strips rise near the middle of the device.
 
-The MIMs are CIREF, CVB1 to CVB3, CVCAS1 to CVCAS3 and CDISABLE (10 um, vcc on its top plate) from left to right. The lying resistors are RVCASSIL1 to RVCASSIL3 and RSINKSIL1 to RSINKSIL3 in pairs, and RENABLEDOWN, RCODE0DOWN, RCODE1DOWN and RDISABLE (rhigh, 0.5 um wide, 73.5 um long) on the same two levels to their right. Each end drops to its track on Metal4, and the script keeps every drop at least 1.6 um from every MIM strap and from every other drop, because a drop from the upper level passes the lower one.
+The MIMs are CIREF, CVB1 to CVB3, CVCAS1 to CVCAS3 and CDISABLE (10 um, vcc on its top plate) from left to right. Every MIM but CIREF has its top edge on one line under the tracks. CIREF is 60 um square, deeper than the row, so it is raised by 15.28 um, which puts its bottom edge in line with the 44.72 um MIMs and keeps the cell's depth. Its plates then lie over the port tracks from gnd to code1, with its bottom plate (gnd, Metal5) between them and the reference node on TopMetal1. At the common top edge it would have deepened the cell by 15.28 um, about 8200 um2. The lying resistors are RVCASSIL1 to RVCASSIL3 and RSINKSIL1 to RSINKSIL3 in pairs, and RENABLEDOWN, RCODE0DOWN, RCODE1DOWN and RDISABLE (rhigh, 0.5 um wide, 73.5 um long) on the same two levels to their right. Each end drops to its track on Metal4, and the script keeps every drop at least 1.6 um from every MIM strap and from every other drop, because a drop from the upper level passes the lower one.
 
 The MOS PCells contact only sources and drains. Every gate of a standing device runs up into a poly bar above it, contacted beside it, and every source and drain strip rises on its own Metal2 strap. The leg switches are wired in place instead. Their drain strips run straight up on Metal1 to a bar under the lower head of their resistor, their source strips run down to a Metal1 bar that rises to gnd beside the column, and the local nets (inswitch, leg0switch to leg3switch and leg3series) are labelled on those bars.
 
@@ -334,7 +334,7 @@ Matched devices
      - npn13G2, Nx = 4, 2, 1, 1 and 1
      - side by side in one row
    * - RIN and RLEG0 to RLEG3
-     - rppd, 1 um wide, 2.04, 4.275, 20.31, 14.87 and 11.81 um
+     - rppd, 1 um wide, 2.04, 4.705, 20.79, 15.25 and 12.16 um
      - standing side by side, tops in one line, each switch under its resistor
    * - MMIRROR and MREFERENCE
      - one pmosHV, 12 fingers of 100 um by 0.5 um
@@ -354,12 +354,12 @@ Matched devices
 
 Each vcas drop is set by the ratio of RVCASn and RVCASSILn to RSINKn and RSINKSILn, so each half stands or lies beside its partner, alike in width and orientation. No resistor of these pairs is folded. The row is about 46 um deep, set by the 44.72 um MIMs, and RSINKSIL1 is 89.4 um long. Each extra pair of heads adds what 1.337 um of rsil adds, and shortening the segments by that much would leave the summed length 1.5% short, past the 1% that LVS allows (see the design-failure note on folded resistors in the drawn bias). Without that correction the ratio of the pair would move by about 2%. The three silicide pairs therefore lie above the tracks, each resistor in one piece.
 
-Every length lies on the kit's 5 nm grid and equals the schematic, except RLEG0 (4.275 um for 4.274 um), RSTAGE1 (1.505 um for 1.504 um) and RVCAS3 (1.2 um for 1.202 um), all within 0.2%.
+Every length lies on the kit's 5 nm grid and equals the schematic, except RLEG0 (4.705 um for 4.706 um), RSTAGE1 (1.505 um for 1.504 um) and RVCAS3 (1.2 um for 1.202 um), all within 0.2%.
 
 Current ratings
 ---------------
 
-The kit's DC ratings (1 mA per um of Metal1, 2 mA per um of Metal2 to Metal5, 0.4 mA per Via1 to Via3 cut) hold on every path of the bias at its current at each of the four corners. A strap or a riser of several cuts holds them in one row across it, with the same count at each via level. The currents below were read at the end of a 600 ns power-up transient of the whole amplifier with the schematic bias, from a copy of the operating_point testbench that saves device currents, run with ``signoff sim --schematic`` at each corner on the schematic of commit 219c5e9.
+The kit's DC ratings (1 mA per um of Metal1, 2 mA per um of Metal2 to Metal5, 0.4 mA per Via1 to Via3 cut) hold on every path of the bias at its current at each of the four corners. A strap or a riser of several cuts holds them in one row across it, with the same count at each via level. The currents below were read at the end of a 600 ns power-up transient of the whole amplifier with the schematic bias, from a copy of the operating_point testbench that saves device currents, run with ``signoff sim --schematic`` at each corner on the schematic of commit 0ef96b5.
 
 .. list-table:: Paths above 0.4 mA
    :header-rows: 1
@@ -373,12 +373,12 @@ The kit's DC ratings (1 mA per um of Metal1, 2 mA per um of Metal2 to Metal5, 0.
      - 1.00 (fast_cold)
      - three cuts at each strap and riser, Metal1 jogs and pads at least 1.3 um tall, Metal4 drops 1.12 um wide, tracks 1 um of Metal3
    * - RVCAS2, RVCASSIL2, QVCAS2, QSINK2, RSINK2 and RSINKSIL2
-     - 0.41 to 0.46
+     - 0.41 to 0.47
      - 0.56 (fast_cold)
      - two cuts at each strap and riser
    * - RFOLLOW and QFOLLOW
-     - 0.29 to 0.32
-     - 0.52 (slow_hot)
+     - 0.32 to 0.35
+     - 0.55 (slow_hot)
      - two cuts at each strap
    * - QIN, RIN and MIN
      - 0.50
@@ -389,20 +389,20 @@ The kit's DC ratings (1 mA per um of Metal1, 2 mA per um of Metal2 to Metal5, 0.
      - 0.49 (fast_cold)
      - two cuts at each strap, a Metal1 pad over the narrow RREFSIL head
    * - QLEGCAS and MMIRROR, MREFERENCE
-     - 0.51 and 0.50
-     - 0.52 (fast_cold)
+     - 0.48 and 0.47
+     - 0.49 (fast_cold)
      - two cuts at each QLEGCAS strap, one riser for each PMOS strip, which carries at most 0.17 mA (0.09 mA on each side of its riser)
    * - vcc and gnd
      - about 3 and 3.5
      -
      - tracks 3 um of Metal3
 
-The metal inside the kit's PCells is not checked, nor does any script count the bias's cuts as ``make ratings`` does for the output core.
+Every other path stays under 0.4 mA, so one cut holds it. The clamp's diodes QCLAMPTOP and QCLAMPTOP2 carry at most 0.05 mA (slow_hot), and RSENSETOP carries 0.03 mA from vb3. The metal inside the kit's PCells is not checked, nor does any script count the bias's cuts as ``make ratings`` does for the output core.
 
 Results
 -------
 
-``signoff run signoff/bias.toml`` after ``make netlists layout`` at commit 219c5e9 ends in SIGNOFF PASS. DRC (the kit's KLayout deck) finds no violation, and LVS matches every device and the 12 ports. The cell is 45050 um2 (bias.area_um2, 534 by 84 um), against 71977 um2 with a track row for each net and the mirror in the row (``signoff run signoff/bias.toml --only drc,lvs`` at commit d2dce6c) and 39437 um2 before the reference input, the code legs and enable (CI run at commit 8948ab8). The extraction holds 1929 fF of wiring capacitance (bias.wiring_fF).
+``signoff run signoff/bias.toml`` after ``make netlists layout`` at commit 0ef96b5 ends in SIGNOFF PASS. DRC (the kit's KLayout deck) finds no violation, and LVS matches every device and the 12 ports. The cell is 45050 um2 (bias.area_um2, 534 by 84 um), as it was for the older schematic at commit 219c5e9, because the raised CIREF leaves the outline unchanged. It was 71977 um2 with a track row for each net and the mirror in the row (``signoff run signoff/bias.toml --only drc,lvs`` at commit d2dce6c) and 39437 um2 before the reference input, the code legs and enable (CI run at commit 8948ab8). The extraction holds 1937 fF of wiring capacitance (bias.wiring_fF), against 1929 fF at commit 219c5e9.
 
 The extracted netlist holds 118 devices against the schematic's 93, because it lists every MOS finger (12 in the mirror, 2 in MSUPPLYSENSE, 13 in the thin-oxide switches) and every segment of a folded resistor (14 for 6 resistors) as its own device.
 
@@ -415,14 +415,16 @@ The extracted netlist holds 118 devices against the schematic's 93, because it l
      - Range
      - Limit
    * - bias_startup
-     - 24.98 dB
+     - 24.96 dB
      - slow process, 85 C, 2.375 V
-     - 24.98 to 33.72 dB over 16 points
+     - 24.96 to 33.72 dB over 16 points
      - at least 10 dB
    * - bias_loop_pm
-     - 67.03 deg
+     - 78.65 deg
      - fast_cold
-     - 73.45 (tt), 88.14 (slow_cold), 83.66 (slow_hot) deg
+     - 82.45 (tt), 93.98 (slow_cold), 88.92 (slow_hot) deg
      - at least 45 deg
 
-Each startup run took 199 to 235 s of ngspice CPU time on the extracted bias in that run. At tt, 85 C and 2.375 V it took 231 s, against 85 s with the schematic bias (``signoff sim signoff/bias.toml startup --corner tt --schematic --at temp=85 --at vdd=2.375`` at commit 219c5e9), and both gave 28.77 dB.
+The lowest phase margin was 67.03 deg with the older schematic (the run at commit 219c5e9).
+
+Each startup run took 155 to 187 s of ngspice CPU time on the extracted bias in that run. At tt, 85 C and 2.375 V it took 168 s, against 109 s with the schematic bias (``signoff sim signoff/bias.toml startup --corner tt --schematic --at temp=85 --at vdd=2.375`` at commit 0ef96b5), and both gave 28.77 dB.
