@@ -120,7 +120,7 @@ foreach run $runs
   save v(xdut.xoutput.cn) v(xdut.xoutput.cp) v(xdut.xoutput.en) v(xdut.xoutput.ep)
   save v(xdut.xoutput.xcore.xn) v(xdut.xoutput.xcore.xp)
   save v(xdut.xbias.clamptop)
-  save v(xdut.xbias.refcol) v(xdut.xbias.diode) v(xdut.xbias.sensetop) v(xdut.xbias.sensebase) v(xdut.xbias.clampcol) v(xdut.vcci) v(xdut.xbias.clampdiode) v(xdut.xbias.followpull) v(xdut.xbias.pulltail)
+  save v(xdut.xbias.refcol) v(xdut.xbias.diode) v(xdut.xbias.sensebase) v(xdut.xbias.clampcol) v(xdut.vcci) v(xdut.xbias.clampdiode) v(xdut.xbias.followpull) v(xdut.xbias.pulltail)
 
   * TRANSIENTS
   * The turn-on starts from the operating point with enable low and runs five times the 200 ns
