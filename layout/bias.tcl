@@ -344,12 +344,10 @@ proc series {left l net w ng gupper glower} {
 # The MIMs lie over the device row with their top edges in one line under the tracks.
 # Each plate reaches its track through a Metal4 strap: the bottom plate by a Metal5 tab,
 # the top plate by a TopMetal1 tab onto a Metal5 island beside the bottom plate.
-# CIREF is deeper than the row, so it rises over the lower tracks instead of deepening the
-# cell. Its bottom plate is gnd and shields the tracks from the reference node above it.
 set cap_top -1.3
-proc mim {x size top bottom {rise 0}} {
+proc mim {x size top bottom} {
     global cap_top track drops reach
-    set y [expr {$cap_top + $rise}]
+    set y $cap_top
     place [make cmim w=${size}u,l=${size}u] $x [expr {$y - $size}]
     rect metal5 [expr {$x + 1.0}] [expr {$y + 0.5}] [expr {$x + 3.0}] [expr {$y + 8.0}]
     set drop [expr {$x + 2.0}]
@@ -558,7 +556,7 @@ proc floorplan {} {
 
     # MIMs
     set x 0.0
-    set x [expr {[mim $x 60 reference gnd 15.28] + 3.0}]
+    set x [expr {[mim $x 36.51 reference gnd] + 3.0}]
     set x [expr {[mim $x 44.72 vb1 gnd] + 3.0}]
     set x [expr {[mim $x 44.72 vb2 gnd] + 3.0}]
     set x [expr {[mim $x 44.72 vb3 gnd] + 3.0}]

@@ -63,10 +63,10 @@ C {sg13g2_pr/rsil.sym} 1400 -350 0 0 {name=RSTAGE2 w=1e-06 l=4.04e-06 model=rsil
 C {lab_pin.sym} 1400 -380 0 0 {name=l25 lab=vb3}
 C {lab_pin.sym} 1400 -320 0 0 {name=l26 lab=vb2}
 T {interstage has a smaller Ib rb product} 1430 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 -100 0 0 {name=CIREF model=cap_cmim w=6e-05 l=6e-05 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 -100 0 0 {name=CIREF model=cap_cmim w=3.651e-05 l=3.651e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -130 0 0 {name=l27 lab=reference}
 C {lab_pin.sym} 1400 -70 0 0 {name=l28 lab=gnd}
-T {5.4 pF dominant pole, also slows the reference node through enable edges} 1430 -120 0 0 0.2 0.2 {}
+T {2 pF dominant pole, and slows the reference node in a supply ramp} 1430 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 150 0 0 {name=CVB1 model=cap_cmim w=4.472e-05 l=4.472e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 120 0 0 {name=l29 lab=vb1}
 C {lab_pin.sym} 1400 180 0 0 {name=l30 lab=gnd}
