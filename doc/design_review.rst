@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand and reported nine faults (R1 to R9). A second reading of the plan and the specification added two cases (S1 and S2), which we checked by simulation once the first cut existed. The first cut was then read against the specification, with a few scratch runs at corner crossings, and a second review of the revised plan found seven more faults (R10 to R16). With every configuration signed off, the design was read again against the conditions that it will meet in an array, with scratch runs of the coil and reference cases and of load mismatch, and a reader of the revised plan found R17 to R30. The honest operating point was then read by one more reviewer, with scratch runs on the extracted cells of commit 9361376, who found R31 to R37.
 
-Each row gives the failing case, the fix or the reason for none, the test or run that covers it, and its status in this tree. Unless a row says otherwise, the figures of R1 to R16 come from ``make signoff`` on commit 83895f8, before the operating point was rebuilt, those of R17 to R30 from ``make signoff`` on commit 5c05996, and those of R31 to R37 from the CI run of ``.ci/run`` on a clean clone at commit 8948ab8. Both runs had the output core and the bias extracted from their layouts and the driver and interstage cores as schematics. The model rows come from the envelope model, with its tables made in the same run.
+Each row gives the failing case, the fix or the reason for none, the test or run that covers it, and its status in this tree. Unless a row says otherwise, the figures of R1 to R16 come from ``make signoff`` on commit 83895f8, before the operating point was rebuilt, those of R17 to R30 from ``make signoff`` on commit 5c05996, and those of R31 to R37 from the CI run of ``.ci/run`` on a clean clone at commit 8948ab8, and the new figures of R19 and R24 to R28 from the CI run of ``.ci/run`` on a clean clone at commit 22e0156. Both runs had the output core and the bias extracted from their layouts and the driver and interstage cores as schematics. The model rows come from the envelope model, with its tables made in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -118,7 +118,7 @@ Each row gives the failing case, the fix or the reason for none, the test or run
      - The off state was read 1.4 us after power-up, while each cascode emitter still floats between two off HBTs.
      - high
      - A defined off state with a bleed through every stack, judged at DC and settled.
-     - Open. It comes with the enable and the off state, and stands in signoff/pending (settled_off_state).
+     - The own row vce_off (the off testbench, operating point and 10 us after it, enable low and iref absent). Fixed. The mirror legs' 20 uA bleed runs every stage at about 1% of its current, and every HBT stays at or under 1.537 V at 2.625 V and both temperature ends (fast_cold, 2.625 V and -20 C).
    * - R20
      - The bias reference loop had no stability check.
      - medium
@@ -143,17 +143,17 @@ Each row gives the failing case, the fix or the reason for none, the test or run
      - The iref pin is one Vbe over vb3 and can't sit low enough for an integrator's source.
      - high
      - A low-voltage reference input with the modes.
-     - Open. The pin level is printed at every corner (row iref_pin). It stands in signoff/pending (bias_code).
+     - The own row iref_pin_v, at or under 1.8 V at every corner. Fixed. iref enters a diode-connected HBT over its emitter resistor, and the pin sits at 1.083 to 1.177 V.
    * - R25
      - Switching the reference resistor for the code would undo the beta cancellation.
      - medium
      - Switched mirror legs with thin-oxide switches in their emitters.
-     - Open. It comes with the code, and stands in signoff/pending (bias_code).
+     - The own row stage_currents_code, every stage current within 5% of its code's share of the code-3 current at the same corner. Fixed. The worst is 2.52% (slow_cold code 0). Against the design currents the worst is 6.8% (slow_cold, code 2), because the reference mirror's PMOS has only about 0.2 V at 2.375 V and gives up about 7% at code 3 there.
    * - R26
      - A defined off state with a 1% bleed can't stay within 2 mW.
      - medium
      - An off-state limit of 5 mW at tt, with the vcas lines pulled down or cut off.
-     - Open. It comes with the off state, and stands in signoff/pending (off_state).
+     - The own row pdc_off. Missed. The off state as built keeps the vcas sinks and pulls and draws 17.2 mW at tt. Three attempts that cut the vcas resistors from vcc met 5 mW but broke 1.6 V in power-up or through enable's edges, so the row stands in signoff/pending (``doc/failures/off-state-power.rst``).
    * - R27
      - The limiter would watch one HBT, and cutting current lifts the others.
      - high
@@ -163,7 +163,7 @@ Each row gives the failing case, the fix or the reason for none, the test or run
      - The planned transient rows for the modes don't fit in CI.
      - high
      - Turn-on and off S21 without the carrier, 30 ns of carrier after enable falls, the limiter's sweep as a make target, a CPU cap for every new bench.
-     - Open. It comes with the modes. In the run of this table CI's three configurations took 693, 92 and 94 s of wall time on 8 cores.
+     - Every testbench prints its CPU time. Turn-on took 12.2 to 21.8 ns and off S21 is -21.5 dB at worst. The enable edges under drive run at slow_cold and fast_cold at their own input 1-dB points, and the two rows at fast process are missed at 1.62 to 1.63 V (``doc/failures/enable-edge-vce.rst``). In the CI run at commit 3fc19cc the three configurations took 1493, 134 and 409 s of wall time, and the whole run 42 minutes on 8 cores, past the 30 minutes of the plan, which stands in signoff/pending.
    * - R29
      - The 1-dB knee lies outside the HBT model's stated range.
      - medium

@@ -293,7 +293,7 @@ signoff does not check matching, so ``make centroid`` runs ``layout/centroid.py`
 Bias layout
 ===========
 
-The bias (bias) is drawn in Magic by ``layout/bias.tcl`` in the same way as the output core, from kit PCells made one at a time by ``layout/pcell.py``, its MOS devices included (nmos, nmosHV and pmosHV). Its devices stand in one row under the Metal3 tracks, and the eight MIMs lie over the left part of the row on Metal5 and TopMetal1, the largest of them (CIREF) reaching up over the lowest tracks. The reference mirror lies on its side under the right part of the row. The silicide halves of the vcas lines and of their sink copies, and the four long rhigh resistors, lie on their sides above the tracks.
+The bias (bias) is drawn in Magic by ``layout/bias.tcl`` in the same way as the output core, from kit PCells made one at a time by ``layout/pcell.py``, its MOS devices included (nmos, nmosHV and pmosHV). Its devices stand in one row under the Metal3 tracks, and the eight MIMs lie over the left part of the row on Metal5 and TopMetal1. The reference mirror lies on its side under the right part of the row. The silicide halves of the vcas lines and of their sink copies, and the four long rhigh resistors, lie on their sides above the tracks.
 
 Floorplan
 ---------
@@ -312,7 +312,7 @@ The row runs from left to right in the groups below, most of them closed by a pt
 
 MMIRROR and MREFERENCE are one pmosHV of 12 fingers, 100 um by 0.5 um each. Standing, it would make the cell about 55 um deeper, so it lies on its side under the devices from MSUPPLYSENSE to MSHUNT, its n-well 3.4 um under MSHUNT, the deepest of them. An ntap1 lies under it along its whole length, its active 0.9 um under the device's and so just outside the thick oxide (TGO.b), with one n-well over both, so every p+ active lies within 20 um of the tie (LU.a). Every source and drain strip, the tie and the gate bar beyond the right end rise to their tracks on stacks of one cut at each level and Metal4 above, which passes over the devices of the row. The strips rise near the middle of the device.
 
-The MIMs are CIREF, CVB1 to CVB3, CVCAS1 to CVCAS3 and CDISABLE (10 um, vcc on its top plate) from left to right. Every MIM but CIREF has its top edge on one line under the tracks. CIREF is 60 um square, deeper than the row, so it is raised by 15.28 um, which puts its bottom edge in line with the 44.72 um MIMs and keeps the cell's depth. Its plates then lie over the port tracks from gnd to code1, with its bottom plate (gnd, Metal5) between them and the reference node on TopMetal1. At the common top edge it would have deepened the cell by 15.28 um, about 8200 um2. The lying resistors are RVCASSIL1 to RVCASSIL3 and RSINKSIL1 to RSINKSIL3 in pairs, and RENABLEDOWN, RCODE0DOWN, RCODE1DOWN and RDISABLE (rhigh, 0.5 um wide, 73.5 um long) on the same two levels to their right. Each end drops to its track on Metal4, and the script keeps every drop at least 1.6 um from every MIM strap and from every other drop, because a drop from the upper level passes the lower one.
+The MIMs are CIREF, CVB1 to CVB3, CVCAS1 to CVCAS3 and CDISABLE (10 um, vcc on its top plate) from left to right, each with its top edge on one line under the tracks. The lying resistors are RVCASSIL1 to RVCASSIL3 and RSINKSIL1 to RSINKSIL3 in pairs, and RENABLEDOWN, RCODE0DOWN, RCODE1DOWN and RDISABLE (rhigh, 0.5 um wide, 73.5 um long) on the same two levels to their right. Each end drops to its track on Metal4, and the script keeps every drop at least 1.6 um from every MIM strap and from every other drop, because a drop from the upper level passes the lower one.
 
 The MOS PCells contact only sources and drains. Every gate of a standing device runs up into a poly bar above it, contacted beside it, and every source and drain strip rises on its own Metal2 strap. The leg switches are wired in place instead. Their drain strips run straight up on Metal1 to a bar under the lower head of their resistor, their source strips run down to a Metal1 bar that rises to gnd beside the column, and the local nets (inswitch, leg0switch to leg3switch and leg3series) are labelled on those bars.
 

@@ -4,7 +4,7 @@ Off-state power
 What we saw
 -----------
 
-With enable low or iref absent the bias keeps the vcas sinks running from their supply tap and pulls the vcas lines down, so that the cascode emitters stay near the middle of the supply while the stages carry only the bleed of the mirror legs. The sinks alone draw about 1.8 mA, because the vcas resistors are small enough to hold the cascode bases against beta, and the pulls draw several more. The off testbench at tt gives 16.0 mW against the limit of 5 mW, with every HBT at or under 1.50 V settled.
+With enable low or iref absent the bias keeps the vcas sinks running from their supply tap and pulls the vcas lines down, so that the cascode emitters stay near the middle of the supply while the stages carry only the bleed of the mirror legs. The sinks alone draw about 1.8 mA, because the vcas resistors are small enough to hold the cascode bases against beta, and the pulls draw several more. The CI run of `.ci/run` on a clean clone at commit 22e0156 gives 17.2 mW at tt against the limit of 5 mW, with every HBT at or under 1.54 V settled (row vce_off, fast_cold).
 
 Lowering the vcas lines costs the same current whatever pulls them, because it flows through the vcas resistors (5.9 mS together). A cheap off state must therefore cut those resistors from vcc and hold the lines from a small current. We tried that three times. Each attempt met the off-state rows and failed a transition. All figures come from hand-run copies of the power testbench on the schematic bias at tt, 2.625 V and -20 C, with the output core extracted.
 
@@ -15,4 +15,4 @@ Lowering the vcas lines costs the same current whatever pulls them, because it f
 Fix
 ---
 
-None yet. The off state as built keeps the sinks and pulls, so every Vce row holds, and the off-state power stays a listed miss with its best figure of 16.0 mW. A switched vcas supply needs a hold that tracks the stage current closely enough to move the lines as fast as the current collapses, and that is the next step for the off state.
+None yet. The off state as built keeps the sinks and pulls, so every Vce row holds, and the off-state power stays a listed miss at 17.2 mW. A switched vcas supply needs a hold that tracks the stage current closely enough to move the lines as fast as the current collapses, and that is the next step for the off state.

@@ -124,13 +124,13 @@ The iref current sets one reference HBT through a cascode and a 0.84 kohm emitte
 
 The reference current enters a diode-connected input HBT (Nx = 4) over a 0.3 V emitter resistor, so the pin sits near 1.1 V. Four mirror legs share its base. One carries half the current and is switched by enable, and the others carry 13, 17 and 20% and are switched by the code through thin-oxide NMOS in their emitters (code0 or code1, code1 alone, code0 and code1 in series), which see under 0.5 V. Each leg's resistor and switch scale with its current, so the code's ratios rest on resistor ratios. A cascode on the legs' common collector feeds a 600 um thick-oxide PMOS mirror on vcc, whose output drives the reference node, the former iref pin. The reference resistor and the base resistor that cancels beta stay as they were, so the code moves every stage current and its tail drop and nothing else (R25). The reference node sits one follower Vbe over vb3, so the PMOS output has only about 0.2 V at 2.375 V and slow process. The follower is Nx = 8 to keep that Vbe low.
 
-Enable low turns on a thick-oxide NMOS across the input pin. It is driven by an NMOS inverter with a 200 kohm pull-up and a MIM to vcc, so that it also holds the input during a supply ramp. The legs' common node has a 55 kohm bleed to gnd, and the mirror passes its 20 uA on to the reference node. With enable low or iref absent every stage therefore runs on about 1% of its current and no node is left between two off HBTs (R19). The detector described below then pulls the vcas lines down, as it does without iref. The off state holds every HBT under 1.6 V at its operating point and after a transient from it, but it draws 16 mW against 5 mW, which stays a listed miss (`doc/failures/off-state-power.rst`).
+Enable low turns on a thick-oxide NMOS across the input pin. It is driven by an NMOS inverter with a 200 kohm pull-up and a MIM to vcc, so that it also holds the input during a supply ramp. The legs' common node has a 55 kohm bleed to gnd, and the mirror passes its 20 uA on to the reference node. With enable low or iref absent every stage therefore runs on about 1% of its current and no node is left between two off HBTs (R19). The detector described below then pulls the vcas lines down, as it does without iref. The off state holds every HBT under 1.6 V at its operating point and after a transient from it, but it draws 17.2 mW at tt against 5 mW (CI run at commit 22e0156), which stays a listed miss (`doc/failures/off-state-power.rst`).
 
 Each vcas is a resistor from vcc, half rppd and half silicide, carrying the current of a sink whose base sits on vsink, a tap at 0.54 vcc of the same rppd string that gives the sink cascodes their base at 0.72 vcc. The sink's emitter resistor is a copy of its vcas resistor, scaled by one factor in both its rppd and its silicide part. Each vcas drop is therefore that ratio times the tap voltage less a Vbe, and it follows neither iref nor either sheet corner. iref moves only the stage currents and their tail drops. The operating_point testbench at tt (`signoff sim build/datasheet/hawtern.toml operating_point --corner tt --at vdd=2.375,2.625 --at temp=-20,27,85` at commit a71fdb8, bias extracted) puts the drops at 0.25, 0.31 and 0.31 V at 2.5 V and 27 C. They rise by 0.58 to 0.72 mV/K through the sink's Vbe, which keeps the cascode emitters near their level from -20 to 85 C, and they take 20 to 26% of the supply's spread, so the lower devices take the rest. We chose this over fixed drops from iref because those made the output lower device gain 7.4 mV of Vce for each 1% that iref fell at fast process (design review R31 and R32).
 
 While vcc ramps, a supply tap at 0.45 vcc stays under the threshold of a thick-oxide NMOS, whose drain lets RHOLD turn on QHOLD. QHOLD holds vb3, and with it the reference node, low until vcc passes 1.79 V (fast process, 85 C) to 2.26 V (slow process, -20 C), so the reference node cannot run ahead of the reference cascode while the cascode's base is still rising with vcc (R33). Once vcc is up the NMOS holds the hold node near 20 mV and QHOLD off. The release at slow process and -20 C lies only 115 mV under the lowest supply, which is thin. These levels come from hand-run copies of the power testbench's deck on the extracted cells of commit 8948ab8.
 
-While iref is missing a detector pulls every vcas down to about 1.71 to 1.75 V at 85 C and 1.81 to 1.85 V at -20 C (scratch power runs on the schematic bias, see the note on pulled levels under mismatch), through the vcas resistors, each pull with its own emitter resistor so that an area mismatch barely moves its level. It also pulls the follower collector down to about 1.3 V through its own cascoded pull stack, so no bias or RF HBT sees more than 1.6 V during power-up. Every vb and follower base has a resistive path to gnd. The detector releases only once the stages draw current. `doc/failures/bias-powerup.rst` explains why the follower is not cascoded from vcas3, and `doc/failures/vcas-pull-temperature.rst` and `doc/failures/vcas-pull-mismatch.rst` why the pulled levels are set this way.
+While iref is missing or enable is low a detector pulls every vcas down, through the vcas resistors, each pull with its own emitter resistor so that an area mismatch barely moves its level. It also pulls the follower collector down to about 1.3 V through its own cascoded pull stack, so no bias or RF HBT sees more than 1.6 V during power-up. Every vb and follower base has a resistive path to gnd. The detector senses vb3 through a resistor into a diode, so it releases only once the stages draw about a third of their code-3 current, above the bleed and below code 0, and it engages again as the stage currents fall through enable's falling edge. `doc/failures/bias-powerup.rst` explains why the follower is not cascoded from vcas3, and `doc/failures/vcas-pull-temperature.rst` and `doc/failures/vcas-pull-mismatch.rst` why the pulled levels are set this way.
 
 ## Layout
 
