@@ -18,80 +18,99 @@ Three cascode stages on npn13G2 are designed backwards from the output stage, ea
 
 ## Results
 
-Every figure below is the worst case over the corners of one CI run (`.ci/run` on a clean clone at commit 8948ab8, 2026-12-21), which ran `signoff run` on signoff/hawtern.toml, signoff/output_core.toml and signoff/bias.toml, and all three ended in SIGNOFF PASS. In that run the output core and the bias were simulated from their extracted layouts (capacitance only) and the driver and interstage cores from their schematics. signoff labels the chain rows "met on the schematic", and its run notes name driver_core and interstage_core as simulated from their SPICE netlists. The model rows come from the envelope model, whose tables that run made at each corner from the same netlists. Every testbench fed iref from 0.5 mA with 1 Mohm and 0.2 pF, and every coil had its drawn-metal DC resistance and skin-effect loss unless a row names another end of the coil brackets (`doc/coil.rst`) or another iref.
+Every figure below is the worst case over the corners of one CI run (`.ci/run` on a clean clone at commit 22e0156, 2026-12-21), which ran `signoff run` on signoff/hawtern.toml, signoff/output_core.toml and signoff/bias.toml. output_core and bias ended in SIGNOFF PASS and hawtern in SIGNOFF OPEN, because three of its rows are listed misses (below). In that run the output core and the bias were simulated from their extracted layouts (capacitance only) and the driver and interstage cores from their schematics. signoff labels the chain rows "met on the schematic", and its run notes name driver_core and interstage_core as simulated from their SPICE netlists. The model rows come from the envelope model, whose tables that run made at each corner from the same netlists. Every testbench fed iref from 0.5 mA with 1 Mohm and 0.2 pF and held the code at 3 and enable high unless a row names another code, iref or coil end (`doc/coil.rst`).
 
 | Figure | Limit | Worst | Corner | View | Run |
 |---|---|---|---|---|---|
-| Differential S21 at 60 GHz | at least 10 dB | 24.8 dB | slow_hot | extracted output core and bias | hawtern, sparams |
-| S21 at 60 GHz, 10 mismatch samples | at least 10 dB | 29.8 dB | tt | extracted output core and bias | hawtern, sparams |
+| Differential S21 at 60 GHz | at least 10 dB | 24.9 dB | slow_hot | extracted output core and bias | hawtern, sparams |
+| S21 at 60 GHz, 10 mismatch samples | at least 10 dB | 29.8 dB | tt, sample 5 | extracted output core and bias | hawtern, sparams |
 | S21 flatness, 57 to 64 GHz | at most 3 dB | 2.34 dB | fast_cold | extracted output core and bias | hawtern, sparams |
 | Differential S11 at 60 GHz | at most -8 dB | -11.9 dB | fast_cold | extracted output core and bias | hawtern, sparams |
-| Rollett k, 1 to 120 GHz, both modes | above 1 | 74.5 | fast_cold | extracted output core and bias | hawtern, sparams |
-| Rollett k, 10 mismatch samples | above 1 | 111 | tt | extracted output core and bias | hawtern, sparams |
-| \|Delta\|, 1 to 120 GHz, both modes | below 1 | 0.981 | fast_cold, 1 GHz | extracted output core and bias | hawtern, sparams |
+| Rollett k, 1 to 120 GHz, both modes | above 1 | 74.7 | fast_cold | extracted output core and bias | hawtern, sparams |
+| Rollett k, 10 mismatch samples | above 1 | 128 | tt, sample 1 | extracted output core and bias | hawtern, sparams |
+| \|Delta\|, 1 to 120 GHz, both modes | below 1 | 0.981 | fast_cold | extracted output core and bias | hawtern, sparams |
 | Lowest cascode base input resistance | at least 0 ohm | 5.18 ohm | fast_cold | extracted output core and bias | hawtern, cascode_rin |
-| OP1dB at 60 GHz | at least 5 dBm | 7.53 dBm | slow_hot | extracted output core and bias | hawtern, compression |
-| OP1dB, 5 mismatch samples | at least 5 dBm | 9.63 dBm | tt | extracted output core and bias | hawtern, compression |
-| Peak Vce of every HBT under OP1dB drive, 2.625 V | at most 1.6 V | 1.509 V | fast process, 85 C | extracted output core and bias | hawtern, compression |
-| PAE at OP1dB (stretch) | at least 3% | 5.02% | tt | extracted output core and bias | hawtern, compression |
-| Supply power, vcc and iref | at most 220 mW | 196.1 mW | tt | extracted output core and bias | hawtern, power |
-| Gain after power-up, -25 dBm tone | at least 10 dB | 29.9 dB | tt | extracted output core and bias | hawtern, function |
-| Gain after power-up, every corner | at least 10 dB | 24.5 dB | slow_hot | extracted output core and bias | hawtern, function |
-| OP1dB of the model less the transistors | at most 1 dB | 0.08 dB | tt | model, tables from the extracted output core and bias | hawtern, model |
-| OIP3 (stretch) | at least 13 dBm | 18.5 dBm | slow_hot | model | hawtern, model |
-| Spectral regrowth, 2 Gb/s BPSK at 6 dB output back-off (stretch) | printed | -42.5 dBc | slow_hot | model | hawtern, model |
-| OP1dB of the output stage alone | at least 5 dBm | 8.28 dBm | slow_hot | extracted output core | output_core, output_stage |
-| Gain after power-up with iref 1 us late, both supply and temperature ends | at least 10 dB | 24.9 dB | slow process, 85 C, 2.375 V | extracted bias | bias, startup |
-| Lowest phase margin of the bias reference loop over every crossing | at least 45 deg | 50.9 deg | fast_cold | extracted bias | bias, bias_loop |
+| OP1dB at 60 GHz | at least 5 dBm | 7.65 dBm | slow_hot | extracted output core and bias | hawtern, compression |
+| OP1dB, 5 mismatch samples | at least 5 dBm | 9.65 dBm | tt, sample 2 | extracted output core and bias | hawtern, compression |
+| Peak Vce of every HBT under OP1dB drive, 2.625 V | at most 1.6 V | 1.489 V | slow process, -20 C | extracted output core and bias | hawtern, compression |
+| PAE at OP1dB (stretch) | at least 3% | 4.97 % | tt | extracted output core and bias | hawtern, compression |
+| Supply power, vcc and iref | at most 220 mW | 198.2 mW | tt | extracted output core and bias | hawtern, power |
+| Gain after power-up, -25 dBm tone | at least 10 dB | 30.0 dB | tt | extracted output core and bias | hawtern, function |
+| Gain after power-up, every corner | at least 10 dB | 24.7 dB | slow_hot | extracted output core and bias | hawtern, function |
+| OP1dB of the model less the transistors | at most 1 dB | 0.09 dB | slow_cold | model, tables from the extracted output core and bias | hawtern, model |
+| OIP3 (stretch) | at least 13 dBm | 18.2 dBm | slow_hot | model | hawtern, model |
+| Spectral regrowth, 2 Gb/s BPSK at 6 dB output back-off (stretch) | printed | -42.3 dBc | slow_hot | model | hawtern, model |
+| OP1dB of the output stage alone | at least 5 dBm | 8.36 dBm | slow_hot | extracted output core | output_core, output_stage |
+| Gain after power-up with iref 1 us late, both supply and temperature ends | at least 10 dB | 25.0 dB | slow process, 85 C, 2.375 V | extracted bias | bias, startup |
+| Lowest phase margin of the bias reference loop over every crossing | at least 45 deg | 65.6 deg | fast_cold | extracted bias | bias, bias_loop |
 
-The project holds rows of its own beside the specification's, all met in the same run.
+The project holds rows of its own beside the specification's. All are met in the same run but three, which stand in `signoff/pending`:
+
+- pdc_off, the off-state supply power at tt: 17.160 mW against 5 mW (`doc/failures/off-state-power.rst`);
+- vce_enable and vce_enable_fast_hot, the Vce through enable's falling edge under drive at fast process: 1.619 V at 85 C against 1.6 V, and no figure at -20 C, whose run reached its time-out while the datasheet's runs shared the machine (1.631 V in the CI run at commit 3fc19cc) (`doc/failures/enable-edge-vce.rst`).
 
 | Own row | Limit | Worst | Corner | Why |
 |---|---|---|---|---|
-| supply_loop_k, common-mode k with the supply feeds | above 1 | 74.5 | fast_cold | the three L_C share one supply feed |
-| low_band_margin, lowest S21 from 57 to 64 GHz less the highest from 1 to 45 GHz | at least 3 dB | 6.17 dB | slow process, 85 C, 2.375 V | no gain hump below the band |
-| vce_peak_mismatch, five samples at tt, slow and fast process, 2.625 V, both temperature ends | at most 1.6 V | 1.544 V | fast process, 85 C | the Vce row must hold over mismatch where each stage peaks |
-| vce_peak_iref, iref 0.45 and 0.55 mA, slow and fast process, 2.625 V, both temperature ends | at most 1.6 V | 1.537 V | fast process, -20 C, 0.45 mA | the reference may be 10% off |
-| op1db_iref_low, iref 0.45 mA | at least 5 dBm | 7.70 dBm | slow_hot | the same |
-| op1db_iref_high, iref 0.55 mA | at least 5 dBm | 6.11 dBm | slow_hot | a high reference leaves the output stage the least headroom at 2.375 V |
-| vce_powerup, iref on time, 1 us late and absent, 2.625 V, both temperature ends | at most 1.6 V | 1.537 V | slow process | no HBT breaks down during power-up |
-| vce_powerup_mismatch, five samples at slow_cold and fast_cold | at most 1.6 V | 1.540 V | slow process | the same, over mismatch (slow_cold added after the CI run, see below) |
-| vce_powerup_iref, iref 0.45 and 0.55 mA | at most 1.6 V | 1.539 V | slow process, 0.55 mA | the same, with the reference 10% off |
-| model_op1db, the model's own OP1dB | at least 5 dBm | 9.90 dBm | tt | the output-current fault must move a figure of the model |
-| rollett_k_high_q, rollett_delta_high_q, cascode_base_rin_high_q | k above 1, \|Delta\| below 1, at least 0 ohm | 84.0, 0.982, 5.18 ohm | fast_cold | stability must not rest on the coils' loss below the band |
-| s21_flatness_high_q, low_band_margin_high_q | at most 3 dB, at least 3 dB | 2.13 dB, 5.52 dB | fast_cold, slow process at 85 C and 2.375 V | the low band must not rest on the coils' loss either |
-| vce_peak_coil_rdc_zero, 2.625 V, both temperature ends | at most 1.6 V | 1.515 V | fast process, 85 C | coils without DC resistance raise every stage current |
-| supply_power_coil_rdc_zero | at most 220 mW | 198.9 mW | tt | the same |
-| op1db_coil_rdc_quarter | at least 5 dBm | 7.35 dBm | slow_hot | a quarter of the coils' 60 GHz loss at DC lowers every stage current |
-| supply_power_iref_high, iref 0.55 mA | at most 220 mW | 216.5 mW | tt | a reference source 10% high must not break the power budget |
-| vce_peak_stretch, 2.625 V, both temperature ends (printed) | at most 1.55 V | 1.509 V | fast process, 85 C | the margin that the bias modes will spend |
-| op1db_stretch (printed) | at least 7 dBm | 7.53 dBm | slow_hot | the same |
+| supply_loop_k, common-mode k with the supply feeds | above 1 | 74.7 | fast_cold | the three L_C share one supply feed |
+| low_band_margin, lowest S21 from 57 to 64 GHz less the highest from 1 to 45 GHz | at least 3 dB | 6.28 dB | slow process, 85 C, 2.375 V | no gain hump below the band |
+| vce_peak_mismatch, five samples at tt, slow and fast process, 2.625 V, both temperature ends | at most 1.6 V | 1.514 V | fast process, -20 C, sample 4 | the Vce row must hold over mismatch where each stage peaks |
+| vce_peak_iref, iref 0.45 and 0.55 mA, 2.625 V, both temperature ends | at most 1.6 V | 1.535 V | fast process, -20 C, 0.55 mA | the reference may be 10% off |
+| op1db_iref_low, iref 0.45 mA | at least 5 dBm | 7.64 dBm | slow_hot, 0.45 mA | the same |
+| op1db_iref_high, iref 0.55 mA | at least 5 dBm | 6.99 dBm | slow_hot, 0.55 mA | a high reference leaves the output stage the least headroom at 2.375 V |
+| vce_powerup, iref on time, 1 us late and absent, enable low and enable late, 2.625 V, both temperature ends | at most 1.6 V | 1.548 V | fast_cold | no HBT breaks down during power-up |
+| vce_powerup_mismatch, five samples at slow_cold and fast_cold | at most 1.6 V | 1.561 V | fast_cold, sample 3 | the same, over mismatch |
+| vce_powerup_iref, iref 0.45 and 0.55 mA | at most 1.6 V | 1.548 V | fast_cold, 0.45 mA | the same, with the reference 10% off |
+| model_op1db, the model's own OP1dB | at least 5 dBm | 9.91 dBm | tt | the output-current fault must move a figure of the model |
+| rollett_k_high_q, coils at the high-Q end | above 1 | 84.4 | fast_cold | stability must not rest on the coils' loss below the band |
+| low_band_margin_high_q | at least 3 dB | 5.62 dB | slow process, 85 C, 2.375 V | the low band must not rest on the coils' loss either |
+| vce_peak_coil_rdc_zero, 2.625 V, both temperature ends | at most 1.6 V | 1.498 V | fast process, 85 C | coils without DC resistance raise every stage current |
+| supply_power_coil_rdc_zero | at most 220 mW | 201.2 mW | tt | the same |
+| op1db_coil_rdc_quarter | at least 5 dBm | 7.48 dBm | slow_hot | a quarter of the coils' 60 GHz loss at DC lowers every stage current |
+| supply_power_iref_high, iref 0.55 mA | at most 220 mW | 216.2 mW | tt, 0.55 mA | a reference source 10% high must not break the power budget |
+| iref_pin_v, the reference pin at idle | at most 1.8 V | 1.177 V | slow_cold | an integrator's source on a 2.375 V rail needs the room |
+| stage_currents_code, codes 0 to 2 against their share of code 3 | at most 5% | 2.52 % | slow_cold, code 0 | the code moves only the stage currents |
+| supply_power_code2 | at most 170 mW | 158.9 mW | tt, code 2 | back-off must save power |
+| supply_power_code1 | at most 140 mW | 126.1 mW | tt, code 1 | the same |
+| supply_power_code0 | at most 115 mW | 101.6 mW | tt, code 0 | the same |
+| s21_60ghz_code, codes 0 to 2 | at least 10 dB | 23.2 dB | slow_hot, code 0 | every code must still amplify |
+| rollett_k_code, codes 0 to 2 | above 1 | 81.8 | fast_cold, code 2 | every code must be stable |
+| rollett_delta_code, codes 0 to 2 | below 1 | 0.980 | fast_cold, code 2 | the same |
+| cascode_base_rin_code, codes 0 to 2 | at least 0 ohm | 5.18 ohm | fast_cold, code 2 | the same |
+| op1db_code2 | at least 3 dBm | 7.08 dBm | slow_hot, code 2 | 2 dB of OP1dB for each step of the code |
+| op1db_code1 | at least 1 dBm | 5.27 dBm | slow_hot, code 1 | the same |
+| op1db_code0 | at least -1 dBm | 3.12 dBm | slow_hot, code 0 | the same |
+| vce_peak_code, codes 0 to 2, 2.625 V, both temperature ends | at most 1.6 V | 1.523 V | fast process, 85 C, code 1 | the 1.6 V rule at every code |
+| vce_peak_code0_iref_low, code 0 with iref 0.45 mA | at most 1.6 V | 1.438 V | fast process, 85 C, code 0, 0.45 mA | code 0 has the smallest tail drop |
+| pae_backoff, PAE at 4 dBm out, code 1 | at least 1.8% | 1.97 % | tt, code 1 | back-off efficiency |
+| vce_off, enable low and iref absent, 2.625 V, both temperature ends, settled | at most 1.6 V | 1.537 V | fast_cold | the off state must be defined and safe |
+| turn_on_ns, every stage current within 5% after enable rises | at most 200 ns | 21.8 ns | slow_hot | TDD turnaround |
+| off_s21, S21 at 60 GHz with enable low | at most -20 dB | -21.5 dB | fast_cold | an off element must not radiate |
+| vce_enable_slow_cold, enable edges, slow process, -20 C, drive at the 1-dB point | at most 1.6 V | 1.569 V | slow process, -20 C | no HBT breaks down through enable's edges |
+| vce_enable_slow_hot, the same at 85 C | at most 1.6 V | 1.529 V | slow process, 85 C | the same |
+| vce_peak_stretch, 2.625 V, both temperature ends (printed) | at most 1.55 V | 1.489 V | slow process, -20 C | the margin left for the limiter |
+| op1db_stretch (printed) | at least 7 dBm | 7.65 dBm | slow_hot | the same |
 
-vce_powerup_mismatch ran at fast_cold alone in that CI run (1.531 V at worst) and gained slow_cold afterwards, where the nominal power-up peak now lies. Its five samples there reach 1.540 V (`signoff sim signoff/hawtern.toml power --corner slow_cold --samples 5` at commit a71fdb8, bias extracted).
+Three more rows are printed and hold no limit. Through the 1-dB step the output devices reach 3.62 to 4.51 mA per emitter (row ic_emitter_peak), past the 3 mA to which the kit states its npn13G2 model, and the lowest Vce of any HBT is 0.26 to 0.45 V (row vce_min). Against the design currents the lower codes are off by up to 6.8% (row stage_currents_design_code, slow_cold code=2), because the reference mirror's PMOS has only about 0.2 V at 2.375 V and gives up about 7% at code 3 there. The datasheet states all three.
 
-Three more rows are printed and hold no limit. The iref pin sits at 2.091, 2.231, 2.102 and 2.092 V at tt, slow_cold, slow_hot and fast_cold (row iref_pin), because it is the follower's base, one Vbe over vb3, and a low-voltage reference input comes only with the bias modes. Through the 1-dB step the output devices reach 3.64 to 4.44 mA per emitter (row ic_emitter_peak), past the 3 mA to which the kit states its npn13G2 model, and the lowest Vce of any HBT is 0.43 to 0.48 V (row vce_min), on the bias's vcas3 sink and at fast process on the reference cascode, above the stated 0.4 V. The datasheet states both.
-
-The model's OP1dB is 9.90, 8.81, 7.57 and 10.50 dBm at tt, slow_cold, slow_hot and fast_cold, against 9.98, 8.84, 7.53 and 10.56 dBm on the transistors. Its OIP3 runs from 18.4 to 23.5 dBm and its regrowth from -44.9 to -42.5 dBc.
-
-The same run gives stage currents of 11.76 to 12.08, 23.34 to 24.12 and 38.71 to 40.43 mA (both sides together, design 12, 24 and 40 mA), within -3.3% and +1.1% of design. The datasheet's reference table gives supply power, stage currents, OP1dB and the peak Vce with iref 10% low and high (`doc/datasheet.md`). The output L-match with its damping branches shows the collectors 23.2 ohm and -2.7 ohm per side at 60 GHz (`make r1` at commit 76e24be, tt, schematic), inside the 10% window around R_opt.
+The same run gives stage currents at code 3 of 11.05 to 12.42, 22.06 to 24.80 and 36.74 to 41.57 mA (both sides together, design 12, 24 and 40 mA), within -8.1% and +3.9% of design, the low end at slow_cold. The datasheet's mode table gives the stage currents, supply power, gain, phase, OP1dB and PAE of every code.
 
 | Drawn cell | Area (lvs figure) | DRC | LVS |
 |---|---|---|---|
 | output_core | 14738 um2 | 0 errors | match |
-| bias | 39437 um2 | 0 errors | match |
+| bias | 45050 um2 | 0 errors | match |
 
 Area is reported and never held to a limit. Both rows are from the same CI run.
 
 | Planted fault | Declared against | Caught by |
 |---|---|---|
-| The output core takes the driver's R_tail, schematic and layout script (`tests/faults/output_tail_from_driver.patch`) | op1db, and model_op1db | both rows, in the same run (op1db -0.88 to 1.33 dBm at the four corners, model_op1db 1.53 dBm at tt) |
-| The driver's trap MIMs C8 and C9 at the 36.5 um square of the decoupling MIM C7, which drops the input notch to about 7 GHz (`tests/faults/driver_trap_from_decoupling.patch`) | low_band_margin | the row at all sixteen of its corner, supply and temperature points, in the same run (-0.74 to 1.66 dB) |
-| The output input pair drawn AABB (`tests/faults/output_pair_aabb.patch`) | the own centroid check | `make centroid`, 29 um apart |
+| The output core takes the driver's R_tail, schematic and layout script (`tests/faults/output_tail_from_driver.patch`) | op1db, and model_op1db | both rows, in the same run (op1db -1.44 to 1.11 dBm at the four corners, model_op1db 1.54 dBm at tt) |
+| The driver's trap MIMs C8 and C9 at the 36.5 um square of the decoupling MIM C7, which drops the input notch to about 7 GHz (`tests/faults/driver_trap_from_decoupling.patch`) | low_band_margin | the row at all sixteen of its corner, supply and temperature points, in the same run (-0.67 to 1.66 dB) |
+| The output input pair drawn AABB (`tests/faults/output_pair_aabb.patch`) | the own centroid check | `make centroid` |
 | The driver's cascode-base common-mode return without its damping resistors (`tests/faults/driver_cascode_base_undamped.patch`) | not declared | no row, kept as a listed miss in `signoff/pending` |
 
-The Vce rows now keep 56 mV or more under 1.6 V over mismatch and over the reference's 10% (1.544 V and 1.537 V at worst), and OP1dB keeps 2.5 dB over 5 dBm at slow_hot, 1.1 dB with iref 10% high. The Vce figure reads the peak through the first power step past the 1-dB point, so a few tenths of a dB of gain can move it by tens of millivolts, and the rows must be rerun after any change to the output core or its coils. Past OP1dB the peaks climb fast, which the datasheet gives as the absolute maximum input power. Three margins stay thin: supply power with iref 10% high keeps 3.5 mW, the bias loop's phase margin 5.9 deg at fast_cold, and PAE at OP1dB is 3.1% at slow_hot, just over the stretch figure of 3% at tt. The crossed-corner runs are in `doc/crossings.rst`.
+The Vce rows keep 65 mV or more under 1.6 V over mismatch and over the reference's 10% (1.514 V and 1.535 V at worst), and OP1dB keeps 2.7 dB over 5 dBm at slow_hot, 2.0 dB with iref 10% high. Thin margins: supply power with iref 10% high keeps 3.8 mW, off S21 at fast_cold is -21.5 dB against -20 dB, the off state's worst Vce is 1.537 V, and enable's falling edge at slow process reaches 1.569 V. The crossed-corner runs in `doc/crossings.rst` were made before the bias modes and have not been rerun.
 
-In that run the 69 stepped-power transients of the chain took 18 to 46 s of ngspice CPU time each, within the plan's cap of 60 s, because the drive now starts one dB under the earliest 1-dB point and each step lasts 12 carrier cycles (`doc/failures/chain-transient-cputime.rst`). The model's stage transients took 14 to 39 s, past the plan's 30 s for the interstage table, which stands in `signoff/pending`, and a whole model run 88 to 130 s, within its 3 minutes. The bias loop testbench took under 6 s a corner. The wall times were 676 s for hawtern, 139 s for output_core and 247 s for bias, and the whole CI run 24 minutes on 8 cores. The extracted bias couples nearly every pair of its nets, and the transient testbenches use the KLU solver because the default one took more than twice as long on that dense block (`doc/failures/extracted-bias-cputime.rst`).
+In that run the CI's three configurations took 2175, 183 and 495 s of wall time and the whole run 55 minutes on 8 cores, while the datasheet's overdrive and mode runs shared the machine three at a time, so these times run high, and one enable edge run (fast process, -20 C) reached its time-out and gave no figure. The run before it, at commit 3fc19cc with no other load, took 42 minutes (hawtern 1493 s, output_core 134 s, bias 409 s), past the plan's 30 minutes, which stands in `signoff/pending`. The enable edge runs under drive take 8 to 11 minutes each on the extracted bias, and the extraction lists every MOS finger, so the startup runs of the bias take 2 to 3 times their schematic time.
 
 ## Blocks
 
