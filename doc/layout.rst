@@ -402,7 +402,7 @@ Every other path stays under 0.4 mA, so one cut holds it. The clamp's diodes QCL
 Results
 -------
 
-``signoff run signoff/bias.toml`` after ``make netlists layout`` at commit 0ef96b5 ends in SIGNOFF PASS. DRC (the kit's KLayout deck) finds no violation, and LVS matches every device and the 12 ports. The cell is 45050 um2 (bias.area_um2, 534 by 84 um), as it was for the older schematic at commit 219c5e9, because the raised CIREF leaves the outline unchanged. It was 71977 um2 with a track row for each net and the mirror in the row (``signoff run signoff/bias.toml --only drc,lvs`` at commit d2dce6c) and 39437 um2 before the reference input, the code legs and enable (CI run at commit 8948ab8). The extraction holds 1937 fF of wiring capacitance (bias.wiring_fF), against 1929 fF at commit 219c5e9.
+``signoff run signoff/bias.toml`` after ``make netlists layout`` at commit 0ef96b5, with CIREF then 60 um square, ends in SIGNOFF PASS. With CIREF back at 36.51 um, the CI run of ``.ci/run`` on a clean clone at commit 22e0156 ends in SIGNOFF PASS for bias at 45050 um2 and 1928 fF of wiring capacitance, extracted layout, with bias_loop_pm 65.6 deg at worst (fast_cold) and bias_startup 24.96 dB at worst (slow process, 85 C, 2.375 V). The figures below are from commit 0ef96b5. DRC (the kit's KLayout deck) finds no violation, and LVS matches every device and the 12 ports. The cell is 45050 um2 (bias.area_um2, 534 by 84 um), as it was for the older schematic at commit 219c5e9. It was 71977 um2 with a track row for each net and the mirror in the row (``signoff run signoff/bias.toml --only drc,lvs`` at commit d2dce6c) and 39437 um2 before the reference input, the code legs and enable (CI run at commit 8948ab8). The extraction holds 1937 fF of wiring capacitance (bias.wiring_fF), against 1929 fF at commit 219c5e9.
 
 The extracted netlist holds 118 devices against the schematic's 93, because it lists every MOS finger (12 in the mirror, 2 in MSUPPLYSENSE, 13 in the thin-oxide switches) and every segment of a folded resistor (14 for 6 resistors) as its own device.
 

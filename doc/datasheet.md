@@ -22,7 +22,7 @@ Three cascode stages on npn13G2 (driver, interstage and output) are designed bac
 |---|---|---|
 | inp, inn | RF input, 100 ohm differential | 0 V, set by the source (72 fF series MIMs inside the driver) |
 | outp, outn | RF output, 100 ohm differential | 0 V, held by the 130 pH L-match shunt coils to gnd |
-| iref | reference current, 0.5 mA into the chip, from 1 Mohm or more | 2.09 V |
+| iref | reference current, 0.5 mA into the chip, from 1 Mohm or more | 1.10 V (row iref_pin_v at tt, CI run at commit 22e0156, extracted bias) |
 | enable | on when high, 1.2 V CMOS input (see bias modes) | set by the driver |
 | code0, code1 | bias code, 1.2 V CMOS inputs (see bias modes) | set by the driver |
 | vcc | supply, 2.375 to 2.625 V | 2.5 V, 78.0 mA |
