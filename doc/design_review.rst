@@ -209,3 +209,8 @@ Each row gives the failing case, the fix or the reason for none, the test or run
      - high
      - The limiter lowers the driver and interstage currents much further than the output stage's.
      - Open. It comes with the limiter, and stands in signoff/pending (swing_limiter).
+   * - R38
+     - The datasheet claimed power-up safety for any supply ramp, AM-PM within 3 degrees, and an old iref pin level.
+     - low
+     - The ratings and rows name the 100 ns ramp; both claims corrected.
+     - Documents only. Fixed.

@@ -57,7 +57,7 @@ The project holds rows of its own beside the specification's. All are met in the
 | vce_peak_iref, iref 0.45 and 0.55 mA, 2.625 V, both temperature ends | at most 1.6 V | 1.535 V | fast process, -20 C, 0.55 mA | the reference may be 10% off |
 | op1db_iref_low, iref 0.45 mA | at least 5 dBm | 7.64 dBm | slow_hot, 0.45 mA | the same |
 | op1db_iref_high, iref 0.55 mA | at least 5 dBm | 6.99 dBm | slow_hot, 0.55 mA | a high reference leaves the output stage the least headroom at 2.375 V |
-| vce_powerup, iref on time, 1 us late and absent, enable low and enable late, 2.625 V, both temperature ends | at most 1.6 V | 1.548 V | fast_cold | no HBT breaks down during power-up |
+| vce_powerup, 100 ns supply ramp, iref on time, 1 us late and absent, enable low and enable late, 2.625 V, both temperature ends | at most 1.6 V | 1.548 V | fast_cold | no HBT breaks down during power-up |
 | vce_powerup_mismatch, five samples at slow_cold and fast_cold | at most 1.6 V | 1.561 V | fast_cold, sample 3 | the same, over mismatch |
 | vce_powerup_iref, iref 0.45 and 0.55 mA | at most 1.6 V | 1.548 V | fast_cold, 0.45 mA | the same, with the reference 10% off |
 | model_op1db, the model's own OP1dB | at least 5 dBm | 9.91 dBm | tt | the output-current fault must move a figure of the model |
@@ -149,7 +149,7 @@ Each vcas is a resistor from vcc, half rppd and half silicide, carrying the curr
 
 While vcc ramps, a supply tap at 0.45 vcc stays under the threshold of a thick-oxide NMOS, whose drain lets RHOLD turn on QHOLD. QHOLD holds vb3, and with it the reference node, low until vcc passes 1.79 V (fast process, 85 C) to 2.26 V (slow process, -20 C), so the reference node cannot run ahead of the reference cascode while the cascode's base is still rising with vcc (R33). Once vcc is up the NMOS holds the hold node near 20 mV and QHOLD off. The release at slow process and -20 C lies only 115 mV under the lowest supply, which is thin. These levels come from hand-run copies of the power testbench's deck on the extracted cells of commit 8948ab8.
 
-While iref is missing or enable is low a detector pulls every vcas down, through the vcas resistors, each pull with its own emitter resistor so that an area mismatch barely moves its level. It also pulls the follower collector down to about 1.3 V through its own cascoded pull stack, so no bias or RF HBT sees more than 1.6 V during power-up. Every vb and follower base has a resistive path to gnd. The detector senses vb3 through a resistor into a diode, so it releases only once the stages draw about a third of their code-3 current, above the bleed and below code 0, and it engages again as the stage currents fall through enable's falling edge. `doc/failures/bias-powerup.rst` explains why the follower is not cascoded from vcas3, and `doc/failures/vcas-pull-temperature.rst` and `doc/failures/vcas-pull-mismatch.rst` why the pulled levels are set this way.
+While iref is missing or enable is low a detector pulls every vcas down, through the vcas resistors, each pull with its own emitter resistor so that an area mismatch barely moves its level. It also pulls the follower collector down to about 1.3 V through its own cascoded pull stack, so no bias or RF HBT sees more than 1.6 V during a supply ramp of 100 ns or slower. Faster ramps take the driver and interstage cascodes over 1.6 V (the datasheet, absolute maximum ratings). Every vb and follower base has a resistive path to gnd. The detector senses vb3 through a resistor into a diode, so it releases only once the stages draw about a third of their code-3 current, above the bleed and below code 0, and it engages again as the stage currents fall through enable's falling edge. `doc/failures/bias-powerup.rst` explains why the follower is not cascoded from vcas3, and `doc/failures/vcas-pull-temperature.rst` and `doc/failures/vcas-pull-mismatch.rst` why the pulled levels are set this way.
 
 ## Layout
 
@@ -194,7 +194,7 @@ The project needs ngspice 45, xschem, Magic, netgen, Icarus Verilog 13, KLayout 
 | `benches/sparams.sp` | .sp with four 50 ohm ports, 1 to 120 GHz | s21_db, s21_phase_deg, flatness_db, s11_db, k_min, delta_max, k_cm_min, low_band_margin_db |
 | `benches/cascode_rin.sp` | .ac into every cascode base, differential and common mode | rin_min_ohm |
 | `benches/compression.sp` | steps of 12 carrier cycles at 60 GHz, one at -32 dBm, then 1 dB steps from -23 to -14 dBm at code 3 and 1 dB lower for each code below, trapezoidal integration | op1db_dbm, vce_peak_v, pae_pct, pae_backoff_pct, ic_emitter_peak_ma, vce_min_v, stage currents |
-| `benches/power.sp` | supply ramp, then iref on time, 1 us late and absent with enable high, enable low, and enable rising 1 us after vcc | pdc_mw, vce_powerup_v, stage currents |
+| `benches/power.sp` | 100 ns supply ramp, then iref on time, 1 us late and absent with enable high, enable low, and enable rising 1 us after vcc | pdc_mw, vce_powerup_v, stage currents |
 | `benches/off.sp` | operating point with enable low and with iref absent at 2.625 V and both temperature ends, each confirmed by 10 us of transient from it | pdc_off_mw, vce_off_v, vce_off_drift_v |
 | `benches/function.sp` | power-up, then a -25 dBm tone at 60 GHz | gain_db |
 | `benches/idle.sp` | supply ramp with iref, averaged from 500 to 600 ns | stage currents, pdc_mw, iref_pin_v, stage_current_error_pct |
